@@ -22,9 +22,13 @@ scripts/tables/mos_gmid.csv: scripts/mos_tables.py
 spice/certa_array.sp: scripts/gen_array.py spice/certa_bitcell.sp
 	$(PYTHON) scripts/gen_array.py --bitcell spice/certa_bitcell.sp --out $@
 
-benches: $(BENCHES:%=benches/%.sp)
+BLOCK_BENCHES := rsnm hsnm arrleak
+
+benches: $(BENCHES:%=benches/%.sp) $(BLOCK_BENCHES:%=benches/%.sp)
 $(BENCHES:%=benches/%.sp) &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py --out benches $(BENCHES)
+$(BLOCK_BENCHES:%=benches/%.sp) &: scripts/gen_block_benches.py
+	$(PYTHON) scripts/gen_block_benches.py --out benches $(BLOCK_BENCHES)
 
 demo: build
 	signoff sim signoff/certa.toml pattern --corner typical
