@@ -14,6 +14,21 @@ xtim clk cs we pd ready pre_en rbl en pre_n wle wen sae vddp vss certa_timing
 xio clk en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pwr_on vddp vdd vss certa_io
 xdec ar0 ar1 ar2 ar3 wle ready wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp vdd vss certa_rowdec
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl pre_n vdda vddp vss certa_array
+* Wire loads of the long nets outside the array (the array's own wiring comes from its extraction).
+* Floorplan: the drawn array is 17 columns of 2.98 um (16 and the replica column, the farthest) and two
+* 0.70 um tap columns, 52.1 um wide, and 16 rows of 2.54 um plus a 2.30 um precharge row, 42.9 um tall;
+* the row decoder runs up its column-0 side, the SAs, write drivers, registers and Q drivers sit below it
+* at the column pitch, and certa_timing in the corner between. Wire: 0.15 fF/um, a minimum-width Metal1 or
+* Metal2 line between neighbours (the kit's Magic extraction rules: about 0.07 fF/um to the substrate from
+* area and fringe, and the sidewall to a neighbour on each side at minimum space).
+csae sae vss 9f          ; sae: 60 um, timing to 16 SAs across the array width
+cwen wen vss 9f          ; wen: 60 um, timing to 16 write drivers (32 gates) across the width
+cpre pre_n vss 7.5f      ; pre_n: 50 um, timing up the decoder side to the precharge row (its run along the 49 gates is extracted)
+cclk clk vss 10.5f       ; CLK: 70 um, pin to the timing block and the 21 registers along the array's bottom
+cen en vss 10.5f         ; en: 70 um, timing to the 21 register enables along the array's bottom
+crwl rwl vss 7.8f        ; rwl: 52 um, decoder along the array's bottom edge to the replica column (the farthest)
+crbl rbl vss 9.3f        ; rbl: 62 um, replica column back along the bottom edge to the timing block
+crdy ready vss 9f        ; ready: 60 um, to the timing block, the decoder's clamp inverter and 16 SA clears
 xwd0 bl0 blb0 dr0 wen vddp vss certa_wdrv
 xwd1 bl1 blb1 dr1 wen vddp vss certa_wdrv
 xwd2 bl2 blb2 dr2 wen vddp vss certa_wdrv

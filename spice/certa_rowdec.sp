@@ -26,6 +26,15 @@ xpb0 ab3 ab2 pb0_n vddp vss certa_nand2                  ; predecoder B0: drives
 xpb1 ab3 a2 pb1_n vddp vss certa_nand2                  ; predecoder B1: drives 4 NOR inputs
 xpb2 a3 ab2 pb2_n vddp vss certa_nand2                  ; predecoder B2: drives 4 NOR inputs
 xpb3 a3 a2 pb3_n vddp vss certa_nand2                  ; predecoder B3: drives 4 NOR inputs
+* predecoder lines along the decoder: 16 rows of 2.54 um, 41 um each, at 0.15 fF/um (spice/certa.sp, wire loads)
+cpa0 pa0_n vss 6.1f                                     ; predecoder line A0, 41 um
+cpa1 pa1_n vss 6.1f                                     ; predecoder line A1, 41 um
+cpa2 pa2_n vss 6.1f                                     ; predecoder line A2, 41 um
+cpa3 pa3_n vss 6.1f                                     ; predecoder line A3, 41 um
+cpb0 pb0_n vss 6.1f                                     ; predecoder line B0, 41 um
+cpb1 pb1_n vss 6.1f                                     ; predecoder line B1, 41 um
+cpb2 pb2_n vss 6.1f                                     ; predecoder line B2, 41 um
+cpb3 pb3_n vss 6.1f                                     ; predecoder line B3, 41 um
 xrow0 pa0_n pb0_n nrdy wl0 vddp vss certa_wlrow   ; row 0: A1A0=00 A3A2=00
 xrow1 pa1_n pb0_n nrdy wl1 vddp vss certa_wlrow   ; row 1: A1A0=01 A3A2=00
 xrow2 pa2_n pb0_n nrdy wl2 vddp vss certa_wlrow   ; row 2: A1A0=10 A3A2=00
