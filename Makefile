@@ -5,15 +5,17 @@
 #   make bench-NAME one bench at typical while working (CORNER=slow to change the corner)
 
 PYTHON ?= python3
+PYTHON_GDS ?= .venv/bin/python
+PYTHON_EXE ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := readwrite pattern wakeup brownout energy retention
 
 include mk/ctrl.mk
 
-.PHONY: all build tables benches demo test clean
+.PHONY: all build tables benches gds layout-png demo test clean
 all: build
-build: tables spice/certa_array.sp benches ctrl
+build: tables spice/certa_array.sp benches ctrl gds
 
 tables: scripts/tables/mos_gmid.csv
 scripts/tables/mos_gmid.csv: scripts/mos_tables.py
@@ -21,6 +23,15 @@ scripts/tables/mos_gmid.csv: scripts/mos_tables.py
 
 spice/certa_array.sp: scripts/gen_array.py spice/certa_bitcell.sp
 	$(PYTHON) scripts/gen_array.py --bitcell spice/certa_bitcell.sp --out $@
+
+# the drawn array (gdstk in the project's .venv); its plot, committed, needs the klayout module of PYTHON_EXE
+gds: build/gds/certa_array.gds
+build/gds/certa_array.gds: scripts/draw_array.py
+	$(PYTHON_GDS) scripts/draw_array.py --out $@
+
+layout-png: doc/certa_array_layout.png
+doc/certa_array_layout.png: scripts/plot_layout.py build/gds/certa_array.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_array.gds $@
 
 benches: $(BENCHES:%=benches/%.sp)
 $(BENCHES:%=benches/%.sp) &: scripts/gen_benches.py
