@@ -31,6 +31,7 @@ build/gds/certa_array.gds: scripts/draw_array.py
 
 layout-png: doc/certa_array_layout.png
 doc/certa_array_layout.png: scripts/plot_layout.py build/gds/certa_array.gds
+	@mkdir -p doc
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_array.gds $@
 
 benches: $(BENCHES:%=benches/%.sp)
