@@ -18,17 +18,20 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 * Floorplan: the drawn array is 17 columns of 2.98 um (16 and the replica column, the farthest) and two
 * 0.70 um tap columns, 52.1 um wide, and 16 rows of 2.54 um plus a 2.30 um precharge row, 42.9 um tall;
 * the row decoder runs up its column-0 side, the SAs, write drivers, registers and Q drivers sit below it
-* at the column pitch, and certa_timing in the corner between. Wire: 0.15 fF/um, a minimum-width Metal1 or
-* Metal2 line between neighbours (the kit's Magic extraction rules: about 0.07 fF/um to the substrate from
-* area and fringe, and the sidewall to a neighbour on each side at minimum space).
-csae sae vss 9f          ; sae: 60 um, timing to 16 SAs across the array width
-cwen wen vss 9f          ; wen: 60 um, timing to 16 write drivers (32 gates) across the width
-cpre pre_n vss 7.5f      ; pre_n: 50 um, timing up the decoder side to the precharge row (its run along the 49 gates is extracted)
-cclk clk vss 10.5f       ; CLK: 70 um, pin to the timing block and the 21 registers along the array's bottom
-cen en vss 10.5f         ; en: 70 um, timing to the 21 register enables along the array's bottom
-crwl rwl vss 7.8f        ; rwl: 52 um, decoder along the array's bottom edge to the replica column (the farthest)
-crbl rbl vss 9.3f        ; rbl: 62 um, replica column back along the bottom edge to the timing block
-crdy ready vss 9f        ; ready: 60 um, to the timing block, the decoder's clamp inverter and 16 SA clears
+* at the column pitch, and certa_timing in the corner between. Wire: 0.24 fF/um, a Metal2 line between
+* neighbours over dense Metal1, as the drawn bitlines extract (10.4 fF on 42.9 um, signoff/array.toml; the
+* kit's Magic rules give about 0.07 fF/um of it to the substrate, the rest to the neighbours).
+csae sae vss 14.4f         ; sae: 60 um, timing to 16 SAs across the array width
+cwen wen vss 14.4f         ; wen: 60 um, timing to 16 write drivers (32 gates) across the width
+cpre pre_n vss 12f      ; pre_n: 50 um, timing up the decoder side to the precharge row (its run along the 49 gates is extracted)
+cclk clk vss 16.8f       ; CLK: 70 um, pin to the timing block and the 21 registers along the array's bottom
+cen en vss 16.8f         ; en: 70 um, timing to the 21 register enables along the array's bottom
+* rwl copies a WL's load (architecture section 4): it is laid as a dummy WL, 52 um along the array's bottom
+* edge from the decoder to the replica column (the farthest); 19.1 fF is a drawn WL's extracted wiring
+* (signoff/array.toml), 10 fF the 29 access gates that a WL drives beyond the replica's 3 (about 0.35 fF each).
+crwl rwl vss 29f         ; rwl: dummy WL from the decoder to the replica column
+crbl rbl vss 14.9f        ; rbl: 62 um, replica column back along the bottom edge to the timing block
+crdy ready vss 14.4f       ; ready: 60 um, to the timing block, the decoder's clamp inverter and 16 SA clears
 xwd0 bl0 blb0 dr0 wen vddp vss certa_wdrv
 xwd1 bl1 blb1 dr1 wen vddp vss certa_wdrv
 xwd2 bl2 blb2 dr2 wen vddp vss certa_wdrv
