@@ -3,6 +3,7 @@
 #   make demo       the main job: the whole macro writes and reads its 16-word pattern at typical
 #   make test       CI's command: signoff run on every configuration in signoff/, then signoff/pending
 #   make bench-NAME one bench at typical while working (CORNER=slow to change the corner)
+#   make crossings  readwrite on the extracted array at two crossings of the ranges (outside CI; doc/crossings.md)
 
 PYTHON ?= python3
 PYTHON_GDS ?= .venv/bin/python
@@ -13,7 +14,7 @@ BENCHES := readwrite pattern wakeup brownout energy retention
 
 include mk/ctrl.mk
 
-.PHONY: all build tables benches gds layout-png demo test clean
+.PHONY: all build tables benches gds layout-png demo test crossings clean
 all: build
 build: tables spice/certa_array.sp benches ctrl gds
 
@@ -50,6 +51,13 @@ demo: build
 test: build
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending (open items) ----"; cat signoff/pending; exit $$status
+
+# Crossings of the specification's ranges that the five corners leave out: slow process at the highest
+# supply (1.32 V, 0 C) and fast process at the lowest (0.9 V, 70 C). Each prints its rows' figures;
+# the results, failures too, are recorded in doc/crossings.md.
+crossings: build
+	signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32 --out build/crossings/ss_1v32_0c
+	signoff sim signoff/certa.toml readwrite --corner fast --at vdd=0.9 --out build/crossings/ff_0v9_70c
 
 bench-%: build
 	signoff sim signoff/certa.toml $* --corner $(CORNER)

@@ -79,3 +79,40 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
 2. **'Timestep too small' at the header's closing with reltol = 1e-3** (wakeup, slow, node
    xm.xctrl.pwr_on_b). reltol = 1e-3 ran a core deck 1.8 times as fast, but the whole macro needs the kit's
    reltol = 1e-4 (method gear), which every whole-macro bench keeps.
+
+## certa_array layout (scripts/draw_array.py) and its extraction
+
+1. **Replica contacts without Metal1.** `signoff run signoff/array.toml --only drc` reported 16 each of Cnt.h,
+   M1.c and M1.c1 at x = 51.2 um. Cause: the mirror helper took `m = s*x` for constants that describe the
+   cell's left side, so the replica's NMOS half was drawn on the right while its Metal1 stayed on the left;
+   the bitcell, symmetric, had hidden the slip. Fix: `m = -s*x`; DRC 0 errors.
+2. **Wrong port count in the array's own deck.** `signoff sim signoff/array.toml bl_split` stopped with
+   ngspice's "Too many parameters for subcircuit type certa_sa": eight nodes for its seven ports. Fix: the
+   node list of certa_sa.
+3. **The layout plot.** KLayout's `save_image_with_options` refused `None` as its target box (fix:
+   `db.DBox()`), monochrome drew only black frames, and 2x oversampling gave 389 kB; the plot is now 900 x 745
+   at 1x, 113 kB (`make layout-png`).
+4. **Storage-node preloads missed the extracted array in the whole-macro benches.** `signoff sim
+   signoff/certa.toml readwrite --corner typical` stopped with ngspice's ".ic syntax error" on
+   `v(xm.xcore.xarr.xr0c0.q)`: the extracted array is flat, its nets are named `xr0c0_q`, and signoff rewrites
+   the schematic's dotted form only for an array instance at the deck's top level (the array's own deck and
+   arrleak). Fix: the whole-macro benches name the extracted nets, `xm.xcore.xarr.xr0c0_q`, through the one
+   function of scripts/gen_benches.py that writes every storage-node path.
+5. **rwl no longer loaded like a WL.** The schematic's 11 fF capacitor had stood for a row's 32 access
+   gates; drawn, rwl carries 3 replica gates and 1.76 fF of wire against a WL's 19.1 fF and 32 gates, so
+   sae would fire early. Fix: rwl's route from the decoder to the replica column is a dummy WL, loaded in
+   certa_core by 29 fF (the drawn WL's wiring and 29 gates).
+
+## Planted faults
+
+1. **Fault 1 (main switch driver on VDD) leaves the retention current row met.** On a patched copy,
+   `signoff sim signoff/certa.toml retention --corner typical` gave 4.45 nA (row: at most 50): with the main
+   switch's gate at the dead VDD, the break-before-make driver opens the retention switch as well, so the
+   array sits on the dead rail (VDDA 0.24 V, 433.6 mV under VRET) and draws little. The fault is caught by
+   the collapse row of the block bench (`... power --corner typical`: 486.9 mV against at most 10 mV), which
+   costs a twentieth of the macro's retention bench at each corner.
+2. **Fault 2 at 0.6 um did not fail the read SNM row.** An access device of 0.6 um (pull-down 0.45 um)
+   still read 110.8 mV at typical and 59.2 mV at fast, 0.9 V (mean - 3 sigma of 5 samples, `signoff sim
+   signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 5` on a patched copy): the weak 0.15/0.5 um
+   pull-up and the low trip point leave margin. The planted slip is an access device drawn 0.9 um, twice the
+   pull-down: 36.8-46.0 mV at fast in the same five samples.
