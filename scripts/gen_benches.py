@@ -24,6 +24,13 @@ SKEW = 0.1e-9         # inputs cross half the rail this long after CLK does, on 
 # grows 0.221 ns falling and 0.262 ns rising from 10 fF to 60 fF of load, an effective drive
 # resistance of 6.4 and 7.6 kOhm (delay slope / 0.69 / 50 fF); 7 kOhm stands for both edges.
 RPIN = 7e3
+# Time points (the kit notes, section ngspice): with the d_cosim controller present ngspice forces trtol
+# to 1 and ignores .option trtol; `set xtrtol` before tran overrides it, here with a 20 ns largest step
+# (5 ns otherwise). A bench takes it only where it ran at every one of its corners, and each such bench
+# was run with and without it at every corner where it runs: no figure moved by more than 1 %. It is not
+# safe everywhere: with these pin drivers, xtrtol = 2 stopped readwrite at fast ('timestep too small' on
+# the first access's CLK edge) and 3 stopped it at slow (as the periphery powers up).
+MAXSTEP = 20e-9
 SAMPLE = 100e-9       # Q is sampled this long after the rising edge (before the falling edge)
 N, WORDS = 16, 16
 PINS = ["por_n", "pd", "cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(N)]
@@ -72,6 +79,7 @@ class Bench:
         self.stop = 0.0
         self.save = []
         self.check_cells = False                        # count wrong bits at every storage node at the stop time
+        self.xtrtol = None                              # time-point control looser than ngspice's for XSPICE (above)
 
     def pin(self, name, t, level):
         self.events[name].append((t, level))
@@ -168,7 +176,9 @@ class Bench:
         if self.check_cells:
             sv += [f"v({cell_node(a, c, s)})" for a in range(WORDS) for c in range(N) for s in ("q", "qb")]
         o.append("save " + " ".join(sv))
-        o.append(f"tran 1n {ns(self.stop)} 0 5n uic")
+        if self.xtrtol:
+            o.append(f"set xtrtol={self.xtrtol}")
+        o.append(f"tran 1n {ns(self.stop)} 0 {ns(MAXSTEP) if self.xtrtol else '5n'} uic")
         o.append("let errors = 0")
         tacc = []
         for j, (k, exp, qprev) in enumerate(self.reads):
@@ -263,6 +273,9 @@ def pattern():
         b.read(k + WORDS + a, a)
     b.idle(k + 2 * WORDS)
     b.stop = tr(k + 2 * WORDS - 1) + SAMPLE + 5e-9
+    # the longest run, at typical only: xtrtol = 5 takes it from 26 to 16 CPU-minutes; checked with and
+    # without on this bench (every word right) and on readwrite at typical (every figure within 0.3 %)
+    b.xtrtol = 5
     text, _ = b.text()
     return text
 
@@ -302,6 +315,7 @@ def wakeup():
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                           # every kept bit, at the storage nodes after READY rises
+    b.xtrtol = 2                                   # ran at all five corners; 1.2-1.4x less CPU time
     # design review R3: the periphery powers up with the accept flip-flop's slave node forced set
     t_up = t_por - T / 2 - 1e-9
     b.extra += [f"vforce force_l 0 pwl(0 0 {ns(t_up - 200e-9)} 0 {ns(t_up - 199.9e-9)} 1 {ns(t_up + 300e-9)} 1 {ns(t_up + 300.1e-9)} 0)",
@@ -345,6 +359,7 @@ def brownout():
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                            # every kept bit, at the storage nodes after READY rises
+    b.xtrtol = 2                                    # ran at typical and fast; 1.1-1.2x less CPU time
     b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(por_n)"]
     text, _ = b.text()
     # the tag's power-on reset: POR_N is low whenever VDD is under 0.85 V (architecture section 2)
@@ -361,6 +376,7 @@ def energy():
         b.read(k + i, i % 2)
     b.idle(k + 5)
     b.stop = tr(k + 5)
+    b.xtrtol = 2                                    # ran at typical (its one corner)
     text, _ = b.text()
     t0, t1 = tr(k + 1) - 2e-9, tr(k + 5) - 2e-9     # four whole cycles of reads 2 to 5: every Q toggles
     ctl = [f"meas tran qdd integ i(vvdd) from={ns(t0)} to={ns(t1)}",
@@ -378,6 +394,7 @@ def retention():
     b.vdd = [(0.0, 1.0), (50e-9, 1.0), (150e-9, 0.0)]
     b.vret = [(0.0, 0), (1.0e-6, 0), (1.001e-6, 0.05), (1.5e-6, 0.05), (1.501e-6, 0), (6e-6, 0)]
     b.stop = 6e-6
+    b.xtrtol = 2                                    # ran at all five corners
     b.save += ["v(xm.vdda)", "v(xm.vmax)"]
     text, _ = b.text()
     ctl = ["meas tran ivret avg i(vvret) from=4u to=6u",
