@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Writes the whole-macro benches benches/<name>.sp from one description of each bench's cycles.
 
-Each bench is a plain ngspice deck: the macro (spice/certa.sp) or its core, supplies from {vdd} and
-{vret}, pins as 0/1 waveforms scaled by the VDD rail (the tag's logic runs on VDD, so its outputs
-follow the rail down), cells preloaded by .ic, and a .control section that samples Q and prints the
-figures as `name = number`. Timing is architecture section 5: CLK 4 MHz, an access on the rising
-edge, inputs moved on the falling edge (design review R2).
+Each bench is a plain ngspice deck: the macro (spice/certa.sp), supplies from {vdd} and {vret}, each
+pin and CLK driven as a 0/1 waveform scaled by the VDD rail (the tag's logic runs on VDD, so its
+outputs follow the rail down) through the output resistance of a small gate of the tag (RPIN), cells
+preloaded by .ic, and a .control section that samples Q and prints the figures as `name = number`.
+Timing is architecture section 5: CLK 4 MHz, an access on the rising edge, inputs moved on the
+falling edge (design review R2). A bench that crosses a power event checks the kept data at every
+storage node once READY is back, and reads one kept word through the ports.
 
     python3 scripts/gen_benches.py [--out benches] [NAME ...]
 """
@@ -15,8 +17,20 @@ import sys
 
 T = 250e-9            # CLK period, 4 MHz
 TR0 = 125e-9          # first rising edge; rising edge k at TR0 + k*T, falling edge at TR0 + k*T + T/2
-EDGE = 0.1e-9         # pin and clock transition time
-SKEW = 0.1e-9         # inputs move this long after CLK's falling edge (design review R2 case)
+EDGE = 1.25e-9        # pin and clock source ramp, 0 to 100 %: 1 ns from 10 to 90 %, as a small gate's output edge
+SKEW = 0.1e-9         # inputs cross half the rail this long after CLK does, on its falling edge (design review R2 case)
+# Source resistance of every pin and CLK: the tag's logic drives each through a small gate. The kit's
+# sg13g2_inv_1 (NMOS 0.74 um, PMOS 1.12 um, L 0.13 um) at 0.9 V, typical, 27 C, has a 50 % delay that
+# grows 0.221 ns falling and 0.262 ns rising from 10 fF to 60 fF of load, an effective drive
+# resistance of 6.4 and 7.6 kOhm (delay slope / 0.69 / 50 fF); 7 kOhm stands for both edges.
+RPIN = 7e3
+# Time points (the kit notes, section ngspice): with the d_cosim controller present ngspice forces trtol
+# to 1 and ignores .option trtol; `set xtrtol` before tran overrides it, here with a 20 ns largest step
+# (5 ns otherwise). A bench takes it only where it ran at every one of its corners, and each such bench
+# was run with and without it at every corner where it runs: no figure moved by more than 1 %. It is not
+# safe everywhere: with these pin drivers, xtrtol = 2 stopped readwrite at fast ('timestep too small' on
+# the first access's CLK edge) and 3 stopped it at slow (as the periphery powers up).
+MAXSTEP = 20e-9
 SAMPLE = 100e-9       # Q is sampled this long after the rising edge (before the falling edge)
 N, WORDS = 16, 16
 PINS = ["por_n", "pd", "cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(N)]
@@ -35,6 +49,19 @@ def ns(t):
     return f"{t * 1e9:.4f}n"
 
 
+def vec_max(name, items):
+    """ngspice lines setting scalar `name` to the largest of the named scalars, in double precision
+    (compose with $&x goes through text of six digits: 10 ps steps at a few microseconds)."""
+    return [f"let {name} = {items[0]}"] + [f"let {name} = {name} + ({x} - {name})*({x} gt {name})" for x in items[1:]]
+
+
+def cell_node(row, col, side):
+    """The one place that names an array storage node (side "q" or "qb") as the benches see it: the
+    .ic preloads and the storage-node checks both come from here, so an extracted array's flat names
+    change this function alone."""
+    return f"xm.xcore.xarr.xr{row}c{col}.{side}"
+
+
 class Bench:
     """Cycle-level description: pin levels set for rising edges, reads checked against a word model."""
 
@@ -51,6 +78,8 @@ class Bench:
         self.extra = []                                 # more deck lines
         self.stop = 0.0
         self.save = []
+        self.check_cells = False                        # count wrong bits at every storage node at the stop time
+        self.xtrtol = None                              # time-point control looser than ngspice's for XSPICE (above)
 
     def pin(self, name, t, level):
         self.events[name].append((t, level))
@@ -94,15 +123,17 @@ class Bench:
         for t, v in ev:
             if last is None:
                 pts.append((0.0, v))
-            elif v != last:
-                pts.append((t, last))
-                pts.append((t + EDGE, v))
+            elif v != last:                              # each change crosses half the rail at its event time
+                pts.append((t - EDGE / 2, last))
+                pts.append((t + EDGE / 2, v))
             last = v
         return " ".join(f"{ns(t)} {v}" for t, v in pts)
 
     def text(self):
         o = [f"{self.name}: {self.title} (generated by scripts/gen_benches.py; remake with `make benches`)"]
-        o.append("* Pins are 0/1 waveforms scaled by the VDD rail; Q is sampled 100 ns after each read's rising edge.")
+        o.append(f"* Pins and CLK: 0/1 waveforms scaled by the VDD rail, {EDGE * 0.8e9:.0f} ns edges (10-90 %), each through "
+                 f"{RPIN / 1e3:.0f} kOhm (a small gate of the tag);")
+        o.append("* Q is sampled 100 ns after each read's rising edge; access runs from CLK at the pin to Q, at half of VDD.")
         o.append(".include $ROOT/spice/certa.sp")
         o.append(".option method=gear reltol=1e-4")
         vdd_pts = " ".join(f"{ns(t)} {{{v}*vdd}}" for t, v in self.vdd)
@@ -119,15 +150,16 @@ class Bench:
             clk += [(tr(k) - EDGE / 2, 0), (tr(k) + EDGE / 2, 1), (tf(k) - EDGE / 2, 1), (tf(k) + EDGE / 2, 0)]
             k += 1
         o.append("vclkl clk_l 0 pwl(" + " ".join(f"{ns(t)} {v}" for t, v in clk) + ")")
-        o.append("bclk clk 0 v=v(vdd)*v(clk_l)")
+        o.append("bclk clk_s 0 v=v(vdd)*v(clk_l)")
+        o.append(f"rclk clk_s clk {RPIN:g}")
         for p in PINS:
             o.append(f"v{p}l {p}_l 0 pwl({self.pwl(self.events[p])})")
-            o.append(f"b{p} {p} 0 v=v(vdd)*v({p}_l)")
+            o.append(f"b{p} {p}_s 0 v=v(vdd)*v({p}_l)")
+            o.append(f"r{p} {p}_s {p} {RPIN:g}")
         A = " ".join(f"a{i}" for i in range(4))
         D = " ".join(f"d{i}" for i in range(N))
         Q = " ".join(f"q{i}" for i in range(N))
         o.append(f"xm vdd 0 vret clk por_n pd cs we {A} {D} {Q} ready certa")
-        pre = "xm.xcore"
         for i in range(N):
             o.append(f"cq{i} q{i} 0 10f")
         o += self.extra
@@ -135,14 +167,18 @@ class Bench:
         for addr, data in sorted(self.ic.items()):
             for c in range(N):
                 b = (data >> c) & 1
-                ics.append(f"v({pre}.xarr.xr{addr}c{c}.q)={{{b}*vret}} v({pre}.xarr.xr{addr}c{c}.qb)={{{1 - b}*vret}}")
+                ics.append(f"v({cell_node(addr, c, 'q')})={{{b}*vret}} v({cell_node(addr, c, 'qb')})={{{1 - b}*vret}}")
         for i in range(0, len(ics), 4):
             o.append(".ic " + " ".join(ics[i:i + 4]))
         o.append(".control")
         o.append("set num_threads=1")
         sv = ["v(vdd)", "v(vret)", "v(clk)", "v(ready)", "i(vvdd)", "i(vvret)"] + [f"v(q{i})" for i in range(N)] + self.save
+        if self.check_cells:
+            sv += [f"v({cell_node(a, c, s)})" for a in range(WORDS) for c in range(N) for s in ("q", "qb")]
         o.append("save " + " ".join(sv))
-        o.append(f"tran 1n {ns(self.stop)} 0 5n uic")
+        if self.xtrtol:
+            o.append(f"set xtrtol={self.xtrtol}")
+        o.append(f"tran 1n {ns(self.stop)} 0 {ns(MAXSTEP) if self.xtrtol else '5n'} uic")
         o.append("let errors = 0")
         tacc = []
         for j, (k, exp, qprev) in enumerate(self.reads):
@@ -163,9 +199,21 @@ class Bench:
                 o.append(f"let half = vs{j}/2")
                 for c in changed:
                     o.append(f"meas tran t{j}c{c} when v(q{c})=$&half cross=1 td={ns(tr(k))}")
-                o.append(f"compose tq{j} values " + " ".join(f"$&t{j}c{c}" for c in changed))
-                o.append(f"let tacc{j} = (vecmax(tq{j}) - {tr(k) + EDGE / 2:.6e})*1e9")
+                o.append(f"meas tran tclk{j} when v(clk)=$&half rise=1 td={ns(tr(k) - EDGE)}")
+                o += vec_max(f"tqmax{j}", [f"t{j}c{c}" for c in changed])
+                o.append(f"let tacc{j} = (tqmax{j} - tclk{j})*1e9")
                 tacc.append(f"tacc{j}")
+        if self.check_cells:
+            # the kept data, once, at every storage node after READY is back: q above qb for a 1
+            o.append("let cell_errors = 0")
+            o.append("let last = length(time) - 1")
+            for a in range(WORDS):
+                word = self.mem.get(a, self.ic.get(a))
+                for c in range(N):
+                    q, qb = f"v({cell_node(a, c, 'q')})[last]", f"v({cell_node(a, c, 'qb')})[last]"
+                    o.append(f"let cell_errors = cell_errors + ({q} {'le' if (word >> c) & 1 else 'ge'} {qb})")
+            o.append("print cell_errors")
+            o.append("let errors = errors + cell_errors")
         o.append("let errors = abs(errors)")
         o.append("print errors")
         o.append(".endc")
@@ -197,14 +245,14 @@ def readwrite():
     b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})"]
     text, tacc = b.text()
     # access: the slower of the two reads; non-overlap of WL and precharge at the WL (design review R10)
-    ctl = [f"compose tas values $&{tacc[0]} $&{tacc[1]}", "let t_access_ns = vecmax(tas)", "print t_access_ns"]
+    ctl = vec_max("t_access_ns", tacc) + ["print t_access_ns"]
     kr = k + 3
     ctl += [f"meas tran twl_off when v(xm.xcore.wl{FAR})=$&h10 fall=1 td={ns(tf(kr))}",
             f"meas tran tpre_on when v(xm.xcore.pre_n)=$&h90 fall=1 td={ns(tf(kr))}",
             f"meas tran tpre_off when v(xm.xcore.pre_n)=$&h90 rise=1 td={ns(tr(kr))}",
             f"meas tran twl_on when v(xm.xcore.wl{FAR})=$&h10 rise=1 td={ns(tr(kr))}",
             "let g1 = (tpre_on - twl_off)*1e9", "let g2 = (twl_on - tpre_off)*1e9",
-            "compose gs values $&g1 $&g2", "let nonoverlap_ns = vecmin(gs)",
+            "let nonoverlap_ns = g1 + (g2 - g1)*(g2 lt g1)",
             "print nonoverlap_ns"]
     # bitline split of the farthest column when sae fires (the SA offset is held against half of it)
     ctl += [f"meas tran vbl_sae find v(xm.xcore.bl{N - 1}) when v(xm.xcore.sae)=$&h50 rise=1 td={ns(tr(kr))}",
@@ -225,6 +273,9 @@ def pattern():
         b.read(k + WORDS + a, a)
     b.idle(k + 2 * WORDS)
     b.stop = tr(k + 2 * WORDS - 1) + SAMPLE + 5e-9
+    # the longest run, at typical only: xtrtol = 5 takes it from 26 to 16 CPU-minutes; checked with and
+    # without on this bench (every word right) and on readwrite at typical (every figure within 0.3 %)
+    b.xtrtol = 5
     text, _ = b.text()
     return text
 
@@ -252,32 +303,35 @@ def power_cycle(b, k, off_us=2.0):
 
 
 def wakeup():
-    b = Bench("wakeup", "write, power down with an access on the PD edge, VDD off 2 us, wake, read all 16 words")
+    b = Bench("wakeup", "write, power down with an access on the PD edge, VDD off 2 us, wake, read a kept word, "
+                        "check all 256 storage nodes")
     b.preload({a: pattern_word(a) for a in range(WORDS)})
     k = wake(b)
     b.write(k, FAR, 0xA5A5)
     b.write(k + 1, 0, 0x5A5A)
     b.read(k + 2, 3)
     first, t_por = power_cycle(b, k + 3)
-    order = [FAR] + [a for a in range(WORDS) if a != FAR]   # first read: the farthest word, written before power-down
-    for i, a in enumerate(order):
-        b.read(first + i, a)
-    b.idle(first + WORDS)
-    b.stop = tr(first + WORDS - 1) + SAMPLE + 5e-9
+    b.read(first, FAR)                             # the wake-up read: the farthest word, written before power-down
+    b.idle(first + 1)
+    b.stop = tr(first) + SAMPLE + 5e-9
+    b.check_cells = True                           # every kept bit, at the storage nodes after READY rises
+    b.xtrtol = 2                                   # ran at all five corners; 1.2-1.4x less CPU time
     # design review R3: the periphery powers up with the accept flip-flop's slave node forced set
     t_up = t_por - T / 2 - 1e-9
     b.extra += [f"vforce force_l 0 pwl(0 0 {ns(t_up - 200e-9)} 0 {ns(t_up - 199.9e-9)} 1 {ns(t_up + 300e-9)} 1 {ns(t_up + 300.1e-9)} 0)",
                 "bforce force 0 v=v(xm.vddp)*v(force_l)",
                 "rforce force xm.xcore.xtim.xacc.s 2k"]
-    b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(xm.vmax)"]
+    b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(xm.vmax)", "v(por_n)"]
     text, tacc = b.text()
-    j = len(b.reads) - WORDS                       # index of the first read after wake
-    # wake-up counts to the first CORRECT read of kept data: no figure (the row fails) if that read is wrong
-    ctl = [f"if err{j} eq 0",
-           f"  let t_wake_us = (tacc{j}*1e-9 + {tr(first) + EDGE / 2:.6e} - {t_por:.6e})*1e6",
+    j = len(b.reads) - 1                           # index of the read after wake
+    # wake-up runs from POR_N crossing half of VDD at the pin to the first CORRECT read of kept data
+    # (the slower of its changing bits at half of VDD); no figure (the row fails) if that read is wrong
+    ctl = [f"meas tran vrd find v(vdd) at={ns(tr(first))}", "let half = vrd/2",
+           f"meas tran t_por when v(por_n)=$&half rise=1 td={ns(t_por - EDGE)}",
+           f"if err{j} eq 0",
+           f"  let t_wake_us = (tqmax{j} - t_por)*1e6",
            "  print t_wake_us",
            "end",
-           f"meas tran vrd find v(vdd) at={ns(tr(first))}", "let half = vrd/2",
            f"meas tran t_rdy when v(ready)=$&half rise=1 td={ns(t_por)}",
            f"let first_edge = floor((t_rdy - {tr(first - 7):.6e})/{T:.6e}) + 1",
            "print first_edge"]
@@ -285,7 +339,8 @@ def wakeup():
 
 
 def brownout():
-    b = Bench("brownout", "VDD collapses mid-read with PD = 0, POR_N asserting at 0.85 V; wake and read all 16 words")
+    b = Bench("brownout", "VDD collapses mid-read with PD = 0, POR_N asserting at 0.85 V; wake, read the word in flight, "
+                          "check all 256 storage nodes")
     b.preload({a: pattern_word(a) for a in range(WORDS)})
     k = wake(b)
     b.read(k, 3)
@@ -300,15 +355,16 @@ def brownout():
     b.idle(k + 2)
     b.q = 0
     first = wake(b, k_up + 1)
-    for i, a in enumerate([FAR] + [a for a in range(WORDS) if a != FAR]):
-        b.read(first + i, a)
-    b.idle(first + WORDS)
-    b.stop = tr(first + WORDS - 1) + SAMPLE + 5e-9
+    b.read(first, FAR)                              # the word whose read the collapse cut, through the ports
+    b.idle(first + 1)
+    b.stop = tr(first) + SAMPLE + 5e-9
+    b.check_cells = True                            # every kept bit, at the storage nodes after READY rises
+    b.xtrtol = 2                                    # ran at typical and fast; 1.1-1.2x less CPU time
     b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(por_n)"]
     text, _ = b.text()
     # the tag's power-on reset: POR_N is low whenever VDD is under 0.85 V (architecture section 2)
-    return text.replace("bpor_n por_n 0 v=v(vdd)*v(por_n_l)",
-                        "bpor_n por_n 0 v=v(vdd)*v(por_n_l)*0.5*(1+tanh((v(vdd)-0.85)/0.005))")
+    return text.replace("bpor_n por_n_s 0 v=v(vdd)*v(por_n_l)",
+                        "bpor_n por_n_s 0 v=v(vdd)*v(por_n_l)*0.5*(1+tanh((v(vdd)-0.85)/0.005))")
 
 
 def energy():
@@ -320,6 +376,7 @@ def energy():
         b.read(k + i, i % 2)
     b.idle(k + 5)
     b.stop = tr(k + 5)
+    b.xtrtol = 2                                    # ran at typical (its one corner)
     text, _ = b.text()
     t0, t1 = tr(k + 1) - 2e-9, tr(k + 5) - 2e-9     # four whole cycles of reads 2 to 5: every Q toggles
     ctl = [f"meas tran qdd integ i(vvdd) from={ns(t0)} to={ns(t1)}",
@@ -337,20 +394,21 @@ def retention():
     b.vdd = [(0.0, 1.0), (50e-9, 1.0), (150e-9, 0.0)]
     b.vret = [(0.0, 0), (1.0e-6, 0), (1.001e-6, 0.05), (1.5e-6, 0.05), (1.501e-6, 0), (6e-6, 0)]
     b.stop = 6e-6
-    b.save += ["v(xm.vdda)", "v(xm.vmax)", "i(v.xm.xcore.vmeas_a)"]
+    b.xtrtol = 2                                    # ran at all five corners
+    b.save += ["v(xm.vdda)", "v(xm.vmax)"]
     text, _ = b.text()
     ctl = ["meas tran ivret avg i(vvret) from=4u to=6u",
            "meas tran ivdd avg i(vvdd) from=4u to=6u",
-           "meas tran iarr avg i(v.xm.xcore.vmeas_a) from=4u to=6u",
            "meas tran vmax find v(xm.vmax) at=6u",
            "meas tran vdda find v(xm.vdda) at=6u",
            "meas tran vr1 find v(vret) at=1.5u", "meas tran va1 find v(xm.vdda) at=1.5u",
            "meas tran vr2 find v(vret) at=4u", "meas tran va2 find v(xm.vdda) at=4u",
            "let dup = vr1 - va1", "let ddown = vr2 - va2",
            "let i_vret_na = abs(ivret)*1e9", "let i_vdd_na = abs(ivdd)*1e9",
-           "let i_ret_na = i_vret_na + i_vdd_na", "let i_array_na = abs(iarr)*1e9",
-           "compose dd values $&dup $&ddown", "let vdda_track_mv = vecmax(abs(dd))*1e3",
-           "print i_ret_na i_vret_na i_vdd_na i_array_na vmax vdda vdda_track_mv"]
+           "let i_ret_na = i_vret_na + i_vdd_na",
+           "let dd1 = abs(dup)", "let dd2 = abs(ddown)"] + vec_max("vdda_track", ["dd1", "dd2"]) + [
+           "let vdda_track_mv = vdda_track*1e3",
+           "print i_ret_na i_vret_na i_vdd_na vmax vdda vdda_track_mv"]
     text = text.replace("let errors = abs(errors)", "\n".join(ctl) + "\nlet errors = abs(errors)")
     return text.replace("print errors\n", "")
 
