@@ -57,9 +57,10 @@ def vec_max(name, items):
 
 def cell_node(row, col, side):
     """The one place that names an array storage node (side "q" or "qb") as the benches see it: the
-    .ic preloads and the storage-node checks both come from here, so an extracted array's flat names
-    change this function alone."""
-    return f"xm.xcore.xarr.xr{row}c{col}.{side}"
+    .ic preloads and the storage-node checks both come from here. The benches simulate the extracted
+    array (signoff/certa.toml gives its layout), whose netlist is flat: the schematic's xr15c15.q is the
+    net xr15c15_q of the array instance (signoff help drawn)."""
+    return f"xm.xcore.xarr.xr{row}c{col}_{side}"
 
 
 class Bench:
@@ -144,7 +145,7 @@ class Bench:
         else:
             o.append("vvret vret 0 {vret}")
         # CLK as explicit points: a periodic PULSE's breakpoints drift by rounding over microseconds and
-        # stopped a transient at slow with 'timestep too small' (docs/failures.md)
+        # stopped a transient at slow with 'timestep too small' (Design failures, whole-macro benches)
         clk, k = [(0.0, 0)], 0
         while tr(k) - EDGE / 2 < self.stop:
             clk += [(tr(k) - EDGE / 2, 0), (tr(k) + EDGE / 2, 1), (tf(k) - EDGE / 2, 1), (tf(k) + EDGE / 2, 0)]
