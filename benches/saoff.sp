@@ -34,6 +34,10 @@ cq q 0 2f           ; the Q register's input and the wire to it
 .save v(q) v(sae) v(vddp) v(xsa.sp) v(xsa.sn)
 .control
 set num_threads=1
+* Each transient prints every 20 ps, which also caps its step at 20 ps. A 5 ps print step (the first cut)
+* took 2.7 times the CPU time; on 50 samples at typical, slow and fast it gave offset sigmas of 13.961,
+* 13.310 and 14.408 mV against 13.928, 13.290 and 14.365 mV now (within 0.3 %), and resolution times
+* within 1 % (`signoff sim signoff/certa.toml saoff --corner typical,slow,fast`).
 let lo = -0.15
 let hi = 0.15
 let ok = 1
@@ -44,7 +48,7 @@ let probe = lo
 while nstep < 12
   alterparam dv = $&probe
   reset
-  tran 5p 7n
+  tran 20p 7n
   meas tran vdp find v(vddp) at=6.4n
   meas tran vsp find v(xsa.sp) at=6.4n
   meas tran vsn find v(xsa.sn) at=6.4n
@@ -126,7 +130,7 @@ end
 * resolution: a 1 read then a 0 read, 100 mV each
 alterparam dv = 0.1
 reset
-tran 5p 11.6n
+tran 20p 11.6n
 let hv = v(vddp)/2
 let ds = v(sae) - hv
 let dq = v(q) - hv
