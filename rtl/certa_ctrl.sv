@@ -12,7 +12,7 @@
 // edge, so the periphery, which samples them on the rising edge, never sees them change there.
 // Every output is 0 in reset, and 0 is the retention state.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module certa_ctrl (
     input  wire clk,     // 4 MHz; accesses start on the rising edge

@@ -3,7 +3,7 @@
 // then outputs, and numbers the bits of a vector from its left index; one vector each way,
 // declared [0:N-1], makes d_cosim's bit k the vector's bit k. Simulation only; not synthesised.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 module certa_ctrl_cosim (
     input  wire [0:2] in_v,   // 0 clk, 1 por_n, 2 pd

@@ -360,7 +360,8 @@ def brownout():
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                            # every kept bit, at the storage nodes after READY rises
-    b.xtrtol = 2                                    # ran at typical and fast; 1.1-1.2x less CPU time
+    # no xtrtol: with the extracted array, xtrtol = 2 stopped it at fast ('timestep too small' at 2.28 us,
+    # as VDD collapses); it gained only 1.1-1.2x here
     b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(por_n)"]
     text, _ = b.text()
     # the tag's power-on reset: POR_N is low whenever VDD is under 0.85 V (architecture section 2)

@@ -116,3 +116,25 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 5` on a patched copy): the weak 0.15/0.5 um
    pull-up and the low trip point leave margin. The planted slip is an access device drawn 0.9 um, twice the
    pull-down: 36.8-46.0 mV at fast in the same five samples.
+
+## Whole-macro benches on the extracted array, and the CI budget
+
+1. **`set xtrtol` is not safe on every bench.** With the pins driven through 7 kOhm and 1 ns edges, xtrtol = 2
+   stopped readwrite at fast ('timestep too small' at 1.875 us, the first access's CLK edge), xtrtol = 3
+   stopped it at slow (888 ns, as the periphery powers up) and 5 at fast (2.375 us, a CLK edge); on the
+   extracted array xtrtol = 2 stopped brownout at fast (2.28 us, as VDD collapses). A bench takes xtrtol
+   only where it ran at every one of its corners on the extracted array (wakeup, energy, retention: 2;
+   pattern: 5); readwrite and brownout keep ngspice's trtol = 1 for XSPICE. Each setting taken was run with
+   and without it at each corner: no figure moved by more than 1 % (`signoff sim signoff/certa.toml BENCH
+   --corner C` on each deck).
+2. **'Error: time reversal in Icarus Shim VPI' voided readwrite at fast on the extracted array.** ngspice
+   rejected an analog step 3.5 ps after the controller had taken CLK's falling edge (1.500386 us to
+   1.500382 us); the Icarus shim reports any step back by more than one tick of the Verilog time
+   precision, then 1 ps, and signoff voids a run with an error line. The controller's logic has no delay
+   finer than its 30 ps model delay, so its time precision is now 10 ps (`timescale 1ns / 10ps` in both
+   RTL files): a step back within one tick leaves the Verilog side where it was.
+3. **Maxima through `compose ... $&x` rounded access to 10 ps.** ngspice passes `$&x` as text of six
+   digits, about 10 ps at a few microseconds. Fix: maxima taken in double precision with `let`.
+4. **saoff took 21 CPU-minutes of 26 for the block benches** (a 5 ps print step caps the step at 5 ps in
+   each of its twelve transients a sample). A 20 ps print step took 2.7 times less and moved the offset
+   sigmas by under 0.3 % (`signoff sim signoff/certa.toml saoff --corner typical,slow,fast`).
