@@ -81,6 +81,7 @@ class Bench:
         self.save = []
         self.check_cells = False                        # count wrong bits at every storage node at the stop time
         self.xtrtol = None                              # time-point control looser than ngspice's for XSPICE (above)
+        self.reltol = 1e-4                              # the kit's setting for SG13G2 MOS runs (the kit notes, ngspice)
 
     def pin(self, name, t, level):
         self.events[name].append((t, level))
@@ -136,7 +137,7 @@ class Bench:
                  f"{RPIN / 1e3:.0f} kOhm (a small gate of the tag);")
         o.append("* Q is sampled 100 ns after each read's rising edge; access runs from CLK at the pin to Q, at half of VDD.")
         o.append(".include $ROOT/spice/certa.sp")
-        o.append(".option method=gear reltol=1e-4")
+        o.append(f".option method=gear reltol={self.reltol:g}")
         vdd_pts = " ".join(f"{ns(t)} {{{v}*vdd}}" for t, v in self.vdd)
         o.append(f"vvdd vdd 0 pwl({vdd_pts})")
         if self.vret:
@@ -274,9 +275,13 @@ def pattern():
         b.read(k + WORDS + a, a)
     b.idle(k + 2 * WORDS)
     b.stop = tr(k + 2 * WORDS - 1) + SAMPLE + 5e-9
-    # the longest run, at typical only: xtrtol = 5 takes it from 26 to 16 CPU-minutes; checked with and
-    # without on this bench (every word right) and on readwrite at typical (every figure within 0.3 %)
+    # the longest run, at typical only: xtrtol = 5 took it from 26 to 16 CPU-minutes on the schematic, and
+    # reltol = 2e-4 from 19.5 to 14.7 on the extracted array; checked with and without on this bench (every
+    # word right) and on readwrite at typical (xtrtol = 5: every figure within 0.3 %; with reltol = 2e-4
+    # too: access +0.9 %, WL/precharge gap and split within 0.1 %). reltol = 1e-3 stopped it at 2.25 us
+    # ('timestep too small'); xtrtol = 7 took 17 CPU-minutes.
     b.xtrtol = 5
+    b.reltol = 2e-4
     text, _ = b.text()
     return text
 
