@@ -424,18 +424,20 @@ BENCHES = {"readwrite": readwrite, "pattern": pattern, "wakeup": wakeup, "browno
            "retention": retention}
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def main(benches=BENCHES, doc=__doc__):
+    """Command line of a deck generator: writes the named decks (default all) of `benches`, a dict of
+    name -> function returning the deck's text, into --out."""
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
     ap.add_argument("--out", default="benches")
-    ap.add_argument("names", nargs="*", help=f"benches to write (default all: {' '.join(BENCHES)})")
+    ap.add_argument("names", nargs="*", help=f"decks to write (default all: {' '.join(benches)})")
     a = ap.parse_args()
-    bad = [n for n in a.names if n not in BENCHES]
+    bad = [n for n in a.names if n not in benches]
     if bad:
-        ap.error(f"unknown bench {' '.join(bad)}; known: {' '.join(BENCHES)}")
+        ap.error(f"unknown deck {' '.join(bad)}; known: {' '.join(benches)}")
     os.makedirs(a.out, exist_ok=True)
-    for n in a.names or BENCHES:
+    for n in a.names or benches:
         with open(os.path.join(a.out, f"{n}.sp"), "w") as f:
-            f.write(BENCHES[n]())
+            f.write(benches[n]())
     return 0
 
 

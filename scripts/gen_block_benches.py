@@ -8,9 +8,9 @@ review R8), measured in a bench, since the product netlist holds no ammeter.
 
     python3 scripts/gen_block_benches.py [--out benches] [NAME ...]
 """
-import argparse
-import os
 import sys
+
+import gen_benches    # its command line serves both generators
 
 ROWS, COLS = 16, 16
 
@@ -166,20 +166,5 @@ def arrleak():
 BENCHES = {"rsnm": lambda: snm("rsnm"), "hsnm": lambda: snm("hsnm"), "arrleak": arrleak}
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default="benches")
-    ap.add_argument("names", nargs="*", help=f"decks to write (default all: {' '.join(BENCHES)})")
-    a = ap.parse_args()
-    bad = [n for n in a.names if n not in BENCHES]
-    if bad:
-        ap.error(f"unknown deck {' '.join(bad)}; known: {' '.join(BENCHES)}")
-    os.makedirs(a.out, exist_ok=True)
-    for n in a.names or BENCHES:
-        with open(os.path.join(a.out, f"{n}.sp"), "w") as f:
-            f.write(BENCHES[n]())
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(gen_benches.main(BENCHES, __doc__))
