@@ -18,13 +18,15 @@ xwe  we en clk we_r vddp vss certa_dffe                ; WE register, enabled li
 * act = acc.clk
 xa1 acc clk actb vddp vss certa_nand2                  ; access phase
 xa2 actb act vddp vss certa_inv                        ; unit
-* act delayed: six long-channel inverters, about 0.5 ns at fast (1.32 V, 70 C); holds the precharge off until the WL has fallen
+* act delayed: eight long-channel inverters, about 0.7 ns at fast (1.32 V, 70 C); holds the precharge off until the WL has fallen
 xd1 act d1 vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u  ; long L: delay per stage, not drive
 xd2 d1 d2 vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u   ; delay stage
 xd3 d2 d3 vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u   ; delay stage
 xd4 d3 d4 vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u   ; delay stage
 xd5 d4 d5 vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u   ; delay stage
-xd6 d5 actd vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u ; delay stage
+xd6 d5 d6 vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u   ; delay stage
+xd7 d6 d7 vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u   ; delay stage: with six, the extracted array and the wire loads left 0.09 ns at slow (Design failures)
+xd8 d7 actd vddp vss certa_inv wn=0.15u wp=0.3u l=0.5u ; delay stage
 xp1 act actd prx vddp vss certa_nor2                   ; precharge wanted (idle)
 xp2 prx pre_en pre_n0 vddp vss certa_nor2              ; pre_n = !(idle + pre_en)
 xp3 pre_n0 pre_nb vddp vss certa_inv                   ; buffer

@@ -117,6 +117,16 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    pull-up and the low trip point leave margin. The planted slip is an access device drawn 0.9 um, twice the
    pull-down: 36.8-46.0 mV at fast in the same five samples.
 
+## certa_timing
+
+1. **WL/precharge non-overlap 0.091 ns at slow on the extracted array, against at least 0.2 ns.** The
+   clean-clone `.ci/run` of this change (`signoff run signoff/certa.toml`, row `wl_precharge_gap`) read
+   0.299 / 0.091 / 0.364 / 0.161 / 0.457 ns at typical / slow / fast / sf / fs, against 0.666 ns at slow on the
+   first cut's schematic. The small gap is the falling edge's (WL low to precharge on): the wire loads on
+   the predecoder lines and the extracted WL slow the WL's fall, while the precharge comes back after a
+   fixed six-stage delay of the access phase. The gap at the rising edge stayed 1.3-1.8 ns. Fix: the delay
+   chain has eight long-channel stages instead of six (certa_timing); the precharge phase keeps over 120 ns.
+
 ## Whole-macro benches on the extracted array, and the CI budget
 
 1. **`set xtrtol` is not safe on every bench.** With the pins driven through 7 kOhm and 1 ns edges, xtrtol = 2
