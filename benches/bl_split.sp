@@ -30,7 +30,9 @@ vwlb wlb 0 pwl(0 {vdd} 3n {vdd} 4n 0)
 .ic v(xarr.xr15c12_q)=0 v(xarr.xr15c12_qb)={vdd} v(xarr.xr15c13_q)={vdd} v(xarr.xr15c13_qb)=0 v(xarr.xr15c14_q)=0 v(xarr.xr15c14_qb)={vdd}
 .control
 set num_threads=1
-tran 2p 8n
+* a 5 ps print step (and so largest step): 2 ps took 2.7 times the CPU time and gave 0.274681 / 0.471469 /
+* 0.03852 ns at typical / slow / fast against 0.274683 / 0.471483 / 0.038431 ns (within 0.3 %)
+tran 5p 8n
 let vh = 0.5*v(vddp)[0]
 let split = v(blb15) - v(bl15)
 meas tran twl when v(wl15)=$&vh rise=1

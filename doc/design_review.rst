@@ -72,8 +72,8 @@ Design review of the plan
      - the model bench (not built yet; signoff/pending)
    * - R10: precharge and WL overlap on the falling edge
      - low
-     - the non-overlap is measured at the WL: pre_n falls after a six-stage delay of the access phase, wle
-       waits four stages of pre_n
+     - the non-overlap is measured at the WL: pre_n falls after an eight-stage delay of the access phase
+       (six until the extracted array left 0.091 ns at slow), wle waits four stages of pre_n
      - readwrite prints ``nonoverlap_ns`` at the farthest WL (row ``wl_precharge_gap``, at least 0.2 ns,
        all five corners)
 

@@ -243,7 +243,9 @@ def readwrite():
     b.write(k + 2, FAR, 0x5A5A)
     b.read(k + 3, FAR)
     b.idle(k + 4)
-    b.stop = tr(k + 4) + 10e-9
+    # the last figure is the WL/precharge gap at the last read's falling edge: pre_n falls within 3 ns
+    # of it at every corner, so the run ends 10 ns after that edge (no idle rising edge after it)
+    b.stop = tf(k + 3) + 10e-9
     b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})"]
     text, tacc = b.text()
     # access: the slower of the two reads; non-overlap of WL and precharge at the WL (design review R10)

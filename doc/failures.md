@@ -148,3 +148,11 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
 4. **saoff took 21 CPU-minutes of 26 for the block benches** (a 5 ps print step caps the step at 5 ps in
    each of its twelve transients a sample). A 20 ps print step took 2.7 times less and moved the offset
    sigmas by under 0.3 % (`signoff sim signoff/certa.toml saoff --corner typical,slow,fast`).
+5. **A 20 ns largest step on readwrite and brownout voided both at fast.** Tried to save CPU time (trtol
+   kept at 1): ngspice stopped with the controller's "XSPICE time is behind vtime" (1.50038 us against
+   1.50039 us, CLK's falling edge), the d_cosim model's own check of the step back that the 10 ps
+   precision hides from the shim. Not taken: readwrite and brownout keep the 5 ns largest step with which
+   they ran at every corner. xtrtol = 2 on readwrite ran at typical, fast, sf and fs on the extracted
+   array but gained only 1.1-1.2x, and was not taken either.
+6. **bl_split took 2.3 CPU-minutes a corner** with a 2 ps print step; 5 ps took 2.7 times less and moved
+   t_split_ns by under 0.3 % (`signoff sim signoff/array.toml bl_split`).
