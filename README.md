@@ -24,7 +24,7 @@ drawn with gdstk, and every bench that holds the array simulates its extraction.
 
 ## Results
 
-All figures are from one clean-clone `.ci/run` (8 cores, 2026-12-23), which runs `signoff run` on
+All figures are from one clean-clone `.ci/run` (8 cores, 2026-12-23, `env HOME=$(mktemp -d) CI=true bash .ci/run`), which runs `signoff run` on
 signoff/array.toml and signoff/certa.toml. "Extracted" means the bench simulated the drawn array's
 capacitance-only extraction with the other blocks as schematics; "schematic" means the bench holds no
 array (a bitcell, a block). The verdicts were `SIGNOFF PASS array` and `SIGNOFF OPEN certa`: every item
@@ -35,13 +35,13 @@ in signoff/pending, so the macro is not signed off.
 |---|---|---|---|---|---|
 | - | function_far: farthest word, both polarities | 0 wrong bits | 0 at every corner | all five | extracted |
 | - | function_pattern: 16-word pattern | 0 wrong bits | 0 | typical | extracted |
-| 1 | read_access | <= 40 ns | 7.228 ns (typical 4.880, fast 1.592, sf 5.055, fs 4.765) | slow | extracted |
+| 1 | read_access | <= 40 ns | 7.228 ns (typical 4.880, fast 1.592, sf 5.057, fs 4.766) | slow | extracted |
 | 2 | read_snm, mean - 3 sigma of 50 | >= 50 mV | 85.8 mV, worst of three (typical 128.4, slow 162.1) | fast at 0.9 V | schematic (bitcell) |
 | 3 | write_margin, mean - 3 sigma of 50 | >= 50 mV | 167.6 mV | slow | schematic (bitcell) |
 | 4 | hold_margin, mean - 3 sigma of 50 | >= 60 mV | 247.8 mV | fast, 0.7 V | schematic (bitcell) |
 | 5 | retention_current | <= 50 nA | 2.85 nA (VRET 2.54, VDD 0.31) | typical | extracted |
 | 6 | wake_up | <= 2 us | 1.757 us (READY first high on edge 7) | slow | extracted |
-| 7 | read_energy | <= 2 pJ | 0.994 pJ | typical | extracted |
+| 7 | read_energy | <= 2 pJ | 0.999 pJ | typical | extracted |
 | 8 | retention_current_fast (stretch) | <= 250 nA | 130.1 nA (VRET 126.3, VDD 3.8) | fast | extracted |
 | - | model_access | <= 15 % | no model yet | all | pending |
 | - | logic_bench, logic_reset | 0 | no logic bench yet | one run | pending |
@@ -67,7 +67,7 @@ The drawn array (signoff/array.toml, `SIGNOFF PASS array`): DRC 0 errors, LVS ma
 ports), capacitance-only extraction. Area `certa_array.area_um2` = 2294.5 um2 (52.06 x 42.94 um; cell
 2.98 x 2.54 um; architecture target 2,500 um2), wiring `certa_array.wiring_fF` = 818.2 fF (a bitline about
 10.4 fF, a WL 19.1 fF). Its row bl_split, far WL at half VDD to a 100 mV split at the farthest column, at
-most 1 ns: 0.275 ns typical, 0.471 ns slow, 0.039 ns fast.
+most 1 ns: 0.275 ns typical, 0.471 ns slow, 0.038 ns fast.
 
 ![The drawn array](doc/certa_array_layout.png)
 
@@ -93,17 +93,22 @@ deck to its log, eight runs going at once; `minutes` is signoff's time-out for o
 
 | Bench | Corners | CPU minutes per run | Sum | `minutes` |
 |---|---|---|---|---|
-| readwrite | five | 6.8-7.2 | 34.9 | 16 |
-| pattern | typical | 16.3 | 16.3 | 40 |
-| wakeup | five | 8.5-8.8 | 43.0 | 18 |
-| brownout | typical, fast | 8.0-8.7 | 16.7 | 18 |
-| energy | typical | 6.4 | 6.4 | 14 |
-| retention | five | 1.1-1.2 | 5.8 | 5 |
-| whole-macro benches | | | 123.1 | |
-| `.ci/run` in all (user + system, /usr/bin/time) | | | 144.0 | |
+| readwrite | five | 7.3-8.1 | 38.0 | 16 |
+| pattern | typical | 17.3 | 17.3 | 40 |
+| wakeup | five | 8.0-9.3 | 42.2 | 18 |
+| brownout | typical, fast | 7.5-8.0 | 15.4 | 18 |
+| energy | typical | 6.8 | 6.8 | 14 |
+| retention | five | 1.1-1.4 | 6.2 | 5 |
+| whole-macro benches | | | 126.0 | |
+| `.ci/run` in all (user + system, /usr/bin/time) | | | 145.0 | |
 
 The budget is 150 CPU-minutes for the whole `.ci/run`, 20 for any one ngspice run and 25 minutes of wall
-time on 8 cores; the run took 21.3 minutes of wall time. The first cut's run took 247 CPU-minutes.
+time on 8 cores; the run took 20.7 minutes of wall time (`make test` 20.1). The first cut's run took 247
+CPU-minutes. The margin is small and the CPU time of one run is noisy: an earlier clean-clone run of this
+change, two inverters and two step settings apart, read 151.7 CPU-minutes.
+The other benches of that run, summed over their corners and samples: saoff 7.4, rsnm 1.2, wm 0.5, hsnm
+0.4, ctrl 1.4, power 1.4 and arrleak 0.1 CPU-minutes; signoff/array.toml (DRC, LVS, extraction, bl_split
+at three corners, its fault) about 3.
 
 ## Set-up and the commands
 
