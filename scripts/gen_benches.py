@@ -55,12 +55,13 @@ def vec_max(name, items):
     return [f"let {name} = {items[0]}"] + [f"let {name} = {name} + ({x} - {name})*({x} gt {name})" for x in items[1:]]
 
 
-def cell_node(row, col, side):
+def cell_node(row, col, side, array="xm.xcore.xarr"):
     """The one place that names an array storage node (side "q" or "qb") as the benches see it: the
-    .ic preloads and the storage-node checks both come from here. The benches simulate the extracted
-    array (signoff/certa.toml gives its layout), whose netlist is flat: the schematic's xr15c15.q is the
-    net xr15c15_q of the array instance (signoff help drawn)."""
-    return f"xm.xcore.xarr.xr{row}c{col}_{side}"
+    .ic preloads and the storage-node checks of every generated deck come from here (`array` is the
+    array instance's path). The benches simulate the extracted array (signoff/certa.toml gives its
+    layout), whose netlist is flat: the schematic's xr15c15.q is the net xr15c15_q of the array
+    instance (signoff help drawn)."""
+    return f"{array}.xr{row}c{col}_{side}"
 
 
 class Bench:

@@ -118,11 +118,6 @@ def snm(name):
     return "\n".join(o) + "\n" + SNM_SEARCH.format(fig=name)
 
 
-def cell_node(r, c, node):
-    """Path of a storage node (q or qb) of cell r, c inside the array instance xarr."""
-    return f"xarr.xr{r}c{c}.{node}"
-
-
 def arrleak():
     """The array alone as in retention: cells on VRET, WLs, rwl, pre_n and VDDP at 0, bitlines and rbl at
     0 V (the periphery is clamped off and the bitlines drain to it). Every cell is preloaded by .ic with a
@@ -147,7 +142,7 @@ def arrleak():
     for r in range(ROWS):
         for c in range(COLS):
             b = (r + c) % 2        # a checkerboard: both levels in every row and column
-            ics.append(f"v({cell_node(r, c, 'q')})={{{b}*vret}} v({cell_node(r, c, 'qb')})={{{1 - b}*vret}}")
+            ics.append(f"v({gen_benches.cell_node(r, c, 'q', 'xarr')})={{{b}*vret}} v({gen_benches.cell_node(r, c, 'qb', 'xarr')})={{{1 - b}*vret}}")
     for i in range(0, len(ics), 4):
         o.append(".ic " + " ".join(ics[i:i + 4]))
     o += [".option method=gear reltol=1e-4",
