@@ -110,7 +110,7 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    switch's gate at the dead VDD, the break-before-make driver opens the retention switch as well, so the
    array sits on the dead rail (VDDA 0.24 V, 433.6 mV under VRET) and draws little. The fault is caught by
    the collapse row of the block bench (`... power --corner typical`: 486.9 mV against at most 10 mV), which
-   costs a twentieth of the macro's retention bench at each corner.
+   costs about a quarter of the macro's retention bench's CPU time at each corner (17 s against 66-84 s).
 2. **Fault 2 at 0.6 um did not fail the read SNM row.** An access device of 0.6 um (pull-down 0.45 um)
    still read 110.8 mV at typical and 59.2 mV at fast, 0.9 V (mean - 3 sigma of 5 samples, `signoff sim
    signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 5` on a patched copy): the weak 0.15/0.5 um
