@@ -106,6 +106,8 @@ The budget is 150 CPU-minutes for the whole `.ci/run`, 20 for any one ngspice ru
 time on 8 cores; the run took 20.7 minutes of wall time (`make test` 20.1). The first cut's run took 247
 CPU-minutes. The margin is small and the CPU time of one run is noisy: an earlier clean-clone run of this
 change, two inverters and two step settings apart, read 151.7 CPU-minutes.
+A later clean-clone run (commit 6b5cce9, which only shares the storage-node naming between the two deck
+generators) gave the same figures in every row and took 135.6 CPU-minutes and 19.5 minutes of wall time.
 The other benches of that run, summed over their corners and samples: saoff 7.4, rsnm 1.2, wm 0.5, hsnm
 0.4, ctrl 1.4, power 1.4 and arrleak 0.1 CPU-minutes; signoff/array.toml (DRC, LVS, extraction, bl_split
 at three corners, its fault) about 3.
