@@ -26,7 +26,11 @@ Design review of the plan
      - the edge leaving OFF closes the switches and starts WAIT (W = 2); first access on edge 7
        (rtl/certa_ctrl.sv)
      - wakeup bench, POR_N released 1 ns after a rising edge: rows ``wake_first_edge`` (at most 7) and
-       ``wake_up`` (at most 2 us, slow); ctrl bench, row ``ctrl_ready_edge`` at all five corners
+       ``wake_up`` (at most 2 us, slow); ctrl bench, row ``ctrl_ready_edge`` at all five corners; logic
+       bench (benches/certa_logic_tb.sv around rtl/certa_model.sv), READY first seen at edge 7 and not
+       earlier for POR_N released at 11 offsets from 0.1 to 249.9 ns after a rising edge (row
+       ``logic_bench``): W = 3 and planted fault 4 (W - 1) each gave failures = 2 on a scratch copy
+       (``sh benches/logic.sh``)
    * - R2: same-edge races on READY and the input pins
      - high
      - ready and pre_en retimed on CLK's falling edge; registers on the raw CLK with the accept condition as
@@ -43,7 +47,8 @@ Design review of the plan
      - medium
      - accept = cs.ready.!pd; Q holds the last read until READY falls
      - wakeup bench: an access with CS = PD = 1 on one edge, Q checked to hold the previous read (row
-       ``wake_data``)
+       ``wake_data``); logic bench, a read and a write on the PD edge not taken, Q held until READY falls
+       (row ``logic_bench``; the model's accept without !pd gave failures = 2 on a scratch copy)
    * - R5: VDD collapsing without PD left the array on the dead rail
      - critical
      - POR_N pin rule; the switch drivers fall to retention by themselves with VDD dead (certa_power)
@@ -69,7 +74,8 @@ Design review of the plan
    * - R9: the access split left out pre_n to wle and rbl to sae
      - medium
      - both are stage lines of the model's sum
-     - the model bench (not built yet; signoff/pending)
+     - the model's access sum holds both stages (rtl/certa_model.sv, ``t_access_ns``); the model bench
+       that sets them from stage simulations is not built yet (signoff/pending)
    * - R10: precharge and WL overlap on the falling edge
      - low
      - the non-overlap is measured at the WL: pre_n falls after an eight-stage delay of the access phase

@@ -1,0 +1,199 @@
+// certa_model: real-number behavioural model of the certa macro (architecture, Sections 2, 3, 5 and 7).
+//
+// It has the macro's pins, with the two rails as real voltages, and holds the real controller
+// (rtl/certa_ctrl.sv, instance u_ctrl); the rest is the analog part around it, written as its equations:
+//
+//   t_access_ns = t_accept + t_prewle + t_wl + t_split + t_sae + t_sense + t_q        (Section 5)
+//   e_read_pj   = e_accept + e_prewle + e_wl + e_split + e_sae + e_sense + e_q + e_leak (Section 7)
+//   i_ret_na    = i_array + i_power                                                    (Section 7)
+//   vdda        = vdd if arr_on and vdd >= v_dead, else vret                           (Section 3)
+//   stored data = x once vdda < v_keep                                                 (hold margin)
+//
+// Each parameter is a real read at time 0 from a plusarg (+t_wl_ns=1.2 and so on); without it the
+// default is the architecture's slow budget (Section 5) or its split (Section 7). A bench that sets
+// the stage figures from block simulations at a corner gets that corner's access time and energy.
+// Simulation model only: real arithmetic and # delays; not synthesised.
+
+`timescale 1ns / 1ps
+
+module certa_model (
+    input  real        vdd,      // main rail, V
+    input  real        vret,     // retention rail, V
+    input  wire        clk, por_n, pd, cs, we,
+    input  wire [3:0]  a,
+    input  wire [15:0] d,
+    output logic [15:0] q,
+    output wire        ready
+);
+
+    // ---- stage delays of a read, ns (Section 5, slow at 0.9 V, 0 C) ----
+    real t_accept_ns;   // edge to accept and registers (certa_timing, certa_io)
+    real t_prewle_ns;   // pre_n to wle (certa_timing)
+    real t_wl_ns;       // decoder and WL (certa_rowdec)
+    real t_split_ns;    // bitline split to 100 mV at the farthest column (certa_array)
+    real t_sae_ns;      // rbl to sae (replica column, certa_timing)
+    real t_sense_ns;    // sense (certa_sa)
+    real t_q_ns;        // Q into 10 fF (certa_io)
+
+    // ---- read energy per stage, pJ (Section 7's split at typical, 0.9 V) ----
+    real e_accept_pj;   // clock, timing and registers (0.15 + 0.1)
+    real e_prewle_pj;   // pre_n and wle edges
+    real e_wl_pj;       // decoder and WL
+    real e_split_pj;    // bitlines and their precharge (0.35) and the replica column (0.03)
+    real e_sae_pj;      // sae driver
+    real e_sense_pj;    // SAs
+    real e_q_pj;        // Q with 10 fF
+    real e_leak_pj;     // leakage over one cycle
+
+    // ---- retention currents, nA (Section 7's split at typical, 27 C) ----
+    real i_array_na;    // array and replica column on VRET
+    real i_power_na;    // switches, VMAX selector and drivers
+
+    // ---- levels, V ----
+    real v_dead;        // VDD under it counts as gone (Section 3: controller registers and outputs at 0)
+    // v_keep: the lowest array supply that keeps data, 0.3 V: the lowest rail at which the cell still
+    // meets the hold margin row (at least 60 mV, mean - 3 sigma of 50) at fast and at fs (the corner the
+    // specification names the weakest for hold). `signoff sim signoff/certa.toml hsnm --corner fast,fs --samples 50 --at vret=V` gave
+    // at fs 60.8 mV at 0.3 V (31.8 at 0.25, 2.8 at 0.2) and at fast 90.3 mV at 0.3 V (66.0 at 0.25,
+    // 40.0 at 0.2); typical, slow and sf were not run at these rails. The row's margin, not the bare
+    // flip point, is the criterion: the model keeps a word only down to a rail measured to meet the row.
+    real v_keep;
+
+    // ---- figures (a bench reads them hierarchically) ----
+    real    t_access_ns;  // clock edge to Q valid
+    real    e_read_pj;    // energy of one read
+    real    i_ret_na;     // retention current, both rails
+    real    e_total_pj;   // energy of every read accepted so far
+    integer reads;        // reads accepted so far
+
+    bit params_read = 1'b0;
+
+    initial begin
+        if (!$value$plusargs("t_accept_ns=%f", t_accept_ns)) t_accept_ns = 0.7;
+        if (!$value$plusargs("t_prewle_ns=%f", t_prewle_ns)) t_prewle_ns = 0.3;
+        if (!$value$plusargs("t_wl_ns=%f",     t_wl_ns))     t_wl_ns     = 1.5;
+        if (!$value$plusargs("t_split_ns=%f",  t_split_ns))  t_split_ns  = 1.0;
+        if (!$value$plusargs("t_sae_ns=%f",    t_sae_ns))    t_sae_ns    = 0.5;
+        if (!$value$plusargs("t_sense_ns=%f",  t_sense_ns))  t_sense_ns  = 0.5;
+        if (!$value$plusargs("t_q_ns=%f",      t_q_ns))      t_q_ns      = 1.0;
+        if (!$value$plusargs("e_accept_pj=%f", e_accept_pj)) e_accept_pj = 0.25;
+        if (!$value$plusargs("e_prewle_pj=%f", e_prewle_pj)) e_prewle_pj = 0.05;
+        if (!$value$plusargs("e_wl_pj=%f",     e_wl_pj))     e_wl_pj     = 0.1;
+        if (!$value$plusargs("e_split_pj=%f",  e_split_pj))  e_split_pj  = 0.38;
+        if (!$value$plusargs("e_sae_pj=%f",    e_sae_pj))    e_sae_pj    = 0.05;
+        if (!$value$plusargs("e_sense_pj=%f",  e_sense_pj))  e_sense_pj  = 0.1;
+        if (!$value$plusargs("e_q_pj=%f",      e_q_pj))      e_q_pj      = 0.1;
+        if (!$value$plusargs("e_leak_pj=%f",   e_leak_pj))   e_leak_pj   = 0.05;
+        if (!$value$plusargs("i_array_na=%f",  i_array_na))  i_array_na  = 6.0;
+        if (!$value$plusargs("i_power_na=%f",  i_power_na))  i_power_na  = 1.0;
+        if (!$value$plusargs("v_dead=%f",      v_dead))      v_dead      = 0.5;
+        if (!$value$plusargs("v_keep=%f",      v_keep))      v_keep      = 0.3;
+
+        t_access_ns = t_accept_ns + t_prewle_ns + t_wl_ns + t_split_ns + t_sae_ns + t_sense_ns + t_q_ns;
+        e_read_pj   = e_accept_pj + e_prewle_pj + e_wl_pj + e_split_pj + e_sae_pj + e_sense_pj + e_q_pj
+                    + e_leak_pj;
+        i_ret_na    = i_array_na + i_power_na;
+        e_total_pj  = 0.0;
+        reads       = 0;
+        params_read = 1'b1;
+    end
+
+    // ---- main domain: the controller lives on VDD; its registers are lost with its supply ----
+    wire vdd_up = params_read && (vdd >= v_dead);
+    // The controller is held in reset while VDD is gone. Its reset starts high and takes its value
+    // once every process waits (#0), so POR_N low at time 0 is an edge that resets it at once, as
+    // the level does on silicon, rather than a time-0 race left to the first clock edge.
+    logic ctrl_por_n = 1'b1;
+    initial begin
+        #0;
+        forever begin
+            ctrl_por_n = por_n & vdd_up;
+            @(por_n or vdd_up);
+        end
+    end
+    wire pwr_on, arr_on, pre_en, ready_c;
+
+    certa_ctrl u_ctrl (
+        .clk   (clk),
+        .por_n (ctrl_por_n),
+        .pd    (pd),
+        .pwr_on(pwr_on),
+        .arr_on(arr_on),
+        .pre_en(pre_en),
+        .ready (ready_c)
+    );
+
+    // READY and Q are clamped low from the always-on side while pwr_on = 0, and are 0 with VDD gone.
+    assign ready = ready_c & pwr_on & vdd_up;
+
+    // ---- array domain (Section 3): VDDA = VDD through the main switch in ACTIVE, else VRET ----
+    real vdda;
+    always @* vdda = (arr_on && vdd_up) ? vdd : vret;
+
+    logic [15:0] mem [0:15];   // unknown until written
+
+    task automatic lose_all;
+        for (int i = 0; i < 16; i++) mem[i] = 'x;
+    endtask
+
+    // below v_keep the cells lose their state, and stay unknown until written again; judged after the
+    // time step's other updates (#0), so that a rail's zero-width ordering step loses nothing
+    always @(vdda or params_read) begin
+        #0;
+        if (params_read && vdda < v_keep) lose_all();
+    end
+
+    // ---- access (Section 5) ----
+    // accept = cs . ready . !pd, as seen just before the rising edge (inputs and READY change on the
+    // falling edge). aborts counts the falls of READY (PD, POR_N, VDD gone): wle, wen and sae drop
+    // at once, and an access in flight is cut.
+    logic [15:0] q_r = '0;     // the SA output latches: cleared while READY = 0
+    integer      aborts = 0;
+
+    task automatic do_write(input integer ab, input logic [3:0] addr, input logic [15:0] word);
+        #(t_accept_ns + t_prewle_ns + t_wl_ns);           // the WL is up
+        if (ab != aborts) return;                         // cut before the WL rose: nothing written
+        #(t_split_ns);                                    // the write driver pulls BL under the cell's trip
+        if (^addr === 1'bx)      lose_all();
+        else if (ab != aborts)   mem[addr] = 'x;          // cut while the cell flipped
+        else                     mem[addr] = word;
+    endtask
+
+    task automatic do_read(input integer ab, input logic [3:0] addr);
+        logic [15:0] word;
+        #(t_accept_ns + t_prewle_ns + t_wl_ns + t_split_ns + t_sae_ns);   // sae: the SAs take the split
+        if (ab != aborts) return;
+        word = mem[addr];                                 // x for an unknown address
+        #(t_sense_ns + t_q_ns);                           // SA latch, then Q into 10 fF
+        if (ab == aborts) q_r = word;
+    endtask
+
+    always @(posedge clk) begin : accept
+        logic acc;
+        acc = cs & ready & ~pd;
+        if (acc === 1'b1) begin
+            if (we === 1'b1) begin
+                fork do_write(aborts, a, d); join_none
+            end else if (we === 1'b0) begin
+                reads      = reads + 1;
+                e_total_pj = e_total_pj + e_read_pj;
+                fork do_read(aborts, a); join_none
+            end else begin                                // unknown WE: the word and Q are unknown
+                if (^a === 1'bx) lose_all(); else mem[a] = 'x;
+                q_r = 'x;
+            end
+        end else if (acc === 1'bx && we !== 1'b0) begin  // an access that may have been a write
+            if (^a === 1'bx) lose_all(); else mem[a] = 'x;
+        end
+    end
+
+    always @(ready)
+        if (ready !== 1'b1) begin
+            aborts = aborts + 1;
+            q_r    = '0;
+        end
+
+    // Q holds the last read until READY falls, and is 0 while READY = 0
+    assign q = ready ? q_r : 16'h0000;
+
+endmodule

@@ -156,3 +156,32 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    array but gained only 1.1-1.2x, and was not taken either.
 6. **bl_split took 2.3 CPU-minutes a corner** with a 2 ps print step; 5 ps took 2.7 times less and moved
    t_split_ns by under 0.3 % (`signoff sim signoff/array.toml bl_split`).
+
+## Controller logic: model, self-checking bench and reset test (rtl/certa_model.sv, benches/logic.sh)
+
+1. **READY unknown in the reset test for the first rising edge** (`sh benches/logic.sh`: unknown_outputs =
+   1, READY = x at 1 ns). Cause: with POR_N low from time 0, the model's continuous assignment of the
+   controller's reset (POR_N and VDD up) made its x-to-0 step before the controller's processes waited on
+   it, so the asynchronous reset saw no edge and the registers stayed x until the first rising edge at
+   125 ns. Fix: the model drives the controller's reset from a variable that starts high and takes its
+   value once every process waits (#0), so POR_N low at time 0 resets at once; unknown_outputs = 0.
+2. **The bench's Q = 0 monitor fired on zero-width steps** (failures = 1, six messages of READY = 0 with Q
+   still at the last read): it judged when READY fell, before Q's assignment had run in the same time
+   step. Fix: the monitor judges after the time step's other updates (#0); it still fails when Q is not
+   cleared (tried on a scratch copy: Q straight from SA latches that READY's fall does not clear).
+3. **The VDD-collapse check read READY first at edge 6.** The bench brought VDD back through 0.6 V, over
+   the model's v_dead (0.5 V), one edge before 0.9 V, so the controller's reset was released that edge
+   earlier than the bench counted. Fix: VDD returns from 0.3 V, under v_dead, straight to 0.9 V just after
+   a rising edge; READY is first seen at edge 7.
+4. **Icarus 13 rejects `before` as a variable name** (syntax error in the bench's read task): it is a
+   keyword there. Renamed `q_before`.
+5. **A read cut by POR_N after sae reached Q unseen.** Taking out the model's second cut test in a read
+   gave failures = 0: the bench cut its read at 2 ns only, before sae (4.0 ns). Fix: the bench cuts a
+   read before sae and another between sae and Q (4.75 ns), and checks Q = 0 after the wake; the same
+   change then gave failures = 1 (por_mid_access).
+6. **Model changes that the bench does not see** (each tried on a scratch copy, failures = 0): Q driven
+   from the SA latches without READY's clamp (the latches are cleared when READY falls); the
+   controller's ready register alone left out of reset (READY is also gated by pwr_on, which is reset); a
+   write cut by POR_N completed anyway (the bench checks the other fifteen words, not the cut one, which
+   the model makes unknown).
+
