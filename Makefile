@@ -4,6 +4,8 @@
 #   make test       CI's command: signoff run on every configuration in signoff/, then signoff/pending
 #   make bench-NAME one bench at typical while working (CORNER=slow to change the corner)
 #   make crossings  readwrite on the extracted array at two crossings of the ranges (outside CI; doc/crossings.md)
+#   make flow       the controller through the kit's stock OpenROAD flow and its slow and fast timing (build/flow;
+#                   in CI, signoff's bench "flow" runs the same flow/run.sh)
 
 PYTHON ?= python3
 PYTHON_GDS ?= .venv/bin/python
@@ -14,7 +16,7 @@ BENCHES := readwrite pattern wakeup brownout energy retention
 
 include mk/ctrl.mk
 
-.PHONY: all build tables benches gds layout-png demo test crossings clean
+.PHONY: all build tables benches gds layout-png demo test crossings flow clean
 all: build
 build: tables spice/certa_array.sp benches ctrl gds
 
@@ -58,6 +60,11 @@ test: build
 crossings: build
 	signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32 --out build/crossings/ss_1v32_0c
 	signoff sim signoff/certa.toml readwrite --corner fast --at vdd=0.9 --out build/crossings/ff_0v9_70c
+
+# certa_ctrl through ORFS (flow/config.mk, flow/constraint.sdc), then flow/sta.tcl at slow and fast; prints the
+# bench's figures (drc_violations, slack_slow_ns, slack_fast_ns)
+flow:
+	flow/run.sh
 
 bench-%: build
 	signoff sim signoff/certa.toml $* --corner $(CORNER)

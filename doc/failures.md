@@ -156,3 +156,18 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    array but gained only 1.1-1.2x, and was not taken either.
 6. **bl_split took 2.3 CPU-minutes a corner** with a 2 ps print step; 5 ps took 2.7 times less and moved
    t_split_ns by under 0.3 % (`signoff sim signoff/array.toml bl_split`).
+
+## certa_ctrl through the OpenROAD flow (flow/run.sh)
+
+1. **Routing tracks on the cells' grid cost the detailed router 30-75 CPU-seconds on this block.** Tracks at
+   0.48 um in x and 0.42 um in y on Metal1 to Metal5, with a 0.3 global-routing adjustment (a setting that
+   cut routing time on larger ihp-sg13g2 blocks), left two Metal3 spacing violations after the third
+   iteration; the router cleared them only in its stubborn-tiles iteration (30 CPU-seconds; the same tracks
+   with the platform's 0.05 adjustment: 31 s; 0.48 um in both x and y: 75 s, one violation left for five
+   iterations). Metal3's line-to-via pitch is 0.415 um, so 0.42 um tracks leave 5 nm. With the platform's
+   own tracks (Metal2 at 0.42 um, Metal3 at 0.48 um) the router was clean after its second iteration, and
+   the flow's steps took 34.6 CPU-seconds in all against 50.3. Fix: the platform's tracks and adjustment
+   (flow/config.mk). Runs: the make command of flow/run.sh (`make -f $FLOW_HOME/Makefile
+   DESIGN_CONFIG=... FLOW_ROOT=... WORK_HOME=... NUM_CORES=1 route` in build/flow), with FLOW_VARIANT and
+   MAKE_TRACKS or FASTROUTE_TCL set for each try; the final detailed-routing violation count was 0 in every
+   try.
