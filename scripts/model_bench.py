@@ -47,8 +47,10 @@ VRET = float(os.environ["SIGNOFF_VRET"])
 VH = VDD / 2              # every delay runs from 50 % to 50 % of VDD
 T_CYCLE = 250e-9          # 4 MHz: the leakage of one cycle is part of a read's energy
 T0 = 6e-9                 # first event of every deck: the periphery settles from its .ic until then
-HIGH = 15e-9              # a deck's CLK-high phase: the read's events are over within it at every corner
-                          # (the macro's 125 ns only adds leakage, counted once in e_leak)
+HIGH_A = 8e-9             # the WL's high phase in deck array: the read cell pulls its bitline to 0 within it
+                          # (about 2.5 ns at typical), so the precharge restores a whole swing, as in the
+                          # macro's 125 ns (whose rest only adds leakage, counted once in e_leak)
+HIGH_T = 12e-9            # CLK's high phase in deck timing: sae has fired (rbl falls at T0 + 8 ns) within it
 STEP = "50p"              # largest time step: the reference's access moved 0.7 % from 10 ps to 50 ps
 EDGE_PIN = 1.25e-9        # CLK at the pin: 1 ns 10-90 % through 7 kOhm, as the whole-macro benches
 RPIN = 7e3
@@ -141,9 +143,10 @@ def charge(src, t1, t2, name):
             f"let {name} = -{name}"]
 
 
-def quiescent(src, name):
-    """Its quiescent current, just before the deck's first event."""
-    return [f"meas tran {name} avg i({src}) from={T0 - 2e-9:.6e} to={T0 - 1.2e-9:.6e}",
+def quiescent(src, name, t_end):
+    """Its quiescent current over the deck's last nanosecond, once the cycle's events are over (the
+    start, after uic, still settles)."""
+    return [f"meas tran {name} avg i({src}) from={t_end - 1e-9:.6e} to={t_end:.6e}",
             f"let {name} = -{name}"]
 
 
@@ -156,7 +159,7 @@ BUS = {k: " ".join(f"{k}{i}" for i in range(n)) for k, n in (("a", 4), ("d", 16)
 # array: decoder and WL, bitline split; the load pre_n puts on the timing block
 def deck_array():
     t_pre = T0 - 1e-9           # the precharge turns off before the WL rises, as pre_n leads wle
-    t_end = T0 + HIGH + 14e-9
+    t_end = T0 + HIGH_A + 6e-9  # the precharge falls 2 ns after the WL and restores the bitlines in about 2 ns
     l = ["* rowdec, array (extracted), SAs and write drivers on the bitlines; wle through a copy of the timing",
          "* block's wle driver (a unit inverter, then the 2x xwl2) from an ideal ramp",
          f"xdec {BUS['a']} wle ready {BUS['wl']} rwl vddpd vdd 0 certa_rowdec",
@@ -168,8 +171,8 @@ def deck_array():
           "xrbd rbl rbf vddps 0 certa_inv wn=0.3u wp=0.3u     ; the timing block's rbl detector (xrb) on rbl",
           "xf1 win wf vddf 0 certa_inv                        ; fixture: unit inverter",
           "xf2 wf wle vddf 0 certa_inv wn=0.6u wp=1.2u        ; fixture: copy of xwl2, the wle driver",
-          f"vwin win 0 {pwl(VDD, [ramp(T0, False, 0.1e-9), ramp(T0 + HIGH, True, 0.1e-9)])}",
-          f"vpre pre_n 0 {pwl(0.0, [ramp(t_pre, True, 0.2e-9), ramp(T0 + HIGH + 2e-9, False, 0.2e-9)])}",
+          f"vwin win 0 {pwl(0.0, [ramp(T0, True, 0.1e-9), ramp(T0 + HIGH_A, False, 0.1e-9)])}",
+          f"vpre pre_n 0 {pwl(0.0, [ramp(t_pre, True, 0.2e-9), ramp(T0 + HIGH_A + 2e-9, False, 0.2e-9)])}",
           "vvdd vdd 0 {vdd}", "vvddpd vddpd 0 {vdd}", "vvddpa vddpa 0 {vdd}", "vvdda vdda 0 {vdd}",
           "vvddps vddps 0 {vdd}", "vvddf vddf 0 {vdd}", "vrdy ready 0 {vdd}", "vsae sae 0 0", "vwen wen 0 0"]
     l += [f"va{i} a{i} 0 {{vdd}}" for i in range(4)]
@@ -190,7 +193,7 @@ def deck_array():
     l += charge("vpre", t_pre - 0.3e-9, t_pre + 1.5e-9, "qpre") + [f"let c_pre_ff = qpre/{VDD}*1e15", "print c_pre_ff"]
     w = (T0 - 1e-9, t_end)
     for src, nm in (("vvddpd", "dec"), ("vvddpa", "pch"), ("vvdda", "cel"), ("vvddps", "per")):
-        l += charge(src, w[0], w[1], f"q{nm}") + quiescent(src, f"i{nm}")
+        l += charge(src, w[0], w[1], f"q{nm}") + quiescent(src, f"i{nm}", t_end)
     l += [f"let e_wl_pj = (qdec - idec*{w[1] - w[0]:.6e})*{VDD}*1e12",
           f"let e_split_pj = (qpch + qcel - (ipch + icel)*{w[1] - w[0]:.6e})*{VDD}*1e12",
           "let i_q_array_na = (idec + ipch + icel + iper)*1e9",
@@ -205,7 +208,7 @@ def deck_array():
 # timing: edge to accept and registers, pre_n -> wle, rbl -> sae
 def deck_timing(c_pre_ff, rbl_edge):
     t_rbl = T0 + 8e-9           # after wle at every corner; sae waits for act, which holds the high phase
-    t_end = T0 + HIGH + 15e-9
+    t_end = T0 + HIGH_T + 8e-9  # after CLK falls, the eight-stage delay chain lets pre_n fall within 5 ns at slow
     loads = wire_loads()
     l = ["* timing and io (CLK, en and the registers) on vddpt, the supply counted here; the rowdec (wle's load)",
          "* and the 16 SAs (sae's load, a static 0.1 V split on their bitlines) on supplies not counted",
@@ -215,7 +218,7 @@ def deck_timing(c_pre_ff, rbl_edge):
     l += [f"xsa{c} vbh vbl sae ready sa{c} vddps 0 certa_sa" for c in range(16)]
     l += [loads[n] for n in ("clk", "en", "pre_n", "sae", "wen")]
     l += [f"cpre_arr pre_n 0 {c_pre_ff:.4g}f   ; the array's precharge row, measured by deck array",
-          f"vclkl clk_l 0 {pwl(0.0, [ramp(T0, True, EDGE_PIN), ramp(T0 + HIGH, False, EDGE_PIN)])}",
+          f"vclkl clk_l 0 {pwl(0.0, [ramp(T0, True, EDGE_PIN), ramp(T0 + HIGH_T, False, EDGE_PIN)])}",
           f"rclk clk_l clk {RPIN:g}",
           f"vrbl rbl 0 {pwl(VDD, [ramp(t_rbl, False, full_edge(rbl_edge))])}",
           "vvdd vdd 0 {vdd}", "vvddpt vddpt 0 {vdd}", "vvddpd vddpd 0 {vdd}", "vvddps vddps 0 {vdd}",
@@ -243,7 +246,7 @@ def deck_timing(c_pre_ff, rbl_edge):
           "meas tran qpw integ i(vvddpt) from=tpre to=twle", "let qpw = -qpw",
           f"meas tran qsae integ i(vvddpt) from={t_rbl - 0.5 * full_edge(rbl_edge):.6e} to={t_rbl + 3e-9:.6e}",
           "let qsae = -qsae"]
-    l += quiescent("vvddpt", "iq")
+    l += quiescent("vvddpt", "iq", t_end)
     l += [f"let e_prewle_pj = (qpw - iq*(twle - tpre))*{VDD}*1e12",
           f"let e_sae_pj = (qsae - iq*{3e-9 + 0.5 * full_edge(rbl_edge):.6e})*{VDD}*1e12",
           f"let e_accept_pj = (qall - iq*{t2 - t1:.6e})*{VDD}*1e12 - e_prewle_pj - e_sae_pj",
@@ -290,7 +293,7 @@ def deck_sense(split1, split0, sae_edge):
           "let t_sense1_ns = (ts1 - tsae)*1e9", "let t_sense0_ns = (ts0 - tsae)*1e9",
           "let s_rise_ns = (ts1b - ts1a)*1e9", "let s_fall_ns = (ts0b - ts0a)*1e9",
           "print t_sense1_ns t_sense0_ns s_rise_ns s_fall_ns"]
-    l += charge("vvddps", T0 - 1e-9, t_end, "qsa") + quiescent("vvddps", "iq")
+    l += charge("vvddps", T0 - 1e-9, t_end, "qsa") + quiescent("vvddps", "iq", t_end)
     l += [f"let e_sense_pj = 8*(qsa - iq*{t_end - T0 + 1e-9:.6e})*{VDD}*1e12", "print e_sense_pj", ".endc"]
     return run("sense", l, ["t_sense1_ns", "t_sense0_ns", "s_rise_ns", "s_fall_ns", "e_sense_pj"])
 
@@ -298,11 +301,12 @@ def deck_sense(split1, split0, sae_edge):
 # ---------------------------------------------------------------------------------------------------
 # qdrv: SA output -> Q into 10 fF, both polarities
 def deck_q(s_rise, s_fall):
-    t_end = T0 + 6e-9
+    t0 = T0 + 6e-9              # the idle registers of certa_io settle from uic for longer at slow
+    t_end = t0 + 6e-9
     l = ["* certa_io with the registers idle; s0 rises and s1 falls, every Q into 10 fF",
          f"xio 0 0 {BUS['a']} {BUS['d']} {BUS['ar']} {BUS['dr']} {BUS['s']} {BUS['q']} pwr_on vddpq vdd 0 certa_io",
-         f"vs0 s0 0 {pwl(0.0, [ramp(T0, True, full_edge(s_rise))])}",
-         f"vs1 s1 0 {pwl(VDD, [ramp(T0, False, full_edge(s_fall))])}",
+         f"vs0 s0 0 {pwl(0.0, [ramp(t0, True, full_edge(s_rise))])}",
+         f"vs1 s1 0 {pwl(VDD, [ramp(t0, False, full_edge(s_fall))])}",
          "vvdd vdd 0 {vdd}", "vvddpq vddpq 0 {vdd}", "vpwr pwr_on 0 {vdd}"]
     l += [f"vs{i} s{i} 0 0" for i in range(2, 16)]
     l += [f"va{i} a{i} 0 0" for i in range(4)] + [f"vd{i} d{i} 0 0" for i in range(16)]
@@ -313,8 +317,8 @@ def deck_q(s_rise, s_fall):
           f"meas tran tq0 when v(q0)={VH} rise=1", f"meas tran tq1 when v(q1)={VH} fall=1",
           "let t_q_rise_ns = (tq0 - ts0)*1e9", "let t_q_fall_ns = (tq1 - ts1)*1e9",
           "print t_q_rise_ns t_q_fall_ns"]
-    l += charge("vvddpq", T0 - 1e-9, t_end, "qq") + quiescent("vvddpq", "iq")
-    l += [f"let e_q_pj = 8*(qq - iq*{t_end - T0 + 1e-9:.6e})*{VDD}*1e12", "print e_q_pj", ".endc"]
+    l += charge("vvddpq", t0 - 1e-9, t_end, "qq") + quiescent("vvddpq", "iq", t_end)
+    l += [f"let e_q_pj = 8*(qq - iq*{t_end - t0 + 1e-9:.6e})*{VDD}*1e12", "print e_q_pj", ".endc"]
     return run("qdrv", l, ["t_q_rise_ns", "t_q_fall_ns", "e_q_pj"])
 
 
@@ -349,8 +353,8 @@ def deck_pwrret():
 
 # ---------------------------------------------------------------------------------------------------
 # the reference: one read through certa_core (extracted array, periphery on transistors) from .ic
-def deck_ref():
-    t_end = T0 + 14e-9
+def deck_ref(t_model_ns):
+    t_end = T0 + (1.3 * t_model_ns + 1.0) * 1e-9   # past the last Q edge: stop time only, no figure
     core = core_text()
     with open(os.path.join(DIR, "certa_core.sp"), "w") as fh:
         fh.write("* certa_core, copied from spice/certa.sp by scripts/model_bench.py\n" + core + "\n")
@@ -427,7 +431,7 @@ def main():
         "i_array_na": ra["i_array_na"], "i_power_na": rp["i_power_na"],
     }
     m = run_model(params)
-    ref = deck_ref()
+    ref = deck_ref(m["t_access_ns"])
     for k, v in params.items():
         print(f"{k} = {v:.6g}")
     print(f"c_pre_ff = {a['c_pre_ff']:.4g}")
