@@ -75,7 +75,10 @@ Design review of the plan
      - medium
      - both are stage lines of the model's sum
      - the model's access sum holds both stages (rtl/certa_model.sv, ``t_access_ns``); the model bench
-       that sets them from stage simulations is not built yet (signoff/pending)
+       (scripts/model_bench.py) simulates each on its own in its timing deck and prints ``t_prewle_ns``
+       and ``t_sae_ns`` at every corner: at fast 0.339 and 0.278 ns of a 1.772 ns model access (35 %
+       together), and the model's sum lies within 0.4 % of the reference read there (`signoff sim
+       signoff/certa.toml model`, all five corners; the README gives every corner)
    * - R10: precharge and WL overlap on the falling edge
      - low
      - the non-overlap is measured at the WL: pre_n falls after an eight-stage delay of the access phase

@@ -199,3 +199,23 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    DESIGN_CONFIG=... FLOW_ROOT=... WORK_HOME=... NUM_CORES=1 route` in build/flow), with FLOW_VARIANT and
    MAKE_TRACKS or FASTROUTE_TCL set for each try; the final detailed-routing violation count was 0 in every
    try.
+
+## The model bench (scripts/model_bench.py)
+
+1. **The wle fixture of deck array ran the wrong way.** Its ideal ramp fell at T0, so through the two
+   inverters wle rose at once from the uic start and fell at T0; the decoder delay was measured from
+   that settling start and still looked plausible (t_wl_ns 1.06 ns at slow). Seen in the deck's
+   end: the precharge drew 388 uA at typical against a WL left high. Fix: the ramp rises at T0; the
+   precharge's current at the deck's end is 83 nA (`signoff sim signoff/certa.toml model --corner
+   typical`).
+2. **Quiescent currents taken just after the uic start held settling currents** (e_leak_pj 65 pJ and
+   e_split_pj -4.1 pJ at slow). Fix: each deck's quiescent current is its mean over its last
+   nanosecond, after the cycle's events; typical then gave e_read_pj 1.03-1.08 pJ against the energy
+   bench's 0.999 pJ.
+3. **The reference from an operating point cost 150 CPU-seconds at slow.** ngspice needed about 340
+   Newton iterations (gmin stepping) in each operating point. From .ic with uic the same read took
+   31-37 s; the largest step then moved the access 7.600 / 7.608 / 7.650 ns at 10 / 20 / 50 ps (7.910 ns
+   from the operating point at 100 ps). Taken: uic, 50 ps (0.7 % over 10 ps), in every deck of the bench.
+4. **e_q_pj read 0.66 pJ at slow, six times typical:** certa_io's idle registers were still settling
+   from uic inside the Q deck's charge window. Fix: that deck's edges start 6 ns later; slow gave
+   0.110 pJ.
