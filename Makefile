@@ -4,6 +4,7 @@
 #   make test       CI's command: signoff run on every configuration in signoff/, then signoff/pending
 #   make bench-NAME one bench at typical while working (CORNER=slow to change the corner)
 #   make crossings  readwrite on the extracted array at two crossings of the ranges (outside CI; doc/crossings.md)
+#   make plots      the datasheet's plots (doc/datasheet_*.png) from their bench runs (outside CI; doc/datasheet.md)
 
 PYTHON ?= python3
 PYTHON_GDS ?= .venv/bin/python
@@ -14,7 +15,7 @@ BENCHES := readwrite pattern wakeup brownout energy retention
 
 include mk/ctrl.mk
 
-.PHONY: all build tables benches gds layout-png demo test crossings clean
+.PHONY: all build tables benches gds layout-png demo test crossings plots plots-env clean
 all: build
 build: tables spice/certa_array.sp benches ctrl gds
 
@@ -58,6 +59,51 @@ test: build
 crossings: build
 	signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32 --out build/crossings/ss_1v32_0c
 	signoff sim signoff/certa.toml readwrite --corner fast --at vdd=0.9 --out build/crossings/ff_0v9_70c
+
+# The datasheet's plots (doc/datasheet.md), outside CI: each a bench run into build/plots/NAME (its decks
+# write their waveforms there with wrdata), then scripts/plot_datasheet.py. matplotlib comes, pinned, from
+# PyPI into the project's .venv (the one .ci/run makes for gdstk). Each step runs at most two simulations at
+# once (the slow runs on the extracted array take about 8 CPU-minutes each): run it without -j.
+MATPLOTLIB_VERSION := 3.11.2
+PLOT_RUNS := build/plots/access.done build/plots/rsnm.done build/plots/retention.done
+PLOT_DEPS := $(wildcard spice/*.sp) signoff/certa.toml build/gds/certa_array.gds build/ctrl/certa_ctrl.vvp
+
+plots-env:
+	@[ -x .venv/bin/pip ] || python3 -m venv .venv
+	@.venv/bin/python -c "import matplotlib, sys; sys.exit(matplotlib.__version__ != '$(MATPLOTLIB_VERSION)')" 2>/dev/null || \
+	  .venv/bin/pip install --quiet --disable-pip-version-check "matplotlib==$(MATPLOTLIB_VERSION)"
+
+$(PLOT_RUNS): | build
+plots: plots-env $(PLOT_RUNS)
+	.venv/bin/python scripts/plot_datasheet.py --runs build/plots --out doc
+
+# a read and the wake-up at slow on the extracted array, two runs at once
+build/plots/access.done: $(PLOT_DEPS) benches/readwrite.sp benches/wakeup.sp
+	@mkdir -p $(@D); rm -f $@
+	signoff sim signoff/certa.toml readwrite --corner slow --out build/plots/readwrite_slow & p1=$$!; \
+	signoff sim signoff/certa.toml wakeup --corner slow --out build/plots/wakeup_slow & p2=$$!; \
+	wait $$p1; s1=$$?; wait $$p2; s2=$$?; [ $$s1 -eq 0 ] && [ $$s2 -eq 0 ]
+	touch $@
+
+# the read butterfly at fast, 0.9 V: the nominal cell, and 50 mismatch samples (the row's seeds)
+build/plots/rsnm.done: $(PLOT_DEPS) benches/rsnm.sp
+	@mkdir -p $(@D); rm -f $@
+	signoff sim signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 0 --out build/plots/rsnm_fast_nominal
+	signoff sim signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 50 -j 2 --out build/plots/rsnm_fast_50
+	touch $@
+
+# retention current from 0 to 70 C at typical and fast, one run at a time at each corner (-j 1: a sweep
+# otherwise takes every core), two at once.
+# At fast from 50 C up the figure is over the 50 nA of the retention_current row, which the limits set at
+# typical, 27 C (the stretch row holds fast at 250 nA), so `signoff sim` exits 1 there whether or not a
+# simulation failed; the plot script refuses a run with a missing figure or an ngspice error line.
+TEMPS := 0,10,20,30,40,50,60,70
+build/plots/retention.done: $(PLOT_DEPS) benches/retention.sp
+	@mkdir -p $(@D); rm -f $@
+	signoff sim signoff/certa.toml retention --corner typical --at temp=$(TEMPS) -j 1 --out build/plots/retention_typical & p1=$$!; \
+	signoff sim signoff/certa.toml retention --corner fast --at temp=$(TEMPS) -j 1 --out build/plots/retention_fast & p2=$$!; \
+	wait $$p1; s1=$$?; wait $$p2; [ $$s1 -eq 0 ]
+	touch $@
 
 bench-%: build
 	signoff sim signoff/certa.toml $* --corner $(CORNER)

@@ -83,6 +83,7 @@ class Bench:
         self.check_cells = False                        # count wrong bits at every storage node at the stop time
         self.xtrtol = None                              # time-point control looser than ngspice's for XSPICE (above)
         self.reltol = 1e-4                              # the kit's setting for SG13G2 MOS runs (the kit notes, ngspice)
+        self.wrdata = []                                # vectors written to <name>.txt in the run folder (the datasheet's plots)
 
     def pin(self, name, t, level):
         self.events[name].append((t, level))
@@ -182,6 +183,8 @@ class Bench:
         if self.xtrtol:
             o.append(f"set xtrtol={self.xtrtol}")
         o.append(f"tran 1n {ns(self.stop)} 0 {ns(MAXSTEP) if self.xtrtol else '5n'} uic")
+        if self.wrdata:
+            o += ["set wr_singlescale", "set wr_vecnames", f"wrdata {self.name}.txt " + " ".join(self.wrdata)]
         o.append("let errors = 0")
         tacc = []
         for j, (k, exp, qprev) in enumerate(self.reads):
@@ -248,6 +251,8 @@ def readwrite():
     # of it at every corner, so the run ends 10 ns after that edge (no idle rising edge after it)
     b.stop = tf(k + 3) + 10e-9
     b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})"]
+    b.wrdata = ["v(clk)", f"v(xm.xcore.wl{FAR})", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})", "v(xm.xcore.sae)",
+                "v(xm.xcore.pre_n)", f"v(q{N - 1})", "v(vdd)"]
     text, tacc = b.text()
     # access: the slower of the two reads; non-overlap of WL and precharge at the WL (design review R10)
     ctl = vec_max("t_access_ns", tacc) + ["print t_access_ns"]
@@ -331,6 +336,7 @@ def wakeup():
                 "bforce force 0 v=v(xm.vddp)*v(force_l)",
                 "rforce force xm.xcore.xtim.xacc.s 2k"]
     b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(xm.vmax)", "v(por_n)"]
+    b.wrdata = ["v(vdd)", "v(vret)", "v(xm.vddp)", "v(xm.vdda)", "v(xm.vmax)", "v(por_n)", "v(ready)", f"v(q{N - 1})", "v(q0)"]
     text, tacc = b.text()
     j = len(b.reads) - 1                           # index of the read after wake
     # wake-up runs from POR_N crossing half of VDD at the pin to the first CORRECT read of kept data

@@ -38,11 +38,15 @@ rb nb xc.qb 1e15
 .control
 set num_threads=1
 dc vs -0.75 0.75 0.0025
+set wr_singlescale
+set wr_vecnames
+wrdata {fig}_a.txt v(xc.q) v(xc.qb)
 let va = (v(xc.q) + v(xc.qb))/sqrt(2)
 let na = length(va)
 alter ra = 1e15
 alter rb = 1e-3
 dc vs -0.75 0.75 0.0025
+wrdata {fig}_b.txt v(xc.q) v(xc.qb)
 let vb = (v(xc.q) + v(xc.qb))/sqrt(2)
 if (length(vb) = 601) & (dc1.na = 601)
   let d = dc1.va - vb

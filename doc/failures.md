@@ -156,3 +156,21 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    array but gained only 1.1-1.2x, and was not taken either.
 6. **bl_split took 2.3 CPU-minutes a corner** with a 2 ps print step; 5 ps took 2.7 times less and moved
    t_split_ns by under 0.3 % (`signoff sim signoff/array.toml bl_split`).
+
+## Datasheet plots (make plots, scripts/plot_datasheet.py)
+
+1. **One mismatch sample for the butterfly was refused.** `signoff sim signoff/certa.toml rsnm --corner fast
+   --at vdd=0.9 --samples 1` stopped with "--samples 0, or 2 or more". `--samples 0` runs the deck once
+   without mismatch (both lobes 138.27 mV at fast, 0.9 V). Fix: the plot takes the nominal cell from
+   `--samples 0` and the worst of the row's 50 samples from `--samples 50`, and says which.
+2. **The first read plot hid its traces.** With six traces on one axis the legend and the access arrow's label
+   covered bl15 and sae, and the one-line title was cut at 6 inches. Fix: the legend beside the axis and a
+   two-line title.
+3. **The temperature sweep of the retention bench exited 1 with every run good.** `signoff sim
+   signoff/certa.toml retention --corner typical,fast --at temp=0,10,20,30,40,50,60,70 -j 2` holds every
+   corner named to every row of the bench, so the typical-only `retention_current` row (at most 50 nA)
+   read as missed at fast from 50 C up (58.2, 87.6 and 130.1 nA), and the exit status could not tell that
+   from a failed simulation. Fix: `make plots` runs the two corners as two commands; the typical one must
+   exit 0, and the plot script refuses a run whose log lacks a figure or holds an ngspice error line.
+   Without `-j`, each of those two sweeps ran its eight temperatures at once (16 simulations on 8 cores,
+   630 s of wall time for the whole `make plots`); each now takes `-j 1`, two simulations at once.
