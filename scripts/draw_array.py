@@ -27,8 +27,10 @@ CW = 2.98     # cell width: NWell 0.31 past the outer PMOS pads at +-1.18 (NW.c)
 CH = 2.54     # cell height: WL edge to vdda edge, see the y levels below
 TW = 0.70     # tap column: substrate tie with pSD 0.24 from the neighbours' N+ Activ (pSD.d), two Metal2 lines
 PH = 2.30     # precharge row height: vddp n-well 1.90 above the cells' n-well (NW.b1 1.80) and 0.31 around P+ (NW.c)
-# Tap columns sit after columns 3 and 11: every device lies within 15 um of a tie (LU.a, LU.b 20 um)
-TAPS_AFTER = (3, 11)
+# Tap columns sit after columns 3, 11 and 15: every device lies within 15 um of a tie (LU.a, LU.b 20 um).
+# The third also shields the replica's rbl from blb15 with its vss and vdda lines: beside blb15, rbl fell
+# on every read and coupled 5.72 fF into it (0.28 V off blb15's high side at slow); shielded, 0.16 fF.
+TAPS_AFTER = (3, 11, 15)
 
 
 def snap(v):

@@ -15,8 +15,8 @@ xio clk en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ar0
 xdec ar0 ar1 ar2 ar3 wle ready wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp vdd vss certa_rowdec
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl pre_n vdda vddp vss certa_array
 * Wire loads of the long nets outside the array (the array's own wiring comes from its extraction).
-* Floorplan: the drawn array is 17 columns of 2.98 um (16 and the replica column, the farthest) and two
-* 0.70 um tap columns, 52.1 um wide, and 16 rows of 2.54 um plus a 2.30 um precharge row, 42.9 um tall;
+* Floorplan: the drawn array is 17 columns of 2.98 um (16 and the replica column, the farthest) and three
+* 0.70 um tap columns (the third between column 15 and the replica), 52.8 um wide, and 16 rows of 2.54 um plus a 2.30 um precharge row, 42.9 um tall;
 * the row decoder runs up its column-0 side, the SAs, write drivers, registers and Q drivers sit below it
 * at the column pitch, and certa_timing in the corner between. Wire: 0.24 fF/um, a Metal2 line between
 * neighbours over dense Metal1, as the drawn bitlines extract (10.4 fF on 42.9 um, signoff/array.toml; the
