@@ -4,7 +4,7 @@ certa: design review table
 Each failing case that a review of certa found, with its severity, the fix in the design (or the reason
 for none) and the test or run that covers it. The cases come from three rounds: the design review of the
 plan (R1-R10), the second review of the plan (two cases), and the review of the first cut on transistors
-(C1-C6), whose repairs came with the drawn array. Each run is built to fail if its fix is taken out; that
+(C1-C8), whose repairs came with the drawn array. Each run is built to fail if its fix is taken out; that
 has been tried for second-review case 1 (the retention switch held open) and for planted faults 1-3
 (the faults check of ``signoff run``). Unless a ``signoff sim`` command is named, a run is a row of
 ``signoff run signoff/certa.toml`` or ``signoff run signoff/array.toml`` on the extracted array, and its
@@ -151,6 +151,24 @@ Review of the first cut
      - none: the POR_N pin rule is the first protection, and the cell holds across the dip (hold SNM at
        0.28 V: 80.7 mV at fast, 74.3 mV at sf, mean - 3 sigma of 50)
      - power bench, row ``power_collapse_retains``
+   * - C7: the replica bitline rbl beside blb15 (found in the datasheet's read plot)
+     - medium
+     - a third tap column between column 15 and the replica column (scripts/draw_array.py): its vss and
+       vdda lines shield rbl, which falls on every read; extracted coupling 5.72 fF before, 0.16 fF after.
+       Before it, blb15 fell 0.28 V on its high side before sae at slow (`signoff sim signoff/certa.toml
+       readwrite --corner slow`, waveforms of the datasheet's plot)
+     - ``signoff run signoff/array.toml`` (DRC, LVS, row ``bl_split``); readwrite prints ``split_mv``
+   * - C8: VMAX follows VDD down in an ordinary power-down (found in the datasheet's wake-up plot)
+     - low
+     - none: accepted and measured. While VDD ramps down through VRET the selector's assist PMOS (xsp3,
+       on while vdead is low) keeps VMAX on VDD until vdead trips, about a PMOS threshold lower; VMAX fell
+       to 0.356 V at 3.327 us in wakeup at slow before xsp2 took it back to VRET. The main switch's gate
+       then sits at VMAX and the switch leaks VDDA into VDD for that while: VDDA stayed within 4.7 mV of
+       VRET and no bit was lost (rows ``wake_data``, ``brownout_data``, ``power_collapse_retains``). A
+       comparator of VDD against VRET would remove the dead band; the architecture's selector (two
+       cross-coupled PMOS) has it by construction
+     - wakeup bench (`signoff sim signoff/certa.toml wakeup --corner slow`, the datasheet's wake-up plot);
+       rows ``wake_data`` and ``brownout_data``
    * - Twin SNM decks (rsnm and hsnm, one 85-line lobe search written twice)
      - low
      - both decks generated from one source, scripts/gen_block_benches.py; the decks differ from the

@@ -103,6 +103,14 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    sae would fire early. Fix: rwl's route from the decoder to the replica column is a dummy WL, loaded in
    certa_core by 29 fF (the drawn WL's wiring and 29 gates).
 
+6. **The replica bitline coupled into blb15.** The replica column sat beside column 15 with rbl 0.38 um
+   from blb15; rbl falls on every read, and the extraction gave 5.72 fF between them (0.15 fF between bl15
+   and blb15). At slow blb15, the high side of a 0 read, fell 0.28 V before sae (the datasheet's read plot,
+   `signoff sim signoff/certa.toml readwrite --corner slow`). No row failed (split 629 mV), but it would
+   take most of the 100 mV the SA is sized for once the split is cut (review case C5). Fix: a third tap
+   column between column 15 and the replica; its vss and vdda lines shield rbl (0.16 fF), the array is
+   52.76 um wide, and `signoff run signoff/array.toml` passes DRC and LVS.
+
 ## Planted faults
 
 1. **Fault 1 (main switch driver on VDD) leaves the retention current row met.** On a patched copy,
