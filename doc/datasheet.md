@@ -1,10 +1,9 @@
 # certa — datasheet
 
 16-word x 16-bit single-port SRAM hard macro with retention power gating, IHP SG13G2, sg13_lv MOS only.
-For the designer who places certa on a passive UHF RFID pressure tag. Status: the macro is not signed off.
-Its sign-off run gives `SIGNOFF OPEN certa` (every row that failed is a part not built yet: the model, the
-controller's logic bench and its flow; they stand in signoff/pending) and `SIGNOFF PASS array` for the drawn
-array. Rows marked `TBD-FINAL` are being built and are filled in from the final run.
+For the designer who places certa on a passive UHF RFID pressure tag. Status: the final clean-clone CI
+run (README, Results) gave `SIGNOFF PASS array` for the drawn array and `SIGNOFF PASS certa` for the macro,
+with signoff/pending empty.
 
 ## 1. Function
 
@@ -149,7 +148,7 @@ stands in the column its limit reads against.
 | Kept data after a VDD collapse mid-read | PD = 0, POR_N asserting at 0.85 V | | 0 | 0 | wrong bits | project row 0 | extracted | CI, `brownout_data`, typical and fast |
 | Read energy | 0.9 V, alternating reads of two complementary words, both rails | | 0.999 | | pJ per read | <= 2 at typical | extracted | CI, `read_energy`, typical |
 | WL/precharge non-overlap | at the farthest WL, both edges of an access | 0.474 (fast) | | 0.938 (the greatest of the other four) | ns | project row >= 0.2 | extracted | CI, `wl_precharge_gap`, all five corners |
-| Bitline split at sae | farthest column, second read (readwrite's `split_mv`) | | | 629 (slow) | mV | (the SA is sized for 100 mV) | extracted | `make plots`: `signoff sim signoff/certa.toml readwrite --corner slow --out build/plots/readwrite_slow` (figure 1) |
+| Bitline split at sae | farthest column, second read (readwrite's `split_mv`) | | | 881 (slow) | mV | (the SA is sized for 100 mV) | extracted | `make plots`: `signoff sim signoff/certa.toml readwrite --corner slow --out build/plots/readwrite_slow` (figure 1) |
 | VDDA following a 50 mV step of VRET in retention | VDD 0 V | | | 0.55 (fast) | mV | project row <= 10 | extracted | CI, `vdda_follows_vret`, all five corners |
 | VRET minus VDDA after VDD collapses with the enables at 1 | power block alone, no POR_N | | | 0.040 (fast) | mV | project row <= 10 | schematic (power block) | CI, `power_collapse_retains`, all five corners |
 | VDDA dip during a write of 16 columns | power block alone | | | 21.1 (fs) | mV | project row <= 30 | schematic (power block) | CI, `vdda_write_dip`, all five corners |
@@ -157,8 +156,8 @@ stands in the column its limit reads against.
 | SA input offset, sigma of 50 | | 13.29 (slow) | 13.93 | 14.37 (fast) | mV | project row <= 16.7 | schematic (SA) | CI, `sa_offset`, typical, slow, fast |
 | Array bitline split time | far WL at half VDD to 100 mV at the farthest column | 0.038 (fast) | 0.275 | 0.471 (slow) | ns | array row <= 1 | extracted (array alone) | CI, `signoff run signoff/array.toml`, `bl_split`, typical, slow, fast |
 | Array area | 52.06 x 42.94 um: 16 x 16 cells, replica column, precharge row, tap columns | | 2294.5 | | um2 | architecture target 2,500 | layout | CI, `signoff run signoff/array.toml`, `certa_array.area_um2` |
-| Retention current against temperature, typical | VDD 0 V, VRET 0.7 V, 0-70 C in steps of 10 C | 1.04 (0 C) | | 19.5 (70 C) | nA | (the limit is set at 27 C) | extracted | `make plots`: `signoff sim signoff/certa.toml retention --corner typical --at temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_typical` (figure 4) |
-| Retention current against temperature, fast | the same at ff | 6.18 (0 C) | | 130.1 (70 C) | nA | (the stretch limit is set at 70 C) | extracted | `make plots`: `signoff sim signoff/certa.toml retention --corner fast --at temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_fast` (figure 4) |
+| Retention current against temperature, typical | VDD 0 V, VRET 0.7 V, 0-70 C in steps of 10 C | 1.08 (0 C) | | 19.5 (70 C) | nA | (the limit is set at 27 C) | extracted | `make plots`: `signoff sim signoff/certa.toml retention --corner typical --at temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_typical` (figure 4) |
+| Retention current against temperature, fast | the same at ff | 6.25 (0 C) | | 130 (70 C) | nA | (the stretch limit is set at 70 C) | extracted | `make plots`: `signoff sim signoff/certa.toml retention --corner fast --at temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_fast` (figure 4) |
 | Read static noise margin, one cell | fast, 0.9 V, no mismatch | | 138.3 | | mV | | schematic (bitcell) | `make plots`: `signoff sim signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 0 --out build/plots/rsnm_fast_nominal` (figure 2) |
 | Model: access time against the transistors | absolute error, at each corner | TBD-FINAL | TBD-FINAL | TBD-FINAL | % | <= 15 at every corner | model | `model_access` (`model.access_err_pct`): TBD-FINAL |
 | Model: access time | | TBD-FINAL | TBD-FINAL | TBD-FINAL | ns | | model | `model.t_access_ns`: TBD-FINAL |
@@ -184,13 +183,12 @@ are of the committed decks, whose `wrdata` lines write the waveforms into each r
 **Figure 1.** The second read of readwrite at slow (ss, 0.9 V, 0 C) on the extracted array: word 15 reads
 0x5A5A after 0xA5A5, so q15 falls. CLK at the pin, the farthest WL (wl15), the farthest column's bitlines
 (bl15, blb15), sae and q15. Run: `signoff sim signoff/certa.toml readwrite --corner slow --out
-build/plots/readwrite_slow` (access 7.228 ns, the slower of the two reads; this read 7.22 ns; split at sae
-629 mV; WL/precharge gap 0.626 ns; 0 wrong bits). The bitlines swing far past the 100 mV the SA is sized
-for: the split reaches 100 mV 4.42 ns after the CLK edge and sae crosses half of VDD at 5.97 ns, 1.55 ns
+build/plots/readwrite_slow` (access 7.413 ns, the slower of the two reads; this read 6.99 ns; split at sae
+881 mV; WL/precharge gap 0.622 ns; 0 wrong bits). The bitlines swing far past the 100 mV the SA is sized
+for: the split reaches 100 mV 4.36 ns after the CLK edge and sae crosses half of VDD at 6.07 ns, 1.70 ns
 later, while the WL stays high for the whole phase (design review, case C5). blb15, the high side here,
-falls by 0.28 V before sae fires, while bl15 discharges; the extraction puts 5.72 fF between blb15 and rbl,
-the replica column's bitline beside column 15, against 0.15 fF between bl15 and blb15. rbl is not among
-the plotted nets, so its part in that fall is not shown here.
+falls by 24 mV before sae fires. Before the third tap column shielded the replica's bitline rbl from blb15
+(design review, case C7), the same run showed a 0.28 V fall there, from 5.72 fF of coupling.
 
 ![Figure 2: the read butterfly at fast, 0.9 V](datasheet_butterfly_fast.png)
 
@@ -212,8 +210,8 @@ the read of word 15, written before the power-down. Top: the rails; bottom: POR_
 POR_N release to the first correct read. Run: `signoff sim signoff/certa.toml wakeup --corner slow --out
 build/plots/wakeup_slow` (wake-up 1.757 us, READY first high on edge 7, 0 wrong bits in the read and in all
 256 storage nodes). As VDD ramps down over 100 ns (3.26-3.36 us), VMAX follows it below VRET, to 0.356 V
-at 3.327 us, and is back at VRET by 3.36 us, as VDD reaches 0; VDDA stays within 4.7 mV of VRET (0.6953 V
-least) and no kept bit is lost.
+at 3.327 us, and is back at VRET by 3.36 us, as VDD reaches 0 (design review, case C8); VDDA stays within
+4.7 mV of VRET (0.6953 V least) and no kept bit is lost.
 
 ![Figure 4: retention current against temperature](datasheet_retention_temp.png)
 
@@ -221,8 +219,8 @@ least) and no kept bit is lost.
 0.7 V, at typical (tt) and fast (ff) from 0 to 70 C on the extracted array; the crosses are VDD's share.
 Runs: `signoff sim signoff/certa.toml retention --corner typical --at temp=0,10,20,30,40,50,60,70 -j 1
 --out build/plots/retention_typical` and the same with `--corner fast --out build/plots/retention_fast`. Typical:
-1.04 nA at 0 C, 2.13 nA at 20 C, 3.24 nA at 30 C (CI's 2.85 nA at 27 C lies between), 19.5 nA at 70 C.
-Fast: 6.18 nA at 0 C to 130.1 nA at 70 C, the figure of the stretch row in CI. VDD's share stays under
+1.08 nA at 0 C, 2.18 nA at 20 C, 3.30 nA at 30 C (CI's figure at 27 C lies between), 19.5 nA at 70 C.
+Fast: 6.25 nA at 0 C to 130 nA at 70 C, the figure of the stretch row in CI. VDD's share stays under
 4 nA. The 50 nA limit is set at typical, 27 C, and the 250 nA stretch limit at fast, 70 C; at fast the
 current passes 50 nA between 40 C (38.0 nA) and 50 C (58.2 nA), where no row of the specification
 applies.
@@ -230,7 +228,8 @@ applies.
 ![Figure 5: the drawn array](certa_array_layout.png)
 
 **Figure 5.** The drawn array (scripts/draw_array.py): 16 x 16 bitcells of 2.98 x 2.54 um, the replica
-column (the farthest from the decoder), the precharge and equalise row, and tap columns; 52.06 x 42.94 um.
+column (the farthest from the decoder), the precharge and equalise row, and three tap columns, the third
+between column 15 and the replica column; 52.76 x 42.94 um.
 Made by `make layout-png` (KLayout, scripts/plot_layout.py) from build/gds/certa_array.gds. DRC 0 errors
 and LVS matched in CI (`signoff run signoff/array.toml`).
 
@@ -241,15 +240,27 @@ the faults check of `signoff run` requires the named check to fail on that copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | row `power_collapse_retains` (486.9 mV at typical, at most 10); the retention current row holds (4.45 nA), because the array then sits on the dead rail (Design failures, planted faults) |
+| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | row `power_collapse_retains` (486.9 mV at typical, at most 10), and, in a second entry, the model's row `model_retention`: the model bench holds the power block in its retention state and its main switch then conducts from VDDA into the dead VDD (186.8 uA at typical, at most 50 nA). The macro's retention current row holds (4.45 nA), because the array then sits on the dead rail (Design failures, planted faults) |
 | 2: bitcell access 0.9 um, twice the pull-down | tests/faults/access_wider_than_pulldown.patch | row `read_snm` |
 | 3: equalise PMOS gate left off pre_n (scripts/draw_array.py) | tests/faults/equalise_gate.patch | LVS of signoff/array.toml (pre_n lacks 16 gates) |
-| 4: wait counter one cycle short | not built | waits for the logic bench (signoff/pending) |
+| 4: wait counter one cycle short | tests/faults/wait_counter_short.patch | row `logic_bench`: READY is first seen at edge 6 (failures = 2 on a patched copy, `sh benches/logic.sh`); the ngspice controller bench's row `ctrl_ready_edge` (at most 7) does not see it |
 
 ## 9. Open items
 
-signoff/pending lists what is open: the behavioural model and its comparison with the extracted array
-(specification, "The behavioural model"; design review, R9), the controller's self-checking bench and
-reset test in Icarus, the controller through the kit's stock OpenROAD flow, and planted fault 4. The
-sense amplifier resolves in 0.60 ns mean at slow against a 0.5 ns design target (Design failures,
-certa_sa); access is not at risk.
+signoff/pending is empty. Known limits that no row judges: the bitlines swing far past the split the SA
+needs on every read (design review, case C5), VMAX follows VDD down while VDD ramps through VRET in a
+power-down (case C8: VDDA stays within 4.7 mV of VRET), and the sense amplifier resolves in 0.60 ns mean
+at slow against a 0.5 ns design target (Design failures, certa_sa); access is not at risk.
+
+## 10. The behavioural model, for the tag's simulation
+
+rtl/certa_model.sv (module `certa_model`) has the macro's pins, with VDD and VRET as real voltages, and
+holds the controller's own RTL (rtl/certa_ctrl.sv). It accepts accesses as the macro does, gives Q the
+model's access time after the edge, holds Q until READY falls and keeps it at 0 while READY = 0, and turns
+every stored word unknown if the array's supply falls under 0.3 V (VDD cut while VRET is gone). Its
+figures (stage delays, read energy per stage, retention currents) are plusargs (`+t_wl_ns=0.85` and so on);
+without them it takes the architecture's slow budget. The model bench (scripts/model_bench.py) writes one
+set for each corner, from block simulations, into its run folder as model_params.txt: pass that file's
+lines to `vvp` to simulate the tag at that corner. It compiles with `iverilog -g2012 rtl/certa_model.sv
+rtl/certa_ctrl.sv` and the tag's own bench.
+
