@@ -6,7 +6,10 @@ and keeps its data on a 0.7 V retention rail (VRET, from the tag's storage capac
 retention power gating. A PMOS header cuts the periphery, and a PMOS switch pair moves the array supply
 from VDD to VRET. A SystemVerilog controller wakes it from the tag's power-on reset in seven 4 MHz
 cycles. Every block is on transistors; the bitcell array, its replica column and its precharge row are
-drawn with gdstk, and every bench that holds the array simulates its extraction.
+drawn with gdstk, and every bench that holds the array simulates its extraction. A real-number SystemVerilog
+model around the controller's own RTL takes its figures from block simulations of each read stage at every
+corner, the controller has a self-checking Icarus bench and a reset test and goes through the kit's stock
+OpenROAD flow, and doc/datasheet.md is the user guide.
 
 ```
  VDD ──┬───────────────────┬─────────────────────────────────────────┐
@@ -24,34 +27,39 @@ drawn with gdstk, and every bench that holds the array simulates its extraction.
 
 ## Results
 
-All figures are from one clean-clone `.ci/run` (8 cores, 2026-12-23, `env HOME=$(mktemp -d) CI=true bash .ci/run`), which runs `signoff run` on
-signoff/array.toml and signoff/certa.toml. "Extracted" means the bench simulated the drawn array's
-capacitance-only extraction with the other blocks as schematics; "schematic" means the bench holds no
-array (a bitcell, a block). The verdicts were `SIGNOFF PASS array` and `SIGNOFF OPEN certa`: every item
-that failed in certa is a row of the model, the logic bench or the flow, which are not built yet and stand
-in signoff/pending, so the macro is not signed off.
+All figures are from one clean-clone `.ci/run` of commit da23457 (8 cores, 2026-12-23, `env HOME=$(mktemp -d)
+CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml and signoff/certa.toml. The
+verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF PASS certa`**, and signoff/pending is empty. Sources:
+"extracted" means the bench simulated the drawn array's capacitance-only extraction with the other blocks
+as their transistor schematics; "schematic" means the bench holds no array (a bitcell, a block);
+"model" means the real-number model rtl/certa_model.sv, whose figures come from the model bench's block
+simulations at that corner; "logic" and "flow" are the Icarus benches and the OpenROAD flow.
 
 | # | Row (locked) | Limit | Figure | Corner | Source |
 |---|---|---|---|---|---|
 | - | function_far: farthest word, both polarities | 0 wrong bits | 0 at every corner | all five | extracted |
 | - | function_pattern: 16-word pattern | 0 wrong bits | 0 | typical | extracted |
-| 1 | read_access | <= 40 ns | 7.228 ns (typical 4.880, fast 1.592, sf 5.057, fs 4.766) | slow | extracted |
+| 1 | read_access | <= 40 ns | 7.413 ns (typical 4.977, fast 1.612, sf 5.088, fs 4.861) | slow | extracted |
 | 2 | read_snm, mean - 3 sigma of 50 | >= 50 mV | 85.8 mV, worst of three (typical 128.4, slow 162.1) | fast at 0.9 V | schematic (bitcell) |
 | 3 | write_margin, mean - 3 sigma of 50 | >= 50 mV | 167.6 mV | slow | schematic (bitcell) |
 | 4 | hold_margin, mean - 3 sigma of 50 | >= 60 mV | 247.8 mV | fast, 0.7 V | schematic (bitcell) |
-| 5 | retention_current | <= 50 nA | 2.85 nA (VRET 2.54, VDD 0.31) | typical | extracted |
+| 5 | retention_current | <= 50 nA | 2.91 nA (VRET 2.60, VDD 0.31) | typical | extracted |
 | 6 | wake_up | <= 2 us | 1.757 us (READY first high on edge 7) | slow | extracted |
-| 7 | read_energy | <= 2 pJ | 0.999 pJ | typical | extracted |
+| 7 | read_energy | <= 2 pJ | 1.008 pJ | typical | extracted |
 | 8 | retention_current_fast (stretch) | <= 250 nA | 130.1 nA (VRET 126.3, VDD 3.8) | fast | extracted |
-| - | model_access | <= 15 % | no model yet | all | pending |
-| - | logic_bench, logic_reset | 0 | no logic bench yet | one run | pending |
-| - | flow_route, flow_slack_slow, flow_slack_fast | 0, >= 0 ns | no flow script yet | one run | pending |
+| 9 | model_access: the model's access against the read-path reference | <= 15 % | 4.32 % (typical 2.05, fast 0.38, sf 1.97, fs 1.37) | slow | model against extracted |
+| 10 | logic_bench: failed checks of the controller's self-checking bench | 0 | 0 (10 checks) | one run | logic |
+| 11 | logic_reset: unknown output bits after reset | 0 | 0 | one run | logic |
+| 12 | flow_route: routing violations | 0 | 0 | one run | flow |
+| 13 | flow_slack_slow, worst setup or hold, 5 % derate | >= 0 ns | 0.2735 ns (hold; setup 9.12 ns) | kit's slow Liberty (1.08 V, 125 C) | flow |
+| 14 | flow_slack_fast, worst setup or hold, 5 % derate | >= 0 ns | 0.0865 ns (hold; setup 9.63 ns) | kit's fast Liberty (1.32 V, -40 C) | flow |
 
 Project rows (signoff/certa.toml), same run:
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| wl_precharge_gap (R10) | >= 0.2 ns | 0.474 ns at fast (0.593-0.938 elsewhere) | all five | extracted |
+| model_retention: the model's retention current | <= 50 nA | 2.96 nA (array 2.66, power block 0.30) | typical | model |
+| wl_precharge_gap (R10) | >= 0.2 ns | 0.474 ns at fast (0.589-0.934 elsewhere) | all five | extracted |
 | wake_first_edge (R1) | <= 7 | 7 | slow | extracted |
 | wake_data (R3, R4, second review 2) | 0 bits | 0 (one port read and all 256 storage nodes) | all five | extracted |
 | brownout_data (R5) | 0 bits | 0 (one port read and all 256 storage nodes) | typical, fast | extracted |
@@ -63,61 +71,86 @@ Project rows (signoff/certa.toml), same run:
 | switch_break_before_make_on / _off | >= 1 ns | 1.61 / 1.80 ns at fast | all five | schematic (power block) |
 | sa_offset, sigma of 50 | <= 16.7 mV | 14.37 mV at fast (13.93 typical, 13.29 slow) | typical, slow, fast | schematic (SA) |
 
-The drawn array (signoff/array.toml, `SIGNOFF PASS array`): DRC 0 errors, LVS matched (1617 devices, 54
-ports), capacitance-only extraction. Area `certa_array.area_um2` = 2294.5 um2 (52.06 x 42.94 um; cell
-2.98 x 2.54 um; architecture target 2,500 um2), wiring `certa_array.wiring_fF` = 818.2 fF (a bitline about
-10.4 fF, a WL 19.1 fF). Its row bl_split, far WL at half VDD to a 100 mV split at the farthest column, at
-most 1 ns: 0.275 ns typical, 0.471 ns slow, 0.038 ns fast.
+The model at each corner (the model bench, `signoff sim signoff/certa.toml model`, the figures of the run
+above): the model's access time in its Icarus run against the reference read through certa_core on the
+extracted array, its read energy and its retention current.
+
+| Corner | Model access | Reference | Error | Model read energy | Model retention |
+|---|---|---|---|---|---|
+| typical | 5.204 ns | 5.313 ns | 2.05 % | 1.096 pJ | 2.96 nA |
+| slow | 7.491 ns | 7.829 ns | 4.32 % | 1.069 pJ | 0.093 nA |
+| fast | 1.806 ns | 1.813 ns | 0.38 % | 3.159 pJ | 157.9 nA |
+| sf | 5.344 ns | 5.452 ns | 1.97 % | 1.057 pJ | 0.645 nA |
+| fs | 5.099 ns | 5.170 ns | 1.37 % | 1.152 pJ | 51.6 nA |
+
+The model's sum is short of the reference everywhere: its stages are driven by ideal ramps with the edges
+measured one stage before, and each misses some of the overlap and coupling of the whole path. Its stages
+at slow (ns): edge to accept and registers 2.198, pre_n to wle 1.066, decoder and WL 1.224, bitline split
+(rwl to rbl) 0.910, rbl to sae 1.257, sense 0.459, Q into 10 fF 0.378 (design review R9's two stages are
+the second and the fifth). The reference's own read differs from readwrite's access (7.413 ns at slow):
+it starts from .ic with ideal supplies and READY, where readwrite reads through the power block's header
+after a wake.
+
+The drawn array (signoff/array.toml, `SIGNOFF PASS array`): DRC 0 errors, LVS matched, capacitance-only
+extraction. Area `certa_array.area_um2` = 2325.0 um2 (52.76 x 42.94 um; cell 2.98 x 2.54 um; three tap
+columns, the third between column 15 and the replica column, which shields the replica bitline from blb15;
+architecture target 2,500 um2), wiring `certa_array.wiring_fF` = 843.6 fF. Its row bl_split, far WL at half
+VDD to a 100 mV split at the farthest column, at most 1 ns: 0.285 ns typical, 0.487 ns slow, 0.043 ns fast.
+The bitline split at sae is 874-1230 mV (readwrite's `split_mv`), far above the 100 mV the SA is sized for
+(design review C5).
 
 ![The drawn array](doc/certa_array_layout.png)
 
-Access at slow through the repairs of the first cut's review (readwrite, `signoff sim signoff/certa.toml
-readwrite --corner slow`): 5.42 ns on the first cut's schematic; 5.89 ns with the pins through 7 kOhm and
-1 ns edges; 5.97 ns with the first wire-load estimate (0.15 fF/um) instead; 7.23 ns with both, the wire loads
-at the extracted bitlines' 0.24 fF/um and the extracted array. The bitline split at sae is 624-919 mV
-(readwrite prints `split_mv`), far above the 100 mV the SA is sized for (design review C5).
-
-Planted faults ([[fault]], each a patch applied by signoff to a copy; the faults check of the run above):
+Planted faults ([[fault]], each a patch applied by signoff to a copy; the faults check of the run above
+caught all four, with five entries):
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | row power_collapse_retains (486.9 mV at typical, at most 10); the retention current row holds (4.45 nA): see Design failures, planted faults |
-| 2: bitcell access 0.9 um, twice the pull-down | tests/faults/access_wider_than_pulldown.patch | row read_snm |
-| 3: equalise PMOS gate left off pre_n (scripts/draw_array.py) | tests/faults/equalise_gate.patch | LVS (pre_n lacks 16 gates) |
-| 4: wait counter one cycle short | not built (the logic bench) | pending |
+| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | row power_collapse_retains (420.1-536.8 mV at the five corners, at most 10); second entry: the model's row model_retention (186846 nA at typical, at most 50), the model bench's power block in its retention state conducting from VDDA into the dead VDD. The macro's own retention current row holds (4.45 nA): see Design failures, planted faults |
+| 2: bitcell access 0.9 um, twice the pull-down | tests/faults/access_wider_than_pulldown.patch | row read_snm (25.0 mV at fast, at least 50) |
+| 3: equalise PMOS gate left off pre_n (scripts/draw_array.py) | tests/faults/equalise_gate.patch | LVS of signoff/array.toml (pre_n lacks 16 gates) |
+| 4: wait counter one cycle short | tests/faults/wait_counter_short.patch | row logic_bench (2 failed checks: READY first seen at edge 6) |
+
+The datasheet, doc/datasheet.md, is the user guide: pins, timing, power states, the characteristics with
+the run behind each, and its plots (`make plots`).
 
 ## Run time
 
-CPU time of each whole-macro bench in that clean-clone run (the single-thread ngspice run's time from its
-deck to its log, eight runs going at once; `minutes` is signoff's time-out for one run), and the whole CI:
+CPU time of each bench in that clean-clone run, summed over its corners and samples (`python3
+scripts/run_times.py build/signoff/certa`: each run's time from its deck or command line to its log; every
+run is one single-thread process, eight going at once; `minutes` is signoff's time-out for one run):
 
-| Bench | Corners | CPU minutes per run | Sum | `minutes` |
+| Bench | Runs | CPU minutes per run | Sum | `minutes` |
 |---|---|---|---|---|
-| readwrite | five | 7.3-8.1 | 38.0 | 16 |
-| pattern | typical | 17.3 | 17.3 | 40 |
-| wakeup | five | 8.0-9.3 | 42.2 | 18 |
-| brownout | typical, fast | 7.5-8.0 | 15.4 | 18 |
-| energy | typical | 6.8 | 6.8 | 14 |
-| retention | five | 1.1-1.4 | 6.2 | 5 |
-| whole-macro benches | | | 126.0 | |
-| `.ci/run` in all (user + system, /usr/bin/time) | | | 145.0 | |
+| wakeup | 5 | 6.98-7.65 | 36.1 | 18 |
+| readwrite | 5 | 5.55-6.12 | 28.8 | 16 |
+| pattern | 1 | 14.22 | 14.2 | 40 |
+| brownout | 2 | 6.59-6.90 | 13.5 | 18 |
+| model (stage decks, reference, Icarus) | 5 | 1.63-1.85 | 8.6 | 8 |
+| saoff | 150 | 0.04-0.07 | 6.2 | |
+| energy | 1 | 5.83 | 5.8 | 14 |
+| retention | 5 | 0.93-0.98 | 4.8 | 5 |
+| power, ctrl | 5 each | 0.23-0.28 | 2.5 | |
+| flow (ORFS and two timing runs, one thread) | 1 | 0.96 | 1.0 | 3 |
+| rsnm, wm, hsnm, arrleak | 251 | 0.01-0.10 | 1.6 | |
+| logic (Icarus bench and reset test) | 1 | under 0.01 | 0.0 | |
+| all benches of signoff/certa.toml | 437 | | 123.1 | |
+| the faults check of signoff/certa.toml (four entries, rerunning their rows) | | | 92 s of wall time | |
+| `.ci/run` in all (user + system, /usr/bin/time) | | | 129.4 | |
 
-The budget is 150 CPU-minutes for the whole `.ci/run`, 20 for any one ngspice run and 25 minutes of wall
-time on 8 cores; the run took 20.7 minutes of wall time (`make test` 20.1). The first cut's run took 247
-CPU-minutes. The margin is small and the CPU time of one run is noisy: an earlier clean-clone run of this
-change, two inverters and two step settings apart, read 151.7 CPU-minutes.
-A later clean-clone run (commit 6b5cce9, which only shares the storage-node naming between the two deck
-generators) gave the same figures in every row and took 135.6 CPU-minutes and 19.5 minutes of wall time.
-The other benches of that run, summed over their corners and samples: saoff 7.4, rsnm 1.2, wm 0.5, hsnm
-0.4, ctrl 1.4, power 1.4 and arrleak 0.1 CPU-minutes; signoff/array.toml (DRC, LVS, extraction, bl_split
-at three corners, its fault) about 3.
+The budget is 150 CPU-minutes for the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8
+cores: the run took 129.4 CPU-minutes, its longest run 14.2, and 19.0 minutes of wall time (`make test`
+18.6). Of it, signoff/array.toml (DRC, LVS, extraction, bl_split at three corners, its fault) is about 2.5
+CPU-minutes (a separate `signoff run signoff/array.toml` of the same layout took 2.5). The first cut's run
+took 247 CPU-minutes.
 
 ## Set-up and the commands
 
 The project needs the sign-off command `signoff` (on this kind of machine in /usr/local/bin), ngspice 45
-with XSPICE d_cosim, Icarus Verilog 13 first on PATH, Python 3 with venv, make, and the IHP SG13G2 kit under
-$PDK_ROOT; gdstk 1.0.2 comes from PyPI into the project's .venv (`.ci/run` installs it), and the layout
-plot needs KLayout's Python module ($PYTHON_EXE). `signoff`'s last line is its verdict, and only
+with XSPICE d_cosim, Icarus Verilog 13 first on PATH, Yosys with read_slang, OpenROAD and
+OpenROAD-flow-scripts with its ihp-sg13g2 platform ($FLOW_HOME), Python 3 with venv, make, and the IHP
+SG13G2 kit under $PDK_ROOT; gdstk 1.0.2 comes from PyPI into the project's .venv (`.ci/run` installs it),
+`make plots` adds matplotlib 3.11.2 there, and the layout plot needs KLayout's Python module ($PYTHON_EXE). `signoff`'s last line is its verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
     make demo       # the main job: builds everything, then the whole macro wakes, writes its 16-word
@@ -126,6 +159,11 @@ plot needs KLayout's Python module ($PYTHON_EXE). `signoff`'s last line is its v
                     # in signoff/, then prints signoff/pending
     make crossings  # readwrite at ss 1.32 V 0 C and ff 0.9 V 70 C, outside CI (doc/crossings.md)
     make layout-png # doc/certa_array_layout.png from the drawn array
+    make flow       # certa_ctrl through the kit's stock OpenROAD flow (build/flow), then its slow and
+                    # fast timing with a 5 % derate; signoff's bench flow runs the same flow/run.sh
+    make plots      # the datasheet's plots (doc/datasheet_*.png): their bench runs into build/plots/,
+                    # two simulations at once, then scripts/plot_datasheet.py; outside CI, about 32
+                    # CPU-minutes
 
 `.ci/run` installs what is missing and calls `make -B build` and `make test`, timed. `make bench-NAME`
 (CORNER=slow) runs one bench while working.
@@ -138,11 +176,17 @@ plot needs KLayout's Python module ($PYTHON_EXE). `signoff`'s last line is its v
 | spice/certa_array.sp | generated by scripts/gen_array.py from the bitcell (replica devices copy its sizes) |
 | scripts/draw_array.py | draws certa_array (one bitcell placed by reference, replica column, precharge row, tap columns) into build/gds/ |
 | rtl/certa_ctrl.sv | the controller; rtl/certa_ctrl_cosim.sv wraps it for ngspice's d_cosim (one input, one output vector) |
-| benches/ | ngspice decks; the whole-macro ones are generated by scripts/gen_benches.py, rsnm, hsnm and arrleak by scripts/gen_block_benches.py |
+| rtl/certa_model.sv | the real-number model of the macro around certa_ctrl (its figures are plusargs) |
+| benches/ | ngspice decks; the whole-macro ones are generated by scripts/gen_benches.py, rsnm, hsnm and arrleak by scripts/gen_block_benches.py; the readwrite, wakeup, rsnm and hsnm decks also write their waveforms into their run folders (wrdata) |
+| benches/certa_logic_tb.sv, benches/certa_reset_tb.sv, benches/logic.sh | the controller's self-checking bench around the model and its reset test (command bench logic) |
+| scripts/model_bench.py, benches/certa_model_tb.sv | the model bench: a short deck for each read stage, the retention decks, the model in Icarus, the read-path reference |
+| flow/ | run.sh, config.mk, constraint.sdc and sta.tcl: certa_ctrl through ORFS and its derated timing (command bench flow) |
 | scripts/mos_tables.py, scripts/tables/ | gm/ID, ID/W, Ioff/W, Cgg/W and FO4 tables from the kit, against VDD and corner (generated CSVs) |
 | signoff/certa.toml | the macro's sign-off configuration (kind models); signoff/certa.limits.toml is the locked copy of the limits |
 | signoff/array.toml | the drawn array's configuration (kind analog: DRC, LVS, extraction, its own row) |
-| signoff/pending | every figure not yet met and every part not yet built |
+| signoff/pending | every figure not yet met and every part not yet built (empty) |
 | tests/faults/ | the planted faults, each a patch |
 | doc/design_review.rst | every review case with its severity, fix and run |
+| doc/datasheet.md, scripts/plot_datasheet.py | the user guide and the script that draws its plots from the `make plots` runs |
+| scripts/run_times.py | each bench's time in a `signoff run`, for the run-time table |
 | doc/failures.md, doc/crossings.md | the design failures met, with cause and fix; the crossings of the ranges |

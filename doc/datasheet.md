@@ -124,7 +124,7 @@ retention to the first read.
 
 Sources: **extracted**, the bench simulated the drawn array's capacitance-only extraction with every other
 block as its transistor schematic; **schematic**, the bench holds no array (a bitcell or a block on
-transistors); **model**, the real-number SystemVerilog model. Runs: **CI** is the clean-clone `.ci/run` of
+transistors); **model**, the real-number SystemVerilog model. Runs: **CI** is the clean-clone `.ci/run` (commit da23457) of
 2026-12-23 that the README's results come from, in which `make test` ran `signoff run
 signoff/certa.toml` (rows of the macro) and `signoff run signoff/array.toml` (rows of the drawn array); the
 row named is that run's row, at the corners given. Min, Typ and Max give the least figure over the corners
@@ -133,43 +133,49 @@ stands in the column its limit reads against.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Read access | CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 1.592 (fast) | 4.880 | 7.228 (slow) | ns | <= 40 at slow | extracted | CI, `read_access` at slow; typical, fast, sf (5.057), fs (4.766) from the same runs of readwrite |
+| Read access | CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 1.612 (fast) | 4.977 | 7.413 (slow) | ns | <= 40 at slow | extracted | CI, `read_access` at slow; typical, fast, sf (5.088), fs (4.861) from the same runs of readwrite |
 | Read access, crossings | ss 1.32 V 0 C; ff 0.9 V 70 C | 2.326 (ss 1.32 V) | | 3.390 (ff 0.9 V) | ns | <= 40 | extracted | `make crossings` (doc/crossings.md): `signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32` and `--corner fast --at vdd=0.9` |
 | Farthest word written and read, both polarities | 0xA5A5 then 0x5A5A | | 0 | 0 | wrong bits | 0 | extracted | CI, `function_far`, all five corners |
 | 16-word pattern | every word written and read back | | 0 | | wrong bits | 0 | extracted | CI, `function_pattern`, typical |
 | Read static noise margin | 0.9 V, WL and both BLs at VDD, smaller lobe, mean - 3 sigma of 50 | 85.8 (fast) | 128.4 | 162.1 (slow) | mV | >= 50, worst of typical, slow, fast | schematic (bitcell) | CI, `read_snm`, typical, slow, fast at 0.9 V |
 | Write margin | 0.9 V, lower of both directions, mean - 3 sigma of 50 | 167.6 (slow) | | | mV | >= 50 at slow | schematic (bitcell) | CI, `write_margin`, slow |
 | Hold static noise margin | 0.7 V on VRET, WL at 0, BLs at 0 V, mean - 3 sigma of 50 | 247.8 (fast) | | | mV | >= 60 at fast | schematic (bitcell) | CI, `hold_margin`, fast |
-| Retention current, both rails | VDD 0 V, VRET 0.7 V, mean over 4-6 us | | 2.85 (VRET 2.54, VDD 0.31) | 130.1 (fast, 70 C; VRET 126.3, VDD 3.8) | nA | <= 50 at typical; stretch <= 250 at fast | extracted | CI, `retention_current` at typical, `retention_current_fast` at fast |
+| Retention current, both rails | VDD 0 V, VRET 0.7 V, mean over 4-6 us | | 2.91 (VRET 2.60, VDD 0.31) | 130.1 (fast, 70 C; VRET 126.3, VDD 3.8) | nA | <= 50 at typical; stretch <= 250 at fast | extracted | CI, `retention_current` at typical, `retention_current_fast` at fast |
 | Retention current of the array alone | array on VRET, WLs and bitlines at 0 V | | 2.66 | | nA | project row <= 6 | extracted | CI, `array_retention`, typical |
 | Wake-up | POR_N release to the first correct read of a word kept through retention | | | 1.757 (slow) | us | <= 2 at slow | extracted | CI, `wake_up`, slow |
 | Rising edge at which READY is first seen high | POR_N released 1 ns after a rising edge | | 7 | 7 | edge | project row <= 7 | extracted; schematic (controller) | CI, `wake_first_edge` (slow); `ctrl_ready_edge` (all five) |
 | Kept data after power-down, retention and wake | one read through the ports and all 256 storage nodes; accept flip-flop forced set at power-up | | 0 | 0 | wrong bits | project row 0 | extracted | CI, `wake_data`, all five corners |
 | Kept data after a VDD collapse mid-read | PD = 0, POR_N asserting at 0.85 V | | 0 | 0 | wrong bits | project row 0 | extracted | CI, `brownout_data`, typical and fast |
-| Read energy | 0.9 V, alternating reads of two complementary words, both rails | | 0.999 | | pJ per read | <= 2 at typical | extracted | CI, `read_energy`, typical |
-| WL/precharge non-overlap | at the farthest WL, both edges of an access | 0.474 (fast) | | 0.938 (the greatest of the other four) | ns | project row >= 0.2 | extracted | CI, `wl_precharge_gap`, all five corners |
-| Bitline split at sae | farthest column, second read (readwrite's `split_mv`) | | | 881 (slow) | mV | (the SA is sized for 100 mV) | extracted | `make plots`: `signoff sim signoff/certa.toml readwrite --corner slow --out build/plots/readwrite_slow` (figure 1) |
+| Read energy | 0.9 V, alternating reads of two complementary words, both rails | | 1.008 | | pJ per read | <= 2 at typical | extracted | CI, `read_energy`, typical |
+| WL/precharge non-overlap | at the farthest WL, both edges of an access | 0.474 (fast) | | 0.934 (the greatest of the other four) | ns | project row >= 0.2 | extracted | CI, `wl_precharge_gap`, all five corners |
+| Bitline split at sae | farthest column, second read (readwrite's `split_mv`) | 874 (fs) | 876 | 1230 (fast) | mV | (the SA is sized for 100 mV) | extracted | CI, readwrite at all five corners (slow 881, the run of figure 1) |
 | VDDA following a 50 mV step of VRET in retention | VDD 0 V | | | 0.55 (fast) | mV | project row <= 10 | extracted | CI, `vdda_follows_vret`, all five corners |
 | VRET minus VDDA after VDD collapses with the enables at 1 | power block alone, no POR_N | | | 0.040 (fast) | mV | project row <= 10 | schematic (power block) | CI, `power_collapse_retains`, all five corners |
 | VDDA dip during a write of 16 columns | power block alone | | | 21.1 (fs) | mV | project row <= 30 | schematic (power block) | CI, `vdda_write_dip`, all five corners |
 | Array switches, break-before-make | retention switch open before the main switch closes / main open before retention closes | 1.61 / 1.80 (fast) | | | ns | project rows >= 1 | schematic (power block) | CI, `switch_break_before_make_on` / `_off`, all five corners |
 | SA input offset, sigma of 50 | | 13.29 (slow) | 13.93 | 14.37 (fast) | mV | project row <= 16.7 | schematic (SA) | CI, `sa_offset`, typical, slow, fast |
-| Array bitline split time | far WL at half VDD to 100 mV at the farthest column | 0.038 (fast) | 0.275 | 0.471 (slow) | ns | array row <= 1 | extracted (array alone) | CI, `signoff run signoff/array.toml`, `bl_split`, typical, slow, fast |
-| Array area | 52.06 x 42.94 um: 16 x 16 cells, replica column, precharge row, tap columns | | 2294.5 | | um2 | architecture target 2,500 | layout | CI, `signoff run signoff/array.toml`, `certa_array.area_um2` |
+| Array bitline split time | far WL at half VDD to 100 mV at the farthest column | 0.043 (fast) | 0.285 | 0.487 (slow) | ns | array row <= 1 | extracted (array alone) | CI, `signoff run signoff/array.toml`, `bl_split`, typical, slow, fast |
+| Array area | 52.76 x 42.94 um: 16 x 16 cells, replica column, precharge row, three tap columns | | 2325.0 | | um2 | architecture target 2,500 | layout | CI, `signoff run signoff/array.toml`, `certa_array.area_um2` |
 | Retention current against temperature, typical | VDD 0 V, VRET 0.7 V, 0-70 C in steps of 10 C | 1.08 (0 C) | | 19.5 (70 C) | nA | (the limit is set at 27 C) | extracted | `make plots`: `signoff sim signoff/certa.toml retention --corner typical --at temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_typical` (figure 4) |
 | Retention current against temperature, fast | the same at ff | 6.25 (0 C) | | 130 (70 C) | nA | (the stretch limit is set at 70 C) | extracted | `make plots`: `signoff sim signoff/certa.toml retention --corner fast --at temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_fast` (figure 4) |
 | Read static noise margin, one cell | fast, 0.9 V, no mismatch | | 138.3 | | mV | | schematic (bitcell) | `make plots`: `signoff sim signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 0 --out build/plots/rsnm_fast_nominal` (figure 2) |
-| Model: access time against the transistors | absolute error, at each corner | TBD-FINAL | TBD-FINAL | TBD-FINAL | % | <= 15 at every corner | model | `model_access` (`model.access_err_pct`): TBD-FINAL |
-| Model: access time | | TBD-FINAL | TBD-FINAL | TBD-FINAL | ns | | model | `model.t_access_ns`: TBD-FINAL |
-| Model: read energy | | TBD-FINAL | TBD-FINAL | TBD-FINAL | pJ | | model | `model.e_read_pj`: TBD-FINAL |
-| Model: retention current | | TBD-FINAL | TBD-FINAL | TBD-FINAL | nA | | model | `model.i_ret_na`: TBD-FINAL |
-| Controller: self-checking bench around the model | failed checks, one run | | TBD-FINAL | | | 0 | logic (Icarus) | `logic_bench` (`logic.failures`): TBD-FINAL |
-| Controller: reset test | unknown output bits after reset, one run | | TBD-FINAL | | | 0 | logic (Icarus) | `logic_reset` (`logic.unknown_outputs`): TBD-FINAL |
-| Controller: routing violations | the kit's stock OpenROAD flow, one run | | TBD-FINAL | | | 0 | flow | `flow_route` (`flow.drc_violations`): TBD-FINAL |
-| Controller: worst slack, slow Liberty corner | 5 % derate | TBD-FINAL | | | ns | >= 0 | flow | `flow_slack_slow` (`flow.slack_slow_ns`): TBD-FINAL |
-| Controller: worst slack, fast Liberty corner | 5 % derate | TBD-FINAL | | | ns | >= 0 | flow | `flow_slack_fast` (`flow.slack_fast_ns`): TBD-FINAL |
+| Model: access time against the transistors | absolute error against one read through certa_core on the extracted array, at each corner | 0.38 (fast) | 2.05 | 4.32 (slow) | % | <= 15 at every corner | model against extracted | CI, `model_access` (`model.access_err_pct`), all five corners |
+| Model: access time | the sum of the seven stage delays, in the model's Icarus run (reference: 1.813 fast, 5.313 typical, 7.829 slow) | 1.806 (fast) | 5.204 | 7.491 (slow) | ns | | model | CI, the model bench's `t_access_ns` and `t_ref_ns`, all five corners |
+| Model: read energy | the sum of each stage's charge at its supply over a cycle, and one cycle's leakage | 1.057 (sf) | 1.096 | 3.159 (fast, 1.32 V) | pJ | | model | CI, the model bench's `e_read_pj`, all five corners |
+| Model: retention current | the array's and the power block's, each in retention | 0.093 (slow) | 2.96 | 157.9 (fast) | nA | project row <= 50 at typical | model | CI, `model_retention` at typical; the model bench's `i_ret_na` at the others |
+| Controller: self-checking bench around the model | failed checks, one run | | 0 | | | 0 | logic (Icarus) | CI, `logic_bench` (`logic.failures`), 10 checks |
+| Controller: reset test | unknown output bits after reset, one run | | 0 | | | 0 | logic (Icarus) | CI, `logic_reset` (`logic.unknown_outputs`) |
+| Controller: routing violations | the kit's stock OpenROAD flow, one run | | 0 | | | 0 | flow | CI, `flow_route` (`flow.drc_violations`) |
+| Controller: worst slack, slow Liberty corner | the kit's slow Liberty (1.08 V, 125 C), 5 % derate; hold (setup 9.12) | 0.2735 | | | ns | >= 0 | flow | CI, `flow_slack_slow` (`flow.slack_slow_ns`) |
+| Controller: worst slack, fast Liberty corner | the kit's fast Liberty (1.32 V, -40 C), 5 % derate; hold (setup 9.63) | 0.0865 | | | ns | >= 0 | flow | CI, `flow_slack_fast` (`flow.slack_fast_ns`) |
 
-Not characterised: read energy away from typical (the energy bench runs at typical only), and the write
+The controller runs on VDD down to 0.9 V, while the kit's slowest standard-cell Liberty is at 1.08 V: the
+project's FO4 tables (scripts/tables/fo4.csv, slow process) put the cells 1.4-1.6 times slower at 0.9 V, and
+flow/sta.tcl at the slow corner with every cell delay scaled by 1.4 and by 1.6 gave setup 8.89 and 8.78 ns
+and hold 0.388 and 0.445 ns (runs of flow/run.sh's note, outside CI): a 250 ns cycle leaves the logic far
+from its limits at 0.9 V.
+
+Not characterised on transistors: read energy away from typical (the energy bench runs at typical only; the model gives it at every corner, above), and the write
 time (no bench measures it; each write is checked by the read that follows).
 
 ## 7. Plots
