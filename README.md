@@ -87,9 +87,10 @@ The model's sum is short of the reference everywhere: its stages are driven by i
 measured one stage before, and each misses some of the overlap and coupling of the whole path. Its stages
 at slow (ns): edge to accept and registers 2.198, pre_n to wle 1.066, decoder and WL 1.224, bitline split
 (rwl to rbl) 0.910, rbl to sae 1.257, sense 0.459, Q into 10 fF 0.378 (design review R9's two stages are
-the second and the fifth). The reference's own read differs from readwrite's access (7.413 ns at slow):
-it starts from .ic with ideal supplies and READY, where readwrite reads through the power block's header
-after a wake.
+the second and the fifth). The reference's read (7.829 ns at slow) is not readwrite's access (7.413 ns):
+the reference starts from .ic with ideal supplies and READY, readwrite reads after a wake through the power
+block's header, and the row compares the model with the reference only. Why the reference reads 0.42 ns
+slower at slow was not analysed.
 
 The drawn array (signoff/array.toml, `SIGNOFF PASS array`): DRC 0 errors, LVS matched, capacitance-only
 extraction. Area `certa_array.area_um2` = 2325.0 um2 (52.76 x 42.94 um; cell 2.98 x 2.54 um; three tap
