@@ -4,9 +4,10 @@ certa: design review table
 Each failing case that a review of certa found, with its severity, the fix in the design (or the reason
 for none) and the test or run that covers it. The cases come from three rounds: the design review of the
 plan (R1-R10), the second review of the plan (two cases), and the review of the first cut on transistors
-(C1-C8), whose repairs came with the drawn array. Each run is built to fail if its fix is taken out; that
-has been tried for second-review case 1 (the retention switch held open) and for planted faults 1-3
-(the faults check of ``signoff run``). Unless a ``signoff sim`` command is named, a run is a row of
+(C1-C6, whose repairs came with the drawn array; C7-C9 were found later, by the datasheet's plots and the
+model bench). Each run is built to fail if its fix is taken out; that has been tried for second-review
+case 1 (the retention switch held open) and for planted faults 1-4 (the faults check of ``signoff
+run``). Unless a ``signoff sim`` command is named, a run is a row of
 ``signoff run signoff/certa.toml`` or ``signoff run signoff/array.toml`` on the extracted array, and its
 figures are those of the README's results table.
 
@@ -169,6 +170,12 @@ Review of the first cut
        cross-coupled PMOS) has it by construction
      - wakeup bench (`signoff sim signoff/certa.toml wakeup --corner slow`, the datasheet's wake-up plot);
        rows ``wake_data`` and ``brownout_data``
+   * - C9: the access row measured only reads that follow an accepted cycle (found by the model bench)
+     - medium
+     - readwrite's second read follows an idle cycle (scripts/gen_benches.py): with the accept flip-flop
+       at 0 at the edge, act waits for its clock to output, 0.68 ns longer at slow in the model bench's
+       reference (7.829 ns, against 7.152 ns with the flip-flop preloaded at 1)
+     - row ``read_access`` (readwrite, the slower of its two reads)
    * - Twin SNM decks (rsnm and hsnm, one 85-line lobe search written twice)
      - low
      - both decks generated from one source, scripts/gen_block_benches.py; the decks differ from the

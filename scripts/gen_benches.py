@@ -239,24 +239,29 @@ def pattern_word(a):
 
 
 def readwrite():
-    b = Bench("readwrite", "wake, write the farthest word 0xA5A5, read, write 0x5A5A, read")
+    b = Bench("readwrite", "wake, write the farthest word 0xA5A5, read it at once, write 0x5A5A, read it after an idle cycle")
     b.preload({a: 0x0F0F if a % 2 else 0xF0F0 for a in range(WORDS)})
     k = wake(b)
     b.write(k, FAR, 0xA5A5)
     b.read(k + 1, FAR)
     b.write(k + 2, FAR, 0x5A5A)
-    b.read(k + 3, FAR)
-    b.idle(k + 4)
+    # An access after an idle cycle starts with the accept flip-flop at 0, so act waits for its clock to
+    # output; after an accepted cycle it is still 1 and act follows CLK. The idle case was 0.68 ns slower
+    # at slow in the model bench's reference (7.829 against 7.152 ns with the flip-flop preloaded at 1):
+    # the second read comes after an idle cycle, so the access figure holds both cases.
+    b.idle(k + 3)
+    b.read(k + 4, FAR)
+    b.idle(k + 5)
     # the last figure is the WL/precharge gap at the last read's falling edge: pre_n falls within 3 ns
     # of it at every corner, so the run ends 10 ns after that edge (no idle rising edge after it)
-    b.stop = tf(k + 3) + 10e-9
+    b.stop = tf(k + 4) + 10e-9
     b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})"]
     b.wrdata = ["v(clk)", f"v(xm.xcore.wl{FAR})", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})", "v(xm.xcore.sae)",
                 "v(xm.xcore.pre_n)", f"v(q{N - 1})", "v(vdd)"]
     text, tacc = b.text()
     # access: the slower of the two reads; non-overlap of WL and precharge at the WL (design review R10)
     ctl = vec_max("t_access_ns", tacc) + ["print t_access_ns"]
-    kr = k + 3
+    kr = k + 4
     ctl += [f"meas tran twl_off when v(xm.xcore.wl{FAR})=$&h10 fall=1 td={ns(tf(kr))}",
             f"meas tran tpre_on when v(xm.xcore.pre_n)=$&h90 fall=1 td={ns(tf(kr))}",
             f"meas tran tpre_off when v(xm.xcore.pre_n)=$&h90 rise=1 td={ns(tr(kr))}",

@@ -165,6 +165,14 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
 6. **bl_split took 2.3 CPU-minutes a corner** with a 2 ps print step; 5 ps took 2.7 times less and moved
    t_split_ns by under 0.3 % (`signoff sim signoff/array.toml bl_split`).
 
+7. **readwrite measured only reads that follow an accepted cycle.** Its reads came straight after
+   writes, so the accept flip-flop was still 1 at the read's edge and act followed CLK; after an idle
+   cycle it is 0 and act waits for its clock to output. Found by the model bench: its reference read
+   (from .ic, flip-flop at 0) took 7.829 ns at slow and the same deck with the flip-flop preloaded at 1
+   7.152 ns (CLK to pre_n 2.20 against 1.53 ns; readwrite's reads gave 1.56-1.60 ns). No row failed, but
+   the access row's figure was not the worst case. Fix: readwrite's second read follows an idle cycle, so
+   its access is the slower of the two cases (scripts/gen_benches.py).
+
 ## Controller logic: model, self-checking bench and reset test (rtl/certa_model.sv, benches/logic.sh)
 
 1. **READY unknown in the reset test for the first rising edge** (`sh benches/logic.sh`: unknown_outputs =
