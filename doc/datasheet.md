@@ -99,8 +99,11 @@ the cells split BL/BLB while the replica cells pull rbl; rbl's inverter fires sa
 follows. A write: the write drivers pull BL or BLB of every column low for the rest of the high phase. On
 CLK's falling edge, wle and sae fall; once the WL is low, pre_n falls and the bitlines precharge for the
 low phase. The WL and the precharge are never on together (row `wl_precharge_gap`, measured at the WL).
-Access runs from CLK crossing half of VDD at the pin to the slower Q bit crossing half of VDD into 10 fF.
-Figure 1 shows one read at slow.
+Access runs from CLK crossing half of VDD at the pin to the slowest Q bit crossing half of VDD into 10 fF.
+A read after an idle cycle (CS = 0 on the edge before) is the slower case: the accept flip-flop is then at
+0 and the access phase waits for its clock to output, about 0.5 ns more at slow than a read straight
+after another access (7.933 against 7.413 ns in readwrite at slow; design review, case C9). Figure 1 shows
+a read after an idle cycle at slow.
 
 ### Wake-up sequence (architecture, section 6)
 
@@ -134,7 +137,7 @@ stands in the column its limit reads against.
 | Characteristic | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Read access | CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 1.612 (fast) | 4.977 | 7.413 (slow) | ns | <= 40 at slow | extracted | CI, `read_access` at slow; typical, fast, sf (5.088), fs (4.861) from the same runs of readwrite |
-| Read access, crossings | ss 1.32 V 0 C; ff 0.9 V 70 C | 2.326 (ss 1.32 V) | | 3.390 (ff 0.9 V) | ns | <= 40 | extracted | `make crossings` (doc/crossings.md): `signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32` and `--corner fast --at vdd=0.9` |
+| Read access, crossings | ss 1.32 V 0 C; ff 0.9 V 70 C | 2.625 (ss 1.32 V) | | 3.786 (ff 0.9 V) | ns | <= 40 | extracted | `make crossings` (doc/crossings.md): `signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32` and `--corner fast --at vdd=0.9` |
 | Farthest word written and read, both polarities | 0xA5A5 then 0x5A5A | | 0 | 0 | wrong bits | 0 | extracted | CI, `function_far`, all five corners |
 | 16-word pattern | every word written and read back | | 0 | | wrong bits | 0 | extracted | CI, `function_pattern`, typical |
 | Read static noise margin | 0.9 V, WL and both BLs at VDD, smaller lobe, mean - 3 sigma of 50 | 85.8 (fast) | 128.4 | 162.1 (slow) | mV | >= 50, worst of typical, slow, fast | schematic (bitcell) | CI, `read_snm`, typical, slow, fast at 0.9 V |
@@ -186,15 +189,16 @@ are of the committed decks, whose `wrdata` lines write the waveforms into each r
 
 ![Figure 1: a read at slow](datasheet_read_slow.png)
 
-**Figure 1.** The second read of readwrite at slow (ss, 0.9 V, 0 C) on the extracted array: word 15 reads
-0x5A5A after 0xA5A5, so q15 falls. CLK at the pin, the farthest WL (wl15), the farthest column's bitlines
-(bl15, blb15), sae and q15. Run: `signoff sim signoff/certa.toml readwrite --corner slow --out
-build/plots/readwrite_slow` (access 7.413 ns, the slower of the two reads; this read 6.99 ns; split at sae
-881 mV; WL/precharge gap 0.622 ns; 0 wrong bits). The bitlines swing far past the 100 mV the SA is sized
-for: the split reaches 100 mV 4.36 ns after the CLK edge and sae crosses half of VDD at 6.07 ns, 1.70 ns
-later, while the WL stays high for the whole phase (design review, case C5). blb15, the high side here,
-falls by 24 mV before sae fires. Before the third tap column shielded the replica's bitline rbl from blb15
-(design review, case C7), the same run showed a 0.28 V fall there, from 5.72 fF of coupling.
+**Figure 1.** The second read of readwrite at slow (ss, 0.9 V, 0 C) on the extracted array, after an idle
+cycle: word 15 reads 0x5A5A after 0xA5A5, so q15 falls. CLK at the pin, the farthest WL (wl15), the
+farthest column's bitlines (bl15, blb15), sae and q15. Run: `signoff sim signoff/certa.toml readwrite
+--corner slow --out build/plots/readwrite_slow` (access 7.933 ns, this read's slowest bit, q7; q15 at
+7.66 ns; the first read, straight after a write, 7.413 ns; split at sae 882 mV; WL/precharge gap 0.622
+ns; 0 wrong bits). The bitlines swing far past the 100 mV the SA is sized for: the split reaches 100 mV
+5.10 ns after the CLK edge and sae crosses half of VDD at 6.73 ns, 1.63 ns later, while the WL stays high
+for the whole phase (design review, case C5). blb15, the high side here, falls by 22 mV before sae fires.
+Before the third tap column shielded the replica's bitline rbl from blb15 (design review, case C7), a
+read straight after a write showed a 0.28 V fall there, from 5.72 fF of coupling.
 
 ![Figure 2: the read butterfly at fast, 0.9 V](datasheet_butterfly_fast.png)
 
