@@ -27,7 +27,7 @@ OpenROAD flow, and doc/datasheet.md is the user guide.
 
 ## Results
 
-All figures are from one clean-clone `.ci/run` of commit da23457 (8 cores, 2026-12-23, `env HOME=$(mktemp -d)
+All figures are from one clean-clone `.ci/run` of commit 6cc5cf0 (8 cores, 2026-12-23, `env HOME=$(mktemp -d)
 CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml and signoff/certa.toml. The
 verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF PASS certa`**, and signoff/pending is empty. Sources:
 "extracted" means the bench simulated the drawn array's capacitance-only extraction with the other blocks
@@ -39,7 +39,7 @@ simulations at that corner; "logic" and "flow" are the Icarus benches and the Op
 |---|---|---|---|---|---|
 | - | function_far: farthest word, both polarities | 0 wrong bits | 0 at every corner | all five | extracted |
 | - | function_pattern: 16-word pattern | 0 wrong bits | 0 | typical | extracted |
-| 1 | read_access | <= 40 ns | 7.413 ns (typical 4.977, fast 1.612, sf 5.088, fs 4.861) | slow | extracted |
+| 1 | read_access | <= 40 ns | 7.933 ns, a read after an idle cycle (typical 5.391, fast 1.837, sf 5.590, fs 5.274) | slow | extracted |
 | 2 | read_snm, mean - 3 sigma of 50 | >= 50 mV | 85.8 mV, worst of three (typical 128.4, slow 162.1) | fast at 0.9 V | schematic (bitcell) |
 | 3 | write_margin, mean - 3 sigma of 50 | >= 50 mV | 167.6 mV | slow | schematic (bitcell) |
 | 4 | hold_margin, mean - 3 sigma of 50 | >= 60 mV | 247.8 mV | fast, 0.7 V | schematic (bitcell) |
@@ -59,7 +59,7 @@ Project rows (signoff/certa.toml), same run:
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
 | model_retention: the model's retention current | <= 50 nA | 2.96 nA (array 2.66, power block 0.30) | typical | model |
-| wl_precharge_gap (R10) | >= 0.2 ns | 0.474 ns at fast (0.589-0.934 elsewhere) | all five | extracted |
+| wl_precharge_gap (R10) | >= 0.2 ns | 0.476 ns at fast (0.590-0.934 elsewhere) | all five | extracted |
 | wake_first_edge (R1) | <= 7 | 7 | slow | extracted |
 | wake_data (R3, R4, second review 2) | 0 bits | 0 (one port read and all 256 storage nodes) | all five | extracted |
 | brownout_data (R5) | 0 bits | 0 (one port read and all 256 storage nodes) | typical, fast | extracted |
@@ -87,17 +87,17 @@ The model's sum is short of the reference everywhere: its stages are driven by i
 measured one stage before, and each misses some of the overlap and coupling of the whole path. Its stages
 at slow (ns): edge to accept and registers 2.198, pre_n to wle 1.066, decoder and WL 1.224, bitline split
 (rwl to rbl) 0.910, rbl to sae 1.257, sense 0.459, Q into 10 fF 0.378 (design review R9's two stages are
-the second and the fifth). The reference's read (7.829 ns at slow) is not readwrite's access (7.413 ns):
+the second and the fifth). The reference's read (7.829 ns at slow) is not readwrite's access (7.933 ns):
 the reference starts from .ic with ideal supplies and READY, readwrite reads after a wake through the power
-block's header, and the row compares the model with the reference only. Why the reference reads 0.42 ns
-slower at slow was not analysed.
+block's header, and the row compares the model with the reference only. Why the reference reads 0.10 ns
+faster at slow was not analysed.
 
 The drawn array (signoff/array.toml, `SIGNOFF PASS array`): DRC 0 errors, LVS matched, capacitance-only
 extraction. Area `certa_array.area_um2` = 2325.0 um2 (52.76 x 42.94 um; cell 2.98 x 2.54 um; three tap
 columns, the third between column 15 and the replica column, which shields the replica bitline from blb15;
 architecture target 2,500 um2), wiring `certa_array.wiring_fF` = 843.6 fF. Its row bl_split, far WL at half
 VDD to a 100 mV split at the farthest column, at most 1 ns: 0.285 ns typical, 0.487 ns slow, 0.043 ns fast.
-The bitline split at sae is 874-1230 mV (readwrite's `split_mv`), far above the 100 mV the SA is sized for
+The bitline split at sae is 876-1240 mV (readwrite's `split_mv`), far above the 100 mV the SA is sized for
 (design review C5).
 
 ![The drawn array](doc/certa_array_layout.png)
@@ -123,25 +123,28 @@ run is one single-thread process, eight going at once; `minutes` is signoff's ti
 
 | Bench | Runs | CPU minutes per run | Sum | `minutes` |
 |---|---|---|---|---|
-| wakeup | 5 | 6.98-7.65 | 36.1 | 18 |
-| readwrite | 5 | 5.55-6.12 | 28.8 | 16 |
-| pattern | 1 | 14.22 | 14.2 | 40 |
-| brownout | 2 | 6.59-6.90 | 13.5 | 18 |
-| model (stage decks, reference, Icarus) | 5 | 1.63-1.85 | 8.6 | 8 |
-| saoff | 150 | 0.04-0.07 | 6.2 | |
-| energy | 1 | 5.83 | 5.8 | 14 |
-| retention | 5 | 0.93-0.98 | 4.8 | 5 |
-| power, ctrl | 5 each | 0.23-0.28 | 2.5 | |
+| wakeup | 5 | 7.61-8.10 | 39.0 | 18 |
+| readwrite | 5 | 6.33-6.90 | 32.8 | 16 |
+| pattern | 1 | 14.79 | 14.8 | 40 |
+| brownout | 2 | 7.04-7.58 | 14.6 | 18 |
+| model (stage decks, reference, Icarus) | 5 | 1.56-1.62 | 8.0 | 8 |
+| saoff | 150 | 0.04-0.07 | 6.7 | |
+| energy | 1 | 5.60 | 5.6 | 14 |
+| retention | 5 | 1.01-1.19 | 5.4 | 5 |
+| power, ctrl | 5 each | 0.25-0.31 | 2.7 | |
 | flow (ORFS and two timing runs, one thread) | 1 | 0.96 | 1.0 | 3 |
-| rsnm, wm, hsnm, arrleak | 251 | 0.01-0.10 | 1.6 | |
+| rsnm, wm, hsnm, arrleak | 251 | 0.01-0.08 | 1.8 | |
 | logic (Icarus bench and reset test) | 1 | under 0.01 | 0.0 | |
-| all benches of signoff/certa.toml | 437 | | 123.1 | |
-| the faults check of signoff/certa.toml (four entries, rerunning their rows) | | | 92 s of wall time | |
-| `.ci/run` in all (user + system, /usr/bin/time) | | | 129.4 | |
+| all benches of signoff/certa.toml | 437 | | 132.3 | |
+| the faults check of signoff/certa.toml (four entries, rerunning their rows) | | | 98 s of wall time | |
+| `.ci/run` in all (user + system, /usr/bin/time) | | | 139.0 | |
 
 The budget is 150 CPU-minutes for the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8
-cores: the run took 129.4 CPU-minutes, its longest run 14.2, and 19.0 minutes of wall time (`make test`
-18.6). Of it, signoff/array.toml (DRC, LVS, extraction, bl_split at three corners, its fault) is about 2.5
+cores: the run took 139.0 CPU-minutes, its longest run 14.8, and 20.3 minutes of wall time (`make test`
+19.9; 138.6 CPU-minutes). On a 2-core machine the same work would need about 70 minutes of wall time (139
+CPU-minutes over two cores, an estimate: no 2-core run was made), inside CI's 120. The run before the
+idle-cycle read in readwrite (commit da23457) took 129.4 CPU-minutes and 19.0 minutes of wall time. Of the
+139.0, signoff/array.toml (DRC, LVS, extraction, bl_split at three corners, its fault) is about 2.5
 CPU-minutes (a separate `signoff run signoff/array.toml` of the same layout took 2.5). The first cut's run
 took 247 CPU-minutes.
 

@@ -127,7 +127,7 @@ retention to the first read.
 
 Sources: **extracted**, the bench simulated the drawn array's capacitance-only extraction with every other
 block as its transistor schematic; **schematic**, the bench holds no array (a bitcell or a block on
-transistors); **model**, the real-number SystemVerilog model. Runs: **CI** is the clean-clone `.ci/run` (commit da23457) of
+transistors); **model**, the real-number SystemVerilog model. Runs: **CI** is the clean-clone `.ci/run` (commit 6cc5cf0) of
 2026-12-23 that the README's results come from, in which `make test` ran `signoff run
 signoff/certa.toml` (rows of the macro) and `signoff run signoff/array.toml` (rows of the drawn array); the
 row named is that run's row, at the corners given. Min, Typ and Max give the least figure over the corners
@@ -136,7 +136,7 @@ stands in the column its limit reads against.
 
 | Characteristic | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Read access | CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 1.612 (fast) | 4.977 | 7.413 (slow) | ns | <= 40 at slow | extracted | CI, `read_access` at slow; typical, fast, sf (5.088), fs (4.861) from the same runs of readwrite |
+| Read access | CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 1.837 (fast) | 5.391 | 7.933 (slow) | ns | <= 40 at slow | extracted | CI, `read_access` at slow; typical, fast, sf (5.590), fs (5.274) from the same runs of readwrite |
 | Read access, crossings | ss 1.32 V 0 C; ff 0.9 V 70 C | 2.625 (ss 1.32 V) | | 3.786 (ff 0.9 V) | ns | <= 40 | extracted | `make crossings` (doc/crossings.md): `signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32` and `--corner fast --at vdd=0.9` |
 | Farthest word written and read, both polarities | 0xA5A5 then 0x5A5A | | 0 | 0 | wrong bits | 0 | extracted | CI, `function_far`, all five corners |
 | 16-word pattern | every word written and read back | | 0 | | wrong bits | 0 | extracted | CI, `function_pattern`, typical |
@@ -150,8 +150,8 @@ stands in the column its limit reads against.
 | Kept data after power-down, retention and wake | one read through the ports and all 256 storage nodes; accept flip-flop forced set at power-up | | 0 | 0 | wrong bits | project row 0 | extracted | CI, `wake_data`, all five corners |
 | Kept data after a VDD collapse mid-read | PD = 0, POR_N asserting at 0.85 V | | 0 | 0 | wrong bits | project row 0 | extracted | CI, `brownout_data`, typical and fast |
 | Read energy | 0.9 V, alternating reads of two complementary words, both rails | | 1.008 | | pJ per read | <= 2 at typical | extracted | CI, `read_energy`, typical |
-| WL/precharge non-overlap | at the farthest WL, both edges of an access | 0.474 (fast) | | 0.934 (the greatest of the other four) | ns | project row >= 0.2 | extracted | CI, `wl_precharge_gap`, all five corners |
-| Bitline split at sae | farthest column, second read (readwrite's `split_mv`) | 874 (fs) | 876 | 1230 (fast) | mV | (the SA is sized for 100 mV) | extracted | CI, readwrite at all five corners (slow 881, the run of figure 1) |
+| WL/precharge non-overlap | at the farthest WL, both edges of an access | 0.476 (fast) | 0.744 | 0.934 (fs) | ns | project row >= 0.2 | extracted | CI, `wl_precharge_gap`, all five corners |
+| Bitline split at sae | farthest column, second read (readwrite's `split_mv`) | 876 (fs) | 878 | 1240 (fast) | mV | (the SA is sized for 100 mV) | extracted | CI, readwrite at all five corners (slow 882, as in the run of figure 1) |
 | VDDA following a 50 mV step of VRET in retention | VDD 0 V | | | 0.55 (fast) | mV | project row <= 10 | extracted | CI, `vdda_follows_vret`, all five corners |
 | VRET minus VDDA after VDD collapses with the enables at 1 | power block alone, no POR_N | | | 0.040 (fast) | mV | project row <= 10 | schematic (power block) | CI, `power_collapse_retains`, all five corners |
 | VDDA dip during a write of 16 columns | power block alone | | | 21.1 (fs) | mV | project row <= 30 | schematic (power block) | CI, `vdda_write_dip`, all five corners |
