@@ -38,6 +38,8 @@ import re
 import subprocess
 import sys
 
+import gen_benches   # the whole-macro benches' pin edge and the array's storage-node names
+
 ROOT = os.getcwd()
 DIR = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -52,8 +54,8 @@ HIGH_A = 8e-9             # the WL's high phase in deck array: the read cell pul
                           # macro's 125 ns (whose rest only adds leakage, counted once in e_leak)
 HIGH_T = 12e-9            # CLK's high phase in deck timing: sae has fired (rbl falls at T0 + 8 ns) within it
 STEP = "50p"              # largest time step: the reference's access moved 0.7 % from 10 ps to 50 ps
-EDGE_PIN = 1.25e-9        # CLK at the pin: 1 ns 10-90 % through 7 kOhm, as the whole-macro benches
-RPIN = 7e3
+EDGE_PIN = gen_benches.EDGE  # CLK at the pin: 1 ns 10-90 % through 7 kOhm, as the whole-macro benches
+RPIN = gen_benches.RPIN
 WORD = 0xA5A5             # the word read: both polarities in neighbouring columns
 ROW = 15                  # the farthest word: row 15; column 15 lies farthest from the decoder
 COL1, COL0 = 15, 14       # the far column reads a 1 (bl stays high), its neighbour a 0
@@ -127,13 +129,14 @@ def ics(pairs):
 
 
 def cell_pairs(prefix):
-    """Every storage node of the extracted array (flat names, as gen_benches.cell_node gives them)."""
+    """Every storage node of the extracted array instance `prefix` (gen_benches.cell_node names them)."""
     out = []
     for r in range(16):
         w = WORD if r == ROW else (0x1111 * r ^ 0x5A5A) & 0xFFFF
         for c in range(16):
             b = (w >> c) & 1
-            out += [(f"{prefix}.xr{r}c{c}_q", b * VDD), (f"{prefix}.xr{r}c{c}_qb", (1 - b) * VDD)]
+            out += [(gen_benches.cell_node(r, c, "q", prefix), b * VDD),
+                    (gen_benches.cell_node(r, c, "qb", prefix), (1 - b) * VDD)]
     return out
 
 
