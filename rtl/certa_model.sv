@@ -31,7 +31,8 @@ module certa_model (
     real t_prewle_ns;   // pre_n to wle (certa_timing)
     real t_wl_ns;       // decoder and WL (certa_rowdec): wle to the replica WL rwl, which copies a row's path
     real t_split_ns;    // bitline split (certa_array): rwl to rbl at half VDD, the replica column timing the
-                        // split that the SAs see (the far column's split is then 0.6-0.9 V)
+                        // split that the SAs see (the far column's split at sae is then 0.80-1.01 V in the
+                        // model bench's decks, 0.88-1.24 V in readwrite, over the five corners)
     real t_sae_ns;      // rbl to sae (replica column, certa_timing)
     real t_sense_ns;    // sense (certa_sa)
     real t_q_ns;        // Q into 10 fF (certa_io)
