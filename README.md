@@ -27,7 +27,7 @@ OpenROAD flow, and doc/datasheet.md is the user guide.
 
 ## Results
 
-All figures are from one clean-clone `.ci/run` of commit 6cc5cf0 (8 cores, 2026-12-23, `env HOME=$(mktemp -d)
+All figures are from one clean-clone `.ci/run` of commit e76dea1 (8 cores, 2026-12-23, `env HOME=$(mktemp -d)
 CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml and signoff/certa.toml. The
 verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF PASS certa`**, and signoff/pending is empty. Sources:
 "extracted" means the bench simulated the drawn array's capacitance-only extraction with the other blocks
@@ -123,30 +123,31 @@ run is one single-thread process, eight going at once; `minutes` is signoff's ti
 
 | Bench | Runs | CPU minutes per run | Sum | `minutes` |
 |---|---|---|---|---|
-| wakeup | 5 | 7.61-8.10 | 39.0 | 18 |
-| readwrite | 5 | 6.33-6.90 | 32.8 | 16 |
-| pattern | 1 | 14.79 | 14.8 | 40 |
-| brownout | 2 | 7.04-7.58 | 14.6 | 18 |
-| model (stage decks, reference, Icarus) | 5 | 1.56-1.62 | 8.0 | 8 |
-| saoff | 150 | 0.04-0.07 | 6.7 | |
-| energy | 1 | 5.60 | 5.6 | 14 |
-| retention | 5 | 1.01-1.19 | 5.4 | 5 |
-| power, ctrl | 5 each | 0.25-0.31 | 2.7 | |
-| flow (ORFS and two timing runs, one thread) | 1 | 0.96 | 1.0 | 3 |
-| rsnm, wm, hsnm, arrleak | 251 | 0.01-0.08 | 1.8 | |
+| wakeup | 5 | 7.17-7.76 | 36.8 | 18 |
+| readwrite | 5 | 5.92-6.54 | 30.8 | 16 |
+| pattern | 1 | 14.05 | 14.1 | 40 |
+| brownout | 2 | 6.81-7.18 | 14.0 | 18 |
+| model (stage decks, reference, Icarus) | 5 | 1.48-1.56 | 7.6 | 8 |
+| saoff | 150 | 0.04-0.07 | 6.3 | |
+| energy | 1 | 5.28 | 5.3 | 14 |
+| retention | 5 | 0.97-1.03 | 4.9 | 5 |
+| power, ctrl | 5 each | 0.24-0.27 | 2.5 | |
+| flow (ORFS and two timing runs, one thread) | 1 | 0.92 | 0.9 | 3 |
+| rsnm, wm, hsnm, arrleak | 251 | 0.01-0.08 | 1.7 | |
 | logic (Icarus bench and reset test) | 1 | under 0.01 | 0.0 | |
-| all benches of signoff/certa.toml | 437 | | 132.3 | |
-| the faults check of signoff/certa.toml (four entries, rerunning their rows) | | | 98 s of wall time | |
-| `.ci/run` in all (user + system, /usr/bin/time) | | | 139.0 | |
+| all benches of signoff/certa.toml | 437 | | 124.9 | |
+| the faults check of signoff/certa.toml (four entries, rerunning their rows) | | | 97 s of wall time | |
+| `.ci/run` in all (user + system, /usr/bin/time) | | | 131.2 | |
 
 The budget is 150 CPU-minutes for the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8
-cores: the run took 139.0 CPU-minutes, its longest run 14.8, and 20.3 minutes of wall time (`make test`
-19.9; 138.6 CPU-minutes). On a 2-core machine the same work would need about 70 minutes of wall time (139
-CPU-minutes over two cores, an estimate: no 2-core run was made), inside CI's 120. The run before the
-idle-cycle read in readwrite (commit da23457) took 129.4 CPU-minutes and 19.0 minutes of wall time. Of the
-139.0, signoff/array.toml (DRC, LVS, extraction, bl_split at three corners, its fault) is about 2.5
-CPU-minutes (a separate `signoff run signoff/array.toml` of the same layout took 2.5). The first cut's run
-took 247 CPU-minutes.
+cores: the run took 131.2 CPU-minutes, its longest run 14.1, and 19.0 minutes of wall time (`make test`
+18.6; 130.8 CPU-minutes). The clean-clone run of commit 6cc5cf0 just before it, whose 12,057 `name = value`
+lines in the benches' logs were the same to the last digit, took 139.0 CPU-minutes and 20.3 minutes of wall time: the same
+work varies by about 6 % from run to run on this machine. On a 2-core machine the work would need about 70
+minutes of wall time (139 CPU-minutes, the larger of the two, over two cores; an estimate: no 2-core run
+was made), inside CI's 120. Of the 131.2, signoff/array.toml (DRC, LVS, extraction, bl_split at three
+corners, its fault) is about 2.5 CPU-minutes (a separate `signoff run signoff/array.toml` of the same
+layout took 2.5). The first cut's run took 247 CPU-minutes.
 
 ## Set-up and the commands
 

@@ -127,7 +127,7 @@ retention to the first read.
 
 Sources: **extracted**, the bench simulated the drawn array's capacitance-only extraction with every other
 block as its transistor schematic; **schematic**, the bench holds no array (a bitcell or a block on
-transistors); **model**, the real-number SystemVerilog model. Runs: **CI** is the clean-clone `.ci/run` (commit 6cc5cf0) of
+transistors); **model**, the real-number SystemVerilog model. Runs: **CI** is the clean-clone `.ci/run` (commit e76dea1) of
 2026-12-23 that the README's results come from, in which `make test` ran `signoff run
 signoff/certa.toml` (rows of the macro) and `signoff run signoff/array.toml` (rows of the drawn array); the
 row named is that run's row, at the corners given. Min, Typ and Max give the least figure over the corners
