@@ -84,6 +84,7 @@ class Bench:
         self.xtrtol = None                              # time-point control looser than ngspice's for XSPICE (above)
         self.reltol = 1e-4                              # the kit's setting for SG13G2 MOS runs (the kit notes, ngspice)
         self.wrdata = []                                # vectors written to <name>.txt in the run folder (the datasheet's plots)
+        self.clk_off = []                               # (start, end): no CLK cycle starts in these windows (CLK held low)
 
     def pin(self, name, t, level):
         self.events[name].append((t, level))
@@ -151,7 +152,8 @@ class Bench:
         # stopped a transient at slow with 'timestep too small' (Design failures, whole-macro benches)
         clk, k = [(0.0, 0)], 0
         while tr(k) - EDGE / 2 < self.stop:
-            clk += [(tr(k) - EDGE / 2, 0), (tr(k) + EDGE / 2, 1), (tf(k) - EDGE / 2, 1), (tf(k) + EDGE / 2, 0)]
+            if not any(start <= tr(k) < end for start, end in self.clk_off):
+                clk += [(tr(k) - EDGE / 2, 0), (tr(k) + EDGE / 2, 1), (tf(k) - EDGE / 2, 1), (tf(k) + EDGE / 2, 0)]
             k += 1
         o.append("vclkl clk_l 0 pwl(" + " ".join(f"{ns(t)} {v}" for t, v in clk) + ")")
         o.append("bclk clk_s 0 v=v(vdd)*v(clk_l)")
