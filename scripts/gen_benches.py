@@ -169,7 +169,9 @@ class Bench:
         for i in range(N):
             o.append(f"cq{i} q{i} 0 10f")
         o += self.extra
-        ics = []
+        # VMAX starts at its OFF-state level, the higher rail: a tag's VMAX sits at VRET while VDD ramps up and
+        # follows VDD above it; a uic start at 0 V would leave it on the source-well diodes of the selector
+        ics = ["v(xm.vmax)={max(vdd,vret)}"]
         for addr, data in sorted(self.ic.items()):
             for c in range(N):
                 b = (data >> c) & 1
