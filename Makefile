@@ -13,7 +13,7 @@ PYTHON_GDS ?= .venv/bin/python
 PYTHON_EXE ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := readwrite pattern wakeup brownout energy retention
+BENCHES := readwrite pattern wakeup brownout energy retention supply
 
 include mk/ctrl.mk
 

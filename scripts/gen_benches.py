@@ -85,6 +85,13 @@ class Bench:
         self.reltol = 1e-4                              # the kit's setting for SG13G2 MOS runs (the kit notes, ngspice)
         self.wrdata = []                                # vectors written to <name>.txt in the run folder (the datasheet's plots)
         self.clk_off = []                               # (start, end): no CLK cycle starts in these windows (CLK held low)
+        self.maxstep = None                             # largest time step, where the bench's own default does not fit
+        self.vmax_ic = "max(vdd,vret)"                  # VMAX's start: its OFF-state level, the higher rail
+        # VDD from the tag's rectifier: [(time, 1 driven / 0 floating)]. While driven, the source reaches the rail
+        # through the rectifier's 1 kOhm; while floating, nothing drives the rail and it sits on the rectifier's
+        # 100 pF and the tag's 1 MOhm load (architecture section 3). The macro's own VDD current flows in vmvdd.
+        self.rectifier = None
+        self.por_detector = False                       # POR_N also low whenever VDD is under 0.85 V (architecture section 2)
 
     def pin(self, name, t, level):
         self.events[name].append((t, level))
@@ -142,7 +149,22 @@ class Bench:
         o.append(".include $ROOT/spice/certa.sp")
         o.append(f".option method=gear reltol={self.reltol:g}")
         vdd_pts = " ".join(f"{ns(t)} {{{v}*vdd}}" for t, v in self.vdd)
-        o.append(f"vvdd vdd 0 pwl({vdd_pts})")
+        vdd_pin = "vdd"
+        if self.rectifier is None:
+            o.append(f"vvdd vdd 0 pwl({vdd_pts})")
+        else:
+            link = []
+            for t, v in self.rectifier:
+                link += [(t, link[-1][1]), (t + 1e-9, v)] if link else [(0.0, v)]
+            o.append(f"vvdd vrect 0 pwl({vdd_pts})")
+            o.append("vlink link 0 pwl(" + " ".join(f"{ns(t)} {v}" for t, v in link) + ")")
+            o.append("srect vrect vlinked link 0 rectsw")
+            o.append(".model rectsw sw vt=0.5 vh=0.1 ron=1 roff=1e13")
+            o.append("rrect_out vlinked vdd 1k")
+            o.append("crect vdd 0 100p")
+            o.append("rrect_load vdd 0 1meg")
+            o.append("vmvdd vdd vdd_m 0")
+            vdd_pin = "vdd_m"
         if self.vret:
             pts = " ".join(f"{ns(t)} {{vret+{dv}}}" for t, dv in self.vret)
             o.append(f"vvret vret 0 pwl({pts})")
@@ -160,18 +182,19 @@ class Bench:
         o.append(f"rclk clk_s clk {RPIN:g}")
         for p in PINS:
             o.append(f"v{p}l {p}_l 0 pwl({self.pwl(self.events[p])})")
-            o.append(f"b{p} {p}_s 0 v=v(vdd)*v({p}_l)")
+            detector = "*0.5*(1+tanh((v(vdd)-0.85)/0.005))" if p == "por_n" and self.por_detector else ""
+            o.append(f"b{p} {p}_s 0 v=v(vdd)*v({p}_l){detector}")
             o.append(f"r{p} {p}_s {p} {RPIN:g}")
         A = " ".join(f"a{i}" for i in range(4))
         D = " ".join(f"d{i}" for i in range(N))
         Q = " ".join(f"q{i}" for i in range(N))
-        o.append(f"xm vdd 0 vret clk por_n pd cs we {A} {D} {Q} ready certa")
+        o.append(f"xm {vdd_pin} 0 vret clk por_n pd cs we {A} {D} {Q} ready certa")
         for i in range(N):
             o.append(f"cq{i} q{i} 0 10f")
         o += self.extra
         # VMAX starts at its OFF-state level, the higher rail: a tag's VMAX sits at VRET while VDD ramps up and
         # follows VDD above it; a uic start at 0 V would leave it on the source-well diodes of the selector
-        ics = ["v(xm.vmax)={max(vdd,vret)}"]
+        ics = [f"v(xm.vmax)={{{self.vmax_ic}}}"]
         for addr, data in sorted(self.ic.items()):
             for c in range(N):
                 b = (data >> c) & 1
@@ -181,12 +204,15 @@ class Bench:
         o.append(".control")
         o.append("set num_threads=1")
         sv = ["v(vdd)", "v(vret)", "v(clk)", "v(ready)", "i(vvdd)", "i(vvret)"] + [f"v(q{i})" for i in range(N)] + self.save
+        if self.rectifier is not None:
+            sv.append("i(vmvdd)")
         if self.check_cells:
             sv += [f"v({cell_node(a, c, s)})" for a in range(WORDS) for c in range(N) for s in ("q", "qb")]
         o.append("save " + " ".join(sv))
         if self.xtrtol:
             o.append(f"set xtrtol={self.xtrtol}")
-        o.append(f"tran 1n {ns(self.stop)} 0 {ns(MAXSTEP) if self.xtrtol else '5n'} uic")
+        maxstep = ns(self.maxstep) if self.maxstep else ns(MAXSTEP) if self.xtrtol else "5n"
+        o.append(f"tran 1n {ns(self.stop)} 0 {maxstep} uic")
         if self.wrdata:
             o += ["set wr_singlescale", "set wr_vecnames", f"wrdata {self.name}.txt " + " ".join(self.wrdata)]
         o.append("let errors = 0")
@@ -438,8 +464,58 @@ def retention():
     return text.replace("print errors\n", "")
 
 
+def supply():
+    b = Bench("supply", "the tag's VDD: OFF with VDD up and CLK stopped, VDD released floating, a slow ramp with POR_N low; "
+                        "all 256 storage nodes")
+    b.preload({a: pattern_word(a) for a in range(WORDS)})
+    t_off = tr(6)                                  # CLK stops: the field is there, the tag's logic idle
+    t_off_avg = t_off + 1.0e-6                     # OFF current averaged from here to the release
+    t_release = t_off + 1.5e-6                     # the field goes: nothing drives VDD
+    t_ramp = t_release + 600e-6                    # six time constants of 100 pF and 1 MOhm later
+    t_up, t_top, t_down = t_ramp + 1e-6, t_ramp + 21e-6, t_ramp + 25e-6   # VDD 0 -> supply in 20 us, held 4 us
+    t_zero = t_down + 20e-6                        # back to 0 in 20 us
+    b.stop = t_zero + 5e-6
+    b.events["pd"] = [(0.0, 1)]                    # PD = 1 throughout: leaving reset, the controller stays OFF
+    b.pin("por_n", tr(1) + 1e-9, 1)                # reset released just after edge 1 (OFF by PD, not by reset)
+    b.pin("por_n", t_release + 200e-6, 0)          # the tag's POR holds reset through the ramp (the detector acts first)
+    b.clk_off = [(t_off, b.stop + T)]
+    b.por_detector = True
+    b.rectifier = [(0.0, 1), (t_off_avg, 1), (t_release, 0), (t_ramp, 1)]   # the second entry only marks a time point
+    b.vdd = [(0.0, 1.0), (t_release, 1.0), (t_release + 100e-9, 0.0), (t_up, 0.0), (t_top, 1.0), (t_down, 1.0), (t_zero, 0.0)]
+    b.vmax_ic = "max(vdd,vret)"
+    b.maxstep = 1e-6                               # nothing switches but the ramps; their corners are breakpoints
+    b.check_cells = True                           # every kept bit at the end, VDD at 0 again
+    b.save += ["v(xm.vdda)", "v(xm.vmax)", "v(xm.vddp)", "v(por_n)"]
+    text, _ = b.text()
+    t_float_avg = t_ramp - 50e-6
+    control = [f"meas tran ivdd_off avg i(vmvdd) from={ns(t_off_avg)} to={ns(t_release)}",
+               f"meas tran ivret_off avg i(vvret) from={ns(t_off_avg)} to={ns(t_release)}",
+               "let i_off_vdd_na = abs(ivdd_off)*1e9", "let i_off_vret_na = abs(ivret_off)*1e9",
+               "let i_off_na = i_off_vdd_na + i_off_vret_na",
+               f"meas tran ivret_float avg i(vvret) from={ns(t_float_avg)} to={ns(t_ramp)}",
+               f"meas tran ivdd_float avg i(vmvdd) from={ns(t_float_avg)} to={ns(t_ramp)}",
+               f"meas tran vdd_float find v(vdd) at={ns(t_ramp)}",
+               f"meas tran vdd_float_100us find v(vdd) at={ns(t_release + 100e-6)}",
+               "let i_float_vret_na = abs(ivret_float)*1e9",
+               "let i_float_vdd_na = abs(ivdd_float)*1e9",
+               "let v_float_final_mv = vdd_float*1e3",
+               "let v_float_100us_mv = vdd_float_100us*1e3",
+               # the ramp: from 1 us after the source takes the rail again (its 1 kOhm into 100 pF settles in 0.5 us)
+               f"meas tran ivdd_max max i(vmvdd) from={ns(t_up)} to={ns(b.stop)}",
+               f"meas tran ivdd_min min i(vmvdd) from={ns(t_up)} to={ns(b.stop)}",
+               f"meas tran ivret_max max i(vvret) from={ns(t_up)} to={ns(b.stop)}",
+               f"meas tran ivret_min min i(vvret) from={ns(t_up)} to={ns(b.stop)}",
+               "let a1 = abs(ivdd_max)", "let a2 = abs(ivdd_min)", "let a3 = abs(ivret_max)", "let a4 = abs(ivret_min)"]
+    control += vec_max("ivdd_peak", ["a1", "a2"]) + vec_max("ivret_peak", ["a3", "a4"])
+    control += ["let i_ramp_vdd_peak_na = ivdd_peak*1e9", "let i_ramp_vret_peak_na = ivret_peak*1e9",
+                "print i_off_na i_off_vdd_na i_off_vret_na",
+                "print i_float_vret_na i_float_vdd_na v_float_final_mv v_float_100us_mv",
+                "print i_ramp_vdd_peak_na i_ramp_vret_peak_na"]
+    return text.replace("let errors = abs(errors)", "\n".join(control) + "\nlet errors = abs(errors)")
+
+
 BENCHES = {"readwrite": readwrite, "pattern": pattern, "wakeup": wakeup, "brownout": brownout, "energy": energy,
-           "retention": retention}
+           "retention": retention, "supply": supply}
 
 
 def main(benches=BENCHES, doc=__doc__):
