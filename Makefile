@@ -1,12 +1,4 @@
-# certa: build, the main job, the tests, and one bench at a time.
-#   make            build everything from source (tables, generated array and benches, controller)
-#   make demo       the main job: the whole macro writes and reads its 16-word pattern at typical
-#   make test       CI's command: signoff run on every configuration in signoff/, then signoff/pending
-#   make bench-NAME one bench at typical while working (CORNER=slow to change the corner)
-#   make crossings  readwrite on the extracted array at two crossings of the ranges (outside CI; doc/crossings.md)
-#   make flow       the controller through the kit's stock OpenROAD flow and its slow and fast timing (build/flow;
-#                   in CI, signoff's bench "flow" runs the same flow/run.sh)
-#   make plots      the datasheet's plots (doc/datasheet_*.png) from their bench runs (outside CI; doc/datasheet.md)
+# certa: the macro's build, demo, tests and benches (`make help` lists the targets).
 
 PYTHON ?= python3
 PYTHON_GDS ?= .venv/bin/python
@@ -17,9 +9,31 @@ BENCHES := readwrite pattern wakeup brownout energy retention supply
 
 include mk/ctrl.mk
 
-.PHONY: all build tables benches gds layout-png demo test crossings flow plots plots-env clean
+.PHONY: all help build tables benches gds layout-png demo test crossings flow plots plots-env clean
 all: build
+
+help:
+	@echo "make            build everything from source (its Python environment .venv too)"
+	@echo "make demo       the main job: the whole macro writes and reads its 16-word pattern at typical (about 15 min)"
+	@echo "make test       CI's command: signoff run on every configuration in signoff/, then signoff/pending"
+	@echo "make bench-NAME one bench at typical while working (CORNER=slow to change the corner)"
+	@echo "make crossings  readwrite on the extracted array at two crossings of the ranges (doc/crossings.md)"
+	@echo "make flow       the controller through the kit's stock OpenROAD flow and its slow and fast timing"
+	@echo "make plots      the datasheet's plots (doc/datasheet_*.png) from their bench runs"
+	@echo "make layout-png doc/certa_array_layout.png from the drawn array"
+
 build: tables spice/certa_array.sp benches ctrl gds
+
+# The project's own Python environment: gdstk, pinned, from PyPI (the stamp names the version, so a change
+# of version remakes it). `make` and `make test` make it when it is missing; python3 needs its venv module.
+GDSTK_VERSION := 1.0.2
+VENV := .venv/gdstk-$(GDSTK_VERSION).stamp
+$(VENV):
+	@echo "make: the project's Python environment .venv with gdstk $(GDSTK_VERSION) from PyPI"
+	rm -rf .venv
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check "gdstk==$(GDSTK_VERSION)"
+	touch $@
 
 tables: scripts/tables/mos_gmid.csv
 scripts/tables/mos_gmid.csv: scripts/mos_tables.py
@@ -30,7 +44,7 @@ spice/certa_array.sp: scripts/gen_array.py spice/certa_bitcell.sp
 
 # the drawn array (gdstk in the project's .venv); its plot, committed, needs the klayout module of PYTHON_EXE
 gds: build/gds/certa_array.gds
-build/gds/certa_array.gds: scripts/draw_array.py
+build/gds/certa_array.gds: scripts/draw_array.py | $(VENV)
 	$(PYTHON_GDS) scripts/draw_array.py --out $@
 
 layout-png: doc/certa_array_layout.png
@@ -47,9 +61,7 @@ $(BLOCK_BENCHES:%=benches/%.sp) &: scripts/gen_block_benches.py
 	$(PYTHON) scripts/gen_block_benches.py --out benches $(BLOCK_BENCHES)
 
 demo: build
-	signoff sim signoff/certa.toml pattern --corner typical
-	@echo "---- words read back (decimal), and the wrong bits ----"
-	@grep -E '^(read[0-9]+_a[0-9]+|errors) ' build/signoff/certa.sim.pattern/spec/pattern/typical/run.log
+	$(PYTHON) scripts/demo.py --out build/demo
 
 test: build
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
@@ -69,14 +81,13 @@ flow:
 
 # The datasheet's plots (doc/datasheet.md), outside CI: each a bench run into build/plots/NAME (its decks
 # write their waveforms there with wrdata), then scripts/plot_datasheet.py. matplotlib comes, pinned, from
-# PyPI into the project's .venv (the one .ci/run makes for gdstk). Each step runs at most two simulations at
+# PyPI into the project's .venv (the one the build makes for gdstk). Each step runs at most two simulations at
 # once (the slow runs on the extracted array take about 8 CPU-minutes each): run it without -j.
 MATPLOTLIB_VERSION := 3.11.2
 PLOT_RUNS := build/plots/access.done build/plots/rsnm.done build/plots/retention.done
 PLOT_DEPS := $(wildcard spice/*.sp) signoff/certa.toml build/gds/certa_array.gds build/ctrl/certa_ctrl.vvp
 
-plots-env:
-	@[ -x .venv/bin/pip ] || python3 -m venv .venv
+plots-env: | $(VENV)
 	@.venv/bin/python -c "import matplotlib, sys; sys.exit(matplotlib.__version__ != '$(MATPLOTLIB_VERSION)')" 2>/dev/null || \
 	  .venv/bin/pip install --quiet --disable-pip-version-check "matplotlib==$(MATPLOTLIB_VERSION)"
 
