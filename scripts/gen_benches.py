@@ -468,22 +468,25 @@ def supply():
     b = Bench("supply", "the tag's VDD: OFF with VDD up and CLK stopped, VDD released floating, a slow ramp with POR_N low; "
                         "all 256 storage nodes")
     b.preload({a: pattern_word(a) for a in range(WORDS)})
-    t_off = tr(6)                                  # CLK stops: the field is there, the tag's logic idle
+    t_off = tr(3)                                  # CLK stops: the field is there, the tag's logic idle
     t_off_avg = t_off + 1.0e-6                     # OFF current averaged from here to the release
     t_release = t_off + 1.5e-6                     # the field goes: nothing drives VDD
     t_ramp = t_release + 600e-6                    # six time constants of 100 pF and 1 MOhm later
-    t_up, t_top, t_down = t_ramp + 1e-6, t_ramp + 21e-6, t_ramp + 25e-6   # VDD 0 -> supply in 20 us, held 4 us
-    t_zero = t_down + 20e-6                        # back to 0 in 20 us
-    b.stop = t_zero + 5e-6
+    t_up = t_ramp + 1e-6                           # VDD 0 -> supply in 20 us, held 4 us, back to 0 in 20 us
+    ramp, steps = 20e-6, 40                        # a corner every 0.5 us: each is a time point of the ramp
+    t_down = t_up + ramp + 4e-6
+    b.stop = t_down + ramp + 5e-6
     b.events["pd"] = [(0.0, 1)]                    # PD = 1 throughout: leaving reset, the controller stays OFF
-    b.pin("por_n", tr(1) + 1e-9, 1)                # reset released just after edge 1 (OFF by PD, not by reset)
+    b.pin("por_n", tr(0) + 1e-9, 1)                # reset released just after edge 0; the synchroniser passes on edges 1, 2
     b.pin("por_n", t_release + 200e-6, 0)          # the tag's POR holds reset through the ramp (the detector acts first)
     b.clk_off = [(t_off, b.stop + T)]
     b.por_detector = True
     b.rectifier = [(0.0, 1), (t_off_avg, 1), (t_release, 0), (t_ramp, 1)]   # the second entry only marks a time point
-    b.vdd = [(0.0, 1.0), (t_release, 1.0), (t_release + 100e-9, 0.0), (t_up, 0.0), (t_top, 1.0), (t_down, 1.0), (t_zero, 0.0)]
+    b.vdd = [(0.0, 1.0), (t_release, 1.0), (t_release + 100e-9, 0.0), (t_up, 0.0)]
+    b.vdd += [(t_up + ramp * i / steps, i / steps) for i in range(1, steps + 1)]
+    b.vdd += [(t_down + ramp * i / steps, 1 - i / steps) for i in range(steps + 1)]
     b.vmax_ic = "max(vdd,vret)"
-    b.maxstep = 1e-6                               # nothing switches but the ramps; their corners are breakpoints
+    b.maxstep = 5e-6                               # nothing switches but the ramps, whose corners are time points
     b.check_cells = True                           # every kept bit at the end, VDD at 0 again
     b.save += ["v(xm.vdda)", "v(xm.vmax)", "v(xm.vddp)", "v(por_n)"]
     text, _ = b.text()
