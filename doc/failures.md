@@ -253,3 +253,39 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    exit 0, and the plot script refuses a run whose log lacks a figure or holds an ngspice error line.
    Without `-j`, each of those two sweeps ran its eight temperatures at once (16 simulations on 8 cores,
    630 s of wall time for the whole `make plots`); each now takes `-j 1`, two simulations at once.
+
+## certa_power: a floating main rail (design review, case D1)
+
+1. **A floating VDD parked at 457 mV and drew 458 nA from VRET (first cut).** When the field goes, VDD sits on
+   the rectifier's 100 pF and the tag's 1 MOhm. The dead-rail detector `vdead` (a VMAX-domain inverter of VDD)
+   read VDD as up above about 0.37 V, so the assist PMOS tied VMAX to VDD; VRET fed VDD through the selector
+   and the assist, and the main switch's gate sat 0.28 V under VDDA. Between 0.28 and 0.37 V on a rising rail
+   `vdead` also pulled the header's gate low while clamping VDDP: a crowbar. Run: `signoff sim
+   signoff/certa.toml powerfloat --corner typical` on the first cut gave vdd_float_mv 457.0,
+   i_vret_float_na 457.8, i_into_vdd_na 2221 and i_crowbar_na 1700 (VDD held at 0.3-0.4 V). Fix: no
+   detector. The assist's gate is `gr1` of the break-before-make chain, so it acts only in ACTIVE. The header's
+   gate pull-down is gone, so `pwr_on = 0` holds the header off at any VDD. The VDDP clamp for a dead VDD is gated
+   by `sb`, high outside ACTIVE. After the fix: 2.26 mV, 0.17 nA, 0.12 nA and 0.62 nA at typical; on the whole
+   macro, a floating VDD fell to 2.3 mV with 2.5 nA from VRET, the same as the retention bench.
+2. **The assist gated by the shifter's `sb` let VMAX sag in OFF with VDD up.** The ACTIVE-to-OFF edge takes
+   about 25 fC from VMAX: the main switch's gate rises, and VDDA falls to VRET through the switches' n-well
+   junctions. `sb` turned the assist off at the first edge, and VMAX fell to 0.73 V within 20 ns. Then only
+   the selector's 0.2 V of gate drive refilled it, in microseconds. The off main switch sat at -140 mV
+   gate-source at typical (-164 mV slow), 400 ns later (power bench, vgs_msw_off_mv). Gating the assist from
+   `gmd` (0.79 V) slowed the next wake's break-before-make to 9.8 ns typical and 15.9 ns slow. Fix: gate
+   `gr1`, which stays 0 until the retention switch has closed. VMAX is 0.853 V and the gate-source voltage
+   -47 mV at typical.
+3. **The off header's own leakage broke the 1 nA rule at VDD = 0.8 V.** The 40u/0.13u header leaks about 1 nA
+   into the clamped VDDP at 0.7-0.8 V, typical. With it the block drew 1.06 nA into VSS at 0.8 V. Fix: header
+   56u/0.2u, with the same on-current at slow (41.9 against 59.5 uA/um, scripts/tables). Its leakage is
+   0.6 nA, and i_crowbar_na is 0.62 nA. The VDDP dip in the precharge peak is 45.3 mV at typical (was 40.6)
+   and 51.5 mV at slow (51.6). VDDP settles in 1.56 ns at typical (was 1.19).
+4. **Not fixed: after a collapse without POR_N the header's gate again sits about 0.2 V below VSS** (item 2 of
+   the section above). Its old fix, a pull-down from the dead-rail detector, is what D1 forbids. In the power
+   bench the block's I(VDD) 300-500 ns after the collapse is 3.1 nA at typical (0.12 nA in the first cut), the
+   displacement of the gate's slow return. It decays over microseconds. The POR_N rule takes pwr_on to 0
+   before VDD falls, so the macro's retention row is unchanged: 2.99 nA at typical.
+5. **VMAX lags VDD in OFF after VDD returns.** Only the selector's 0.2 V of gate drive charges it, so VMAX is
+   0.826 V at typical 500 ns after VDD reaches 0.9 V (vmax_off_back; 0.9 V in the first cut). The main switch
+   then leaks from VDD into VRET. On the whole macro the VDD ramp drew at most 3.2 nA from VRET. This is not a
+   failure of any row.
