@@ -469,8 +469,8 @@ def supply():
                         "all 256 storage nodes")
     b.preload({a: pattern_word(a) for a in range(WORDS)})
     t_off = tr(3)                                  # CLK stops: the field is there, the tag's logic idle
-    t_off_avg = t_off + 1.0e-6                     # OFF current averaged from here to the release
-    t_release = t_off + 1.5e-6                     # the field goes: nothing drives VDD
+    t_off_avg = t_off + 10e-6                      # OFF current averaged from here to the release: VMAX, pulled to
+    t_release = t_off + 12e-6                      # 0.80 V by the start, is back within 1 mV of its level by then
     t_ramp = t_release + 600e-6                    # six time constants of 100 pF and 1 MOhm later
     t_up = t_ramp + 1e-6                           # VDD 0 -> supply in 20 us, held 4 us, back to 0 in 20 us
     ramp, steps = 20e-6, 40                        # a corner every 0.5 us: each is a time point of the ramp
