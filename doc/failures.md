@@ -289,3 +289,26 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    0.826 V at typical 500 ns after VDD reaches 0.9 V (vmax_off_back; 0.9 V in the first cut). The main switch
    then leaks from VDD into VRET. On the whole macro the VDD ramp drew at most 3.2 nA from VRET. This is not a
    failure of any row.
+
+## The supply bench (scripts/gen_benches.py, bench supply)
+
+1. **The first cut stopped the ramp at fast and fs.** With the first cut's power block, `signoff sim
+   signoff/certa.toml supply` stopped with 'timestep too small' at fast (608.7 us, as the source took the rail
+   back from the parked 0.53 V) and at fs (641.6 us, VDD ramping down through 0.29 V, the crowbar's range);
+   typical, slow and sf ran: VDD parked at 457.0, 385.7 and 456.5 mV and drew 460.3, 385.8 and 457.7 nA
+   from VRET, and the ramp drew a peak of 7.22, 1.36 and 8.80 uA from VDD. The fast and fs runs had made their
+   float figures before they stopped (529.8 mV, 705.5 nA; 472.7 mV, 514.6 nA), but signoff voids a stopped
+   run. Not mended in the bench: the mended power block runs at every corner.
+2. **The OFF-current measure found no time point in its window.** With a 1 us largest step and nothing
+   switching, ngspice took no point between 2.6 and 3.1 us, and `meas ... avg` said "out of interval". Fix:
+   the rectifier's link source has a corner at the window's start, so a time point falls there.
+3. **The OFF current was read before VMAX had settled.** The uic start pulls VMAX from its initial 0.9 V to
+   0.80 V while the switch gates charge; with the mended block only the selector's 0.2 V of gate drive
+   refills it, in about 10 us (0.894 V at 5 us, 0.8972 V from 10 us on). Read 1.5 us after CLK stops, the OFF
+   current was 3.93 nA at typical, and `set xtrtol=3` moved it to 4.11. Fix: the window is 10-12 us after
+   CLK stops: 3.48 nA with and without xtrtol (3.477 against 3.480).
+4. **Its first timeline cost 2.7 CPU-minutes a corner.** 436 of its 1,404 time points fell in the first
+   0.9 us (the uic start and six CLK cycles before CLK stopped). Fix: three CLK cycles (the synchroniser's
+   two and one), a 5 us largest step, and the ramps as PWL corners every 0.5 us: 1.36-1.41 CPU-minutes at
+   typical and fast with the mended block. `set xtrtol=3` saved another 10 % and moved no figure by more
+   than 0.6 %; it was not taken, as it was checked at two corners only.
