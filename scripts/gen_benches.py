@@ -532,9 +532,12 @@ def main(benches=BENCHES, doc=__doc__):
     if bad:
         ap.error(f"unknown deck {' '.join(bad)}; known: {' '.join(benches)}")
     os.makedirs(a.out, exist_ok=True)
-    for n in a.names or benches:
-        with open(os.path.join(a.out, f"{n}.sp"), "w") as f:
-            f.write(benches[n]())
+    program = os.path.basename(sys.argv[0])
+    for name in a.names or benches:
+        path = os.path.join(a.out, f"{name}.sp")
+        print(f"{program}: writing {path}", flush=True)
+        with open(path, "w") as deck:
+            deck.write(benches[name]())
     return 0
 
 
