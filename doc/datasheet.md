@@ -1,67 +1,79 @@
 # certa — datasheet
 
-16-word x 16-bit single-port SRAM hard macro with retention power gating, IHP SG13G2, sg13_lv MOS only.
-For the designer who places certa on a passive UHF RFID pressure tag. Status: the final clean-clone CI
-run (README, Results) gave `SIGNOFF PASS array` for the drawn array and `SIGNOFF PASS certa` for the macro,
-with signoff/pending empty.
+- **Name:** certa
+- **Size:** 16 x 16 bits (16 words of 16 bits)
+- **Ports:** one read/write port, one-cycle access
+- **Supplies:** VDD 0.9-1.32 V, the tag's unregulated rectifier rail. VRET 0.7 V, the retention rail from
+  the tag's storage capacitor. VSS.
+- **Process:** IHP SG13G2, sg13_lv MOS only
+- **Area:** the drawn array only, 2325.0 um2 (52.76 x 42.94 um, run [2] of section 7, architecture target
+  2,500 um2). The periphery is not drawn yet.
+
+This 1-port macro has a one-cycle data access at 4 MHz and keeps its data on VRET while VDD is gone.
+
+Status: the final clean-clone CI run (README, Results) gave `SIGNOFF PASS array` for the drawn array and `SIGNOFF PASS certa` for the macro, with signoff/pending empty.
 
 ## 1. Function
 
-certa stores 16 words of 16 bits. It runs straight from the tag's unregulated rectifier rail VDD (0.9 to
-1.32 V), with no regulator, and keeps its data on the 0.7 V retention rail VRET while VDD is gone:
+certa stores 16 words of 16 bits for the tag's logic. You power it straight from the tag's rectifier rail
+VDD, with no regulator. It keeps its data on the retention rail VRET while VDD is gone.
 
-- an access starts on CLK's rising edge (4 MHz) when CS = 1, READY = 1 and PD = 0; WE selects a write;
-  a read's data appear on Q during the high phase and stay until the next read or until READY falls;
-- PD = 1 sends the macro into retention: the periphery is cut off by a PMOS header and the array moves
-  from VDD to VRET through a PMOS switch pair; VDD may then drop to 0 V and the data stay;
-- after POR_N is released (VDD up, PD = 0), the controller closes the switches, waits, precharges the
-  bitlines and raises READY; the first access is accepted on the seventh rising edge.
+You start an access on a rising CLK edge with CS = 1 and PD = 0 while READY = 1. WE = 1 makes it a write.
+A read's data appear on Q during the high phase. They stay there until the next read or until READY falls.
 
-Blocks (architecture, sections 1 and 4): a 6T bitcell array with a replica column and a PMOS
-precharge/equalise row, drawn with gdstk; a static NAND-NOR row decoder with inverter WL drivers; NMOS write
-drivers; a latch-type sense amplifier per column, fired by the replica column; input registers and Q drivers;
-the power block (header, VDDP clamp, array switch pair, VMAX selector and their drivers); a SystemVerilog
-controller.
+To keep the data without VDD, you raise PD. The macro then cuts its periphery off with a PMOS header and
+moves the array from VDD to VRET through a PMOS switch pair. You may then take VDD to 0 V or leave it
+floating, and the data stay.
+
+To wake the macro, you release POR_N with VDD up and PD = 0. The controller closes the switches, waits,
+precharges the bitlines and raises READY. It accepts your first access on the seventh rising edge
+(section 6).
+
+The macro is built from these blocks (architecture, sections 1 and 4). The bitcell array is a 6T array
+with a replica column and a PMOS precharge and equalise row, drawn with gdstk. A static NAND-NOR row
+decoder drives the WLs through inverters. Each column has an NMOS write driver and a latch-type sense
+amplifier, and the replica column fires the sense amplifiers. Input registers and Q drivers sit at the
+pins. The power block holds the header, the VDDP clamps, the array switch pair, the VMAX selector and their
+drivers (section 4). A SystemVerilog controller sequences them.
 
 ## 2. Pins
 
-Subcircuit `certa` in spice/certa.sp, pin order `vdd vss vret clk por_n pd cs we a0..a3 d0..d15 q0..q15
-ready` (architecture, section 2).
+You place the subcircuit `certa` of spice/certa.sp. Its pin order is `vdd vss vret clk por_n pd cs we
+a0..a3 d0..d15 q0..q15 ready` (architecture, section 2).
 
 | Pin | Dir | Meaning |
 |---|---|---|
-| VDD, VSS | supply | main rail from the rectifier, 0.9-1.32 V; ground |
-| VRET | supply | retention rail, 0.7 V, from the tag's storage capacitor |
-| CLK | in | 4 MHz; an access starts on the rising edge |
-| POR_N | in | low = reset, asynchronous; must be low whenever VDD is below 0.85 V, falling or rising |
+| VDD, VSS | supply | main rail from the rectifier, and ground |
+| VRET | supply | retention rail, from the tag's storage capacitor |
+| CLK | in | an access starts on the rising edge |
+| POR_N | in | low = reset, asynchronous. It must be low whenever VDD is below 0.85 V, falling or rising |
 | PD | in | power-down request, 1 = go to retention |
-| CS, WE | in | an access is accepted on a rising edge when CS = 1, READY = 1 and PD = 0; a write if WE = 1 |
+| CS, WE | in | an access is accepted on a rising edge when CS = 1, READY = 1 and PD = 0. WE = 1 makes it a write |
 | A[3:0], D[15:0] | in | address and write data |
-| Q[15:0] | out | data of the last read, held until READY falls; 0 while READY = 0 |
-| READY | out | 1 = accesses are accepted; changes only on CLK's falling edge |
+| Q[15:0] | out | data of the last read, held until READY falls. 0 while READY = 0 |
+| READY | out | 1 = accesses are accepted. It changes only on CLK's falling edge |
 
-Protocol: the tag's logic changes CS, WE, PD, A and D on CLK's falling edge, so each has half a cycle of
-setup and hold at the rising edge. Inputs drive gates only. Q and READY are clamped low from the always-on
-side while pwr_on = 0 (the periphery off). Every characteristic below was simulated with each pin and CLK driven
-through 7 kOhm with 1 ns edges (10-90 %), the output of a small gate of the tag (design review, case C1),
-and 10 fF on each Q.
+Change CS, WE, PD, A and D on CLK's falling edge. Each then has half a cycle of setup and hold at the
+rising edge. The inputs drive gates only. While the periphery is off (pwr_on = 0), Q and READY are clamped
+low from the always-on side. Every whole-macro bench drives each pin and CLK through 7 kOhm with 1 ns edges
+(10-90 %), as the output of a small gate of the tag does (design review, case C1). Each Q carries 10 fF.
 
 ## 3. Operating conditions
 
 | Quantity | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|
-| VDD, active | 0.9 | 0.9 | 1.32 | V | unregulated rectifier rail; the corners run 0.9 V (typical, slow, sf, fs) and 1.32 V (fast) |
-| VDD, retention | 0 | 0 | | V | VDD may be removed in OFF, with POR_N low (section 4) |
+| VDD, active | 0.9 | 0.9 | 1.32 | V | unregulated rectifier rail |
+| VDD, retention | 0 | 0 | | V | removed or left floating in OFF, with POR_N low (sections 4 and 5) |
 | VRET | | 0.7 | | V | every corner runs 0.7 V |
-| Temperature | 0 | 27 | 70 | C | slow and sf at 0 C, fs and fast at 70 C |
+| Temperature | 0 | 27 | 70 | C | |
 | CLK | | 4 | | MHz | 125 ns high (access), 125 ns low (precharge) |
 | Load on each Q | | 10 | | fF | |
 | POR_N | | | | | low whenever VDD < 0.85 V (the tag's power-on reset) |
 
-The five corners of the sign-off (specification, "How the limits file reads them"): typical (tt, 0.9 V,
-27 C), slow (ss, 0.9 V, 0 C), fast (ff, 1.32 V, 70 C), sf (0.9 V, 0 C) and fs (0.9 V, 70 C); VRET = 0.7 V
-at each. Two crossings of the ranges are run outside CI (`make crossings`, doc/crossings.md): ss at
-1.32 V, 0 C and ff at 0.9 V, 70 C.
+The sign-off runs five corners (specification, "How the limits file reads them"). They are typical (tt,
+0.9 V, 27 C), slow (ss, 0.9 V, 0 C), fast (ff, 1.32 V, 70 C), sf (0.9 V, 0 C) and fs (0.9 V, 70 C). VRET is
+0.7 V at each. Two crossings of the ranges run outside CI, ss at 1.32 V and 0 C, and ff at 0.9 V and 70 C
+(section 7, run [3]).
 
 ## 4. Power domains and states
 
@@ -72,44 +84,97 @@ Architecture, section 3.
 | main | VDD | rectifier | controller, clamps, inputs of the switch drivers |
 | periphery | VDDP | PMOS header from VDD | decoder, WL drivers, precharge, SAs, write drivers, timing, registers, Q drivers |
 | array | VDDA | main switch from VDD, or retention switch from VRET | bitcells (sources and n-well) |
-| always-on | VMAX | selector: the higher of VDD and VRET | gates and n-wells of both array switches, their drivers |
+| always-on | VMAX | selector, the higher of VDD and VRET | gates and n-wells of both array switches, their drivers |
 
 | State | VDD | VDDP | VDDA | READY | Accesses |
 |---|---|---|---|---|---|
-| OFF (reset; PD with VDD up) | 0.9-1.32 V | clamped to 0 | VRET | 0 | none |
-| RETAIN | 0 | 0 | VRET | 0 | none |
+| OFF (reset, or PD with VDD up) | 0.9-1.32 V | clamped to 0 | VRET | 0 | none |
+| RETAIN | 0, or floating and decaying | 0 | VRET | 0 | none |
 | ACTIVE | 0.9-1.32 V | VDD | VDD | 1 once precharged | on each accepted rising edge |
 
-- Going to retention: hold PD = 1 for a rising edge while READY = 1. An access on that same edge is not
-  accepted and Q keeps the last read (design review, R4). READY falls at the next falling edge and the
-  switches open on the following rising edge (OFF). Then lower POR_N and remove VDD.
-- Waking: bring VDD up with POR_N low and PD = 0, then release POR_N (section 5).
-- A collapse of VDD without PD: the tag's POR_N must go low as VDD passes 0.85 V (design review, R5); the
-  switch drivers also fall to the retention state by themselves once VDD is dead (row
-  `power_collapse_retains`). The brownout bench collapses VDD in the middle of a read with PD = 0 and
-  reads every kept bit back after the wake (row `brownout_data`, 0 wrong bits at typical and fast).
+- To go to retention, hold PD = 1 for a rising edge while READY = 1. An access on that same edge is not
+  accepted, and Q keeps the last read (design review, R4). READY falls at the next falling edge, and the
+  switches open on the following rising edge (OFF). Then lower POR_N and remove VDD, or leave it floating
+  (section 5).
+- To wake the macro, bring VDD up with POR_N low and PD = 0, then release POR_N (section 6).
+- If VDD collapses without PD, your tag's POR_N must go low as VDD passes 0.85 V (design review, R5). The
+  switch drivers also fall to the retention state by themselves once VDD is dead (row `power_collapse_retains`,
+  section 7). The brownout bench collapses VDD in the middle of a read with PD = 0 and reads every kept bit
+  back after the wake (row `brownout_data`, section 7).
 
-## 5. Timing
+### The power block
+
+certa_power gates the macro's supplies. A PMOS header (56 um / 0.2 um) connects the periphery rail VDDP to
+VDD while pwr_on = 1. Its gate is the inverse of pwr_on, driven from VDD. So pwr_on = 0 holds the header
+off at any VDD, and an NMOS then clamps VDDP to VSS. A second clamp, driven from VMAX, holds VDDP at 0 V
+outside ACTIVE. It acts when VDD is dead and the first clamp's gate is at 0 V.
+
+The array rail VDDA comes from VDD through the main switch (a 14 um / 0.3 um PMOS) in ACTIVE. Otherwise it
+comes from VRET through the retention switch (2 um / 0.3 um). Both switches have their n-wells on VMAX, and
+each takes VMAX on its gate when off. VMAX is the higher of VDD and VRET. Two cross-coupled PMOS select it,
+with about 110 fF to VRET. At VDD = 0.9 V and VRET = 0.7 V both are only weakly on. Each switch edge takes
+10-30 fC from VMAX, so in ACTIVE an assist PMOS ties VMAX to VDD. The assist acts only from the moment the
+retention switch opens until it has closed again. Outside ACTIVE, VMAX follows the selector alone. In OFF
+it can therefore lag VDD by tens of mV for microseconds.
+
+A level shifter carries arr_on from the VDD domain to VMAX. When VDD dies, a PMOS from VMAX gated by VDD
+forces the shifter into the retention state, whatever its last state. The switch drivers therefore fall to
+retention by themselves, even without POR_N. Two NAND drivers make the switching break-before-make, with
+1.8-6.7 ns of non-overlap over the corners (rows `switch_break_before_make_on` and `_off`, section 7).
+
+With the enables at 0, nothing in the block holds a floating VDD up. From any VDD between 0 and 0.8 V the
+block drives at most 0.12 nA into VDD and draws at most 0.62 nA from it into VSS at typical (rows
+`power_float_into_vdd` and `power_float_crowbar`, run [9] of section 7). A floating VDD therefore decays
+with its own RC (section 5).
+
+## 5. Power states
+
+The currents are the sum of both rails unless the table names one. Each cell gives its corner's figure,
+and the runs are listed in section 7.
+
+| State | Measured | typical | slow | fast | sf | fs | Limit | Unit | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| ACTIVE idle: VDD up, READY = 1, CLK stopped | static current | @ACTIVE_IDLE_TYPICAL@ | @ACTIVE_IDLE_SLOW@ | @ACTIVE_IDLE_FAST@ | @ACTIVE_IDLE_SF@ | @ACTIVE_IDLE_FS@ | | nA | [12] |
+| Idle cycle: CS = 0, CLK running | energy per cycle | @IDLE_CYCLE_TYPICAL@ | @IDLE_CYCLE_SLOW@ | @IDLE_CYCLE_FAST@ | @IDLE_CYCLE_SF@ | @IDLE_CYCLE_FS@ | | fJ | [12] |
+| OFF: PD = 1, VDD up, CLK stopped | current, mean over 10-12 us after CLK stops | 3.48 (VDD 1.16, VRET 2.32) | @OFF_SLOW@ | 176.2 (VDD 58.9, VRET 117.3) | @OFF_SF@ | @OFF_FS@ | | nA | [8] |
+| RETAIN: VDD at 0 V | current, mean over 4-6 us | 2.91 (VRET 2.60, VDD 0.31) | @RETAIN_SLOW@ | 130.1 (VRET 126.3, VDD 3.8) | @RETAIN_SF@ | @RETAIN_FS@ | <= 50 at typical, stretch <= 250 at fast | nA | [1] `retention_current`, `retention_current_fast` |
+| RETAIN: VDD floating on 100 pF and 1 MOhm | current from VRET once VDD has decayed (mean over 550-600 us after the release) | 2.54 | @FLOAT_VRET_SLOW@ | 126.2 | @FLOAT_VRET_SF@ | @FLOAT_VRET_FS@ | <= 50 at typical, stretch <= 250 at fast | nA | [8] `float_retention_current`, `float_retention_current_fast` |
+| RETAIN: VDD floating on 100 pF and 1 MOhm | VDD 600 us after the release | 2.24 | @FLOAT_VDD_SLOW@ | 3.00 | @FLOAT_VDD_SF@ | @FLOAT_VDD_FS@ | | mV | [8] |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current of the macro's VDD pin | 13.0 | @RAMP_VDD_SLOW@ | 74.5 | @RAMP_VDD_SF@ | @RAMP_VDD_FS@ | <= 1000 at every corner | nA | [8] `ramp_peak_vdd` |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current from VRET | 3.58 | @RAMP_VRET_SLOW@ | 129.2 | @RAMP_VRET_SF@ | @RAMP_VRET_FS@ | <= 1000 at every corner | nA | [8] `ramp_peak_vret` |
+
+The tag's clock runs whenever the field is there, so the idle cycle is the macro's standby cost to you
+(architecture, section 10). Figure 4 gives the retention current, VDD at 0 V, from 0 to 70 C.
+
+When the field goes, VDD may float on the rectifier's capacitance. The supply bench stands in for it with
+100 pF and the tag's 1 MOhm. The macro holds VDD up by nothing, so it decays with your tag's own RC, and the
+current from VRET stays as with VDD at 0 V (the two RETAIN rows above). You need not drive VDD to 0 V for
+retention. The first cut parked a floating VDD at 0.457 V and drew 463.6 nA from VRET at typical (design
+review, case D1).
+
+## 6. Timing
 
 ### Access cycle (architecture, section 5)
 
-CLK high is the access phase, CLK low the precharge phase. On an accepted rising edge the registers take A,
-D and WE; the precharge (pre_n) is released, then wle rises and one WL and the replica WL rise. A read:
-the cells split BL/BLB while the replica cells pull rbl; rbl's inverter fires sae; the SAs latch and Q
-follows. A write: the write drivers pull BL or BLB of every column low for the rest of the high phase. On
-CLK's falling edge, wle and sae fall; once the WL is low, pre_n falls and the bitlines precharge for the
-low phase. The WL and the precharge are never on together (row `wl_precharge_gap`, measured at the WL).
+CLK high is the access phase, and CLK low the precharge phase. On an accepted rising edge the registers
+take A, D and WE. The precharge (pre_n) is released, then wle rises, and one WL and the replica WL rise.
+In a read the cells split BL and BLB while the replica cells pull rbl. rbl's inverter fires sae, the sense
+amplifiers latch and Q follows. In a write the write drivers pull BL or BLB of every column low for the
+rest of the high phase. On CLK's falling edge wle and sae fall. Once the WL is low, pre_n falls and the
+bitlines precharge for the low phase. The WL and the precharge are never on together (row
+`wl_precharge_gap`, measured at the WL, section 7).
+
 Access runs from CLK crossing half of VDD at the pin to the slowest Q bit crossing half of VDD into 10 fF.
-A read after an idle cycle (CS = 0 on the edge before) is the slower case: the accept flip-flop is then at
-0 and the access phase waits for its clock to output, about 0.5 ns more at slow than a read straight
-after another access (7.933 against 7.413 ns in readwrite at slow; design review, case C9). Figure 1 shows
-a read after an idle cycle at slow.
+Plan for a read after an idle cycle (CS = 0 on the edge before), the slower case. The accept flip-flop is
+then at 0, and the access phase waits for its clock-to-output. At slow this costs about 0.5 ns over a read
+straight after another access (design review, case C9). Figure 1 shows both reads at slow, and section 7
+gives the access at each corner (row `read_access`).
 
 ### Wake-up sequence (architecture, section 6)
 
-The controller's state register moves on rising edges; pre_en and READY are retimed on the falling edge.
-POR_N low resets at once; its release passes a two-flip-flop synchroniser. Counting rising edges after a
-POR_N release just after an edge (the worst case):
+The controller's state register moves on rising edges. pre_en and READY are retimed on the falling edge.
+POR_N low resets the controller at once, and its release passes a two-flip-flop synchroniser. The table
+counts rising edges after a POR_N release just after an edge, the worst case.
 
 | Rising edge after POR_N release | Time | Event |
 |---|---|---|
@@ -117,160 +182,194 @@ POR_N release just after an edge (the worst case):
 | 3 | 0.75 us | OFF → WAIT: the header and the main array switch close (pwr_on = arr_on = 1), counter = W = 2 |
 | 5 | 1.25 us | WAIT → PRE: pre_en rises at the next falling edge |
 | 6 | 1.50 us | PRE → READY: pre_en falls, READY rises at the next falling edge |
-| 7 | 1.75 us | first access accepted; Q valid by 1.79 us at the 40 ns access limit |
+| 7 | 1.75 us | first access accepted. Q is valid by 1.79 us at the 40 ns access limit |
 
-An access offered before READY is high is not accepted (the wakeup bench offers its first read on edge 7,
-with CS held low before it). Figure 3 shows the whole sequence at slow, from a power-down through 2 us in
-retention to the first read.
+Wait for READY before you offer an access. An access offered before READY is high is not accepted. The
+wakeup bench offers its first read on edge 7, with CS held low before it. Figure 3 shows the whole sequence
+at slow, from a power-down through 2 us in retention to the first read.
 
-## 6. Characteristics
+## 7. Characteristics
 
-Sources: **extracted**, the bench simulated the drawn array's capacitance-only extraction with every other
-block as its transistor schematic; **schematic**, the bench holds no array (a bitcell or a block on
-transistors); **model**, the real-number SystemVerilog model. Runs: **CI** is the clean-clone `.ci/run` (commit e76dea1) of
-2026-12-23 that the README's results come from, in which `make test` ran `signoff run
-signoff/certa.toml` (rows of the macro) and `signoff run signoff/array.toml` (rows of the drawn array); the
-row named is that run's row, at the corners given. Min, Typ and Max give the least figure over the corners
-run, the typical corner's and the greatest, with the corner of each extreme. A figure at one corner only
-stands in the column its limit reads against.
+Sources: **extracted** means the bench simulated the drawn array's capacitance-only extraction, with every
+other block as its transistor schematic. **schematic** means the bench holds no array (a bitcell or a
+block on transistors). **model** means the real-number SystemVerilog model. A cell is empty where the
+row was not run or does not read that corner. A figure at one corner only stands in the column its limit
+reads against. The number in the Source column names the run, listed below the tables, and the row named
+is that run's row.
 
-| Characteristic | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
+| Characteristic | typical | slow | fast | sf | fs | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| Read access | CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 1.837 (fast) | 5.391 | 7.933 (slow) | ns | <= 40 at slow | extracted | CI, `read_access` at slow; typical, fast, sf (5.590), fs (5.274) from the same runs of readwrite |
-| Read access, crossings | ss 1.32 V 0 C; ff 0.9 V 70 C | 2.625 (ss 1.32 V) | | 3.786 (ff 0.9 V) | ns | <= 40 | extracted | `make crossings` (doc/crossings.md): `signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32` and `--corner fast --at vdd=0.9` |
-| Farthest word written and read, both polarities | 0xA5A5 then 0x5A5A | | 0 | 0 | wrong bits | 0 | extracted | CI, `function_far`, all five corners |
-| 16-word pattern | every word written and read back | | 0 | | wrong bits | 0 | extracted | CI, `function_pattern`, typical |
-| Read static noise margin | 0.9 V, WL and both BLs at VDD, smaller lobe, mean - 3 sigma of 50 | 85.8 (fast) | 128.4 | 162.1 (slow) | mV | >= 50, worst of typical, slow, fast | schematic (bitcell) | CI, `read_snm`, typical, slow, fast at 0.9 V |
-| Write margin | 0.9 V, lower of both directions, mean - 3 sigma of 50 | 167.6 (slow) | | | mV | >= 50 at slow | schematic (bitcell) | CI, `write_margin`, slow |
-| Hold static noise margin | 0.7 V on VRET, WL at 0, BLs at 0 V, mean - 3 sigma of 50 | 247.8 (fast) | | | mV | >= 60 at fast | schematic (bitcell) | CI, `hold_margin`, fast |
-| Retention current, both rails | VDD 0 V, VRET 0.7 V, mean over 4-6 us | | 2.91 (VRET 2.60, VDD 0.31) | 130.1 (fast, 70 C; VRET 126.3, VDD 3.8) | nA | <= 50 at typical; stretch <= 250 at fast | extracted | CI, `retention_current` at typical, `retention_current_fast` at fast |
-| Retention current of the array alone | array on VRET, WLs and bitlines at 0 V | | 2.66 | | nA | project row <= 6 | extracted | CI, `array_retention`, typical |
-| Wake-up | POR_N release to the first correct read of a word kept through retention | | | 1.757 (slow) | us | <= 2 at slow | extracted | CI, `wake_up`, slow |
-| Rising edge at which READY is first seen high | POR_N released 1 ns after a rising edge | | 7 | 7 | edge | project row <= 7 | extracted; schematic (controller) | CI, `wake_first_edge` (slow); `ctrl_ready_edge` (all five) |
-| Kept data after power-down, retention and wake | one read through the ports and all 256 storage nodes; accept flip-flop forced set at power-up | | 0 | 0 | wrong bits | project row 0 | extracted | CI, `wake_data`, all five corners |
-| Kept data after a VDD collapse mid-read | PD = 0, POR_N asserting at 0.85 V | | 0 | 0 | wrong bits | project row 0 | extracted | CI, `brownout_data`, typical and fast |
-| Read energy | 0.9 V, alternating reads of two complementary words, both rails | | 1.008 | | pJ per read | <= 2 at typical | extracted | CI, `read_energy`, typical |
-| WL/precharge non-overlap | at the farthest WL, both edges of an access | 0.476 (fast) | 0.744 | 0.934 (fs) | ns | project row >= 0.2 | extracted | CI, `wl_precharge_gap`, all five corners |
-| Bitline split at sae | farthest column, second read (readwrite's `split_mv`) | 876 (fs) | 878 | 1240 (fast) | mV | (the SA is sized for 100 mV) | extracted | CI, readwrite at all five corners (slow 882, as in the run of figure 1) |
-| VDDA following a 50 mV step of VRET in retention | VDD 0 V | | | 0.55 (fast) | mV | project row <= 10 | extracted | CI, `vdda_follows_vret`, all five corners |
-| VRET minus VDDA after VDD collapses with the enables at 1 | power block alone, no POR_N | | | 0.040 (fast) | mV | project row <= 10 | schematic (power block) | CI, `power_collapse_retains`, all five corners |
-| VDDA dip during a write of 16 columns | power block alone | | | 21.1 (fs) | mV | project row <= 30 | schematic (power block) | CI, `vdda_write_dip`, all five corners |
-| Array switches, break-before-make | retention switch open before the main switch closes / main open before retention closes | 1.61 / 1.80 (fast) | | | ns | project rows >= 1 | schematic (power block) | CI, `switch_break_before_make_on` / `_off`, all five corners |
-| SA input offset, sigma of 50 | | 13.29 (slow) | 13.93 | 14.37 (fast) | mV | project row <= 16.7 | schematic (SA) | CI, `sa_offset`, typical, slow, fast |
-| Array bitline split time | far WL at half VDD to 100 mV at the farthest column | 0.043 (fast) | 0.285 | 0.487 (slow) | ns | array row <= 1 | extracted (array alone) | CI, `signoff run signoff/array.toml`, `bl_split`, typical, slow, fast |
-| Array area | 52.76 x 42.94 um: 16 x 16 cells, replica column, precharge row, three tap columns | | 2325.0 | | um2 | architecture target 2,500 | layout | CI, `signoff run signoff/array.toml`, `certa_array.area_um2` |
-| Retention current against temperature, typical | VDD 0 V, VRET 0.7 V, 0-70 C in steps of 10 C | 1.08 (0 C) | | 19.5 (70 C) | nA | (the limit is set at 27 C) | extracted | `make plots`: `signoff sim signoff/certa.toml retention --corner typical --at temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_typical` (figure 4) |
-| Retention current against temperature, fast | the same at ff | 6.25 (0 C) | | 130 (70 C) | nA | (the stretch limit is set at 70 C) | extracted | `make plots`: `signoff sim signoff/certa.toml retention --corner fast --at temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_fast` (figure 4) |
-| Read static noise margin, one cell | fast, 0.9 V, no mismatch | | 138.3 | | mV | | schematic (bitcell) | `make plots`: `signoff sim signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 0 --out build/plots/rsnm_fast_nominal` (figure 2) |
-| Model: access time against the transistors | absolute error against one read through certa_core on the extracted array, at each corner | 0.38 (fast) | 2.05 | 4.32 (slow) | % | <= 15 at every corner | model against extracted | CI, `model_access` (`model.access_err_pct`), all five corners |
-| Model: access time | the sum of the seven stage delays, in the model's Icarus run (reference: 1.813 fast, 5.313 typical, 7.829 slow) | 1.806 (fast) | 5.204 | 7.491 (slow) | ns | | model | CI, the model bench's `t_access_ns` and `t_ref_ns`, all five corners |
-| Model: read energy | the sum of each stage's charge at its supply over a cycle, and one cycle's leakage | 1.057 (sf) | 1.096 | 3.159 (fast, 1.32 V) | pJ | | model | CI, the model bench's `e_read_pj`, all five corners |
-| Model: retention current | the array's and the power block's, each in retention | 0.093 (slow) | 2.96 | 157.9 (fast) | nA | project row <= 50 at typical | model | CI, `model_retention` at typical; the model bench's `i_ret_na` at the others |
-| Controller: self-checking bench around the model | failed checks, one run | | 0 | | | 0 | logic (Icarus) | CI, `logic_bench` (`logic.failures`), 10 checks |
-| Controller: reset test | unknown output bits after reset, one run | | 0 | | | 0 | logic (Icarus) | CI, `logic_reset` (`logic.unknown_outputs`) |
-| Controller: routing violations | the kit's stock OpenROAD flow, one run | | 0 | | | 0 | flow | CI, `flow_route` (`flow.drc_violations`) |
-| Controller: worst slack, slow Liberty corner | the kit's slow Liberty (1.08 V, 125 C), 5 % derate; hold (setup 9.12) | 0.2735 | | | ns | >= 0 | flow | CI, `flow_slack_slow` (`flow.slack_slow_ns`) |
-| Controller: worst slack, fast Liberty corner | the kit's fast Liberty (1.32 V, -40 C), 5 % derate; hold (setup 9.63) | 0.0865 | | | ns | >= 0 | flow | CI, `flow_slack_fast` (`flow.slack_fast_ns`) |
+| Read access, CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 5.391 | 7.933 | 1.837 | 5.590 | 5.274 | <= 40 at slow | ns | extracted, [1] `read_access` (slow) and readwrite |
+| Farthest word written and read, both polarities (0xA5A5, then 0x5A5A) | 0 | 0 | 0 | 0 | 0 | 0 | wrong bits | extracted, [1] `function_far` |
+| 16-word pattern, every word written and read back | 0 | | | | | 0 | wrong bits | extracted, [1] `function_pattern` |
+| Read static noise margin at 0.9 V, WL and both BLs at VDD, smaller lobe, mean - 3 sigma of 50 | 128.4 | 162.1 | 85.8 | | | >= 50, worst of typical, slow, fast | mV | schematic (bitcell), [1] `read_snm` |
+| Write margin at 0.9 V, lower of both directions, mean - 3 sigma of 50 | | 167.6 | | | | >= 50 at slow | mV | schematic (bitcell), [1] `write_margin` |
+| Hold static noise margin, 0.7 V on VRET, WL at 0, BLs at 0 V, mean - 3 sigma of 50 | | | 247.8 | | | >= 60 at fast | mV | schematic (bitcell), [1] `hold_margin` |
+| Retention current of the array alone, array on VRET, WLs and bitlines at 0 V | 2.66 | | | | | project row <= 6 | nA | extracted, [1] `array_retention` |
+| Wake-up, POR_N release to the first correct read of a word kept through retention | | 1.757 | | | | <= 2 at slow | us | extracted, [1] `wake_up` |
+| Rising edge at which READY is first seen high, POR_N released 1 ns after a rising edge | | 7 | | | | project row <= 7 | edge | extracted, [1] `wake_first_edge` |
+| The same, the controller's own bench | 7 | 7 | 7 | 7 | 7 | project row <= 7 | edge | schematic (controller), [1] `ctrl_ready_edge` |
+| Kept data after power-down, retention and wake, one read through the ports and all 256 storage nodes, accept flip-flop forced set at power-up | 0 | 0 | 0 | 0 | 0 | project row 0 | wrong bits | extracted, [1] `wake_data` |
+| Kept data after a VDD collapse mid-read, PD = 0, POR_N asserting at 0.85 V | 0 | | 0 | | | project row 0 | wrong bits | extracted, [1] `brownout_data` |
+| Kept data after OFF, the floating VDD and the ramp of section 5, all 256 storage nodes | @SUPPLY_DATA_TYPICAL@ | @SUPPLY_DATA_SLOW@ | @SUPPLY_DATA_FAST@ | @SUPPLY_DATA_SF@ | @SUPPLY_DATA_FS@ | project row 0 | wrong bits | extracted, [8] `supply_data` |
+| Read energy at 0.9 V, alternating reads of two complementary words | 1.008 | | | | | <= 2 at typical | pJ per read | extracted, [1] `read_energy` |
+| WL/precharge non-overlap at the farthest WL, both edges of an access | 0.744 | @GAP_SLOW@ | 0.476 | @GAP_SF@ | 0.934 | project row >= 0.2 | ns | extracted, [1] `wl_precharge_gap` |
+| Bitline split at sae, farthest column, second read (readwrite's `split_mv`) | 878 | 882 | 1240 | @SPLIT_SF@ | 876 | (the SA is sized for 100 mV) | mV | extracted, [1] readwrite |
+| VDDA following a 50 mV step of VRET in retention, VDD at 0 V | @VDDA_FOLLOWS_TYPICAL@ | @VDDA_FOLLOWS_SLOW@ | 0.55 | @VDDA_FOLLOWS_SF@ | @VDDA_FOLLOWS_FS@ | project row <= 10 | mV | extracted, [1] `vdda_follows_vret` |
+| VRET minus VDDA after VDD collapses with the enables at 1, no POR_N | @COLLAPSE_TYPICAL@ | @COLLAPSE_SLOW@ | 0.040 | @COLLAPSE_SF@ | @COLLAPSE_FS@ | project row <= 10 | mV | schematic (power block), [1] `power_collapse_retains` |
+| VDDA dip during a write of 16 columns | @WRITE_DIP_TYPICAL@ | @WRITE_DIP_SLOW@ | @WRITE_DIP_FAST@ | @WRITE_DIP_SF@ | 21.1 | project row <= 30 | mV | schematic (power block), [1] `vdda_write_dip` |
+| Array switches break-before-make, retention switch open before the main switch closes / main open before retention closes | @BBM_TYPICAL@ | @BBM_SLOW@ | 1.88 / 1.80 | @BBM_SF@ | @BBM_FS@ | project rows >= 1 | ns | schematic (power block), [10] `switch_break_before_make_on` / `_off` |
+| VDD floating and decayed, enables at 0, the power block's current from VRET | 0.17 | | | | | project row <= 1 at typical | nA | schematic (power block), [9] `power_float_vret` |
+| VDD released from the supply onto 100 pF and 1 MOhm, enables at 0, its level 600 us later | 2.26 | @PF_DECAYS_SLOW@ | @PF_DECAYS_FAST@ | @PF_DECAYS_SF@ | @PF_DECAYS_FS@ | project row <= 10 | mV | schematic (power block), [9] `power_float_decays` |
+| SA input offset, sigma of 50 | 13.93 | 13.29 | 14.37 | | | project row <= 16.7 | mV | schematic (SA), [1] `sa_offset` |
+| Array bitline split time, far WL at half VDD to 100 mV at the farthest column | 0.285 | 0.487 | 0.043 | | | array row <= 1 | ns | extracted (array alone), [2] `bl_split` |
+| Model access error against one read through certa_core on the extracted array | 2.05 | 4.32 | 0.38 | 1.97 | 1.37 | <= 15 at every corner | % | model against extracted, [1] `model_access` |
+| Model access time, the sum of the seven stage delays in the model's Icarus run | 5.204 | 7.491 | 1.806 | 5.344 | 5.099 | | ns | model, [1] model bench `t_access_ns` |
+| Reference read through certa_core on the extracted array | 5.313 | 7.829 | 1.813 | 5.452 | 5.170 | | ns | extracted, [1] model bench `t_ref_ns` |
+| Model read energy, each stage's charge at its supply over a cycle and one cycle's leakage | 1.096 | 1.069 | 3.159 | 1.057 | 1.152 | | pJ | model, [1] model bench `e_read_pj` |
+| Model retention current, the array's and the power block's, each in retention | 2.955 (power block 0.293) | 0.093 | 157.9 | 0.645 | 51.6 | project row <= 50 at typical | nA | model, [11] `model_retention` at typical, [1] model bench `i_ret_na` at the others |
 
-The controller runs on VDD down to 0.9 V, while the kit's slowest standard-cell Liberty is at 1.08 V: the
-project's FO4 tables (scripts/tables/fo4.csv, slow process) put the cells 1.4-1.6 times slower at 0.9 V, and
-flow/sta.tcl at the slow corner with every cell delay scaled by 1.4 and by 1.6 gave setup 8.89 and 8.78 ns
-and hold 0.388 and 0.445 ns (runs of flow/run.sh's note, outside CI): a 250 ns cycle leaves the logic far
-from its limits at 0.9 V.
+The currents of each power state are in section 5.
 
-Not characterised on transistors: read energy away from typical (the energy bench runs at typical only; the model gives it at every corner, above), and the write
-time (no bench measures it; each write is checked by the read that follows).
+Characteristics that are not per corner:
 
-## 7. Plots
+| Characteristic | Figure | Limit | Unit | Source |
+|---|---|---|---|---|
+| Read access at the crossings, ss 1.32 V 0 C / ff 0.9 V 70 C | 2.625 / 3.786 | <= 40 | ns | extracted, [3] |
+| Retention current against temperature at typical, VDD 0 V, VRET 0.7 V, 0-70 C in steps of 10 C | 1.08 at 0 C to 19.5 at 70 C | (the limit is set at 27 C) | nA | extracted, [4], Figure 4 |
+| The same at fast | 6.25 at 0 C to 130 at 70 C | (the stretch limit is set at 70 C) | nA | extracted, [4], Figure 4 |
+| Controller: failed checks of the self-checking bench around the model (10 checks) | 0 | 0 | | logic (Icarus), [1] `logic_bench` |
+| Controller: unknown output bits after reset | 0 | 0 | | logic (Icarus), [1] `logic_reset` |
+| Controller: routing violations in the kit's stock OpenROAD flow | 0 | 0 | | flow, [1] `flow_route` |
+| Controller: worst slack at the kit's slow Liberty corner (1.08 V, 125 C), 5 % derate | 0.2735 (hold, setup 9.12) | >= 0 | ns | flow, [1] `flow_slack_slow` |
+| Controller: worst slack at the kit's fast Liberty corner (1.32 V, -40 C), 5 % derate | 0.0865 (hold, setup 9.63) | >= 0 | ns | flow, [1] `flow_slack_fast` |
 
-Each plot is drawn by scripts/plot_datasheet.py from the run folders that `make plots` fills (outside CI:
-it runs the commands named in each caption, at most two simulations at once, then the script). The runs
-are of the committed decks, whose `wrdata` lines write the waveforms into each run's folder.
+Runs behind the tables, the front block and the plots:
+
+1. The clean-clone CI run, `.ci/run` of commit e76dea1 on 2026-12-23 (README, Results). Its `make test` ran
+   `signoff run signoff/certa.toml`, which gave the macro's rows.
+2. The same run's `signoff run signoff/array.toml`, which gave the drawn array's rows (DRC, LVS,
+   `certa_array.area_um2` and `bl_split`).
+3. `make crossings`, outside CI (Crossings of the specification's ranges on the extracted array):
+   `signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32` and `signoff sim
+   signoff/certa.toml readwrite --corner fast --at vdd=0.9`.
+4. `make plots`, outside CI: `signoff sim signoff/certa.toml retention --corner typical --at
+   temp=0,10,20,30,40,50,60,70 -j 1 --out build/plots/retention_typical`, and the same with `--corner fast
+   --out build/plots/retention_fast`.
+5. `make plots`: `signoff sim signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 0 --out
+   build/plots/rsnm_fast_nominal` (the nominal cell) and `signoff sim signoff/certa.toml rsnm --corner fast
+   --at vdd=0.9 --samples 50 -j 2 --out build/plots/rsnm_fast_50` (the row's 50 fixed-seed samples).
+6. `make plots`: `signoff sim signoff/certa.toml readwrite --corner slow --out build/plots/readwrite_slow`.
+7. `make plots`: `signoff sim signoff/certa.toml wakeup --corner slow --out build/plots/wakeup_slow`.
+8. The supply bench on the power block after its fix for a floating VDD (design review, case D1), outside
+   the CI run [1]: `signoff sim signoff/certa.toml supply --corner typical,fast`.
+9. The power block's own floating-rail bench on the same block: `signoff sim signoff/certa.toml powerfloat
+   --corner typical`.
+10. The power bench on the same block: `signoff sim signoff/certa.toml power --corner fast`.
+11. The model bench on the same block: `signoff sim signoff/certa.toml model --corner typical`.
+12. The wakeup bench's idle figures: @IDLE_RUN@.
+13. Planted fault 1 on a patched copy (section 9): `signoff sim signoff/certa.toml power` at the five
+    corners, `signoff sim signoff/certa.toml model --corner typical` and `signoff sim signoff/certa.toml
+    retention --corner typical`.
+
+The controller runs on VDD down to 0.9 V, while the kit's slowest standard-cell Liberty is at 1.08 V. The
+project's FO4 tables (scripts/tables/fo4.csv, slow process) put the cells 1.4-1.6 times slower at 0.9 V.
+flow/sta.tcl at the slow corner, with every cell delay scaled by 1.4 and by 1.6, gave setup 8.89 and
+8.78 ns and hold 0.388 and 0.445 ns (the runs of flow/run.sh's note, outside CI). A 250 ns cycle leaves the
+logic far from its limits at 0.9 V.
+
+Not characterised on transistors: read energy away from typical (the energy bench runs at typical only,
+and the model gives it at every corner, above), and the write time (no bench measures it, and each write is
+checked by the read that follows).
+
+## 8. Plots
+
+scripts/plot_datasheet.py draws each plot from the run folders that `make plots` fills, outside CI. `make
+plots` runs the commands of runs [4] to [7] of section 7, at most two simulations at once, then the script.
+The runs are of the committed decks, whose `wrdata` lines write the waveforms into each run's folder.
 
 ![Figure 1: a read at slow](datasheet_read_slow.png)
 
 **Figure 1.** The second read of readwrite at slow (ss, 0.9 V, 0 C) on the extracted array, after an idle
-cycle: word 15 reads 0x5A5A after 0xA5A5, so q15 falls. CLK at the pin, the farthest WL (wl15), the
-farthest column's bitlines (bl15, blb15), sae and q15. Run: `signoff sim signoff/certa.toml readwrite
---corner slow --out build/plots/readwrite_slow` (access 7.933 ns, this read's slowest bit, q7; q15 at
-7.66 ns; the first read, straight after a write, 7.413 ns; split at sae 882 mV; WL/precharge gap 0.622
-ns; 0 wrong bits). The bitlines swing far past the 100 mV the SA is sized for: the split reaches 100 mV
-5.10 ns after the CLK edge and sae crosses half of VDD at 6.73 ns, 1.63 ns later, while the WL stays high
-for the whole phase (design review, case C5). blb15, the high side here, falls by 22 mV before sae fires.
-Before the third tap column shielded the replica's bitline rbl from blb15 (design review, case C7), a
-read straight after a write showed a 0.28 V fall there, from 5.72 fF of coupling.
+cycle. Word 15 reads 0x5A5A after 0xA5A5, so q15 falls. The traces are CLK at the pin, the farthest WL
+(wl15), the farthest column's bitlines (bl15, blb15), sae and q15. Run [6]. This read's slowest bit, q7,
+gives the access of row `read_access` at slow (section 7), and q15 crosses at 7.66 ns. The first read,
+straight after a write, took 7.413 ns. The split at sae is the slow figure of section 7. The WL/precharge
+gap is 0.622 ns, and no bit is wrong. The bitlines swing far past the 100 mV the SA is sized for. The split
+reaches 100 mV 5.10 ns after the CLK edge, and sae crosses half of VDD at 6.73 ns, 1.63 ns later, while the
+WL stays high for the whole phase (design review, case C5). blb15, the high side here, falls by 22 mV
+before sae fires. Before the third tap column shielded the replica's bitline rbl from blb15 (design review,
+case C7), a read straight after a write showed a 0.28 V fall there, from 5.72 fF of coupling.
 
 ![Figure 2: the read butterfly at fast, 0.9 V](datasheet_butterfly_fast.png)
 
-**Figure 2.** Read butterfly at fast (ff, 70 C) and 0.9 V, WL and both BLs at VDD: the nominal cell (no
-mismatch) and the sample of 50 with the smallest read SNM, each with the largest square of its smaller lobe
-(dashed). Runs: `signoff sim signoff/certa.toml rsnm --corner fast --at vdd=0.9 --samples 0 --out
-build/plots/rsnm_fast_nominal` (the nominal) and `signoff sim signoff/certa.toml rsnm --corner fast --at
-vdd=0.9 --samples 50 -j 2 --out build/plots/rsnm_fast_50` (the row's 50 fixed-seed samples). The script
-redoes the bench's lobe search on the plotted curves and stops if its figure differs from the printed one
-by more than 0.5 mV. The nominal cell: 138.3 mV, both lobes alike. The 50 samples: mean 124.2 mV, sigma
-12.8 mV, mean - 3 sigma 85.8 mV (the figure of row `read_snm` at fast in CI); the worst, sample 48,
-92.8 mV.
+**Figure 2.** Read butterfly at fast (ff, 70 C) and 0.9 V, WL and both BLs at VDD. It shows the nominal
+cell (no mismatch) and the sample of 50 with the smallest read SNM, each with the largest square of its
+smaller lobe (dashed). Runs [5]. The script redoes the bench's lobe search on the plotted curves and stops
+if its figure differs from the printed one by more than 0.5 mV. The nominal cell reads 138.3 mV, both
+lobes alike. The 50 samples give a mean of 124.2 mV and a sigma of 12.8 mV. Their mean - 3 sigma is the
+figure of row `read_snm` at fast (section 7). The worst, sample 48, reads 92.8 mV.
 
 ![Figure 3: wake-up at slow](datasheet_wakeup_slow.png)
 
-**Figure 3.** The wakeup bench at slow (ss, 0.9 V, 0 C) on the extracted array: writes, PD with an access
-on the PD edge, POR_N low and VDD off for 2 us, VDD back, POR_N released 1 ns after a rising edge, and
-the read of word 15, written before the power-down. Top: the rails; bottom: POR_N, READY and q15; shaded:
-POR_N release to the first correct read. Run: `signoff sim signoff/certa.toml wakeup --corner slow --out
-build/plots/wakeup_slow` (wake-up 1.757 us, READY first high on edge 7, 0 wrong bits in the read and in all
-256 storage nodes). As VDD ramps down over 100 ns (3.26-3.36 us), VMAX follows it below VRET, to 0.356 V
-at 3.327 us, and is back at VRET by 3.36 us, as VDD reaches 0 (design review, case C8); VDDA stays within
-4.7 mV of VRET (0.6953 V least) and no kept bit is lost.
+**Figure 3.** The wakeup bench at slow (ss, 0.9 V, 0 C) on the extracted array. It writes, then asserts
+PD with an access on the PD edge, takes POR_N low and VDD off for 2 us, brings VDD back, releases POR_N
+1 ns after a rising edge and reads word 15, written before the power-down. Top: the rails. Bottom: POR_N,
+READY and q15. Shaded: POR_N release to the first correct read. Run [7]. Its wake-up time, the edge on
+which READY is first high and the kept bits (in the read and in all 256 storage nodes) are the slow
+figures of rows `wake_up`, `wake_first_edge` and `wake_data` in section 7. As VDD ramps down over 100 ns
+(3.26-3.36 us), VMAX follows it below VRET, to 0.356 V at 3.327 us. It is back at VRET by 3.36 us, as VDD
+reaches 0 (design review, case C8). VDDA stays within 4.7 mV of VRET (0.6953 V least), and no kept bit is
+lost.
 
 ![Figure 4: retention current against temperature](datasheet_retention_temp.png)
 
 **Figure 4.** Retention current, both rails (|I(VRET)| + |I(VDD)|, mean over 4-6 us), VDD at 0 V, VRET
-0.7 V, at typical (tt) and fast (ff) from 0 to 70 C on the extracted array; the crosses are VDD's share.
-Runs: `signoff sim signoff/certa.toml retention --corner typical --at temp=0,10,20,30,40,50,60,70 -j 1
---out build/plots/retention_typical` and the same with `--corner fast --out build/plots/retention_fast`. Typical:
-1.08 nA at 0 C, 2.18 nA at 20 C, 3.30 nA at 30 C (CI's figure at 27 C lies between), 19.5 nA at 70 C.
-Fast: 6.25 nA at 0 C to 130 nA at 70 C, the figure of the stretch row in CI. VDD's share stays under
-4 nA. The 50 nA limit is set at typical, 27 C, and the 250 nA stretch limit at fast, 70 C; at fast the
-current passes 50 nA between 40 C (38.0 nA) and 50 C (58.2 nA), where no row of the specification
-applies.
+0.7 V, at typical (tt) and fast (ff) from 0 to 70 C on the extracted array. The crosses are VDD's share.
+Runs [4]. Section 7 gives the figures at 0 C and 70 C. Typical passes 2.18 nA at 20 C and 3.30 nA at
+30 C, and CI's figure at 27 C (section 5) lies between. At fast, 70 C gives the figure of the stretch row
+in CI. VDD's share stays under 4 nA. The 50 nA limit is set at typical, 27 C, and the 250 nA stretch limit
+at fast, 70 C. At fast the current passes 50 nA between 40 C (38.0 nA) and 50 C (58.2 nA), where no row of
+the specification applies.
 
 ![Figure 5: the drawn array](certa_array_layout.png)
 
-**Figure 5.** The drawn array (scripts/draw_array.py): 16 x 16 bitcells of 2.98 x 2.54 um, the replica
-column (the farthest from the decoder), the precharge and equalise row, and three tap columns, the third
-between column 15 and the replica column; 52.76 x 42.94 um.
-Made by `make layout-png` (KLayout, scripts/plot_layout.py) from build/gds/certa_array.gds. DRC 0 errors
-and LVS matched in CI (`signoff run signoff/array.toml`).
+**Figure 5.** The drawn array (scripts/draw_array.py). It holds 16 x 16 bitcells of 2.98 x 2.54 um, the
+replica column (the farthest from the decoder), the precharge and equalise row, and three tap columns. The
+third tap column sits between column 15 and the replica column. Its size is in the front block. Made by
+`make layout-png` (KLayout, scripts/plot_layout.py) from build/gds/certa_array.gds. DRC gave 0 errors and
+LVS matched in run [2].
 
-## 8. Planted faults and what catches them
+## 9. Planted faults and what catches them
 
-Each planted fault is a patch that signoff applies to a copy of the project (architecture, section 9);
-the faults check of `signoff run` requires the named check to fail on that copy.
+Each planted fault is a patch that signoff applies to a copy of the project (architecture, section 9).
+The faults check of `signoff run` requires the named check to fail on that copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | row `power_collapse_retains` (486.9 mV at typical, at most 10), and, in a second entry, the model's row `model_retention`: the model bench holds the power block in its retention state and its main switch then conducts from VDDA into the dead VDD (186.8 uA at typical, at most 50 nA). The macro's retention current row holds (4.45 nA), because the array then sits on the dead rail (Design failures, planted faults) |
+| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | Row `power_collapse_retains`, 430.2-572.0 mV at the five corners (at most 10). A second entry is the model's row `model_retention`, 236759 nA at typical (at most 50). The model bench holds the power block in its retention state, and its main switch then conducts from VDDA into the dead VDD. The macro's retention row fails on it too, 20924 nA at typical (at most 50), with VDDA at 0.22 V. The driver on VDD opens the retention switch as well, so the array sits on the dead rail. Since design review case D1 the VMAX assist acts while the retention switch is open, so it also ties VMAX to the dead VDD. The first cut's 4.45 nA held that row (Design failures, planted faults). Runs [13] |
 | 2: bitcell access 0.9 um, twice the pull-down | tests/faults/access_wider_than_pulldown.patch | row `read_snm` |
 | 3: equalise PMOS gate left off pre_n (scripts/draw_array.py) | tests/faults/equalise_gate.patch | LVS of signoff/array.toml (pre_n lacks 16 gates) |
-| 4: wait counter one cycle short | tests/faults/wait_counter_short.patch | row `logic_bench`: READY is first seen at edge 6 (failures = 2 on a patched copy, `sh benches/logic.sh`); the ngspice controller bench's row `ctrl_ready_edge` (at most 7) does not see it |
+| 4: wait counter one cycle short | tests/faults/wait_counter_short.patch | Row `logic_bench`. READY is first seen at edge 6 (failures = 2 on a patched copy, `sh benches/logic.sh`). The ngspice controller bench's row `ctrl_ready_edge` (at most 7) does not see it |
 
-## 9. Open items
+## 10. Open items
 
-signoff/pending is empty. Known limits that no row judges: the bitlines swing far past the split the SA
-needs on every read (design review, case C5), VMAX follows VDD down while VDD ramps through VRET in a
-power-down (case C8: VDDA stays within 4.7 mV of VRET), and the sense amplifier resolves in 0.60 ns mean
-at slow against a 0.5 ns design target (Design failures, certa_sa); access is not at risk.
+signoff/pending is empty. No row judges these known limits, and none puts access at risk.
 
-## 10. The behavioural model, for the tag's simulation
+- The bitlines swing far past the split the SA needs on every read (design review, case C5).
+- VMAX follows VDD down while VDD ramps through VRET in a power-down (design review, case C8). VDDA stays
+  close to VRET (Figure 3).
+- The sense amplifier resolves in 0.60 ns mean at slow against a 0.5 ns design target (Design failures,
+  certa_sa).
 
-rtl/certa_model.sv (module `certa_model`) has the macro's pins, with VDD and VRET as real voltages, and
-holds the controller's own RTL (rtl/certa_ctrl.sv). It accepts accesses as the macro does, gives Q the
-model's access time after the edge, holds Q until READY falls and keeps it at 0 while READY = 0, and turns
-every stored word unknown if the array's supply falls under 0.3 V (VDD cut while VRET is gone). Its
-figures (stage delays, read energy per stage, retention currents) are plusargs (`+t_wl_ns=0.85` and so on);
-without them it takes the architecture's slow budget. The model bench (scripts/model_bench.py) writes one
-set for each corner, from block simulations, into its run folder as model_params.txt: pass that file's
-lines to `vvp` to simulate the tag at that corner. It compiles with `iverilog -g2012 rtl/certa_model.sv
-rtl/certa_ctrl.sv` and the tag's own bench.
+## 11. The behavioural model, for the tag's simulation
 
+To simulate your tag with certa, use rtl/certa_model.sv (module `certa_model`). It has the macro's pins,
+with VDD and VRET as real voltages, and holds the controller's own RTL (rtl/certa_ctrl.sv). It accepts
+accesses as the macro does and gives Q the model's access time after the edge. It holds Q until READY
+falls and keeps it at 0 while READY = 0. It turns every stored word unknown if the array's supply falls
+under 0.3 V (VDD cut while VRET is gone). Its figures (stage delays, read energy per stage, retention
+currents) are plusargs (`+t_wl_ns=0.85` and so on). Without them it takes the architecture's slow budget.
+The model bench (scripts/model_bench.py) writes one set for each corner, from block simulations, into its
+run folder as model_params.txt. Pass that file's lines to `vvp` to simulate your tag at that corner. The
+model compiles with `iverilog -g2012 rtl/certa_model.sv rtl/certa_ctrl.sv` and your tag's own bench.
