@@ -304,9 +304,13 @@ def pattern():
 def power_cycle(b, k, off_us=2.0):
     """From READY at edge k: PD with a read on the PD edge, VDD off for off_us, back on, POR_N released
     just after a rising edge. Returns the first edge at which an access is accepted again."""
-    b.setup(k, cs=1, we=0, pd=1, a=FAR)          # access on the PD edge: not accepted (design review R4)
-    b.reads.append((k, b.q, b.q))                 # Q keeps the last read until READY falls
-    b.addr_of.append(b.addr_of[-1])
+    # access on the PD edge: not accepted (design review R4), so Q keeps the last read until READY falls;
+    # it names another word than that read, holding other data, so a taken access would show at Q
+    last = b.addr_of[-1]
+    assert last != FAR and b.mem.get(FAR, b.ic.get(FAR)) != b.q, "the PD-edge access must show at Q if taken"
+    b.setup(k, cs=1, we=0, pd=1, a=FAR)
+    b.reads.append((k, b.q, b.q))
+    b.addr_of.append(last)
     b.idle(k + 1)
     b.setup(k + 1, pd=1)
     # READY falls at tf(k), OFF on edge k+1; POR_N falls, then VDD ramps down over 100 ns
@@ -324,25 +328,42 @@ def power_cycle(b, k, off_us=2.0):
 
 
 def wakeup():
-    b = Bench("wakeup", "write, power down with an access on the PD edge, VDD off 2 us, wake, read a kept word, "
-                        "check all 256 storage nodes")
+    b = Bench("wakeup", "write, idle cycles and CLK stopped (ACTIVE idle), power down with an access on the PD edge, "
+                        "VDD off 2 us, wake, read a kept word, check all 256 storage nodes")
     b.preload({a: pattern_word(a) for a in range(WORDS)})
     k = wake(b)
     b.write(k, FAR, 0xA5A5)
     b.write(k + 1, 0, 0x5A5A)
-    b.read(k + 2, 3)
-    first, t_por = power_cycle(b, k + 3)
+    # ACTIVE idle (design review D13): two cycles with CS = 0 and CLK running, the second one's energy;
+    # then CLK held low, the static current of each rail averaged once the nodes have settled
+    b.idle(k + 2)
+    b.idle(k + 3)
+    k_idle = k + 3
+    t_stop = tf(k_idle) + EDGE / 2                 # CLK's last falling edge before the stop has ended
+    # with CLK stopped, the supply current still fell 3 % a microsecond 1.5 us after the stop at typical
+    # (16.3 nA just after it, 13.0 nA 2 us later: inner nodes of off stacks settling by leakage)
+    settle, window = 4.0e-6, 1.0e-6
+    n_stop = 21                                    # rising edges left out: the stop ends after settle + window
+    k_run = k_idle + 1 + n_stop                    # CLK resumes with this rising edge
+    assert tf(k_run - 1) + SKEW - EDGE / 2 > t_stop + settle + window   # no pin moves in the window either
+    b.clk_off.append((tr(k_idle + 1) - EDGE, tr(k_run) - EDGE))
+    b.read(k_run, 3)                               # an access on the first edge after the stop
+    first, t_por = power_cycle(b, k_run + 1)
     b.read(first, FAR)                             # the wake-up read: the farthest word, written before power-down
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                           # every kept bit, at the storage nodes after READY rises
     b.xtrtol = 2                                   # ran at all five corners; 1.2-1.4x less CPU time
-    # design review R3: the periphery powers up with the accept flip-flop's slave node forced set
-    t_up = t_por - T / 2 - 1e-9
-    b.extra += [f"vforce force_l 0 pwl(0 0 {ns(t_up - 200e-9)} 0 {ns(t_up - 199.9e-9)} 1 {ns(t_up + 300e-9)} 1 {ns(t_up + 300.1e-9)} 0)",
-                "bforce force 0 v=v(xm.vddp)*v(force_l)",
-                "rforce force xm.xcore.xtim.xacc.s 2k"]
-    b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(xm.vmax)", "v(por_n)"]
+    # design review R3 (D2): the accept flip-flop comes up set (slave node s at 0 V, so acc = 1) while the
+    # periphery powers up, with CLK high: pwr_on rises on the third edge after POR_N's release (architecture,
+    # section 6). The 2 kOhm to 0 V goes through a switch that is open outside that window, so it cannot pin
+    # the flip-flop while READY is high.
+    t_pwr = tr(first - 4)
+    t_on, t_off = t_pwr - 50e-9, tf(first - 4) + 50e-9
+    b.extra += [f"vforce force_c 0 pwl(0 0 {ns(t_on)} 0 {ns(t_on + 0.1e-9)} 1 {ns(t_off)} 1 {ns(t_off + 0.1e-9)} 0)",
+                "sforce xm.xcore.xtim.xacc.s 0 force_c 0 swforce",
+                ".model swforce sw vt=0.5 vh=0.1 ron=2k roff=1e14"]
+    b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(xm.vmax)", "v(por_n)", "v(xm.xcore.xtim.acc)"]
     b.wrdata = ["v(vdd)", "v(vret)", "v(xm.vddp)", "v(xm.vdda)", "v(xm.vmax)", "v(por_n)", "v(ready)", f"v(q{N - 1})", "v(q0)"]
     text, tacc = b.text()
     j = len(b.reads) - 1                           # index of the read after wake
@@ -357,6 +378,21 @@ def wakeup():
            f"meas tran t_rdy when v(ready)=$&half rise=1 td={ns(t_por)}",
            f"let first_edge = floor((t_rdy - {tr(first - 7):.6e})/{T:.6e}) + 1",
            "print first_edge"]
+    # ACTIVE idle: the energy of one whole idle cycle (charge from each supply times its voltage), and the
+    # current each supply gives with CLK stopped low; a supply's current is -i(v) in ngspice
+    t0, t1 = tr(k_idle) - 2e-9, tr(k_idle + 1) - 2e-9
+    w0, w1 = t_stop + settle, t_stop + settle + window
+    ctl += [f"meas tran qidd integ i(vvdd) from={ns(t0)} to={ns(t1)}",
+            f"meas tran qiret integ i(vvret) from={ns(t0)} to={ns(t1)}",
+            f"meas tran vsup find v(vdd) at={ns(t0)}",
+            f"meas tran vrsup find v(vret) at={ns(t0)}",
+            "let e_idle_fj = -(qidd*vsup + qiret*vrsup)*1e15",
+            f"meas tran iidd avg i(vvdd) from={ns(w0)} to={ns(w1)}",
+            f"meas tran iiret avg i(vvret) from={ns(w0)} to={ns(w1)}",
+            "let i_active_idle_vdd_na = -iidd*1e9",
+            "let i_active_idle_vret_na = -iiret*1e9",
+            "let i_active_idle_na = i_active_idle_vdd_na + i_active_idle_vret_na",
+            "print e_idle_fj i_active_idle_na i_active_idle_vdd_na i_active_idle_vret_na"]
     return text.replace("let errors = abs(errors)", "\n".join(ctl) + "\nlet errors = abs(errors)")
 
 
@@ -373,7 +409,9 @@ def brownout():
     k_up = k + 2 + n_off
     t_up = tf(k_up - 1)
     b.vdd += [(t_up, 0.0), (t_up + 100e-9, 1.0)]
-    b.pin("por_n", t0, 0)                           # POR_N's own release: below it the 0.85 V detector rules
+    # the pin's own level falls only once VDD has reached 0 V, so the 0.85 V detector below is what
+    # asserts POR_N in the collapse (design review D9); the pin's level is then released after the wake
+    b.pin("por_n", t0 + 200e-9, 0)
     b.idle(k + 2)
     b.q = 0
     first = wake(b, k_up + 1)
@@ -385,6 +423,9 @@ def brownout():
     # as VDD collapses); it gained only 1.1-1.2x here
     b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(por_n)"]
     text, _ = b.text()
+    # VDD when POR_N at the macro's pin falls through 0.425 V (half the detector's level) in the collapse
+    ctl = [f"meas tran vdd_por_fall_v find v(vdd) when v(por_n)=0.425 fall=1 td={ns(t0)}"]
+    text = text.replace("let errors = abs(errors)", "\n".join(ctl) + "\nlet errors = abs(errors)")
     # the tag's power-on reset: POR_N is low whenever VDD is under 0.85 V (architecture section 2)
     return text.replace("bpor_n por_n_s 0 v=v(vdd)*v(por_n_l)",
                         "bpor_n por_n_s 0 v=v(vdd)*v(por_n_l)*0.5*(1+tanh((v(vdd)-0.85)/0.005))")

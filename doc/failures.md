@@ -253,3 +253,33 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    exit 0, and the plot script refuses a run whose log lacks a figure or holds an ngspice error line.
    Without `-j`, each of those two sweeps ran its eight temperatures at once (16 simulations on 8 cores,
    630 s of wall time for the whole `make plots`); each now takes `-j 1`, two simulations at once.
+
+## Wake-up and brown-out benches, second cut (design review, cases D2, D9, D13)
+
+1. **The wakeup bench's force on the accept flip-flop set it for the whole run, and its window came too
+   early.** The force was a B-source of VDDP times a window, through 2 kOhm, on the slave node s of the
+   flip-flop, whose output is NOR(s, clear): VDDP on s clears it and 0 V sets it. The window (from 326 ns
+   before to 174 ns after POR_N's release) closed 0.58 us before the periphery powered up (pwr_on on the
+   third edge after the release), so VDDP, and the force with it, stayed at 0 V in it; outside it the
+   source sat at 0 V and held s low through 2 kOhm, so acc stayed at 1 whenever READY was high and every
+   idle cycle ran an access of the last registered word. On a scratch copy of the new bench with the old
+   force (`signoff sim signoff/certa.toml wakeup --corner typical`): acc at 0.90 V through the idle
+   cycles, e_idle_fj 4409 fJ (word 0 written again each cycle) against 120.2 fJ, wake_data still 0. Fix:
+   an ngspice switch (2 kOhm closed, open outside its window) from s to 0 V, closed from 50 ns before the
+   third rising edge after the release to 50 ns after the falling edge that follows (VDDP rises within it,
+   CLK high).
+2. **The ACTIVE idle current had not settled 1 us after CLK stopped.** The first cut averaged from 1 to
+   2 us after the stop: 13.16 nA at typical, while the current fell from 16.3 nA just after the stop to
+   13.0 nA 2 us later (inner nodes of off stacks settling by leakage). Fix: 4 us to settle and a 1 us
+   window: 12.54 nA at typical; in a scratch run with more prints, the mean from 3.5 to 4.0 us after the
+   stop was 12.63 nA and from 4.5 to 5.0 us 12.55 nA.
+3. **The wake-up check does not fail with certa_timing's part of the fix of design review, case R3, taken
+   out** (open). On scratch copies at typical (`signoff sim signoff/certa.toml wakeup --corner typical`),
+   with the flip-flop forced set as the periphery powers up: the accept flip-flop's clear taken out,
+   wake_data 0; the clear and the ready terms of wle and sae taken out, wake_data 0 (acc rose to 0.91 V
+   with VDDP, but certa_rowdec's WL clamps, on while READY = 0, held WL3 at 59 mV); and with the WL clamps
+   out too, wake_data 0 again, though WL3 rose to 0.89 V for the whole high phase as VDDP came up: that
+   access changed no kept bit (the WE register's state was not saved in that run). Each rising
+   edge with READY = 0 also loads the flip-flop with en = 0, and CLK is low when READY rises, so a
+   flip-flop set at power-up is harmless while any one of these holds. The PD-edge check does fail
+   without its fix (accept without !pd: wake_data 8 bits).
