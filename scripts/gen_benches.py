@@ -86,7 +86,7 @@ class Bench:
         self.wrdata = []                                # vectors written to <name>.txt in the run folder (the datasheet's plots)
         self.clk_off = []                               # (start, end): no CLK cycle starts in these windows (CLK held low)
         self.maxstep = None                             # largest time step, where the bench's own default does not fit
-        self.vmax_ic = "max(vdd,vret)"                  # VMAX's start: its OFF-state level, the higher rail
+        self.vmax_ic = None                             # VMAX's start (.ic), where the bench sets one
         # VDD from the tag's rectifier: [(time, 1 driven / 0 floating)]. While driven, the source reaches the rail
         # through the rectifier's 1 kOhm; while floating, nothing drives the rail and it sits on the rectifier's
         # 100 pF and the tag's 1 MOhm load (architecture section 3). The macro's own VDD current flows in vmvdd.
@@ -192,9 +192,7 @@ class Bench:
         for i in range(N):
             o.append(f"cq{i} q{i} 0 10f")
         o += self.extra
-        # VMAX starts at its OFF-state level, the higher rail: a tag's VMAX sits at VRET while VDD ramps up and
-        # follows VDD above it; a uic start at 0 V would leave it on the source-well diodes of the selector
-        ics = [f"v(xm.vmax)={{{self.vmax_ic}}}"]
+        ics = [f"v(xm.vmax)={{{self.vmax_ic}}}"] if self.vmax_ic else []
         for addr, data in sorted(self.ic.items()):
             for c in range(N):
                 b = (data >> c) & 1
@@ -524,6 +522,8 @@ def supply():
     b.vdd = [(0.0, 1.0), (t_release, 1.0), (t_release + 100e-9, 0.0), (t_up, 0.0)]
     b.vdd += [(t_up + ramp * i / steps, i / steps) for i in range(1, steps + 1)]
     b.vdd += [(t_down + ramp * i / steps, 1 - i / steps) for i in range(steps + 1)]
+    # VMAX starts at its OFF-state level, the higher rail, as in a tag whose VDD has been up a while: from a uic
+    # start at 0 V it would charge through the selector's source-well diodes and its 0.2 V of gate drive only
     b.vmax_ic = "max(vdd,vret)"
     b.maxstep = 5e-6                               # nothing switches but the ramps, whose corners are time points
     b.check_cells = True                           # every kept bit at the end, VDD at 0 again
