@@ -354,14 +354,16 @@ def wakeup():
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                           # every kept bit, at the storage nodes after READY rises
     b.xtrtol = 2                                   # ran at all five corners; 1.2-1.4x less CPU time
-    # design review R3 (D2): the accept flip-flop comes up set (slave node s at 0 V, so acc = 1) while the
-    # periphery powers up, with CLK high: pwr_on rises on the third edge after POR_N's release (architecture,
-    # section 6). The 2 kOhm to 0 V goes through a switch that is open outside that window, so it cannot pin
-    # the flip-flop while READY is high.
+    # design review R3 (D2): the accept flip-flop comes up set (slave node s at 0 V, so acc = 1) and the WE
+    # register set (its slave node at VDDP) while the periphery powers up, with CLK high: pwr_on rises on the
+    # third edge after POR_N's release (architecture, section 6), so an unguarded periphery would write the
+    # data register into the registered word. Each 2 kOhm goes through a switch that is open outside that
+    # window, so it cannot pin a flip-flop while READY is high.
     t_pwr = tr(first - 4)
     t_on, t_off = t_pwr - 50e-9, tf(first - 4) + 50e-9
     b.extra += [f"vforce force_c 0 pwl(0 0 {ns(t_on)} 0 {ns(t_on + 0.1e-9)} 1 {ns(t_off)} 1 {ns(t_off + 0.1e-9)} 0)",
                 "sforce xm.xcore.xtim.xacc.s 0 force_c 0 swforce",
+                "sforcewe xm.xcore.xtim.xwe.s xm.vddp force_c 0 swforce",
                 ".model swforce sw vt=0.5 vh=0.1 ron=2k roff=1e14"]
     b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(xm.vmax)", "v(por_n)", "v(xm.xcore.xtim.acc)"]
     b.wrdata = ["v(vdd)", "v(vret)", "v(xm.vddp)", "v(xm.vdda)", "v(xm.vmax)", "v(por_n)", "v(ready)", f"v(q{N - 1})", "v(q0)"]

@@ -282,4 +282,8 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    access changed no kept bit (the WE register's state was not saved in that run). Each rising
    edge with READY = 0 also loads the flip-flop with en = 0, and CLK is low when READY rises, so a
    flip-flop set at power-up is harmless while any one of these holds. The PD-edge check does fail
-   without its fix (accept without !pd: wake_data 8 bits).
+   without its fix (accept without !pd: wake_data 8 bits). Taken: the bench also forces the WE register
+   set through a second switch in the same window, so an unguarded power-up access is a write; with all
+   three guards out (clear, ready terms, WL clamps) wake_data then read 8 bits (word 3 overwritten at its
+   storage nodes), and 0 with them in. Runs with the WE register forced and only some guards out were not
+   made, so the row is shown to catch the three together, not each one.
