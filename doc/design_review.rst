@@ -2,14 +2,16 @@ certa: design review table
 ==========================
 
 Each failing case that a review of certa found, with its severity, the fix in the design (or the reason
-for none) and the test or run that covers it. The cases come from three rounds: the design review of the
-plan (R1-R10), the second review of the plan (two cases), and the review of the first cut on transistors
+for none) and the test or run that covers it. The cases come from five rounds: the design review of the
+plan (R1-R10), the second review of the plan (two cases), the review of the first cut on transistors
 (C1-C6, whose repairs came with the drawn array; C7-C9 were found later, by the datasheet's plots and the
-model bench). Each run is built to fail if its fix is taken out; that has been tried for second-review
-case 1 (the retention switch held open) and for planted faults 1-4 (the faults check of ``signoff
-run``). Unless a ``signoff sim`` command is named, a run is a row of
-``signoff run signoff/certa.toml`` or ``signoff run signoff/array.toml`` on the extracted array, and its
-figures are those of the README's results table.
+model bench), the review of the built macro (D1-D16) and the review of the plan's second cut (E1-E5).
+Each run is built to fail if its fix is taken out; that has been tried for second-review case 1 (the
+retention switch held open), for planted faults 1-4 (the faults check of ``signoff run``), for D1 (the
+first cut's power block on the new benches) and for D2 (each check with its fix taken out on a scratch
+copy). Unless a ``signoff sim`` command is named, a run is a row of ``signoff run signoff/certa.toml`` or
+``signoff run signoff/array.toml`` on the extracted array, and its figures are those of the README's
+results table.
 
 Design review of the plan
 -------------------------
@@ -182,6 +184,184 @@ Review of the first cut
        former ones only in their title lines, so every figure stays as it was
      - rows ``read_snm`` and ``hold_margin``
 
+Review of the built macro
+-------------------------
+
+Found by reading the built macro's netlists, decks and RTL, by runs at crossings that no bench runs, and
+by trying it as a new user would (design review, "Review of the built macro"). A case whose part comes
+with later work of the second cut names that work by the architecture's section; until then it stands
+here as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 37 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1: a floating VDD parks at 0.46 V and draws 460 nA from VRET
+     - high
+     - no dead-rail detector: the VMAX assist's gate is ``gr1`` of the break-before-make chain, so it acts
+       only in ACTIVE; the header's gate pull-down is gone, so pwr_on = 0 holds the header off at any VDD;
+       the VDDP clamp for a dead VDD is gated by the shifter's ``sb``; header 56u/0.2u, whose off leakage
+       into the clamped VDDP is 0.6 nA at 0.8 V (certa_power; Design failures, certa_power: a floating main
+       rail)
+     - powerfloat bench, the block alone with the enables at 0: VDD held at 0 to 0.8 V, then released
+       onto 100 pF and 1 MOhm (rows ``power_float_into_vdd``, ``power_float_crowbar``, ``power_float_vret``,
+       at most 1 nA at typical, and ``power_float_decays``, at most 10 mV, all five corners). supply bench,
+       the whole macro: OFF with VDD up, VDD released floating, then a 20 us ramp to the supply and back
+       with POR_N low (rows ``float_retention_current``, at most 50 nA at typical,
+       ``float_retention_current_fast``, stretch, 250 nA at fast, ``ramp_peak_vdd`` and ``ramp_peak_vret``,
+       at most 1 uA at all five corners, ``supply_data``). The first cut fails them: powerfloat at typical
+       read VDD 457.0 mV, 457.8 nA from VRET, 2221 nA into VDD and a 1700 nA crowbar; supply at typical
+       read VDD 457.0 mV, 460.3 nA from VRET and a 7.22 uA peak from VDD in the ramp (Design failures, the
+       supply bench, for every corner)
+   * - D2: wakeup's forced accept flip-flop and its PD-edge access prove nothing
+     - medium
+     - the force on the accept flip-flop's slave node goes through an ngspice switch (2 kOhm closed) that
+       is open outside the periphery's power-up, from 50 ns before the third rising edge after POR_N's
+       release to 50 ns after the falling edge that follows; before, its 2 kOhm to an ideal 0 V held the
+       flip-flop set whenever READY was high, so every idle cycle ran an access (4409 fJ an idle cycle
+       against 120 fJ). A second switch in the same window forces the WE register set, so an unguarded
+       power-up access is a write. The PD-edge access names word 15 while the read before it is word 3,
+       holding other data; the generator asserts both (scripts/gen_benches.py)
+     - wakeup bench at all five corners (row ``wake_data``). Each fix taken out on a scratch copy
+       (``signoff sim signoff/certa.toml wakeup --corner typical``): the accept without !pd (R4) gave
+       8 bits. R3's three guards (the accept flip-flop's clear and the ready terms of wle and sae in
+       certa_timing, and certa_rowdec's WL clamps) taken out together, with the WE register forced: 8 bits
+       (word 3 overwritten). The clear alone taken out: 0 bits, and the clear with the ready terms: 0 bits
+       (the WL clamps held the WL at 59 mV), both before the WE force was added; copies with the WE force
+       and only some guards out were not run. So the check fails only with every guard out: each guard
+       alone is not shown to be needed (Design failures, wake-up and brown-out benches, second cut, item 3)
+   * - D3: sae fires at a 0.63-1.28 V split and the WL stays high for the phase: every read swings fully
+     - medium
+     - open: the read path's second cut (architecture, section 10): sae once the worst column's split
+       reaches 100 mV, WL and rwl down once sae has fired
+     - today readwrite prints ``split_mv`` (the split at sae); the row ``split_at_sae`` (at least 100 mV,
+       every corner) comes with the fix
+   * - D4: a falling neighbour takes up to a quarter of a 100 mV split
+     - medium
+     - open: the read path's second cut (architecture, section 10): pairs twisted at staggered points, or
+       mirrored with shields, in scripts/draw_array.py
+     - comes with the fix: readwrite's words chosen so both neighbours of a column fall, ``bl_split`` on the
+       worst data pattern
+   * - D5: the logic benches catch 4 of 11 controller slips, the reset test none
+     - medium
+     - open: the controller's second cut (architecture, sections 6 and 11): the model's READY is the
+       controller's, pre_en drives its precharge state, the reset test samples every controller output,
+       every wake offers an access on its first edge
+     - comes with the fix: the slips as deliberate test-bug patches and a make target that prints each
+       caught or missed
+   * - D6: the model's read energy counts the bitline restore as leakage (0.07 pJ at typical)
+     - medium
+     - open, with D5: each stage deck integrated over the whole cycle
+     - comes with the fix: a project row holding the model's read energy within 15 % of the reference
+       read's
+   * - D7: the d_cosim bridge delay (30 ps) is under the controller's own clock-to-output
+     - medium
+     - open: the controller's routed netlist replaces d_cosim in every macro bench (architecture, section
+       11)
+     - comes with the fix. Until then the brownout bench at fast prints "XSPICE time is behind vtime"
+       three times (at 1.50, 5.00 and 5.25 us, outside the collapse) and its row reads met: that run is not
+       a clean run, and no row counts the message (``signoff sim signoff/certa.toml brownout --corner fast``)
+   * - D8: the controller's gate netlist glitches its outputs at power-up
+     - medium
+     - open, with D7
+     - comes with the fix: a power-up with CLK following VDD and POR_N low, every controller output under
+       10 % of VDD until POR_N rises, at every corner
+   * - D9: the brownout bench drops POR_N when the collapse starts, so the 0.85 V detector never acts
+     - low
+     - the pin's own POR_N level falls 200 ns after the collapse starts, once VDD is at 0 V, so the
+       0.85 V detector stand-in asserts POR_N at the macro's pin; it is released after the wake as before
+     - brownout bench at typical and fast (row ``brownout_data``); it prints ``vdd_por_fall_v``, VDD
+       when POR_N at the pin falls through half the detector's level
+   * - D10: rwl is an ideal 29 fF, and the edge rows allow up to edge 7
+     - low
+     - open: the dummy row is drawn with the read path's second cut (architecture, section 10); the edge
+       rows hold the edge exactly with W = 1 (architecture, section 6)
+     - comes with the fix: rows ``wake_first_edge`` and ``ctrl_ready_edge`` with min = max
+   * - D11: time-outs at twice a run's time failed CI on a busy machine
+     - medium
+     - every whole-macro bench's ``minutes`` about four times its longest run in the last clean-clone
+       CI (signoff/certa.toml): readwrite 26, pattern 56, wakeup 38, brownout 30, energy 22,
+       retention 5, supply 6, model 8, flow 4
+     - the README's run-time table, from the timed clean-clone ``.ci/run`` of this change, gives each
+       bench's longest run beside its ``minutes``
+   * - D12: ``make demo`` failed on a fresh clone, printed nothing for 16 minutes and gave no verdict
+     - medium
+     - the Makefile makes the project's .venv (gdstk from PyPI) when it is missing, so ``make demo`` and
+       ``make test`` need no other set-up (``.ci/run`` keeps only the apt part); scripts/demo.py says what it
+       runs and how long it has run, prints each word read beside the word written, and ends with one
+       verdict line
+     - ``make demo`` on a fresh clone with an empty HOME (``env HOME=$(mktemp -d) make demo``):
+       every word right and ``demo: PASS`` after 16.1 minutes of simulation (16.2 in all, the
+       environment and the build included, on a machine running other simulations)
+   * - D13: no current figure for ACTIVE idle or OFF with VDD up
+     - medium
+     - measured, not changed: the wakeup bench, in its first ACTIVE period, runs two idle cycles (CS =
+       0, CLK running) and prints the second one's energy (``e_idle_fj``), then stops CLK for 5 us and
+       prints the static current of each rail averaged over the last 1 us (``i_active_idle_na``); the supply
+       bench prints the OFF current with CLK stopped (``i_off_na``). Project rows hold each at its
+       measured figure plus a quarter at typical and fast. The idle cycle costs about 120 fJ at typical,
+       over the 30 fJ at which architecture section 10 gives the registers a gated clock: that clock comes
+       with the read path's second cut
+     - rows ``active_idle_current``, ``active_idle_current_fast``, ``idle_cycle_energy``,
+       ``idle_cycle_energy_fast``, ``off_current``, ``off_current_fast``; the datasheet's power-state table
+       gives every corner
+   * - D14: the flow times the controller at 1.08 V, not at the macro's 0.9 V
+     - low
+     - open, with D7: the controller's routed netlist runs in every macro bench at 0.9 V, and the datasheet
+       says which run covers which corner
+     - comes with the fix
+   * - D15: six columns' BL and BLB differ by 20-37 %; no edge dummies
+     - medium
+     - open: dummy edge columns and rows, or balancing lines (architecture, section 10)
+     - comes with the fix: ``bl_split`` on the worst column and polarity
+   * - D16: the drawn array's bitline pins face away from the planned periphery
+     - medium
+     - open: the column periphery abuts the pinned edge and certa_core's wire loads follow the drawn
+       floorplan (architecture, section 11)
+     - comes with the fix: the drawn periphery's configurations
+
+Review of the plan's second cut
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 37 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1: certa64 with KEEP = 0001 and PD set, then the field goes: KEEP comes from logic on the dead VDD
+     - critical
+     - open, with certa64 (architecture, section 12): a KEEP latch on VMAX, open while POR_N is high; each
+       bank's self-fall follows its bit, with break-before-make between its retention switch and its clamp
+     - comes with certa64: its benches drive KEEP from a source that falls with VDD
+   * - E2: the whole-macro benches are most of CI's time; certa64 would add about 260 CPU-minutes
+     - high
+     - every configuration has its line in the README's run-time table before it lands; certa64 runs as a
+       recorded make target until a timed clean-clone run holds the budget with it; xtrtol once d_cosim is
+       gone
+     - the README's run-time table from the timed clean-clone ``.ci/run`` (this issue adds no configuration;
+       its new bench, supply, has its line)
+   * - E3: every pair twisted at mid-array cancels nothing when both neighbours fall
+     - medium
+     - open, with D4: odd pairs twisted at the middle, even pairs at one and three quarters
+     - comes with the fix: ``split_at_sae`` measured on reads of 0x0000 and 0xFFFF
+   * - E4: certa64 keeps four arrays at fast: 4 x 130 nA against 250 nA
+     - medium
+     - open, with certa64 (architecture, section 12): a stretch row at fast printed as unmet until deep
+       retention (architecture, section 14)
+     - comes with certa64
+   * - E5: the controller's stand-alone flow die (110 x 110 um) is twice the macro's area target
+     - medium
+     - open: a second flow run for the macro, die fitted to the cells, no ring, pins on the abutting edge
+       (architecture, section 11)
+     - comes with the drawn macro: an area row at 8,000 um2 (target 6,000)
+
 Departures from the architecture
 --------------------------------
 
@@ -200,9 +380,10 @@ Departures from the architecture
        (Design failures, certa_bitcell)
    * - certa_power, VMAX
      - two cross-coupled PMOS and a small capacitor
-     - the same, plus a VDD-up assist PMOS gated by ``vdead``, and NMOS that hold the header gate and VDDP
-       at 0 while VDD is dead
-     - VMAX sagged to 0.52-0.56 V in ACTIVE (Design failures, certa_power)
+     - the same, plus an assist PMOS from VDD gated by ``gr1`` of the break-before-make chain, so it acts
+       only in ACTIVE, and an NMOS from VMAX's domain that holds VDDP at 0 outside ACTIVE
+     - VMAX sagged to 0.52-0.56 V in ACTIVE without an assist (Design failures, certa_power); the first
+       cut's assist, gated by a dead-rail detector, held a floating VDD up (D1)
    * - certa_rowdec ports
      - a0..a3 wle wl0..15 rwl vddp vss
      - adds ``ready`` and ``vdd``
@@ -222,7 +403,10 @@ Departures from the architecture
      - a subcircuit cannot load another's inner net
    * - planted fault 1
      - fails the retention current row
-     - fails ``power_collapse_retains``
+     - fails ``power_collapse_retains`` and ``model_retention`` (its two entries); since the D1 fix the
+       macro's ``retention_current`` fails too
      - with the main switch's gate at the dead VDD the break-before-make driver opens the retention switch
-       too: the array sits on the dead rail at 4.45 nA, under the 50 nA row (Design failures, planted
-       faults)
+       too; before the D1 fix the array sat on the dead rail at 4.45 nA, under the 50 nA row (Design
+       failures, planted faults). With the assist gated by ``gr1`` it then ties VMAX to the dead VDD: a
+       patched copy read 20924 nA at typical, VDDA 0.22 V (``signoff sim signoff/certa.toml retention
+       --corner typical``)
