@@ -171,7 +171,9 @@ Review of the first cut
        comparator of VDD against VRET would remove the dead band; the architecture's selector (two
        cross-coupled PMOS) has it by construction
      - wakeup bench (`signoff sim signoff/certa.toml wakeup --corner slow`, the datasheet's wake-up plot);
-       rows ``wake_data`` and ``brownout_data``
+       rows ``wake_data`` and ``brownout_data``. Gone with the D1 fix, which lets the assist act only in
+       ACTIVE: in the same run of the present design (``make plots``) VMAX's least in the power-down was
+       0.696 V, 4 mV under VRET, and VDDA stayed within 0.5 mV of VRET
    * - C9: the access row measured only reads that follow an accepted cycle (found by the model bench)
      - medium
      - readwrite's second read follows an idle cycle (scripts/gen_benches.py): with the accept flip-flop
