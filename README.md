@@ -27,7 +27,7 @@ OpenROAD flow, and doc/datasheet.md is the user guide.
 
 ## Results
 
-All figures are from one clean-clone `.ci/run` of commit e76dea1 (8 cores, 2026-12-23, `env HOME=$(mktemp -d)
+All figures are from one clean-clone `.ci/run` of commit 5ccfbe3 (8 cores, 2026-12-23, `env HOME=$(mktemp -d)
 CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml and signoff/certa.toml. The
 verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF PASS certa`**, and signoff/pending is empty. Sources:
 "extracted" means the bench simulated the drawn array's capacitance-only extraction with the other blocks
@@ -39,14 +39,14 @@ simulations at that corner; "logic" and "flow" are the Icarus benches and the Op
 |---|---|---|---|---|---|
 | - | function_far: farthest word, both polarities | 0 wrong bits | 0 at every corner | all five | extracted |
 | - | function_pattern: 16-word pattern | 0 wrong bits | 0 | typical | extracted |
-| 1 | read_access | <= 40 ns | 7.933 ns, a read after an idle cycle (typical 5.391, fast 1.837, sf 5.590, fs 5.274) | slow | extracted |
+| 1 | read_access | <= 40 ns | 7.933 ns, a read after an idle cycle (typical 5.406, fast 1.845, sf 5.610, fs 5.290) | slow | extracted |
 | 2 | read_snm, mean - 3 sigma of 50 | >= 50 mV | 85.8 mV, worst of three (typical 128.4, slow 162.1) | fast at 0.9 V | schematic (bitcell) |
 | 3 | write_margin, mean - 3 sigma of 50 | >= 50 mV | 167.6 mV | slow | schematic (bitcell) |
 | 4 | hold_margin, mean - 3 sigma of 50 | >= 60 mV | 247.8 mV | fast, 0.7 V | schematic (bitcell) |
-| 5 | retention_current | <= 50 nA | 2.91 nA (VRET 2.60, VDD 0.31) | typical | extracted |
+| 5 | retention_current | <= 50 nA | 2.99 nA (VRET 2.59, VDD 0.40) | typical | extracted |
 | 6 | wake_up | <= 2 us | 1.757 us (READY first high on edge 7) | slow | extracted |
-| 7 | read_energy | <= 2 pJ | 1.008 pJ | typical | extracted |
-| 8 | retention_current_fast (stretch) | <= 250 nA | 130.1 nA (VRET 126.3, VDD 3.8) | fast | extracted |
+| 7 | read_energy | <= 2 pJ | 1.007 pJ | typical | extracted |
+| 8 | retention_current_fast (stretch) | <= 250 nA | 130.0 nA (VRET 126.2, VDD 3.8) | fast | extracted |
 | 9 | model_access: the model's access against the read-path reference | <= 15 % | 4.32 % (typical 2.05, fast 0.38, sf 1.97, fs 1.37) | slow | model against extracted |
 | 10 | logic_bench: failed checks of the controller's self-checking bench | 0 | 0 (10 checks) | one run | logic |
 | 11 | logic_reset: unknown output bits after reset | 0 | 0 | one run | logic |
@@ -58,18 +58,27 @@ Project rows (signoff/certa.toml), same run:
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| model_retention: the model's retention current | <= 50 nA | 2.96 nA (array 2.66, power block 0.30) | typical | model |
-| wl_precharge_gap (R10) | >= 0.2 ns | 0.476 ns at fast (0.590-0.934 elsewhere) | all five | extracted |
+| model_retention: the model's retention current | <= 50 nA | 2.95 nA (array 2.66, power block 0.29) | typical | model |
+| wl_precharge_gap (R10) | >= 0.2 ns | 0.477 ns at fast (0.589-0.933 elsewhere) | all five | extracted |
 | wake_first_edge (R1) | <= 7 | 7 | slow | extracted |
-| wake_data (R3, R4, second review 2) | 0 bits | 0 (one port read and all 256 storage nodes) | all five | extracted |
-| brownout_data (R5) | 0 bits | 0 (one port read and all 256 storage nodes) | typical, fast | extracted |
+| wake_data (R3, R4, second review 2, D2) | 0 bits | 0 (one port read and all 256 storage nodes; accept flip-flop and WE register forced set at power-up) | all five | extracted |
+| brownout_data (R5, D9) | 0 bits | 0 (one port read and all 256 storage nodes) | typical, fast | extracted |
 | vdda_follows_vret (second review 1) | <= 10 mV | 0.55 mV at fast | all five | extracted |
 | array_retention (R8) | <= 6 nA | 2.66 nA, the array alone | typical | extracted |
 | ctrl_ready_edge (R1) | <= 7 | 7 | all five | schematic (controller) |
 | power_collapse_retains (R5) | <= 10 mV | 0.040 mV at fast | all five | schematic (power block) |
 | vdda_write_dip | <= 30 mV | 21.1 mV at fs | all five | schematic (power block) |
-| switch_break_before_make_on / _off | >= 1 ns | 1.61 / 1.80 ns at fast | all five | schematic (power block) |
+| switch_break_before_make_on / _off | >= 1 ns | 1.88 / 1.80 ns at fast | all five | schematic (power block) |
 | sa_offset, sigma of 50 | <= 16.7 mV | 14.37 mV at fast (13.93 typical, 13.29 slow) | typical, slow, fast | schematic (SA) |
+| float_retention_current (D1): VDD left floating on 100 pF and 1 MOhm, current from VRET once VDD has decayed | <= 50 nA | 2.54 nA (VDD decays to 2.24 mV) | typical | extracted |
+| float_retention_current_fast (stretch) | <= 250 nA | 126.2 nA | fast | extracted |
+| ramp_peak_vdd / ramp_peak_vret (D1): VDD 0 to the supply and back over 20 us each way, POR_N low | <= 1000 nA | 74.5 / 129.2 nA at fast (typical 13.0 / 3.58) | all five | extracted |
+| supply_data: the 256 storage nodes after OFF, the floating VDD and the ramp | 0 bits | 0 | all five | extracted |
+| off_current / off_current_fast (D13): PD = 1, VDD up, CLK stopped | <= 4.35 / 220 nA | 3.48 / 176.2 nA | typical / fast | extracted |
+| active_idle_current / _fast (D13): READY = 1, CLK stopped | <= 15.9 / 1010 nA | 12.70 / 808.2 nA | typical / fast | extracted |
+| idle_cycle_energy / _fast (D13): CS = 0, CLK running | <= 151 / 1216 fJ | 121.2 / 972.7 fJ | typical / fast | extracted |
+| power_float_into_vdd, power_float_crowbar, power_float_vret (D1): the power block alone, enables at 0, VDD held at 0 to 0.8 V | <= 1 nA each | 0.123, 0.618, 0.173 nA | typical | schematic (power block) |
+| power_float_decays (D1): VDD released onto 100 pF and 1 MOhm, its level 600 us later | <= 10 mV | 3.32 mV at fast (2.24-2.29 elsewhere) | all five | schematic (power block) |
 
 The model at each corner (the model bench, `signoff sim signoff/certa.toml model`, the figures of the run
 above): the model's access time in its Icarus run against the reference read through certa_core on the
@@ -77,10 +86,10 @@ extracted array, its read energy and its retention current.
 
 | Corner | Model access | Reference | Error | Model read energy | Model retention |
 |---|---|---|---|---|---|
-| typical | 5.204 ns | 5.313 ns | 2.05 % | 1.096 pJ | 2.96 nA |
+| typical | 5.204 ns | 5.313 ns | 2.05 % | 1.096 pJ | 2.95 nA |
 | slow | 7.491 ns | 7.829 ns | 4.32 % | 1.069 pJ | 0.093 nA |
-| fast | 1.806 ns | 1.813 ns | 0.38 % | 3.159 pJ | 157.9 nA |
-| sf | 5.344 ns | 5.452 ns | 1.97 % | 1.057 pJ | 0.645 nA |
+| fast | 1.806 ns | 1.813 ns | 0.38 % | 3.159 pJ | 157.8 nA |
+| sf | 5.344 ns | 5.452 ns | 1.97 % | 1.057 pJ | 0.642 nA |
 | fs | 5.099 ns | 5.170 ns | 1.37 % | 1.152 pJ | 51.6 nA |
 
 The model's sum is short of the reference everywhere: its stages are driven by ideal ramps with the edges
@@ -97,7 +106,7 @@ extraction. Area `certa_array.area_um2` = 2325.0 um2 (52.76 x 42.94 um; cell 2.9
 columns, the third between column 15 and the replica column, which shields the replica bitline from blb15;
 architecture target 2,500 um2), wiring `certa_array.wiring_fF` = 843.6 fF. Its row bl_split, far WL at half
 VDD to a 100 mV split at the farthest column, at most 1 ns: 0.285 ns typical, 0.487 ns slow, 0.043 ns fast.
-The bitline split at sae is 876-1240 mV (readwrite's `split_mv`), far above the 100 mV the SA is sized for
+The bitline split at sae is 876-1237 mV (readwrite's `split_mv`), far above the 100 mV the SA is sized for
 (design review C5).
 
 ![The drawn array](doc/certa_array_layout.png)
@@ -107,7 +116,7 @@ caught all four, with five entries):
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | row power_collapse_retains (420.1-536.8 mV at the five corners, at most 10); second entry: the model's row model_retention (186846 nA at typical, at most 50), the model bench's power block in its retention state conducting from VDDA into the dead VDD. The macro's own retention current row holds (4.45 nA): see Design failures, planted faults |
+| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | row power_collapse_retains (430.2-572.0 mV at the five corners, at most 10); second entry: the model's row model_retention (236759 nA at typical, at most 50), the model bench's power block in its retention state conducting from VDDA into the dead VDD. Since the fix of D1 the macro's own retention_current row fails too (20924 nA at typical on a patched copy, `signoff sim signoff/certa.toml retention --corner typical`, outside CI): the driver opens the retention switch and the ACTIVE-only assist ties VMAX to the dead VDD |
 | 2: bitcell access 0.9 um, twice the pull-down | tests/faults/access_wider_than_pulldown.patch | row read_snm (25.0 mV at fast, at least 50) |
 | 3: equalise PMOS gate left off pre_n (scripts/draw_array.py) | tests/faults/equalise_gate.patch | LVS of signoff/array.toml (pre_n lacks 16 gates) |
 | 4: wait counter one cycle short | tests/faults/wait_counter_short.patch | row logic_bench (2 failed checks: READY first seen at edge 6) |

@@ -11,7 +11,7 @@
 
 This 1-port macro has a one-cycle data access at 4 MHz and keeps its data on VRET while VDD is gone.
 
-Status: the final clean-clone CI run (README, Results) gave `SIGNOFF PASS array` for the drawn array and `SIGNOFF PASS certa` for the macro, with signoff/pending empty.
+Status: the clean-clone CI run of commit 5ccfbe3 (README, Results) gave `SIGNOFF PASS array` for the drawn array and `SIGNOFF PASS certa` for the macro, with signoff/pending empty.
 
 ## 1. Function
 
@@ -124,7 +124,7 @@ retention by themselves, even without POR_N. Two NAND drivers make the switching
 
 With the enables at 0, nothing in the block holds a floating VDD up. From any VDD between 0 and 0.8 V the
 block drives at most 0.12 nA into VDD and draws at most 0.62 nA from it into VSS at typical (rows
-`power_float_into_vdd` and `power_float_crowbar`, run [9] of section 7). A floating VDD therefore decays
+`power_float_into_vdd` and `power_float_crowbar`, run [1] of section 7). A floating VDD therefore decays
 with its own RC (section 5).
 
 ## 5. Power states
@@ -134,14 +134,14 @@ and the runs are listed in section 7.
 
 | State | Measured | typical | slow | fast | sf | fs | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| ACTIVE idle: VDD up, READY = 1, CLK stopped | static current | @ACTIVE_IDLE_TYPICAL@ | @ACTIVE_IDLE_SLOW@ | @ACTIVE_IDLE_FAST@ | @ACTIVE_IDLE_SF@ | @ACTIVE_IDLE_FS@ | | nA | [12] |
-| Idle cycle: CS = 0, CLK running | energy per cycle | @IDLE_CYCLE_TYPICAL@ | @IDLE_CYCLE_SLOW@ | @IDLE_CYCLE_FAST@ | @IDLE_CYCLE_SF@ | @IDLE_CYCLE_FS@ | | fJ | [12] |
-| OFF: PD = 1, VDD up, CLK stopped | current, mean over 10-12 us after CLK stops | 3.48 (VDD 1.16, VRET 2.32) | @OFF_SLOW@ | 176.2 (VDD 58.9, VRET 117.3) | @OFF_SF@ | @OFF_FS@ | | nA | [8] |
-| RETAIN: VDD at 0 V | current, mean over 4-6 us | 2.91 (VRET 2.60, VDD 0.31) | @RETAIN_SLOW@ | 130.1 (VRET 126.3, VDD 3.8) | @RETAIN_SF@ | @RETAIN_FS@ | <= 50 at typical, stretch <= 250 at fast | nA | [1] `retention_current`, `retention_current_fast` |
-| RETAIN: VDD floating on 100 pF and 1 MOhm | current from VRET once VDD has decayed (mean over 550-600 us after the release) | 2.54 | @FLOAT_VRET_SLOW@ | 126.2 | @FLOAT_VRET_SF@ | @FLOAT_VRET_FS@ | <= 50 at typical, stretch <= 250 at fast | nA | [8] `float_retention_current`, `float_retention_current_fast` |
-| RETAIN: VDD floating on 100 pF and 1 MOhm | VDD 600 us after the release | 2.24 | @FLOAT_VDD_SLOW@ | 3.00 | @FLOAT_VDD_SF@ | @FLOAT_VDD_FS@ | | mV | [8] |
-| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current of the macro's VDD pin | 13.0 | @RAMP_VDD_SLOW@ | 74.5 | @RAMP_VDD_SF@ | @RAMP_VDD_FS@ | <= 1000 at every corner | nA | [8] `ramp_peak_vdd` |
-| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current from VRET | 3.58 | @RAMP_VRET_SLOW@ | 129.2 | @RAMP_VRET_SF@ | @RAMP_VRET_FS@ | <= 1000 at every corner | nA | [8] `ramp_peak_vret` |
+| ACTIVE idle: VDD up, READY = 1, CLK stopped | static current, mean 4-5 us after CLK stops | 12.70 | 1.171 | 808.2 | 8.052 | 118.6 | project rows <= 15.9 at typical, <= 1010 at fast | nA | [1] `active_idle_current`, `active_idle_current_fast` |
+| Idle cycle: CS = 0, CLK running | energy per cycle | 121.2 | 114.3 | 972.7 | 118.2 | 145.8 | project rows <= 151 at typical, <= 1216 at fast | fJ | [1] `idle_cycle_energy`, `idle_cycle_energy_fast` |
+| OFF: PD = 1, VDD up, CLK stopped | current, mean over 10-12 us after CLK stops | 3.48 (VDD 1.16, VRET 2.32) | 1.18 (VDD 0.704, VRET 0.477) | 176 (VDD 58.9, VRET 117) | 1.21 (VDD 0.720, VRET 0.489) | 43.2 (VDD 4.96, VRET 38.2) | project rows <= 4.35 at typical, <= 220 at fast | nA | [1] `off_current`, `off_current_fast` |
+| RETAIN: VDD at 0 V | current, mean over 4-6 us | 2.99 (VRET 2.59, VDD 0.404) | 0.424 (VRET 0.171, VDD 0.253) | 130 (VRET 126, VDD 3.78) | 1.04 (VRET 0.731, VDD 0.309) | 40.2 (VRET 39.6, VDD 0.619) | <= 50 at typical, stretch <= 250 at fast | nA | [1] `retention_current`, `retention_current_fast` |
+| RETAIN: VDD floating on 100 pF and 1 MOhm | current from VRET once VDD has decayed (mean over 550-600 us after the release) | 2.54 | 0.0800 | 126 | 0.559 | 39.5 | <= 50 at typical, stretch <= 250 at fast | nA | [1] `float_retention_current`, `float_retention_current_fast` |
+| RETAIN: VDD floating on 100 pF and 1 MOhm | VDD 600 us after the release | 2.24 | 2.24 | 3.00 | 2.26 | 2.20 |  | mV | [1] |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current of the macro's VDD pin | 13.0 | 15.2 | 74.5 | 14.4 | 19.9 | <= 1000 at every corner | nA | [1] `ramp_peak_vdd` |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current from VRET | 3.58 | 1.13 | 129 | 3.47 | 40.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vret` |
 
 The tag's clock runs whenever the field is there, so the idle cycle is the macro's standby cost to you
 (architecture, section 10). Figure 4 gives the retention current, VDD at 0 V, from 0 to 70 C.
@@ -199,7 +199,7 @@ is that run's row.
 
 | Characteristic | typical | slow | fast | sf | fs | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| Read access, CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 5.391 | 7.933 | 1.837 | 5.590 | 5.274 | <= 40 at slow | ns | extracted, [1] `read_access` (slow) and readwrite |
+| Read access, CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 5.406 | 7.933 | 1.845 | 5.610 | 5.290 | <= 40 at slow | ns | extracted, [1] `read_access` (slow) and readwrite |
 | Farthest word written and read, both polarities (0xA5A5, then 0x5A5A) | 0 | 0 | 0 | 0 | 0 | 0 | wrong bits | extracted, [1] `function_far` |
 | 16-word pattern, every word written and read back | 0 | | | | | 0 | wrong bits | extracted, [1] `function_pattern` |
 | Read static noise margin at 0.9 V, WL and both BLs at VDD, smaller lobe, mean - 3 sigma of 50 | 128.4 | 162.1 | 85.8 | | | >= 50, worst of typical, slow, fast | mV | schematic (bitcell), [1] `read_snm` |
@@ -211,23 +211,23 @@ is that run's row.
 | The same, the controller's own bench | 7 | 7 | 7 | 7 | 7 | project row <= 7 | edge | schematic (controller), [1] `ctrl_ready_edge` |
 | Kept data after power-down, retention and wake, one read through the ports and all 256 storage nodes, accept flip-flop forced set at power-up | 0 | 0 | 0 | 0 | 0 | project row 0 | wrong bits | extracted, [1] `wake_data` |
 | Kept data after a VDD collapse mid-read, PD = 0, POR_N asserting at 0.85 V | 0 | | 0 | | | project row 0 | wrong bits | extracted, [1] `brownout_data` |
-| Kept data after OFF, the floating VDD and the ramp of section 5, all 256 storage nodes | @SUPPLY_DATA_TYPICAL@ | @SUPPLY_DATA_SLOW@ | @SUPPLY_DATA_FAST@ | @SUPPLY_DATA_SF@ | @SUPPLY_DATA_FS@ | project row 0 | wrong bits | extracted, [8] `supply_data` |
-| Read energy at 0.9 V, alternating reads of two complementary words | 1.008 | | | | | <= 2 at typical | pJ per read | extracted, [1] `read_energy` |
-| WL/precharge non-overlap at the farthest WL, both edges of an access | 0.744 | @GAP_SLOW@ | 0.476 | @GAP_SF@ | 0.934 | project row >= 0.2 | ns | extracted, [1] `wl_precharge_gap` |
-| Bitline split at sae, farthest column, second read (readwrite's `split_mv`) | 878 | 882 | 1240 | @SPLIT_SF@ | 876 | (the SA is sized for 100 mV) | mV | extracted, [1] readwrite |
-| VDDA following a 50 mV step of VRET in retention, VDD at 0 V | @VDDA_FOLLOWS_TYPICAL@ | @VDDA_FOLLOWS_SLOW@ | 0.55 | @VDDA_FOLLOWS_SF@ | @VDDA_FOLLOWS_FS@ | project row <= 10 | mV | extracted, [1] `vdda_follows_vret` |
-| VRET minus VDDA after VDD collapses with the enables at 1, no POR_N | @COLLAPSE_TYPICAL@ | @COLLAPSE_SLOW@ | 0.040 | @COLLAPSE_SF@ | @COLLAPSE_FS@ | project row <= 10 | mV | schematic (power block), [1] `power_collapse_retains` |
-| VDDA dip during a write of 16 columns | @WRITE_DIP_TYPICAL@ | @WRITE_DIP_SLOW@ | @WRITE_DIP_FAST@ | @WRITE_DIP_SF@ | 21.1 | project row <= 30 | mV | schematic (power block), [1] `vdda_write_dip` |
-| Array switches break-before-make, retention switch open before the main switch closes / main open before retention closes | @BBM_TYPICAL@ | @BBM_SLOW@ | 1.88 / 1.80 | @BBM_SF@ | @BBM_FS@ | project rows >= 1 | ns | schematic (power block), [10] `switch_break_before_make_on` / `_off` |
-| VDD floating and decayed, enables at 0, the power block's current from VRET | 0.17 | | | | | project row <= 1 at typical | nA | schematic (power block), [9] `power_float_vret` |
-| VDD released from the supply onto 100 pF and 1 MOhm, enables at 0, its level 600 us later | 2.26 | @PF_DECAYS_SLOW@ | @PF_DECAYS_FAST@ | @PF_DECAYS_SF@ | @PF_DECAYS_FS@ | project row <= 10 | mV | schematic (power block), [9] `power_float_decays` |
+| Kept data after OFF, the floating VDD and the ramp of section 5, all 256 storage nodes | 0 | 0 | 0 | 0 | 0 | project row 0 | wrong bits | extracted, [1] `supply_data` |
+| Read energy at 0.9 V, alternating reads of two complementary words | 1.007 | | | | | <= 2 at typical | pJ per read | extracted, [1] `read_energy` |
+| WL/precharge non-overlap at the farthest WL, both edges of an access | 0.742 | 0.621 | 0.477 | 0.589 | 0.933 | project row >= 0.2 | ns | extracted, [1] `wl_precharge_gap` |
+| Bitline split at sae, farthest column, second read (readwrite's `split_mv`) | 877 | 882 | 1237 | 877 | 876 | (the SA is sized for 100 mV) | mV | extracted, [1] readwrite |
+| VDDA following a 50 mV step of VRET in retention, VDD at 0 V | 0.015 | 0.0035 | 0.55 | 0.0054 | 0.23 | project row <= 10 | mV | extracted, [1] `vdda_follows_vret` |
+| VRET minus VDDA after VDD collapses with the enables at 1, no POR_N | 0.031 | 0.036 | 0.040 | 0.027 | 0.036 | project row <= 10 | mV | schematic (power block), [1] `power_collapse_retains` |
+| VDDA dip during a write of 16 columns | 18.8 | 20.1 | 11.4 | 16.7 | 21.1 | project row <= 30 | mV | schematic (power block), [1] `vdda_write_dip` |
+| Array switches break-before-make, retention switch open before the main switch closes / main open before retention closes | 4.73 / 3.90 | 6.73 / 4.81 | 1.88 / 1.80 | 5.04 / 3.74 | 4.74 / 4.07 | project rows >= 1 | ns | schematic (power block), [1] `switch_break_before_make_on` / `_off` |
+| VDD floating and decayed, enables at 0, the power block's current from VRET | 0.17 | | | | | project row <= 1 at typical | nA | schematic (power block), [1] `power_float_vret` |
+| VDD released from the supply onto 100 pF and 1 MOhm, enables at 0, its level 600 us later | 2.26 | 2.24 | 3.32 | 2.26 | 2.29 | project row <= 10 | mV | schematic (power block), [1] `power_float_decays` |
 | SA input offset, sigma of 50 | 13.93 | 13.29 | 14.37 | | | project row <= 16.7 | mV | schematic (SA), [1] `sa_offset` |
 | Array bitline split time, far WL at half VDD to 100 mV at the farthest column | 0.285 | 0.487 | 0.043 | | | array row <= 1 | ns | extracted (array alone), [2] `bl_split` |
 | Model access error against one read through certa_core on the extracted array | 2.05 | 4.32 | 0.38 | 1.97 | 1.37 | <= 15 at every corner | % | model against extracted, [1] `model_access` |
 | Model access time, the sum of the seven stage delays in the model's Icarus run | 5.204 | 7.491 | 1.806 | 5.344 | 5.099 | | ns | model, [1] model bench `t_access_ns` |
 | Reference read through certa_core on the extracted array | 5.313 | 7.829 | 1.813 | 5.452 | 5.170 | | ns | extracted, [1] model bench `t_ref_ns` |
 | Model read energy, each stage's charge at its supply over a cycle and one cycle's leakage | 1.096 | 1.069 | 3.159 | 1.057 | 1.152 | | pJ | model, [1] model bench `e_read_pj` |
-| Model retention current, the array's and the power block's, each in retention | 2.955 (power block 0.293) | 0.093 | 157.9 | 0.645 | 51.6 | project row <= 50 at typical | nA | model, [11] `model_retention` at typical, [1] model bench `i_ret_na` at the others |
+| Model retention current, the array's and the power block's, each in retention | 2.955 (power block 0.293) | 0.093 | 157.9 | 0.645 | 51.6 | project row <= 50 at typical | nA | model, [1] `model_retention` at typical, [1] model bench `i_ret_na` at the others |
 
 The currents of each power state are in section 5.
 
@@ -236,8 +236,8 @@ Characteristics that are not per corner:
 | Characteristic | Figure | Limit | Unit | Source |
 |---|---|---|---|---|
 | Read access at the crossings, ss 1.32 V 0 C / ff 0.9 V 70 C | 2.625 / 3.786 | <= 40 | ns | extracted, [3] |
-| Retention current against temperature at typical, VDD 0 V, VRET 0.7 V, 0-70 C in steps of 10 C | 1.08 at 0 C to 19.5 at 70 C | (the limit is set at 27 C) | nA | extracted, [4], Figure 4 |
-| The same at fast | 6.25 at 0 C to 130 at 70 C | (the stretch limit is set at 70 C) | nA | extracted, [4], Figure 4 |
+| Retention current against temperature at typical, VDD 0 V, VRET 0.7 V, 0-70 C in steps of 10 C | 1.15 at 0 C to 19.6 at 70 C | (the limit is set at 27 C) | nA | extracted, [4], Figure 4 |
+| The same at fast | 6.31 at 0 C to 130 at 70 C | (the stretch limit is set at 70 C) | nA | extracted, [4], Figure 4 |
 | Controller: failed checks of the self-checking bench around the model (10 checks) | 0 | 0 | | logic (Icarus), [1] `logic_bench` |
 | Controller: unknown output bits after reset | 0 | 0 | | logic (Icarus), [1] `logic_reset` |
 | Controller: routing violations in the kit's stock OpenROAD flow | 0 | 0 | | flow, [1] `flow_route` |
@@ -246,7 +246,7 @@ Characteristics that are not per corner:
 
 Runs behind the tables, the front block and the plots:
 
-1. The clean-clone CI run, `.ci/run` of commit e76dea1 on 2026-12-23 (README, Results). Its `make test` ran
+1. The clean-clone CI run, `.ci/run` of commit 5ccfbe3 on 2026-12-23 (README, Results). Its `make test` ran
    `signoff run signoff/certa.toml`, which gave the macro's rows.
 2. The same run's `signoff run signoff/array.toml`, which gave the drawn array's rows (DRC, LVS,
    `certa_array.area_um2` and `bl_split`).
@@ -261,14 +261,7 @@ Runs behind the tables, the front block and the plots:
    --at vdd=0.9 --samples 50 -j 2 --out build/plots/rsnm_fast_50` (the row's 50 fixed-seed samples).
 6. `make plots`: `signoff sim signoff/certa.toml readwrite --corner slow --out build/plots/readwrite_slow`.
 7. `make plots`: `signoff sim signoff/certa.toml wakeup --corner slow --out build/plots/wakeup_slow`.
-8. The supply bench on the power block after its fix for a floating VDD (design review, case D1), outside
-   the CI run [1]: `signoff sim signoff/certa.toml supply --corner typical,fast`.
-9. The power block's own floating-rail bench on the same block: `signoff sim signoff/certa.toml powerfloat
-   --corner typical`.
-10. The power bench on the same block: `signoff sim signoff/certa.toml power --corner fast`.
-11. The model bench on the same block: `signoff sim signoff/certa.toml model --corner typical`.
-12. The wakeup bench's idle figures: @IDLE_RUN@.
-13. Planted fault 1 on a patched copy (section 9): `signoff sim signoff/certa.toml power` at the five
+8. Planted fault 1 on a patched copy (section 9): `signoff sim signoff/certa.toml power` at the five
     corners, `signoff sim signoff/certa.toml model --corner typical` and `signoff sim signoff/certa.toml
     retention --corner typical`.
 
@@ -317,18 +310,20 @@ PD with an access on the PD edge, takes POR_N low and VDD off for 2 us, brings V
 1 ns after a rising edge and reads word 15, written before the power-down. Top: the rails. Bottom: POR_N,
 READY and q15. Shaded: POR_N release to the first correct read. Run [7]. Its wake-up time, the edge on
 which READY is first high and the kept bits (in the read and in all 256 storage nodes) are the slow
-figures of rows `wake_up`, `wake_first_edge` and `wake_data` in section 7. As VDD ramps down over 100 ns
-(3.26-3.36 us), VMAX follows it below VRET, to 0.356 V at 3.327 us. It is back at VRET by 3.36 us, as VDD
-reaches 0 (design review, case C8). VDDA stays within 4.7 mV of VRET (0.6953 V least), and no kept bit is
-lost.
+figures of rows `wake_up`, `wake_first_edge` and `wake_data` in section 7. In OFF, before the power-down, VMAX sits at 0.84 V,
+under VDD: outside ACTIVE only the selector's two PMOS hold it (section 4). As VDD ramps down over 100 ns
+(9.01-9.11 us), VMAX falls to VRET and no lower than 0.696 V, 4 mV under it. The first cut's VMAX followed
+VDD down to 0.356 V there (design review, case C8). VDDA stays within 0.5 mV of VRET, and no kept bit is
+lost. Before the first wake VMAX starts from 0 V, as every whole-macro bench starts, and charges slowly
+through the selector.
 
 ![Figure 4: retention current against temperature](datasheet_retention_temp.png)
 
 **Figure 4.** Retention current, both rails (|I(VRET)| + |I(VDD)|, mean over 4-6 us), VDD at 0 V, VRET
 0.7 V, at typical (tt) and fast (ff) from 0 to 70 C on the extracted array. The crosses are VDD's share.
-Runs [4]. Section 7 gives the figures at 0 C and 70 C. Typical passes 2.18 nA at 20 C and 3.30 nA at
+Runs [4]. Section 7 gives the figures at 0 C and 70 C. Typical passes 2.27 nA at 20 C and 3.39 nA at
 30 C, and CI's figure at 27 C (section 5) lies between. At fast, 70 C gives the figure of the stretch row
-in CI. VDD's share stays under 4 nA. The 50 nA limit is set at typical, 27 C, and the 250 nA stretch limit
+in CI. VDD's share stays under 4 nA (3.78 nA at fast, 70 C). The 50 nA limit is set at typical, 27 C, and the 250 nA stretch limit
 at fast, 70 C. At fast the current passes 50 nA between 40 C (38.0 nA) and 50 C (58.2 nA), where no row of
 the specification applies.
 
@@ -347,7 +342,7 @@ The faults check of `signoff run` requires the named check to fail on that copy.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | Row `power_collapse_retains`, 430.2-572.0 mV at the five corners (at most 10). A second entry is the model's row `model_retention`, 236759 nA at typical (at most 50). The model bench holds the power block in its retention state, and its main switch then conducts from VDDA into the dead VDD. The macro's retention row fails on it too, 20924 nA at typical (at most 50), with VDDA at 0.22 V. The driver on VDD opens the retention switch as well, so the array sits on the dead rail. Since design review case D1 the VMAX assist acts while the retention switch is open, so it also ties VMAX to the dead VDD. The first cut's 4.45 nA held that row (Design failures, planted faults). Runs [13] |
+| 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | Row `power_collapse_retains`, 430.2-572.0 mV at the five corners (at most 10). A second entry is the model's row `model_retention`, 236759 nA at typical (at most 50). The model bench holds the power block in its retention state, and its main switch then conducts from VDDA into the dead VDD. The macro's retention row fails on it too, 20924 nA at typical (at most 50), with VDDA at 0.22 V. The driver on VDD opens the retention switch as well, so the array sits on the dead rail. Since design review case D1 the VMAX assist acts while the retention switch is open, so it also ties VMAX to the dead VDD. The first cut's 4.45 nA held that row (Design failures, planted faults). Runs [8] |
 | 2: bitcell access 0.9 um, twice the pull-down | tests/faults/access_wider_than_pulldown.patch | row `read_snm` |
 | 3: equalise PMOS gate left off pre_n (scripts/draw_array.py) | tests/faults/equalise_gate.patch | LVS of signoff/array.toml (pre_n lacks 16 gates) |
 | 4: wait counter one cycle short | tests/faults/wait_counter_short.patch | Row `logic_bench`. READY is first seen at edge 6 (failures = 2 on a patched copy, `sh benches/logic.sh`). The ngspice controller bench's row `ctrl_ready_edge` (at most 7) does not see it |
@@ -357,8 +352,11 @@ The faults check of `signoff run` requires the named check to fail on that copy.
 signoff/pending is empty. No row judges these known limits, and none puts access at risk.
 
 - The bitlines swing far past the split the SA needs on every read (design review, case C5).
-- VMAX follows VDD down while VDD ramps through VRET in a power-down (design review, case C8). VDDA stays
-  close to VRET (Figure 3).
+- VMAX lags VDD in OFF by tens of mV for microseconds after VDD returns, and the off main switch then leaks a
+  few nA from VDD into VRET (Figure 3; Design failures, certa_power: a floating main rail). The OFF current
+  of section 5 is read once it has settled.
+- The wake-up bench's check of design review case R3 fails only with all three of its guards taken out
+  (design review, case D2).
 - The sense amplifier resolves in 0.60 ns mean at slow against a 0.5 ns design target (Design failures,
   certa_sa).
 

@@ -312,6 +312,13 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    two and one), a 5 us largest step, and the ramps as PWL corners every 0.5 us: 1.36-1.41 CPU-minutes at
    typical and fast with the mended block. `set xtrtol=3` saved another 10 % and moved no figure by more
    than 0.6 %; it was not taken, as it was checked at two corners only.
+5. **Every whole-macro bench started with VMAX set by .ic, and readwrite stopped at slow.** With the first
+   cut's assist VMAX reached VDD within ns of a uic start; with the mended block it charges from 0 V through
+   the selector alone, so the generated benches took `.ic v(xm.vmax)={max(vdd,vret)}`. With that line and
+   the mended block, readwrite at slow stopped at 0.889 us, 14 ns after the wake's switch edge ('timestep
+   too small'; `make plots`, build/plots/readwrite_slow). Fix: the .ic only in the supply bench, whose OFF
+   current it serves; without it readwrite ran at all five corners (7.933 ns at slow, as before), and the
+   other decks are again the ones the last CI ran.
 
 ## Wake-up and brown-out benches, second cut (design review, cases D2, D9, D13)
 
@@ -346,3 +353,9 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    three guards out (clear, ready terms, WL clamps) wake_data then read 8 bits (word 3 overwritten at its
    storage nodes), and 0 with them in. Runs with the WE register forced and only some guards out were not
    made, so the row is shown to catch the three together, not each one.
+4. **The new wakeup bench costs about a fifth more CPU, and `set xtrtol=3` was not enough to take.** Its two
+   idle cycles, the 5 us CLK stop and the read after it took each run from 7.2-7.8 to 8.5-9.6 CPU-minutes.
+   With xtrtol = 3 instead of 2 the five corners took 39.8 CPU-minutes against about 44.5, and the idle-cycle
+   energy at sf moved 0.9 % (118.18 to 119.23 fJ), close to the 1 % within which a bench takes a looser
+   xtrtol (scripts/gen_benches.py). Not taken; the controller's own gates (architecture, section 11) are the
+   lever the second cut plans.
