@@ -4,8 +4,9 @@ certa is a 16-word x 16-bit SRAM hard macro in IHP SG13G2 (sg13_lv MOS only) for
 pressure-sensor tag. It runs straight from the tag's unregulated rectifier rail (VDD, 0.9-1.32 V, 0-70 C)
 and keeps its data on a 0.7 V retention rail (VRET, from the tag's storage capacitor) while VDD is gone:
 retention power gating. A PMOS header cuts the periphery, and a PMOS switch pair moves the array supply
-from VDD to VRET. A SystemVerilog controller wakes it from the tag's power-on reset in seven 4 MHz
-cycles. Every block is on transistors; the bitcell array, its replica column and its precharge row are
+from VDD to VRET. When the field goes, VDD may be left floating on the rectifier's capacitance: the
+macro holds it up by nothing, and its retention current stays as with VDD at 0 V (design review, case D1).
+A SystemVerilog controller wakes it from the tag's power-on reset in seven 4 MHz cycles. Every block is on transistors; the bitcell array, its replica column and its precharge row are
 drawn with gdstk, and every bench that holds the array simulates its extraction. A real-number SystemVerilog
 model around the controller's own RTL takes its figures from block simulations of each read stage at every
 corner, the controller has a self-checking Icarus bench and a reset test and goes through the kit's stock
