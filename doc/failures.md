@@ -359,3 +359,13 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    energy at sf moved 0.9 % (118.18 to 119.23 fJ), close to the 1 % within which a bench takes a looser
    xtrtol (scripts/gen_benches.py). Not taken; the controller's own gates (architecture, section 11) are the
    lever the second cut plans.
+
+## The CI budget, second cut
+
+1. **The first clean-clone run of commit 5ccfbe3 took 185.5 CPU-minutes and 25.9 minutes of wall time.** Every
+   bench ran 25-35 % slower than in the landing before it, decks that had not changed too (readwrite 41.0
+   against 30.8 CPU-minutes, pattern 19.2 against 14.1), with every figure the same. A second clean-clone run
+   of the same commit straight after it took 146.7 CPU-minutes and 20.8 minutes (README, Run time). Not
+   mended: the work is the same; the budget holds by 3.3 CPU-minutes in the second run and the machine's
+   speed under eight runs decides which side of 150 a run lands. The lever is the controller's own gates,
+   which let every whole-macro bench take `set xtrtol` (design review, case E2).
