@@ -25,14 +25,15 @@ module certa_ctrl (
 );
 
     // Wait cycles between closing the switches and precharge. Rising edges counted from a POR_N
-    // release just after an edge, CLK at 4 MHz (architecture, Section 6):
+    // release just after an edge, CLK at 4 MHz (architecture, Section 6; second cut, W = 1):
     //   edge 1, 2   0.25, 0.50 us  synchroniser
-    //   edge 3      0.75 us        OFF -> WAIT: pwr_on = arr_on = 1, counter = W = 2
-    //   edge 5      1.25 us        WAIT -> PRE: pre_en rises at the next falling edge
-    //   edge 6      1.50 us        PRE -> READY: pre_en falls, ready rises at the next falling edge
-    //   edge 7      1.75 us        first access accepted; Q valid by 1.79 us at the 40 ns limit
-    // W = 3 puts the first access on edge 8 (2.00 us + access) and misses the 2 us wake-up limit.
-    localparam int W = 2;
+    //   edge 3      0.75 us        OFF -> WAIT: pwr_on = arr_on = 1, counter = W = 1
+    //   edge 4      1.00 us        WAIT -> PRE: pre_en rises at the next falling edge
+    //   edge 5      1.25 us        PRE -> READY: pre_en falls, ready rises at the next falling edge
+    //   edge 6      1.50 us        first access accepted
+    // VDDA and VDDP settle within the one WAIT cycle at slow with room (the wakeup bench), so the
+    // 2 us row holds with a clock up to 25 % slow. W = 2 puts the first access on edge 7 (1.75 us).
+    localparam int W = 1;
 
     typedef enum logic [2:0] {
         OFF   = 3'd0,
