@@ -9,7 +9,7 @@ Timing is architecture section 5: CLK 4 MHz, an access on the rising edge, input
 falling edge (design review R2). A bench that crosses a power event checks the kept data at every
 storage node once READY is back, and reads one kept word through the ports.
 
-    python3 scripts/gen_benches.py [--out benches] [NAME ...]
+    python3 scripts/gen_benches.py [--out benches] [--trtol 1] [NAME ...]
 """
 import argparse
 import os
@@ -24,13 +24,14 @@ SKEW = 0.1e-9         # inputs cross half the rail this long after CLK does, on 
 # grows 0.221 ns falling and 0.262 ns rising from 10 fF to 60 fF of load, an effective drive
 # resistance of 6.4 and 7.6 kOhm (delay slope / 0.69 / 50 fF); 7 kOhm stands for both edges.
 RPIN = 7e3
-# Time points (the kit notes, section ngspice): with the d_cosim controller present ngspice forces trtol
-# to 1 and ignores .option trtol; `set xtrtol` before tran overrides it, here with a 20 ns largest step
-# (5 ns otherwise). A bench takes it only where it ran at every one of its corners, and each such bench
-# was run with and without it at every corner where it runs: no figure moved by more than 1 %. It is not
-# safe everywhere: with these pin drivers, xtrtol = 2 stopped readwrite at fast ('timestep too small' on
-# the first access's CLK edge) and 3 stopped it at slow (as the periphery powers up).
+# Time points (the kit notes, section ngspice): the controller is its own gate netlist (no XSPICE device),
+# so ngspice keeps its default trtol = 7 and `.option trtol` acts (with d_cosim it forced 1 and only
+# `set xtrtol` overrode it). Every bench takes the default with a 20 ns largest step unless it sets its own
+# `trtol`; `--trtol 1` writes the check decks: trtol = 1 with a 5 ns largest step, the first cut's tight run.
+# Each bench was run both ways at every corner where it runs (Design failures, "Time points without
+# d_cosim"): a bench keeps the default only where no figure moved by more than 1 %.
 MAXSTEP = 20e-9
+CHECK_TRTOL = None    # set by --trtol: every deck written with that trtol and a 5 ns largest step (the check runs)
 SAMPLE = 100e-9       # Q is sampled this long after the rising edge (before the falling edge)
 N, WORDS = 16, 16
 PINS = ["por_n", "pd", "cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(N)]
@@ -81,7 +82,7 @@ class Bench:
         self.stop = 0.0
         self.save = []
         self.check_cells = False                        # count wrong bits at every storage node at the stop time
-        self.xtrtol = None                              # time-point control looser than ngspice's for XSPICE (above)
+        self.trtol = None                               # ngspice's truncation-error factor where the default 7 does not fit (above)
         self.reltol = 1e-4                              # the kit's setting for SG13G2 MOS runs (the kit notes, ngspice)
         self.wrdata = []                                # vectors written to <name>.txt in the run folder (the datasheet's plots)
         self.clk_off = []                               # (start, end): no CLK cycle starts in these windows (CLK held low)
@@ -207,9 +208,10 @@ class Bench:
         if self.check_cells:
             sv += [f"v({cell_node(a, c, s)})" for a in range(WORDS) for c in range(N) for s in ("q", "qb")]
         o.append("save " + " ".join(sv))
-        if self.xtrtol:
-            o.append(f"set xtrtol={self.xtrtol}")
-        maxstep = ns(self.maxstep) if self.maxstep else ns(MAXSTEP) if self.xtrtol else "5n"
+        trtol = CHECK_TRTOL or self.trtol
+        if trtol:
+            o.insert(o.index(".control"), f".option trtol={trtol:g}")
+        maxstep = ns(self.maxstep) if self.maxstep else "5n" if CHECK_TRTOL else ns(MAXSTEP)
         o.append(f"tran 1n {ns(self.stop)} 0 {maxstep} uic")
         if self.wrdata:
             o += ["set wr_singlescale", "set wr_vecnames", f"wrdata {self.name}.txt " + " ".join(self.wrdata)]
@@ -255,10 +257,17 @@ class Bench:
         return "\n".join(o) + "\n", tacc
 
 
+# The wake (architecture section 6, W = 1): POR_N released just after rising edge 0 of the count; the
+# synchroniser passes on edges 1 and 2, pwr_on and arr_on rise on edge 3, READY rises at the falling edge
+# after edge 5, and the first access is accepted on edge 6.
+PWR_ON_EDGE = 3
+FIRST_EDGE = 6
+
+
 def wake(b, k_por=0):
-    """POR_N released 1 ns after rising edge k_por; first access on edge k_por + 7 (architecture section 6)."""
+    """POR_N released 1 ns after rising edge k_por; returns the first edge with an access, k_por + FIRST_EDGE."""
     b.pin("por_n", tr(k_por) + 1e-9, 1)
-    return k_por + 7
+    return k_por + FIRST_EDGE
 
 
 def pattern_word(a):
@@ -316,12 +325,9 @@ def pattern():
         b.read(k + WORDS + a, a)
     b.idle(k + 2 * WORDS)
     b.stop = tr(k + 2 * WORDS - 1) + SAMPLE + 5e-9
-    # the longest run, at typical only: xtrtol = 5 took it from 26 to 16 CPU-minutes on the schematic, and
-    # reltol = 2e-4 from 19.5 to 14.7 on the extracted array; checked with and without on this bench (every
-    # word right) and on readwrite at typical (xtrtol = 5: every figure within 0.3 %; with reltol = 2e-4
-    # too: access +0.9 %, WL/precharge gap and split within 0.1 %). reltol = 1e-3 stopped it at 2.25 us
-    # ('timestep too small'); xtrtol = 7 took 17 CPU-minutes.
-    b.xtrtol = 5
+    # the longest run, at typical only: reltol = 2e-4 took it from 19.5 to 14.7 CPU-minutes on the extracted
+    # array with every word right, and moved readwrite's figures at typical by under 1 % (access +0.9 %, the
+    # WL/precharge gap and the split within 0.1 %); reltol = 1e-3 stopped it at 2.25 us ('timestep too small')
     b.reltol = 2e-4
     text, _ = b.text()
     return text
@@ -379,14 +385,14 @@ def wakeup():
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                           # every kept bit, at the storage nodes after READY rises
-    b.xtrtol = 2                                   # ran at all five corners; 1.2-1.4x less CPU time
     # design review R3 (D2): the accept flip-flop comes up set (slave node s at 0 V, so acc = 1) and the WE
     # register set (its slave node at VDDP) while the periphery powers up, with CLK high: pwr_on rises on the
     # third edge after POR_N's release (architecture, section 6), so an unguarded periphery would write the
     # data register into the registered word. Each 2 kOhm goes through a switch that is open outside that
     # window, so it cannot pin a flip-flop while READY is high.
-    t_pwr = tr(first - 4)
-    t_on, t_off = t_pwr - 50e-9, tf(first - 4) + 50e-9
+    k_pwr = first - FIRST_EDGE + PWR_ON_EDGE
+    t_pwr = tr(k_pwr)
+    t_on, t_off = t_pwr - 50e-9, tf(k_pwr) + 50e-9
     b.extra += [f"vforce force_c 0 pwl(0 0 {ns(t_on)} 0 {ns(t_on + 0.1e-9)} 1 {ns(t_off)} 1 {ns(t_off + 0.1e-9)} 0)",
                 "sforce xm.xcore.xtim.xacc.s 0 force_c 0 swforce",
                 "sforcewe xm.xcore.xtim.xwe.s xm.vddp force_c 0 swforce",
@@ -404,10 +410,11 @@ def wakeup():
            "  print t_wake_us",
            "end",
            f"meas tran t_rdy when v(ready)=$&half rise=1 td={ns(t_por)}",
-           f"let first_edge = floor((t_rdy - {tr(first - 7):.6e})/{T:.6e}) + 1",
+           f"let first_edge = floor((t_rdy - {tr(first - FIRST_EDGE):.6e})/{T:.6e}) + 1",
            "print first_edge"]
     # ACTIVE idle: the energy of one whole idle cycle (charge from each supply times its voltage), and the
-    # current each supply gives with CLK stopped low; a supply's current is -i(v) in ngspice
+    # static current with CLK stopped low as the sum of each rail's magnitude, as the OFF and retention figures
+    # count it (architecture section 7; design review, case F3: VRET's small share flows into VRET here)
     t0, t1 = tr(k_idle) - 2e-9, tr(k_idle + 1) - 2e-9
     w0, w1 = t_stop + settle, t_stop + settle + window
     ctl += [f"meas tran qidd integ i(vvdd) from={ns(t0)} to={ns(t1)}",
@@ -417,8 +424,8 @@ def wakeup():
             "let e_idle_fj = -(qidd*vsup + qiret*vrsup)*1e15",
             f"meas tran iidd avg i(vvdd) from={ns(w0)} to={ns(w1)}",
             f"meas tran iiret avg i(vvret) from={ns(w0)} to={ns(w1)}",
-            "let i_active_idle_vdd_na = -iidd*1e9",
-            "let i_active_idle_vret_na = -iiret*1e9",
+            "let i_active_idle_vdd_na = abs(iidd)*1e9",
+            "let i_active_idle_vret_na = abs(iiret)*1e9",
             "let i_active_idle_na = i_active_idle_vdd_na + i_active_idle_vret_na",
             "print e_idle_fj i_active_idle_na i_active_idle_vdd_na i_active_idle_vret_na"]
     return text.replace("let errors = abs(errors)", "\n".join(ctl) + "\nlet errors = abs(errors)")
@@ -447,8 +454,6 @@ def brownout():
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                            # every kept bit, at the storage nodes after READY rises
-    # no xtrtol: with the extracted array, xtrtol = 2 stopped it at fast ('timestep too small' at 2.28 us,
-    # as VDD collapses); it gained only 1.1-1.2x here
     b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(por_n)"]
     b.por_detector = True                           # the tag's power-on reset: POR_N low whenever VDD is under 0.85 V
     text, _ = b.text()
@@ -466,7 +471,6 @@ def energy():
         b.read(k + i, i % 2)
     b.idle(k + 5)
     b.stop = tr(k + 5)
-    b.xtrtol = 2                                    # ran at typical (its one corner)
     text, _ = b.text()
     t0, t1 = tr(k + 1) - 2e-9, tr(k + 5) - 2e-9     # four whole cycles of reads 2 to 5: every Q toggles
     ctl = [f"meas tran qdd integ i(vvdd) from={ns(t0)} to={ns(t1)}",
@@ -484,7 +488,6 @@ def retention():
     b.vdd = [(0.0, 1.0), (50e-9, 1.0), (150e-9, 0.0)]
     b.vret = [(0.0, 0), (1.0e-6, 0), (1.001e-6, 0.05), (1.5e-6, 0.05), (1.501e-6, 0), (6e-6, 0)]
     b.stop = 6e-6
-    b.xtrtol = 2                                    # ran at all five corners
     b.save += ["v(xm.vdda)", "v(xm.vmax)"]
     text, _ = b.text()
     ctl = ["meas tran ivret avg i(vvret) from=4u to=6u",
@@ -562,13 +565,18 @@ BENCHES = {"readwrite": readwrite, "pattern": pattern, "wakeup": wakeup, "browno
            "retention": retention, "supply": supply}
 
 
-def main(benches=BENCHES, doc=__doc__):
+def main(benches=BENCHES, doc=__doc__, trtol_option=False):
     """Command line of a deck generator: writes the named decks (default all) of `benches`, a dict of
     name -> function returning the deck's text, into --out."""
     ap = argparse.ArgumentParser(description=doc.splitlines()[0])
     ap.add_argument("--out", default="benches")
     ap.add_argument("names", nargs="*", help=f"decks to write (default all: {' '.join(benches)})")
+    if trtol_option:
+        ap.add_argument("--trtol", type=float, help="write every deck with this trtol and a 5 ns largest step "
+                        "(the time-point check runs; Design failures, \"Time points without d_cosim\")")
     a = ap.parse_args()
+    global CHECK_TRTOL
+    CHECK_TRTOL = getattr(a, "trtol", None)
     bad = [n for n in a.names if n not in benches]
     if bad:
         ap.error(f"unknown deck {' '.join(bad)}; known: {' '.join(benches)}")
@@ -583,4 +591,4 @@ def main(benches=BENCHES, doc=__doc__):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(trtol_option=True))
