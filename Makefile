@@ -9,7 +9,7 @@ BENCHES := readwrite pattern wakeup brownout energy retention supply
 
 include mk/ctrl.mk
 
-.PHONY: all help build tables benches gds layout-png demo test crossings flow plots plots-env clean
+.PHONY: all help build tables benches gds layout-png demo test crossings flow plots plots-env slips clean
 all: build
 
 help:
@@ -21,6 +21,7 @@ help:
 	@echo "make flow       the controller through the kit's stock OpenROAD flow and its slow and fast timing"
 	@echo "make plots      the datasheet's plots (doc/datasheet_*.png) from their bench runs"
 	@echo "make layout-png doc/certa_array_layout.png from the drawn array"
+	@echo "make slips      the controller slips (tests/slips/) against the logic bench and the reset test; not in CI"
 
 build: tables spice/certa_array.sp benches ctrl gds
 
@@ -122,6 +123,13 @@ build/plots/retention.done: $(PLOT_DEPS) benches/retention.sp
 	signoff sim signoff/certa.toml retention --corner fast --at temp=$(TEMPS) -j 1 --out build/plots/retention_fast & p2=$$!; \
 	wait $$p1; s1=$$?; wait $$p2; [ $$s1 -eq 0 ]
 	touch $@
+
+# The controller slips of design review D5 (tests/slips/*.patch, deliberate test bugs on rtl/certa_ctrl.sv):
+# each is applied to a fresh scratch copy under build/slips/, where the logic bench and the reset test run
+# (benches/logic.sh, Icarus, a second or so each); one line a slip, caught (by which check) or missed, and a
+# total. It is not part of `make test` and gates nothing: a missed slip stays listed with its reason.
+slips:
+	sh tests/slips/run.sh
 
 bench-%: build
 	signoff sim signoff/certa.toml $* --corner $(CORNER)

@@ -8,6 +8,8 @@
 //   i_ret_na    = i_array + i_power                                                    (Section 7)
 //   vdda        = vdd if arr_on and vdd >= v_dead, else vret                           (Section 3)
 //   stored data = x once vdda < v_keep                                                 (hold margin)
+//   READY       = the controller's ready; Q = 0 while pwr_on = 0 or once READY has fallen (Section 2)
+//   bitlines    = precharged from the fall of the PRE cycle's pre_en until the periphery goes off (Section 6)
 //
 // Each parameter is a real read at time 0 from a plusarg (+t_wl_ns=1.2 and so on); without it the
 // default is the architecture's slow budget (Section 5) or its split (Section 7). A bench that sets
@@ -125,8 +127,14 @@ module certa_model (
         .ready (ready_c)
     );
 
-    // READY and Q are clamped low from the always-on side while pwr_on = 0, and are 0 with VDD gone.
-    assign ready = ready_c & pwr_on & vdd_up;
+    // READY is the controller's ready net itself: the macro's READY pin is the controller's ready output,
+    // with no gate after it (the macro's netlist, subcircuit certa). With VDD gone the model holds the
+    // controller in reset, its registers being lost with their supply, and that is what takes READY to 0.
+    assign ready = ready_c;
+
+    // ---- periphery domain (Section 3): VDDP from VDD through the header while pwr_on = 1 ----
+    // The timing block, the registers and the SAs sit on VDDP: an access needs it up.
+    wire vddp_up = pwr_on & vdd_up;
 
     // ---- array domain (Section 3): VDDA = VDD through the main switch in ACTIVE, else VRET ----
     real vdda;
@@ -145,41 +153,73 @@ module certa_model (
         if (params_read && vdda < v_keep) lose_all();
     end
 
+    // ---- bitline precharge (Sections 5 and 6) ----
+    // pre_en = 1 holds pre_n low: the precharge stays on and the WL cannot rise (wle waits for pre_n).
+    // The bitlines count as precharged from the fall of a pre_en pulse run with the periphery up, and
+    // stay so while it stays up (every CLK-low phase precharges them again); they are lost when VDDP
+    // goes. The model credits no precharge before the PRE cycle: VDDP is still settling in WAIT
+    // (Section 6), so the bitlines' level before it is not known to the model.
+    logic pre_run = 1'b0;      // pre_en has been high since the periphery came up
+    logic bl_pre  = 1'b0;      // the bitlines are precharged (x: not known)
+    always @(pre_en or vddp_up) begin
+        if (vddp_up === 1'b0) begin
+            pre_run = 1'b0;
+            bl_pre  = 1'b0;
+        end else if (vddp_up !== 1'b1 || pre_en === 1'bx || pre_en === 1'bz) begin
+            bl_pre  = 1'bx;
+        end else if (pre_en === 1'b1) begin
+            pre_run = 1'b1;
+        end else if (pre_run) begin                       // pre_en fell after a pulse on the powered periphery
+            bl_pre  = 1'b1;
+        end
+    end
+
     // ---- access (Section 5) ----
-    // accept = cs . ready . !pd, as seen just before the rising edge (inputs and READY change on the
-    // falling edge). aborts counts the falls of READY (PD, POR_N, VDD gone): wle, wen and sae drop
-    // at once, and an access in flight is cut.
+    // accept = cs . ready . !pd on the powered periphery, as seen just before the rising edge (inputs and
+    // READY change on the falling edge). aborts counts the falls of READY (PD, POR_N, VDD gone): wle, wen
+    // and sae drop at once, and an access in flight is cut. An access accepted while pre_en = 1 raises no
+    // WL (PATH_HELD): a write writes nothing, and a read fires no sae, so the SA latches and Q keep what
+    // they held. One accepted before the bitlines were precharged, or with pre_en unknown, finds the
+    // bitlines at a level the model does not know (PATH_UNKNOWN): a read gives x, a write leaves the word x.
+    localparam int PATH_OK = 0, PATH_HELD = 1, PATH_UNKNOWN = 2;
     logic [15:0] q_r = '0;     // the SA output latches: cleared while READY = 0
     integer      aborts = 0;
+    integer      writes = 0;   // writes accepted so far
 
-    task automatic do_write(input integer ab, input logic [3:0] addr, input logic [15:0] word);
+    task automatic do_write(input integer ab, input logic [3:0] addr, input logic [15:0] word, input int path);
+        if (path == PATH_HELD) return;                    // pre_n held low: the WL never rises
         #(t_accept_ns + t_prewle_ns + t_wl_ns);           // the WL is up
         if (ab != aborts) return;                         // cut before the WL rose: nothing written
         #(t_split_ns);                                    // the write driver pulls BL under the cell's trip
-        if (^addr === 1'bx)      lose_all();
-        else if (ab != aborts)   mem[addr] = 'x;          // cut while the cell flipped
-        else                     mem[addr] = word;
+        if (^addr === 1'bx)          lose_all();
+        else if (ab != aborts)       mem[addr] = 'x;      // cut while the cell flipped
+        else if (path != PATH_OK)    mem[addr] = 'x;      // the other bitline at an unknown level
+        else                         mem[addr] = word;
     endtask
 
-    task automatic do_read(input integer ab, input logic [3:0] addr);
+    task automatic do_read(input integer ab, input logic [3:0] addr, input int path);
         logic [15:0] word;
+        if (path == PATH_HELD) return;                    // no WL, rbl stays high: sae never fires
         #(t_accept_ns + t_prewle_ns + t_wl_ns + t_split_ns + t_sae_ns);   // sae: the SAs take the split
         if (ab != aborts) return;
-        word = mem[addr];                                 // x for an unknown address
+        word = (path == PATH_OK) ? mem[addr] : 'x;        // x for an unknown address too
         #(t_sense_ns + t_q_ns);                           // SA latch, then Q into 10 fF
         if (ab == aborts) q_r = word;
     endtask
 
     always @(posedge clk) begin : accept
         logic acc;
-        acc = cs & ready & ~pd;
+        int   path;
+        acc  = cs & ready & ~pd & vddp_up;
+        path = (pre_en === 1'b1) ? PATH_HELD : (pre_en === 1'b0 && bl_pre === 1'b1) ? PATH_OK : PATH_UNKNOWN;
         if (acc === 1'b1) begin
             if (we === 1'b1) begin
-                fork do_write(aborts, a, d); join_none
+                writes = writes + 1;
+                fork do_write(aborts, a, d, path); join_none
             end else if (we === 1'b0) begin
                 reads      = reads + 1;
                 e_total_pj = e_total_pj + e_read_pj;
-                fork do_read(aborts, a); join_none
+                fork do_read(aborts, a, path); join_none
             end else begin                                // unknown WE: the word and Q are unknown
                 if (^a === 1'bx) lose_all(); else mem[a] = 'x;
                 q_r = 'x;
@@ -195,7 +235,8 @@ module certa_model (
             q_r    = '0;
         end
 
-    // Q holds the last read until READY falls, and is 0 while READY = 0
-    assign q = ready ? q_r : 16'h0000;
+    // Q holds the last read until READY falls (the SA latches are cleared while READY = 0), and the Q
+    // drivers' clamp on the VDD side holds it at 0 while pwr_on = 0
+    assign q = pwr_on ? q_r : 16'h0000;
 
 endmodule

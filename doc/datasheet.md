@@ -179,13 +179,22 @@ counts rising edges after a POR_N release just after an edge, the worst case.
 | Rising edge after POR_N release | Time | Event |
 |---|---|---|
 | 1, 2 | 0.25, 0.50 us | synchroniser |
-| 3 | 0.75 us | OFF → WAIT: the header and the main array switch close (pwr_on = arr_on = 1), counter = W = 2 |
-| 5 | 1.25 us | WAIT → PRE: pre_en rises at the next falling edge |
-| 6 | 1.50 us | PRE → READY: pre_en falls, READY rises at the next falling edge |
-| 7 | 1.75 us | first access accepted. Q is valid by 1.79 us at the 40 ns access limit |
+| 3 | 0.75 us | OFF → WAIT: the header and the main array switch close (pwr_on = arr_on = 1), counter = W = 1 |
+| 4 | 1.00 us | WAIT → PRE: pre_en rises at the next falling edge |
+| 5 | 1.25 us | PRE → READY: pre_en falls, READY rises at the next falling edge |
+| 6 | 1.50 us | first access accepted. Q is valid by 1.54 us at the 40 ns access limit |
 
-Wait for READY before you offer an access. An access offered before READY is high is not accepted. The
-wakeup bench offers its first read on edge 7, with CS held low before it. Figure 3 shows the whole sequence
+The architecture's second cut takes one WAIT cycle (W = 1), where VDDA and VDDP settle within a cycle at
+slow; the 2 us wake-up limit then holds with a clock up to 25 % slow (architecture, section 6). PD's fall
+in OFF with POR_N high wakes along the same path without the synchroniser: READY is first seen, and the
+first access accepted, on the fourth rising edge after it.
+
+Wait for READY before you offer an access, or offer it on edge 6. An access offered before READY is high
+is not accepted. The logic bench (`sh benches/logic.sh`, Icarus, the controller inside the behavioural
+model) offers an access on every edge of each wake up to edge 6, at eleven POR_N release offsets across
+the clock period and after retention, PD, POR_N cuts and a VDD collapse, and checks that edge 6 takes it
+and no edge before it does; for the wake by PD, edge 4. The wakeup bench offers its first read on edge 7,
+with CS held low before it. Figure 3 shows the whole sequence
 at slow, from a power-down through 2 us in retention to the first read.
 
 ## 7. Characteristics

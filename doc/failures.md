@@ -200,6 +200,28 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    controller's ready register alone left out of reset (READY is also gated by pwr_on, which is reset); a
    write cut by POR_N completed anyway (the bench checks the other fifteen words, not the cut one, which
    the model makes unknown).
+7. **The benches caught 4 of the 11 controller slips of design review D5, the reset test none.** Run: each
+   patch of tests/slips/ applied to a scratch copy of the W = 2 controller with the benches of that time,
+   `sh benches/logic.sh`: sync and state left out of reset, PD ignored in READY and PD acted on an edge late
+   failed the logic bench; the rest gave failures = 0 and unknown_outputs = 0. Causes: the model gated
+   READY with pwr_on (the macro's READY pin is the controller's ready net, with no gate), so READY kept
+   through POR_N never showed; the model never read pre_en, so pre_en late or stuck high changed nothing;
+   the reset test sampled only Q and READY, so pwr_on, arr_on and pre_en left unknown passed; no wake
+   offered an access on its first edge. Fix: READY is the controller's ready; pre_en drives the model's
+   precharge (an access while it is high raises no WL, one before the first PRE cycle finds the bitlines
+   unknown); the reset test samples the controller's four outputs too; every wake offers an access on each
+   edge up to edge 6 and checks edge 6 takes it; new checks on the controller's outputs and registers in
+   reset and on pre_en with READY. `make slips` then printed 11 of 11 caught (11 by the logic bench, 5 by the
+   reset test). The wait counter left out of reset is seen only by the check of the registers: OFF -> WAIT
+   loads the counter before WAIT reads it, so no pin shows it.
+8. **Planted fault 4 could not stay as it was with W = 1.** Loading the 2-bit counter with W - 1 = 0 makes
+   WAIT count down through 3, 2, 1: a four-cycle wait, the wrong way (the old patch on the W = 1 controller,
+   `sh benches/logic.sh`: READY first seen at edge 9, failures = 6). The rewritten patch counts the
+   OFF -> WAIT edge as a wait cycle and goes from OFF straight to PRE: on a patched copy `sh
+   benches/logic.sh` printed failures = 7 (READY first seen at edge 5, the accesses offered on edge 5 taken).
+9. **With W = 1 the logic bench of W = 2 failed on the clean controller** (`sh benches/logic.sh`: failures =
+   2, wake_edge and vdd_collapse, READY first seen at edge 6, not 7): the bench still held W = 2's edge.
+   Fix: the bench expects READY first seen at edge 6 and the first access taken there.
 
 ## certa_ctrl through the OpenROAD flow (flow/run.sh)
 
