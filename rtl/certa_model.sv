@@ -5,6 +5,8 @@
 //
 //   t_access_ns = t_accept + t_prewle + t_wl + t_split + t_sae + t_sense + t_q        (Section 5)
 //   e_read_pj   = e_accept + e_prewle + e_wl + e_split + e_sae + e_sense + e_q + e_leak (Section 7)
+//   e_stage     = VDD * (charge of the stage from its supplies over one whole cycle - i_settled * t_cycle)
+//   e_leak      = VDD * i_leak * t_cycle, i_leak the read path's settled static current, t_cycle 250 ns
 //   i_ret_na    = i_array + i_power                                                    (Section 7)
 //   vdda        = vdd if arr_on and vdd >= v_dead, else vret                           (Section 3)
 //   stored data = x once vdda < v_keep                                                 (hold margin)
@@ -38,14 +40,20 @@ module certa_model (
     real t_q_ns;        // Q into 10 fF (certa_io)
 
     // ---- read energy per stage, pJ (Section 7's split at typical, 0.9 V) ----
-    real e_accept_pj;   // clock, timing and registers (0.15 + 0.1)
-    real e_prewle_pj;   // pre_n and wle edges
-    real e_wl_pj;       // decoder and WL
-    real e_split_pj;    // bitlines and their precharge (0.35) and the replica column (0.03)
-    real e_sae_pj;      // sae driver
-    real e_sense_pj;    // SAs
-    real e_q_pj;        // Q with 10 fF
-    real e_leak_pj;     // leakage over one cycle
+    // Each stage's term is the charge its block simulation draws from its supplies over one whole 250 ns
+    // cycle (the edge that starts it, the falling edge, the precharge and the nodes' settling), less the
+    // block's settled static current over that cycle, times VDD: a stage's dynamic energy, counted once.
+    real e_accept_pj;   // clock, timing and registers (0.15 + 0.1): certa_timing and certa_io over the cycle
+                        // but for the two windows below; CLK's fall, wle's and sae's fall and pre_n's included
+    real e_prewle_pj;   // pre_n to wle: the charge between the two edges
+    real e_wl_pj;       // decoder and WL: certa_rowdec over the cycle, the WL's rise and fall
+    real e_split_pj;    // bitlines and their precharge (0.35) and the replica column (0.03): each column's
+                        // discharged bitline and rbl, restored by the precharge after the WL falls
+    real e_sae_pj;      // sae driver: rbl's detector and the sae chain as sae rises (its fall: e_accept)
+    real e_sense_pj;    // SAs: firing, the output latch and the reset when sae falls, 16 columns
+    real e_q_pj;        // Q with 10 fF: the Q drivers, every Q changing
+    real e_leak_pj;     // leakage: the read path's settled static current over one cycle, times VDD (the
+                        // blocks' current at the end of their decks' cycle, once the restore has settled)
 
     // ---- retention currents, nA (Section 7's split at typical, 27 C) ----
     real i_array_na;    // array and replica column on VRET

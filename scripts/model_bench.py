@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The model bench (command bench `model` of signoff/certa.toml): characterises the real-number model
 rtl/certa_model.sv at one corner from block simulations, runs it in Icarus, and compares its access
-time with one read through the transistor read path on the extracted array.
+time and its read energy with one read through the transistor read path on the extracted array.
 
 signoff runs it once for each corner from the project's root, with $SIGNOFF_HEADER (models, corner,
 temperature, {vdd} and {vret}), $SIGNOFF_NETLIST (the cells the bench lists, the array extracted) and
@@ -20,15 +20,49 @@ at its input whose edge is the one measured at that node by the stage before it:
     pwrret power block, VDD at 0, VDDA at VRET       the power block's retention current
     ref    certa_core (spice/certa.sp)               one read, CLK at the pin -> Q, the reference
 
-The model's access time is the sum of the stage delays; its read energy the sum of each stage's charge
-from its supply over one cycle, times VDD, with the leakage of one 250 ns cycle; its retention current
-the sum of the two retention decks (the architecture's definition: |I| of every rail). The reference is
-simulated last; no model figure is taken from it. The bench prints (name = number):
+The model's access time is the sum of the stage delays; its retention current the sum of the two
+retention decks (the architecture's definition: |I| of every rail). The reference is simulated last; no
+model figure is taken from it.
+
+Energy (design review, case D6). Each stage deck runs one whole 250 ns cycle, from 2 ns before its first edge
+(as the macro's energy bench starts its window) to the same point of the next cycle: its high phase is
+shorter than the macro's 125 ns, its rest is the precharge and the quiet part of the cycle, so each
+stage's charge from its supplies over the cycle counts the bitline restore and every node's settling
+once. The current over the cycle's last 10 ns is the deck's settled static current; a stage's energy is
+its cycle charge less that current over the cycle, times VDD, and the model's leakage term e_leak is the
+settled current of the blocks, counted once (deck timing: certa_timing and certa_io; deck array:
+certa_rowdec, certa_array, the SAs and write drivers) over one cycle, times VDD. The SAs' supply in deck
+array is counted in that current only: with sae held at 0 there, the SA latch nodes follow the falling
+bitline down to a threshold above 0 V and their inverters conduct for the WL's whole high phase, which
+no read does (deck sense counts the SAs' read). Each deck starts from .ic (uic): a node left out of it
+settles in its first nanoseconds, before the window.
+
+The reference's energy: the charge from each of its supplies (VDD, VDDP, VDDA, all at VDD) over one
+whole cycle of its read, from 2 ns before the rising CLK edge to the same point 250 ns later, falling
+edge and precharge included, times VDD, as the macro's energy bench counts it (architecture, section 7:
+charge from VDD and VRET over whole cycles, times the supply). What the reference leaves out: it holds no
+controller and no power block (header, array switches, VMAX selector), so it has no VRET and none of
+their currents. It reads address 15 after an idle cycle, its registers holding what their pins hold and Q
+at the complement of the word, where the energy bench reads two complementary words back to back at two
+addresses, so that one address register and the predecoder switch there too and the accept flip-flop
+stays set. At typical the energy bench read 1.007 pJ a read in the last clean-clone CI (row read_energy)
+and the reference 1.0105 pJ, 0.3 % more (`signoff sim signoff/certa.toml model --corner typical`).
+
+Time points: every deck takes ngspice's own step control with a largest step of 5 ns (TMAX), so a quiet
+stretch costs few points. At typical the five stage delays' sum and the reference's access came out
+within 0.5 % of a 10 ps largest step (closer than the 50 ps of the decks before whole cycles), and every
+energy moved under 0.1 % from a 1 ns largest step. Charges are read from charge meters (meter()), not
+from the mean of a current over the time points.
+
+The bench prints (name = number):
   access_err_pct  |t_access_ns - t_ref_ns| / t_ref_ns, in %      (row model_access)
+  energy_err_pct  |e_read_pj - e_ref_pj| / e_ref_pj, in %        (row model_energy)
   t_access_ns     the model's access time, measured in its Icarus run
-  e_read_pj       the model's read energy
+  e_read_pj       the model's read energy, from its Icarus run
   i_ret_na        the model's retention current                   (row model_retention)
   t_ref_ns        the reference's access time
+  e_ref_pj        the reference's energy over its read's cycle
+  i_leak_na       the settled static current of the stage decks behind e_leak_pj
 and each stage's delay and energy. It exits non-zero when a simulation fails or a figure is missing.
 
     python3 scripts/model_bench.py        (from the project's root, under signoff)
@@ -47,13 +81,20 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 VRET = float(os.environ["SIGNOFF_VRET"])
 VH = VDD / 2              # every delay runs from 50 % to 50 % of VDD
-T_CYCLE = 250e-9          # 4 MHz: the leakage of one cycle is part of a read's energy
+T_CYCLE = 250e-9          # 4 MHz: every energy window is one whole cycle
+LEAD = 2e-9               # each energy window starts this long before its deck's first edge, as the
+                          # energy bench's do
+T_SETTLED = 10e-9         # a deck's settled static current: its mean over the last 10 ns of its cycle
 T0 = 6e-9                 # first event of every deck: the periphery settles from its .ic until then
 HIGH_A = 8e-9             # the WL's high phase in deck array: the read cell pulls its bitline to 0 within it
                           # (about 2.5 ns at typical), so the precharge restores a whole swing, as in the
-                          # macro's 125 ns (whose rest only adds leakage, counted once in e_leak)
+                          # macro's 125 ns (whose rest only adds leakage, counted in the settled current)
 HIGH_T = 12e-9            # CLK's high phase in deck timing: sae has fired (rbl falls at T0 + 8 ns) within it
-STEP = "50p"              # largest time step: the reference's access moved 0.7 % from 10 ps to 50 ps
+STEP = "50p"              # print step of every tran
+TMAX = "5n"               # largest time step; ngspice's own step control sets the steps at the edges. At
+                          # typical, against a 10 ps largest step, the five stage delays of decks array and
+                          # timing came out 0.3 % longer in their sum (0.9 % with 50 ps, the step before
+                          # whole cycles), the reference's access 0.5 % (0.9 %); one stage 1.9 % (pre_n -> wle)
 EDGE_PIN = gen_benches.EDGE  # CLK at the pin: 1 ns 10-90 % through 7 kOhm, as the whole-macro benches
 RPIN = gen_benches.RPIN
 WORD = 0xA5A5             # the word read: both polarities in neighbouring columns
@@ -140,17 +181,68 @@ def cell_pairs(prefix):
     return out
 
 
-def charge(src, t1, t2, name):
-    """Measures of the charge a source delivers over [t1, t2] (positive out of its + terminal)."""
-    return [f"meas tran {name} integ i({src}) from={t1:.6e} to={t2:.6e}",
-            f"let {name} = -{name}"]
+def register_pairs(reg, pin, held, enabled=True):
+    """The idle state of one certa_dffe (spice/certa_gates.sp) with CLK low: the slave holds `held`; the
+    master follows the pin while enabled, else the kept value. Left to uic, a register settles to 1 and
+    then loads its pin on the edge, an energy no read of the same data has (the reference's 16 data
+    registers and the write drivers' inverters after them: 112 fC at typical, 1.111 against 1.009 pJ)."""
+    master = (1 - pin) if enabled else (1 - held)
+    return [(f"{reg}.s", held * VDD), (f"{reg}.qb", (1 - held) * VDD),
+            (f"{reg}.m", master * VDD), (f"{reg}.mb", (1 - master) * VDD)]
 
 
-def quiescent(src, name, t_end):
-    """Its quiescent current over the deck's last nanosecond, once the cycle's events are over (the
-    start, after uic, still settles)."""
-    return [f"meas tran {name} avg i({src}) from={t_end - 1e-9:.6e} to={t_end:.6e}",
-            f"let {name} = -{name}"]
+def io_pairs(io, outs, address, data, enabled=True):
+    """certa_io's registers idle, holding the levels of their pins (address `address`, data `data`); `outs`
+    names the nets of their outputs ar0..ar3, dr0..dr15 as the deck sees them."""
+    pairs = []
+    for i in range(4):
+        b = (address >> i) & 1
+        pairs += register_pairs(f"{io}.xra{i}", b, b, enabled) + [(f"{outs}ar{i}", b * VDD)]
+    for i in range(16):
+        b = (data >> i) & 1
+        pairs += register_pairs(f"{io}.xrd{i}", b, b, enabled) + [(f"{outs}dr{i}", b * VDD)]
+    return pairs
+
+
+def timing_pairs(tim):
+    """certa_timing idle between accesses (CLK low, READY = 1, PD = 0, CS = 1, WE = 0, pre_en = 0, rbl
+    high): every internal node of its accept, precharge, wle, wen and sae paths, so that none starts at 0 V
+    (at slow with a 1 ns largest step, wle rose through half of VDD at 0.19 ns from such a start)."""
+    hi, lo = VDD, 0.0
+    pairs = [("acc", lo), ("xacc.s", hi), ("xacc.m", hi), ("xacc.mb", lo), ("pdb", hi), ("enb", lo),
+             ("nrdy", lo), ("act", lo), ("actb", hi), ("actd", lo), ("prx", hi), ("pre_n0", lo),
+             ("pre_nb", hi), ("w1", hi), ("w2", lo), ("w3", hi), ("pred", lo), ("wleb", hi), ("wenb", hi),
+             ("rbf", lo), ("rdb", hi), ("sa1", hi), ("sa2", lo), ("saeb", hi), ("we_r", lo)]
+    pairs += [(f"d{k}", hi if k % 2 else lo) for k in range(1, 8)]
+    return [(f"{tim}.{n}", v) for n, v in pairs] + register_pairs(f"{tim}.xwe", 0, 0)
+
+
+def meter(src):
+    """A charge meter on a source: v(q_<src>) in V is the charge it has delivered since t = 0, in pC,
+    integrated by ngspice's own formula with the circuit's charges. The mean current over the time points
+    (meas integ) took a false share at a ramp's corner, where a source's current jumps: with a 1 ns largest
+    step it read pre_n's load as 35.0 fF at typical against 23.15 fF with 10 ps; the meter read 23.16 fF."""
+    return [f"bq_{src} q_{src} 0 i=i({src})   ; charge meter of {src}", f"cq_{src} q_{src} 0 1p"]
+
+
+def charge(src, name, at1, at2):
+    """Measures of the charge `src` delivers between two points, each `at=TIME` or `when ...`: <name>, in C."""
+    return [f"meas tran {name}_1 find v(q_{src}) {at1}", f"meas tran {name}_2 find v(q_{src}) {at2}",
+            f"let {name} = ({name}_2 - {name}_1)*1e-12"]
+
+
+def cycle_charge(src, t_start, name):
+    """Measures of one metered source over the cycle from t_start: q<name>, the charge it delivers over the
+    whole cycle, and i<name>, its settled current, the mean over the cycle's last T_SETTLED (both positive out
+    of its + terminal)."""
+    t_end = t_start + T_CYCLE
+    return charge(src, f"q{name}", f"at={t_start:.6e}", f"at={t_end:.6e}") + [
+        f"meas tran i{name} avg i({src}) from={t_end - T_SETTLED:.6e} to={t_end:.6e}",
+        f"let i{name} = -i{name}"]
+
+
+def tran(t_end):
+    return f"tran {STEP} {t_end:.6e} 0 {TMAX} uic"
 
 
 BUS = {k: " ".join(f"{k}{i}" for i in range(n)) for k, n in (("a", 4), ("d", 16), ("bl", 16), ("blb", 16),
@@ -162,7 +254,8 @@ BUS = {k: " ".join(f"{k}{i}" for i in range(n)) for k, n in (("a", 4), ("d", 16)
 # array: decoder and WL, bitline split; the load pre_n puts on the timing block
 def deck_array():
     t_pre = T0 - 1e-9           # the precharge turns off before the WL rises, as pre_n leads wle
-    t_end = T0 + HIGH_A + 6e-9  # the precharge falls 2 ns after the WL and restores the bitlines in about 2 ns
+    t_start = T0 - LEAD         # the cycle: the precharge falls 2 ns after the WL and restores the bitlines in
+    t_end = t_start + T_CYCLE   # about 2 ns; the rest of the cycle is the nodes' settling and leakage
     l = ["* rowdec, array (extracted), SAs and write drivers on the bitlines; wle through a copy of the timing",
          "* block's wle driver (a unit inverter, then the 2x xwl2) from an ideal ramp",
          f"xdec {BUS['a']} wle ready {BUS['wl']} rwl vddpd vdd 0 certa_rowdec",
@@ -179,10 +272,12 @@ def deck_array():
           "vvdd vdd 0 {vdd}", "vvddpd vddpd 0 {vdd}", "vvddpa vddpa 0 {vdd}", "vvdda vdda 0 {vdd}",
           "vvddps vddps 0 {vdd}", "vvddf vddf 0 {vdd}", "vrdy ready 0 {vdd}", "vsae sae 0 0", "vwen wen 0 0"]
     l += [f"va{i} a{i} 0 {{vdd}}" for i in range(4)]
+    for src in ("vpre", "vvddpd", "vvddpa", "vvdda", "vvddps"):
+        l += meter(src)
     pairs = cell_pairs("xarr") + [(f"bl{c}", VDD) for c in range(16)] + [(f"blb{c}", VDD) for c in range(16)]
     pairs += [(f"wl{r}", 0.0) for r in range(16)] + [("rwl", 0.0), ("rbl", VDD), ("wle", 0.0), ("wf", VDD)]
     l += ics(pairs)
-    l += [".control", "set num_threads=1", f"tran {STEP} {t_end:.6e} uic",
+    l += [".control", "set num_threads=1", tran(t_end),
           f"meas tran twle when v(wle)={VH} rise=1",
           f"meas tran trwl when v(rwl)={VH} rise=1",
           f"meas tran twl15 when v(wl15)={VH} rise=1",
@@ -193,12 +288,13 @@ def deck_array():
           "let t_split_ns = (trbl - trwl)*1e9", "let rbl_edge_ns = (trbl20 - trbl80)*1e9",
           "print t_wl_ns t_wl15_ns t_split_ns rbl_edge_ns twle trbl"]
     # the load of pre_n: the charge its edge takes, over VDD
-    l += charge("vpre", t_pre - 0.3e-9, t_pre + 1.5e-9, "qpre") + [f"let c_pre_ff = qpre/{VDD}*1e15", "print c_pre_ff"]
-    w = (T0 - 1e-9, t_end)
+    l += charge("vpre", "qpre", f"at={t_pre - 0.3e-9:.6e}", f"at={t_pre + 1.5e-9:.6e}")
+    l += [f"let c_pre_ff = qpre/{VDD}*1e15", "print c_pre_ff"]
+    # each supply over the cycle; vddps (SAs, write drivers, rbl detector) counts in the settled current only
     for src, nm in (("vvddpd", "dec"), ("vvddpa", "pch"), ("vvdda", "cel"), ("vvddps", "per")):
-        l += charge(src, w[0], w[1], f"q{nm}") + quiescent(src, f"i{nm}", t_end)
-    l += [f"let e_wl_pj = (qdec - idec*{w[1] - w[0]:.6e})*{VDD}*1e12",
-          f"let e_split_pj = (qpch + qcel - (ipch + icel)*{w[1] - w[0]:.6e})*{VDD}*1e12",
+        l += cycle_charge(src, t_start, nm)
+    l += [f"let e_wl_pj = (qdec - idec*{T_CYCLE:.6e})*{VDD}*1e12",
+          f"let e_split_pj = (qpch + qcel - (ipch + icel)*{T_CYCLE:.6e})*{VDD}*1e12",
           "let i_q_array_na = (idec + ipch + icel + iper)*1e9",
           "print e_wl_pj e_split_pj i_q_array_na",
           f"wrdata {DIR}/array_bl.txt v(bl{COL1}) v(blb{COL1}) v(bl{COL0}) v(blb{COL0})",
@@ -211,7 +307,8 @@ def deck_array():
 # timing: edge to accept and registers, pre_n -> wle, rbl -> sae
 def deck_timing(c_pre_ff, rbl_edge):
     t_rbl = T0 + 8e-9           # after wle at every corner; sae waits for act, which holds the high phase
-    t_end = T0 + HIGH_T + 8e-9  # after CLK falls, the eight-stage delay chain lets pre_n fall within 5 ns at slow
+    t_start = T0 - LEAD         # the cycle: after CLK falls, the eight-stage delay chain lets pre_n fall within
+    t_end = t_start + T_CYCLE   # 5 ns at slow
     loads = wire_loads()
     l = ["* timing and io (CLK, en and the registers) on vddpt, the supply counted here; the rowdec (wle's load)",
          "* and the 16 SAs (sae's load, a static 0.1 V split on their bitlines) on supplies not counted",
@@ -228,12 +325,13 @@ def deck_timing(c_pre_ff, rbl_edge):
           "vbh vbh 0 {vdd}", "vbl vbl 0 {vdd-0.1}", "vrdy ready 0 {vdd}", "vpen pre_en 0 0", "vpwr pwr_on 0 {vdd}",
           "vcs cs 0 {vdd}", "vwe we 0 0", "vpd pd 0 0"]
     l += [f"va{i} a{i} 0 {{vdd}}" for i in range(4)] + [f"vd{i} d{i} 0 0" for i in range(16)]
-    l += [f"vs{i} s{i} 0 0" for i in range(16)] + [f"cq{i} q{i} 0 10f" for i in range(16)]
-    pairs = [("xtim.acc", 0.0), ("xtim.xacc.s", VDD), ("pre_n", 0.0), ("en", VDD), ("wle", 0.0), ("sae", 0.0)]
-    pairs += [(f"xtim.d{k}", VDD if k % 2 else 0.0) for k in range(1, 8)] + [("xtim.actd", 0.0)]
-    pairs += [(f"ar{i}", VDD) for i in range(4)] + [(f"wl{r}", 0.0) for r in range(16)] + [("rwl", 0.0)]
+    l += [f"vs{i} s{i} 0 0" for i in range(16)] + [f"cq{i} q{i} 0 10f" for i in range(16)] + meter("vvddpt")
+    pairs = [("pre_n", 0.0), ("en", VDD), ("wle", 0.0), ("sae", 0.0), ("wen", 0.0)] + timing_pairs("xtim")
+    pairs += [(f"wl{r}", 0.0) for r in range(16)] + [("rwl", 0.0)]
+    # the registers (address 15, data 0) hold what their pins hold, as after a read of the same word
+    pairs += io_pairs("xio", "", 0xF, 0x0000)
     l += ics(pairs)
-    l += [".control", "set num_threads=1", f"tran {STEP} {t_end:.6e} uic",
+    l += [".control", "set num_threads=1", tran(t_end),
           f"meas tran tclk when v(clk)={VH} rise=1",
           f"meas tran tpre when v(pre_n)={VH} rise=1",
           f"meas tran twle when v(wle)={VH} rise=1",
@@ -244,15 +342,15 @@ def deck_timing(c_pre_ff, rbl_edge):
           "let t_accept_ns = (tpre - tclk)*1e9", "let t_prewle_ns = (twle - tpre)*1e9",
           "let t_sae_ns = (tsae - trbl)*1e9", "let sae_edge_ns = (tsae80 - tsae20)*1e9",
           "print t_accept_ns t_prewle_ns t_sae_ns sae_edge_ns"]
-    t1, t2 = T0 - 1e-9, t_end
-    l += [f"meas tran qall integ i(vvddpt) from={t1:.6e} to={t2:.6e}", "let qall = -qall",
-          "meas tran qpw integ i(vvddpt) from=tpre to=twle", "let qpw = -qpw",
-          f"meas tran qsae integ i(vvddpt) from={t_rbl - 0.5 * full_edge(rbl_edge):.6e} to={t_rbl + 3e-9:.6e}",
-          "let qsae = -qsae"]
-    l += quiescent("vvddpt", "iq", t_end)
+    # the cycle's charge on vddpt; pre_n -> wle and rbl -> sae take theirs from their own windows, the edge to
+    # accept and registers the rest of the cycle (CLK's falling edge and the precharge's return included)
+    l += cycle_charge("vvddpt", t_start, "all")
+    l += charge("vvddpt", "qpw", f"when v(pre_n)={VH} rise=1", f"when v(wle)={VH} rise=1")
+    l += charge("vvddpt", "qsae", f"at={t_rbl - 0.5 * full_edge(rbl_edge):.6e}", f"at={t_rbl + 3e-9:.6e}")
+    l += ["let iq = iall"]
     l += [f"let e_prewle_pj = (qpw - iq*(twle - tpre))*{VDD}*1e12",
           f"let e_sae_pj = (qsae - iq*{3e-9 + 0.5 * full_edge(rbl_edge):.6e})*{VDD}*1e12",
-          f"let e_accept_pj = (qall - iq*{t2 - t1:.6e})*{VDD}*1e12 - e_prewle_pj - e_sae_pj",
+          f"let e_accept_pj = (qall - iq*{T_CYCLE:.6e})*{VDD}*1e12 - e_prewle_pj - e_sae_pj",
           "let i_q_timing_na = iq*1e9",
           "print e_accept_pj e_prewle_pj e_sae_pj i_q_timing_na", ".endc"]
     return run("timing", l, ["t_accept_ns", "t_prewle_ns", "t_sae_ns", "sae_edge_ns", "e_accept_pj",
@@ -270,25 +368,30 @@ def split_at(t):
             continue
     if not rows:
         fail("deck array wrote no bitline data")
-    # wrdata: time v1 time v2 ... (one time column per vector)
-    best = min(rows, key=lambda r: abs(r[0] - t))
-    bl1, blb1, bl0, blb0 = best[1], best[3], best[5], best[7]
+    # wrdata: time v1 time v2 ... (one time column per vector); linear between the two time points around t
+    k = next((i for i, r in enumerate(rows) if r[0] >= t), None)
+    if k is None or k == 0:
+        fail(f"deck array's bitline data do not hold t = {t:.4e} s")
+    a, b = rows[k - 1], rows[k]
+    x = (t - a[0]) / (b[0] - a[0]) if b[0] > a[0] else 0.0
+    bl1, blb1, bl0, blb0 = (a[j] + x * (b[j] - a[j]) for j in (1, 3, 5, 7))
     return bl1 - blb1, blb0 - bl0
 
 
 # ---------------------------------------------------------------------------------------------------
 # sense: sae -> SA output, both polarities
 def deck_sense(split1, split0, sae_edge):
-    t_end = T0 + 8e-9
+    t_start = T0 - LEAD         # the cycle: sae fires at T0 and falls 4 ns later
+    t_end = t_start + T_CYCLE
     l = ["* two SAs: xsa1 reads a 1 (blb low by the split at sae), xsa0 a 0; each drives the unit inverter",
          "* of the Q path (certa_io's pre-driver); bitlines held at their levels at sae (the SA isolates them)",
          "xsa1 b1h b1l sae ready s1 vddps 0 certa_sa", "xsa0 b0l b0h sae ready s0 vddps 0 certa_sa",
          "xl1 s1 sl1 vddl 0 certa_inv", "xl0 s0 sl0 vddl 0 certa_inv",
          f"vsae sae 0 {pwl(0.0, [ramp(T0, True, full_edge(sae_edge)), ramp(T0 + 4e-9, False, full_edge(sae_edge))])}",
          "vb1h b1h 0 {vdd}", f"vb1l b1l 0 {VDD - split1:.6g}", "vb0h b0h 0 {vdd}", f"vb0l b0l 0 {VDD - split0:.6g}",
-         "vvddps vddps 0 {vdd}", "vvddl vddl 0 {vdd}", "vrdy ready 0 {vdd}"]
+         "vvddps vddps 0 {vdd}", "vvddl vddl 0 {vdd}", "vrdy ready 0 {vdd}"] + meter("vvddps")
     l += ics([("s1", 0.0), ("xsa1.lb", VDD), ("s0", VDD), ("xsa0.lb", 0.0), ("sae", 0.0)])
-    l += [".control", "set num_threads=1", f"tran {STEP} {t_end:.6e} uic",
+    l += [".control", "set num_threads=1", tran(t_end),
           f"meas tran tsae when v(sae)={VH} rise=1",
           f"meas tran ts1 when v(s1)={VH} rise=1", f"meas tran ts0 when v(s0)={VH} fall=1",
           f"meas tran ts1a when v(s1)={0.2 * VDD} rise=1", f"meas tran ts1b when v(s1)={0.8 * VDD} rise=1",
@@ -296,8 +399,8 @@ def deck_sense(split1, split0, sae_edge):
           "let t_sense1_ns = (ts1 - tsae)*1e9", "let t_sense0_ns = (ts0 - tsae)*1e9",
           "let s_rise_ns = (ts1b - ts1a)*1e9", "let s_fall_ns = (ts0b - ts0a)*1e9",
           "print t_sense1_ns t_sense0_ns s_rise_ns s_fall_ns"]
-    l += charge("vvddps", T0 - 1e-9, t_end, "qsa") + quiescent("vvddps", "iq", t_end)
-    l += [f"let e_sense_pj = 8*(qsa - iq*{t_end - T0 + 1e-9:.6e})*{VDD}*1e12", "print e_sense_pj", ".endc"]
+    l += cycle_charge("vvddps", t_start, "sa")
+    l += [f"let e_sense_pj = 8*(qsa - isa*{T_CYCLE:.6e})*{VDD}*1e12", "print e_sense_pj", ".endc"]
     return run("sense", l, ["t_sense1_ns", "t_sense0_ns", "s_rise_ns", "s_fall_ns", "e_sense_pj"])
 
 
@@ -305,7 +408,8 @@ def deck_sense(split1, split0, sae_edge):
 # qdrv: SA output -> Q into 10 fF, both polarities
 def deck_q(s_rise, s_fall):
     t0 = T0 + 6e-9              # the idle registers of certa_io settle from uic for longer at slow
-    t_end = t0 + 6e-9
+    t_start = t0 - LEAD         # the cycle
+    t_end = t_start + T_CYCLE
     l = ["* certa_io with the registers idle; s0 rises and s1 falls, every Q into 10 fF",
          f"xio 0 0 {BUS['a']} {BUS['d']} {BUS['ar']} {BUS['dr']} {BUS['s']} {BUS['q']} pwr_on vddpq vdd 0 certa_io",
          f"vs0 s0 0 {pwl(0.0, [ramp(t0, True, full_edge(s_rise))])}",
@@ -313,15 +417,15 @@ def deck_q(s_rise, s_fall):
          "vvdd vdd 0 {vdd}", "vvddpq vddpq 0 {vdd}", "vpwr pwr_on 0 {vdd}"]
     l += [f"vs{i} s{i} 0 0" for i in range(2, 16)]
     l += [f"va{i} a{i} 0 0" for i in range(4)] + [f"vd{i} d{i} 0 0" for i in range(16)]
-    l += [f"cq{i} q{i} 0 10f" for i in range(16)]
-    l += ics([("q0", 0.0), ("xio.qb0", VDD), ("q1", VDD), ("xio.qb1", 0.0)])
-    l += [".control", "set num_threads=1", f"tran {STEP} {t_end:.6e} uic",
+    l += [f"cq{i} q{i} 0 10f" for i in range(16)] + meter("vvddpq")
+    l += ics([("q0", 0.0), ("xio.qb0", VDD), ("q1", VDD), ("xio.qb1", 0.0)] + io_pairs("xio", "", 0, 0, False))
+    l += [".control", "set num_threads=1", tran(t_end),
           f"meas tran ts0 when v(s0)={VH} rise=1", f"meas tran ts1 when v(s1)={VH} fall=1",
           f"meas tran tq0 when v(q0)={VH} rise=1", f"meas tran tq1 when v(q1)={VH} fall=1",
           "let t_q_rise_ns = (tq0 - ts0)*1e9", "let t_q_fall_ns = (tq1 - ts1)*1e9",
           "print t_q_rise_ns t_q_fall_ns"]
-    l += charge("vvddpq", t0 - 1e-9, t_end, "qq") + quiescent("vvddpq", "iq", t_end)
-    l += [f"let e_q_pj = 8*(qq - iq*{t_end - t0 + 1e-9:.6e})*{VDD}*1e12", "print e_q_pj", ".endc"]
+    l += cycle_charge("vvddpq", t_start, "q")
+    l += [f"let e_q_pj = 8*(qq - iq*{T_CYCLE:.6e})*{VDD}*1e12", "print e_q_pj", ".endc"]
     return run("qdrv", l, ["t_q_rise_ns", "t_q_fall_ns", "e_q_pj"])
 
 
@@ -356,8 +460,9 @@ def deck_pwrret():
 
 # ---------------------------------------------------------------------------------------------------
 # the reference: one read through certa_core (extracted array, periphery on transistors) from .ic
-def deck_ref(t_model_ns):
-    t_end = T0 + (1.3 * t_model_ns + 1.0) * 1e-9   # past the last Q edge: stop time only, no figure
+def deck_ref():
+    t_start = T0 - LEAD         # the read's cycle: CLK rises at T0 and falls at T0 + 125 ns; the window ends
+    t_end = t_start + T_CYCLE   # 2 ns before the next rising edge, as the energy bench's windows do
     core = core_text()
     with open(os.path.join(DIR, "certa_core.sp"), "w") as fh:
         fh.write("* certa_core, copied from spice/certa.sp by scripts/model_bench.py\n" + core + "\n")
@@ -367,25 +472,34 @@ def deck_ref(t_model_ns):
          f"xcore clk cs we pd ready pre_en pwr_on {BUS['a']} {BUS['d']} {BUS['q']} vddp vdda vdd 0 certa_core",
          "vvdd vdd 0 {vdd}", "vvddp vddp 0 {vdd}", "vvdda vdda 0 {vdd}", "vrdy ready 0 {vdd}", "vpen pre_en 0 0",
          "vpwr pwr_on 0 {vdd}", "vcs cs 0 {vdd}", "vwe we 0 0", "vpd pd 0 0",
-         f"vclkl clk_l 0 {pwl(0.0, [ramp(T0, True, EDGE_PIN)])}", f"rclk clk_l clk {RPIN:g}"]
+         f"vclkl clk_l 0 {pwl(0.0, [ramp(T0, True, EDGE_PIN), ramp(T0 + T_CYCLE / 2, False, EDGE_PIN)])}",
+         f"rclk clk_l clk {RPIN:g}"]
     l += [f"va{i} a{i} 0 {{vdd}}" for i in range(4)] + [f"vd{i} d{i} 0 0" for i in range(16)]
-    l += [f"cq{i} q{i} 0 10f" for i in range(16)]
+    l += [f"cq{i} q{i} 0 10f" for i in range(16)] + meter("vvdd") + meter("vvddp") + meter("vvdda")
     pairs = cell_pairs("xcore.xarr")
     for c in range(16):
         b = (WORD >> c) & 1
         pairs += [(f"xcore.s{c}", (1 - b) * VDD), (f"xcore.xsa{c}.lb", b * VDD), (f"xcore.bl{c}", VDD),
-                  (f"xcore.blb{c}", VDD), (f"xcore.xio.qb{c}", b * VDD), (f"q{c}", (1 - b) * VDD)]
-    pairs += [(f"xcore.ar{i}", VDD) for i in range(4)]
-    pairs += [("xcore.xtim.acc", 0.0), ("xcore.xtim.xacc.s", VDD), ("xcore.rbl", VDD), ("xcore.pre_n", 0.0),
-              ("xcore.en", VDD)]
-    pairs += [(f"xcore.xtim.d{k}", VDD if k % 2 else 0.0) for k in range(1, 8)] + [("xcore.xtim.actd", 0.0)]
+                  (f"xcore.blb{c}", VDD), (f"xcore.xio.qb{c}", b * VDD), (f"q{c}", (1 - b) * VDD),
+                  (f"xcore.xwd{c}.db", VDD)]
+    # the registers (address 15, data 0, WE 0) hold what their pins hold, as after a read of the same address
+    pairs += io_pairs("xcore.xio", "xcore.", 0xF, 0x0000) + timing_pairs("xcore.xtim")
+    pairs += [("xcore.rbl", VDD), ("xcore.pre_n", 0.0), ("xcore.en", VDD), ("xcore.wle", 0.0), ("xcore.sae", 0.0),
+              ("xcore.wen", 0.0)]
     l += ics(pairs)
-    l += [".control", "set num_threads=1", f"tran {STEP} {t_end:.6e} uic",
+    l += [".control", "set num_threads=1", tran(t_end),
           f"meas tran tclk when v(clk)={VH} rise=1"]
     l += [f"meas tran tq{c} when v(q{c})={VH} cross=1" for c in range(16)]
     l += ["let tmax = tq0"] + [f"let tmax = tmax + (tq{c} - tmax)*(tq{c} gt tmax)" for c in range(1, 16)]
-    l += ["let t_ref_ns = (tmax - tclk)*1e9", "print t_ref_ns", ".endc"]
-    return run("ref", l, ["t_ref_ns"])
+    l += ["let t_ref_ns = (tmax - tclk)*1e9", "print t_ref_ns"]
+    # its energy: every supply's charge over the cycle, times the supply (all three at VDD)
+    for src, nm in (("vvdd", "dd"), ("vvddp", "ddp"), ("vvdda", "dda")):
+        l += cycle_charge(src, t_start, nm)
+    l += [f"let e_ref_pj = abs(qdd + qddp + qdda)*{VDD}*1e12",
+          f"let e_ref_vddp_pj = qddp*{VDD}*1e12", f"let e_ref_vdda_pj = qdda*{VDD}*1e12",
+          "let i_ref_end_na = abs(idd + iddp + idda)*1e9",
+          "print e_ref_pj e_ref_vddp_pj e_ref_vdda_pj i_ref_end_na", ".endc"]
+    return run("ref", l, ["t_ref_ns", "e_ref_pj", "i_ref_end_na"])
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -422,7 +536,7 @@ def main():
     s = deck_sense(split1, split0, t["sae_edge_ns"] * 1e-9)
     q = deck_q(s["s_rise_ns"] * 1e-9, s["s_fall_ns"] * 1e-9)
     ra, rp = deck_arrret(), deck_pwrret()
-    leak_na = t["i_q_timing_na"] + a["i_q_array_na"]
+    leak_na = t["i_q_timing_na"] + a["i_q_array_na"]   # each block's settled current, counted once
     params = {
         "t_accept_ns": t["t_accept_ns"], "t_prewle_ns": t["t_prewle_ns"], "t_wl_ns": a["t_wl_ns"],
         "t_split_ns": a["t_split_ns"], "t_sae_ns": t["t_sae_ns"],
@@ -434,16 +548,20 @@ def main():
         "i_array_na": ra["i_array_na"], "i_power_na": rp["i_power_na"],
     }
     m = run_model(params)
-    ref = deck_ref(m["t_access_ns"])
+    ref = deck_ref()
     for k, v in params.items():
         print(f"{k} = {v:.6g}")
     print(f"c_pre_ff = {a['c_pre_ff']:.4g}")
     print(f"split_at_sae_mv = {min(split1, split0) * 1e3:.4g}")
+    print(f"i_leak_na = {leak_na:.6g}")
     print(f"t_ref_ns = {ref['t_ref_ns']:.6g}")
+    print(f"e_ref_pj = {ref['e_ref_pj']:.6g}")
+    print(f"i_ref_end_na = {ref['i_ref_end_na']:.6g}")
     print(f"t_access_ns = {m['t_access_ns']:.6g}")
     print(f"e_read_pj = {m['e_read_pj']:.6g}")
     print(f"i_ret_na = {m['i_ret_na']:.6g}")
     print(f"access_err_pct = {abs(m['t_access_ns'] - ref['t_ref_ns']) / ref['t_ref_ns'] * 100:.4g}")
+    print(f"energy_err_pct = {abs(m['e_read_pj'] - ref['e_ref_pj']) / ref['e_ref_pj'] * 100:.4g}")
 
 
 if __name__ == "__main__":

@@ -60,6 +60,7 @@ Project rows (signoff/certa.toml), same run:
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
 | model_retention: the model's retention current | <= 50 nA | 2.95 nA (array 2.66, power block 0.29) | typical | model |
+| model_energy (D6): the model's read energy against the read-path reference's over one whole cycle | <= 15 % | new since that run: 5.63 % at fast (typical 3.65, slow 4.38, sf 5.47, fs 3.10), from the model bench's runs below | all five | model against extracted |
 | wl_precharge_gap (R10) | >= 0.2 ns | 0.477 ns at fast (0.589-0.933 elsewhere) | all five | extracted |
 | wake_first_edge (R1) | <= 7 | 7 | slow | extracted |
 | wake_data (R3, R4, second review 2, D2) | 0 bits | 0 (one port read and all 256 storage nodes; accept flip-flop and WE register forced set at power-up) | all five | extracted |
@@ -81,25 +82,40 @@ Project rows (signoff/certa.toml), same run:
 | power_float_into_vdd, power_float_crowbar, power_float_vret (D1): the power block alone, enables at 0, VDD held at 0 to 0.8 V | <= 1 nA each | 0.123, 0.618, 0.173 nA | typical | schematic (power block) |
 | power_float_decays (D1): VDD released onto 100 pF and 1 MOhm, its level 600 us later | <= 10 mV | 3.32 mV at fast (2.24-2.29 elsewhere) | all five | schematic (power block) |
 
-The model at each corner (the model bench, `signoff sim signoff/certa.toml model`, the figures of the run
-above): the model's access time in its Icarus run against the reference read through certa_core on the
-extracted array, its read energy and its retention current.
+The model at each corner: the model's access time in its Icarus run against the reference read through
+certa_core on the extracted array, its read energy against the reference's over one whole cycle of that
+read (design review, case D6), and its retention current. The figures are from `signoff sim
+signoff/certa.toml model --corner X` at each of the five corners, run on the whole-cycle model bench after
+the CI run above (so the model_access figures differ from row 9's there); each run took 1.8-2.1 CPU-minutes
+with the array's extraction, 106-123 s of it the bench itself (116 s for the bench before, same machine).
 
-| Corner | Model access | Reference | Error | Model read energy | Model retention |
-|---|---|---|---|---|---|
-| typical | 5.204 ns | 5.313 ns | 2.05 % | 1.096 pJ | 2.95 nA |
-| slow | 7.491 ns | 7.829 ns | 4.32 % | 1.069 pJ | 0.093 nA |
-| fast | 1.806 ns | 1.813 ns | 0.38 % | 3.159 pJ | 157.8 nA |
-| sf | 5.344 ns | 5.452 ns | 1.97 % | 1.057 pJ | 0.642 nA |
-| fs | 5.099 ns | 5.170 ns | 1.37 % | 1.152 pJ | 51.6 nA |
+| Corner | Model access | Reference | Error | Model read energy | Reference energy | Error | Model retention |
+|---|---|---|---|---|---|---|---|
+| typical | 5.186 ns | 5.303 ns | 2.21 % | 0.974 pJ | 1.011 pJ | 3.65 % | 2.95 nA |
+| slow | 7.484 ns | 7.842 ns | 4.57 % | 0.949 pJ | 0.993 pJ | 4.38 % | 0.093 nA |
+| fast | 1.804 ns | 1.805 ns | 0.05 % | 2.984 pJ | 3.162 pJ | 5.63 % | 157.8 nA |
+| sf | 5.329 ns | 5.432 ns | 1.89 % | 0.950 pJ | 1.005 pJ | 5.47 % | 0.642 nA |
+| fs | 5.081 ns | 5.158 ns | 1.50 % | 1.016 pJ | 1.048 pJ | 3.10 % | 51.6 nA |
+
+Each stage deck of the model bench now runs one whole 250 ns cycle, so the bitline restore is counted once,
+as charge, and the model's leakage term is the read path's settled static current (18.7 nA at typical,
+0.004 pJ a cycle); before, each deck's last nanosecond, still in the restore, stood for 250 ns of leakage
+(0.083 pJ at typical, model 1.096 pJ). The reference's cycle counts every supply's charge as the macro's
+energy bench does, without the controller and the power block: at typical it read 1.011 pJ against the
+energy bench's 1.007 pJ (row 7). The model reads 3-6 % under the reference at every corner. A copy of
+the reference with a 0 V source in each block's supply (typical, run before the registers' fix of Design
+failures, the model bench, case 6, which touches no precharge) put 276 fC on the precharge row over the
+cycle against deck array's 236 fC, about the whole 0.037 pJ at typical. A likely cause, not run to show
+it: deck array holds sae at 0, so the SA latch nodes restored with the bitlines start from a threshold
+above 0 V, not from 0 V as after a read, and its WL is high for 8 ns, not 125.
 
 The model's sum is short of the reference everywhere: its stages are driven by ideal ramps with the edges
 measured one stage before, and each misses some of the overlap and coupling of the whole path. Its stages
-at slow (ns): edge to accept and registers 2.198, pre_n to wle 1.066, decoder and WL 1.224, bitline split
-(rwl to rbl) 0.910, rbl to sae 1.257, sense 0.459, Q into 10 fF 0.378 (design review R9's two stages are
-the second and the fifth). The reference's read (7.829 ns at slow) is not readwrite's access (7.933 ns):
+at slow (ns): edge to accept and registers 2.188, pre_n to wle 1.071, decoder and WL 1.227, bitline split
+(rwl to rbl) 0.911, rbl to sae 1.250, sense 0.459, Q into 10 fF 0.378 (design review R9's two stages are
+the second and the fifth). The reference's read (7.842 ns at slow) is not readwrite's access (7.933 ns):
 the reference starts from .ic with ideal supplies and READY, readwrite reads after a wake through the power
-block's header, and the row compares the model with the reference only. Why the reference reads 0.10 ns
+block's header, and the row compares the model with the reference only. Why the reference reads 0.09 ns
 faster at slow was not analysed.
 
 The drawn array (signoff/array.toml, `SIGNOFF PASS array`): DRC 0 errors, LVS matched, capacitance-only
@@ -207,7 +223,7 @@ CPU-minutes), and `make layout-png` the array's picture.
 | benches/ | ngspice decks; the whole-macro ones are generated by scripts/gen_benches.py (supply: the tag's VDD left floating and ramped), rsnm, hsnm and arrleak by scripts/gen_block_benches.py; power.sp and powerfloat.sp hold the power block alone; the readwrite, wakeup, rsnm and hsnm decks also write their waveforms into their run folders (wrdata) |
 | scripts/demo.py | `make demo`: the pattern bench at typical, each word read beside the word written, one verdict line |
 | benches/certa_logic_tb.sv, benches/certa_reset_tb.sv, benches/logic.sh | the controller's self-checking bench around the model and its reset test (command bench logic) |
-| scripts/model_bench.py, benches/certa_model_tb.sv | the model bench: a short deck for each read stage, the retention decks, the model in Icarus, the read-path reference |
+| scripts/model_bench.py, benches/certa_model_tb.sv | the model bench: a deck of one whole cycle for each read stage, the retention decks, the model in Icarus, the read-path reference (its access and its energy over the cycle) |
 | flow/ | run.sh, config.mk, constraint.sdc and sta.tcl: certa_ctrl through ORFS and its derated timing (command bench flow) |
 | scripts/mos_tables.py, scripts/tables/ | gm/ID, ID/W, Ioff/W, Cgg/W and FO4 tables from the kit, against VDD and corner (generated CSVs) |
 | signoff/certa.toml | the macro's sign-off configuration (kind models); signoff/certa.limits.toml is the locked copy of the limits |

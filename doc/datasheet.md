@@ -223,10 +223,12 @@ is that run's row.
 | VDD released from the supply onto 100 pF and 1 MOhm, enables at 0, its level 600 us later | 2.26 | 2.24 | 3.32 | 2.26 | 2.29 | project row <= 10 | mV | schematic (power block), [1] `power_float_decays` |
 | SA input offset, sigma of 50 | 13.93 | 13.29 | 14.37 | | | project row <= 16.7 | mV | schematic (SA), [1] `sa_offset` |
 | Array bitline split time, far WL at half VDD to 100 mV at the farthest column | 0.285 | 0.487 | 0.043 | | | array row <= 1 | ns | extracted (array alone), [2] `bl_split` |
-| Model access error against one read through certa_core on the extracted array | 2.05 | 4.32 | 0.38 | 1.97 | 1.37 | <= 15 at every corner | % | model against extracted, [1] `model_access` |
-| Model access time, the sum of the seven stage delays in the model's Icarus run | 5.204 | 7.491 | 1.806 | 5.344 | 5.099 | | ns | model, [1] model bench `t_access_ns` |
-| Reference read through certa_core on the extracted array | 5.313 | 7.829 | 1.813 | 5.452 | 5.170 | | ns | extracted, [1] model bench `t_ref_ns` |
-| Model read energy, each stage's charge at its supply over a cycle and one cycle's leakage | 1.096 | 1.069 | 3.159 | 1.057 | 1.152 | | pJ | model, [1] model bench `e_read_pj` |
+| Model access error against one read through certa_core on the extracted array | 2.21 | 4.57 | 0.05 | 1.89 | 1.50 | <= 15 at every corner | % | model against extracted, [9] `model_access` |
+| Model access time, the sum of the seven stage delays in the model's Icarus run | 5.186 | 7.484 | 1.804 | 5.329 | 5.081 | | ns | model, [9] model bench `t_access_ns` |
+| Reference read through certa_core on the extracted array | 5.303 | 7.842 | 1.805 | 5.432 | 5.158 | | ns | extracted, [9] model bench `t_ref_ns` |
+| Model read energy: each stage's charge from its supplies over one whole cycle, and the read path's settled static current over the cycle | 0.974 | 0.949 | 2.984 | 0.950 | 1.016 | | pJ | model, [9] model bench `e_read_pj` |
+| Reference read's energy: every supply's charge over the whole cycle of that read through certa_core on the extracted array, with no controller or power block | 1.011 | 0.993 | 3.162 | 1.005 | 1.048 | | pJ | extracted, [9] model bench `e_ref_pj` |
+| Model read energy error against the reference | 3.65 | 4.38 | 5.63 | 5.47 | 3.10 | project row <= 15 at every corner | % | model against extracted, [9] `model_energy` |
 | Model retention current, the array's and the power block's, each in retention | 2.955 (power block 0.293) | 0.093 | 157.9 | 0.645 | 51.6 | project row <= 50 at typical | nA | model, [1] `model_retention` at typical, [1] model bench `i_ret_na` at the others |
 
 The currents of each power state are in section 5.
@@ -264,6 +266,9 @@ Runs behind the tables, the front block and the plots:
 8. Planted fault 1 on a patched copy (section 9): `signoff sim signoff/certa.toml power` at the five
     corners, `signoff sim signoff/certa.toml model --corner typical` and `signoff sim signoff/certa.toml
     retention --corner typical`.
+9. The model bench with whole-cycle stage decks (design review, case D6), outside CI after run [1]:
+    `signoff sim signoff/certa.toml model --corner typical`, and the same with `--corner slow`, `fast`,
+    `sf` and `fs`.
 
 The controller runs on VDD down to 0.9 V, while the kit's slowest standard-cell Liberty is at 1.08 V. The
 project's FO4 tables (scripts/tables/fo4.csv, slow process) put the cells 1.4-1.6 times slower at 0.9 V.
@@ -271,9 +276,11 @@ flow/sta.tcl at the slow corner, with every cell delay scaled by 1.4 and by 1.6,
 8.78 ns and hold 0.388 and 0.445 ns (the runs of flow/run.sh's note, outside CI). A 250 ns cycle leaves the
 logic far from its limits at 0.9 V.
 
-Not characterised on transistors: read energy away from typical (the energy bench runs at typical only,
-and the model gives it at every corner, above), and the write time (no bench measures it, and each write is
-checked by the read that follows).
+Not characterised on transistors: the macro's read energy away from typical, and the write time. The
+energy bench runs at typical only. At every corner the model gives the read energy, and so does the read
+through certa_core that the model is held against (above). That reference holds no controller or power
+block, and at typical it read 1.011 pJ against the energy bench's 1.007 pJ. No bench measures the write
+time, and each write is checked by the read that follows.
 
 ## 8. Plots
 
@@ -371,3 +378,11 @@ currents) are plusargs (`+t_wl_ns=0.85` and so on). Without them it takes the ar
 The model bench (scripts/model_bench.py) writes one set for each corner, from block simulations, into its
 run folder as model_params.txt. Pass that file's lines to `vvp` to simulate your tag at that corner. The
 model compiles with `iverilog -g2012 rtl/certa_model.sv rtl/certa_ctrl.sv` and your tag's own bench.
+
+Each read the model accepts adds its read energy to `e_total_pj`. The read energy is the sum of the stages'
+energies and a leakage term. A stage's energy is the charge its block draws from its supplies over one whole
+250 ns cycle (the edge, the falling edge, the precharge and the settling), less the block's settled static
+current over that cycle, times VDD. The leakage term `e_leak_pj` is the read path's settled static current
+over one cycle, times VDD. The model counts the read path only, and reads 3-6 % under the read through
+certa_core that it is held against (section 7). For the macro's standby cost between reads, take the power
+states of section 5.

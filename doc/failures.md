@@ -235,6 +235,37 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
 4. **e_q_pj read 0.66 pJ at slow, six times typical:** certa_io's idle registers were still settling
    from uic inside the Q deck's charge window. Fix: that deck's edges start 6 ns later; slow gave
    0.110 pJ.
+5. **The read energy counted the bitline restore as leakage (design review, case D6).** Each stage deck
+   ended a few nanoseconds after its last edge and took its last nanosecond's current as quiescent over
+   the 250 ns cycle. Deck array's last nanosecond, 4 ns after its precharge, still held the restore (346
+   nA at typical), so e_leak_pj read 0.083 pJ. Run on a copy of that deck to 100 ns, the current fell as
+   about 1/t (273 nA at 20 ns, 64 at 40, 26 at 100), and the tail from 20 to 100 ns carried only 4.7 fC. Fix: every stage deck runs one
+   whole 250 ns cycle and its settled current is its mean over the cycle's last 10 ns. At typical
+   e_leak_pj is 0.0042 pJ (18.7 nA) and e_read_pj 0.974 pJ, against 1.096 before.
+6. **The reference read 1.111 pJ at typical over its cycle, 10 % over the energy bench's 1.007 pJ.**
+   Its data registers and WE register, left to uic, settled to 1, and the read's edge loaded the pins'
+   0: 16 registers and the write drivers' inverters after them switched on every reference read, which
+   no read of the same data does (a copy of the deck with a 0 V source in each block's supply showed 42
+   fC in the write drivers alone). Deck timing had the same registers. Fix: every register and the
+   timing block's internal nodes start from .ic at the levels they hold between reads; the reference
+   then read 1.0105 pJ and e_accept_pj fell from 0.276 to 0.214 pJ (`signoff sim signoff/certa.toml
+   model --corner typical`).
+7. **Whole cycles at a 50 ps largest step would have cost about 5,000 time points a deck.** A copy of
+   deck array over the cycle at 50 ps took 4.3 CPU-minutes. With ngspice's own step control and at most
+   1 ns the reference over its cycle took 78 s, and its access read 5.296 ns against 5.313 at 50 ps
+   and 5.278 at 10 ps: the 50 ps step was the less exact one. Taken: a largest step of 5 ns in every
+   deck. On the final decks at typical, against 10 ps, the sum of the five stage delays of decks array
+   and timing came out 0.3 % longer (0.9 % at 50 ps) and the reference's access 0.5 % (0.9 %).
+8. **With a 1 ns largest step, pre_n's load read 35.0 fF instead of 23.15.** `meas integ` integrates
+   the current over the time points, and at the corner of an ideal ramp, where the source's current
+   jumps, a long next step took a false share. Fix: every charge is read from a charge meter, a
+   B-source copying the source's current into a 1 pF capacitor, which ngspice integrates with the
+   circuit's own formula: 23.16 fF at 1 ns. The supplies' charges in deck array at 1 ns were within
+   0.5 % of a 50 ps run over the cycle.
+9. **At slow the model never read (vvp failed).** With the larger step, wle crossed half of VDD at
+   0.19 ns, as the timing block's nodes left out of the .ic settled from 0 V, and t_prewle_ns read
+   -8.3 ns. Fix: every internal node of certa_timing's accept, precharge, wle, wen and sae paths
+   starts from .ic at its idle level.
 
 ## Datasheet plots (make plots, scripts/plot_datasheet.py)
 
