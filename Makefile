@@ -75,7 +75,7 @@ crossings: build
 	signoff sim signoff/certa.toml readwrite --corner fast --at vdd=0.9 --out build/crossings/ff_0v9_70c
 
 # certa_ctrl through ORFS (flow/config.mk, flow/constraint.sdc), then flow/sta.tcl at slow and fast; prints the
-# bench's figures (drc_violations, slack_slow_ns, slack_fast_ns)
+# bench's figures (drc_violations, slack_slow_ns, slack_fast_ns) and writes the routed block's CDL (mk/ctrl.mk)
 flow:
 	flow/run.sh
 
@@ -85,7 +85,7 @@ flow:
 # once (the slow runs on the extracted array take about 8 CPU-minutes each): run it without -j.
 MATPLOTLIB_VERSION := 3.11.2
 PLOT_RUNS := build/plots/access.done build/plots/rsnm.done build/plots/retention.done
-PLOT_DEPS := $(wildcard spice/*.sp) signoff/certa.toml build/gds/certa_array.gds build/ctrl/certa_ctrl.vvp
+PLOT_DEPS := $(wildcard spice/*.sp) signoff/certa.toml build/gds/certa_array.gds
 
 plots-env: | $(VENV)
 	@.venv/bin/python -c "import matplotlib, sys; sys.exit(matplotlib.__version__ != '$(MATPLOTLIB_VERSION)')" 2>/dev/null || \

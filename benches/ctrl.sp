@@ -1,85 +1,145 @@
-ctrl: certa_ctrl (RTL through d_cosim) woken from POR, powered down and up by PD, and VDD collapsed
-* CLK 4 MHz: rising edges at 125 ns + k*250 ns, falling edges at k*250 ns. POR_N is released 1 ns after
-* the rising edge at 375 ns (edge 0, the worst case of architecture Section 6); edges are numbered from it.
-* PD rises 0.1 ns after the falling edge at 2500 ns and falls 0.1 ns after the one at 3500 ns (inputs move
-* on CLK's falling edge).
-* Collapse without POR_N: at 5000 ns VDD falls to 0 in 100 ns with POR_N high and the logic in READY; the
-* outputs can only follow the rail (the charge on their loads drains through the output PMOS into the dead
-* rail). POR_N falls at 6000 ns, VDD returns at 6100-6200 ns, and the outputs must stay 0 in reset.
-* Second wake: POR_N released 1 ns after the rising edge at 6625 ns.
-* Collapse as the pins require: from 8500 ns VDD falls to 0 in 100 ns and POR_N falls as VDD crosses 0.85 V.
-* Each output carries 50 fF, the most the macro puts on one. Needs build/ctrl/certa_ctrl.vvp (make ctrl).
+ctrl: certa_ctrl on its routed gates: power-up with POR_N low, wake, PD down and up, VDD collapse without and with POR_N
+* The controller is spice/certa_ctrl.sp, the flow's routed standard cells on transistors. The tag drives it:
+* VDD ramps (a source; with the rectifier's 1 kOhm and 100 pF in series gear stopped at the 0.85 V detector's
+* edge, Design failures), CLK, POR_N and PD as 0/1 waveforms scaled by that VDD (the tag's logic runs on
+* it), 1 ns edges, each through 7 kOhm (a small gate of the tag, as the whole-macro benches). CLK rises at
+* 125 ns + k*250 ns and falls at k*250 ns.
+*   0-3376 ns      power-up (design review, D8): VDD ramps 0 -> {vdd} from 0.5 to 2.5 us, CLK following
+*                  it, POR_N low; POR_N released 1 ns after the rising edge at 3375 ns (edge 0 of the wake,
+*                  the worst case of architecture section 6): READY first high on edge 6 (W = 1).
+*   5000, 6000 ns  PD rises, then falls, 0.1 ns after those falling edges; the wake after PD counts its
+*                  edges from the rising edge at 5875 ns.
+*   7250 ns        VDD collapses without POR_N (to 0 in 100 ns; POR_N is high, so it falls with the rail):
+*                  the outputs can only follow the rail. POR_N is taken low at 8250 ns, VDD returns at
+*                  8350-8450 ns with POR_N low, and POR_N is released 1 ns after the rising edge at 8875 ns.
+*   10500 ns       VDD collapses as the pins require: POR_N falls as VDD crosses 0.85 V.
+* Each output carries 50 fF, the flow's set_load and above each output's load in the macro (gates at
+* 1.7 fF/um, scripts/tables/mos_dc.csv, and wire at 0.24 fF/um): pwr_on 3.9 um of gate in the power
+* block's header driver and certa_io's clamp inverter (7 fF) and about 100 um of wire, 31 fF; arr_on 1.05 um
+* in the power block's shifter (2 fF) and 100 um, 26 fF; pre_en 1.5 um in certa_timing (3 fF) and 20 um,
+* 8 fF; ready 14.1 um in certa_timing, certa_rowdec and 16 SAs (24 fF) and certa_core's 14.4 fF, 43 fF.
+* Edges into 50 fF at slow (10-90 %, the run below): see the deck's printout (pwr_on_rise_ps and the rest).
+* pwrup_out_pct: the largest of the four outputs over each power-up (VDD from 0 with POR_N low, until
+* POR_N's release), as a percentage of VDD, with VDD taken as at least 0.3 V: below 0.3 V, under a
+* threshold of the kit's MOS, no gate downstream can act on an output, and an output under 30 mV counts as
+* under 10 %; the ratio to a rail of a few mV would mean nothing.
 
-.model certa_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/certa_ctrl.vvp"] delay=30p
-
-xctrl clk por_n pd pwr_on arr_on pre_en ready vddc 0 certa_ctrl
-vvdd vddc 0 pwl(0 {vdd} 5000n {vdd} 5100n 0 6100n 0 6200n {vdd} 8500n {vdd} 8600n 0)
-vclk clk 0 pulse(0 {vdd} 125n 0.1n 0.1n 124.9n 250n)
-vpor por_n 0 pwl(0 0 376n 0 376.1n {vdd} 6000n {vdd} 6000.1n 0 6626n 0 6626.1n {vdd}
-+ {8500n+100n*(vdd-0.85)/vdd} {vdd} {8500.1n+100n*(vdd-0.85)/vdd} 0)
-vpd pd 0 pwl(0 0 2500.1n 0 2500.2n {vdd} 3500.1n {vdd} 3500.2n 0)
+xctrl clk por_n pd pwr_on arr_on pre_en ready vdd 0 certa_ctrl
 cpwr pwr_on 0 50f
 carr arr_on 0 50f
 cpre pre_en 0 50f
 crdy ready 0 50f
 
+* VDD as the tag's rectifier gives it, its ramps as in the schedule above
+vvdd vdd 0 pwl(0 0 500n 0 2500n {vdd} 7250n {vdd} 7350n 0 8350n 0 8450n {vdd} 10500n {vdd} 10600n 0)
+* the tag's pins: logic levels scaled by its VDD, through 7 kOhm
+vclkl clk_l 0 pulse(0 1 124.375n 1.25n 1.25n 123.75n 250n)
+vporl por_l 0 pwl(0 0 3375.375n 0 3376.625n 1 8249.375n 1 8250.625n 0 8875.375n 0 8876.625n 1)
+vpdl pd_l 0 pwl(0 0 4999.475n 0 5000.725n 1 5999.475n 1 6000.725n 0)
+* the tag's 0.85 V detector on POR_N, in the last collapse only (det_l = 1 from 10.4 us)
+vdetl det_l 0 pwl(0 0 10400n 0 10401n 1)
+bclk clk_s 0 v=v(vdd)*v(clk_l)
+bpor por_s 0 v=v(vdd)*v(por_l)*(1-v(det_l)*0.5*(1-tanh((v(vdd)-0.85)/0.005)))
+bpd pd_s 0 v=v(vdd)*v(pd_l)
+rclk clk_s clk 7k
+rpor por_s por_n 7k
+rpd pd_s pd 7k
+
+.option method=gear reltol=1e-4
+
 .control
-save v(clk) v(vddc) v(pwr_on) v(arr_on) v(pre_en) v(ready) v(xctrl.pwr_on_a) v(xctrl.ready_a)
-tran 0.1n 9000n
-meas tran vrail find v(vddc) at=100n
+set num_threads=1
+save v(vdd) v(clk) v(por_n) v(pd) v(pwr_on) v(arr_on) v(pre_en) v(ready)
+tran 1n 11000n 0 20n uic
+meas tran vrail find v(vdd) at=3000n
 let vh = vrail/2
 let vlo = 0.1*vrail
 let vhi = 0.9*vrail
-* time of rising edge 0 (CLK's 2nd rise), the reference of the edge numbers
-meas tran t_e0 when v(clk)=$&vh rise=2
-* wake from POR_N
-meas tran t_pwr_on when v(pwr_on)=$&vh rise=1
-meas tran t_arr_on when v(arr_on)=$&vh rise=1
-meas tran t_pre_rise when v(pre_en)=$&vh rise=1
-meas tran t_pre_fall when v(pre_en)=$&vh fall=1
-meas tran t_rdy_rise when v(ready)=$&vh rise=1
-* power-down by PD and wake
-meas tran t_rdy_fall when v(ready)=$&vh fall=1
-meas tran t_pwr_off when v(pwr_on)=$&vh fall=1
-meas tran t_pwr_on2 when v(pwr_on)=$&vh rise=2
-meas tran t_pre_rise2 when v(pre_en)=$&vh rise=2
-meas tran t_rdy_rise2 when v(ready)=$&vh rise=2
-* ready as the periphery samples it at rising edges 6 and 7
-let t_e6 = t_e0 + 6*250e-9
-let t_e7 = t_e0 + 7*250e-9
-meas tran ready_e6 find v(ready) at=$&t_e6
-meas tran ready_e7 find v(ready) at=$&t_e7
-* output edges into 50 fF: 10-90 % of pwr_on rising, clock edge to ready rising
-meas tran t_pwr_10 when v(pwr_on)=$&vlo rise=1
-meas tran t_pwr_90 when v(pwr_on)=$&vhi rise=1
-meas tran t_clkfall when v(clk)=$&vh fall=8
-* VDD at 0 with the logic still in READY, then reset with VDD back up
-meas tran vdd_dead max v(vddc) from=5500n to=6000n
-meas tran rtl_pwr_on max v(xctrl.pwr_on_a) from=5500n to=6000n
-meas tran max_pwr_on_dead max v(pwr_on) from=5500n to=6000n
-meas tran max_arr_on_dead max v(arr_on) from=5500n to=6000n
-meas tran max_pre_en_dead max v(pre_en) from=5500n to=6000n
-meas tran max_ready_dead max v(ready) from=5500n to=6000n
-meas tran end_pwr_on_dead find v(pwr_on) at=6000n
-let over_rail = v(pwr_on) - v(vddc)
-meas tran max_over_rail max over_rail from=5000n to=6000n
-meas tran end_ready_dead find v(ready) at=6000n
-meas tran max_pwr_on_reset max v(pwr_on) from=6300n to=6600n
-meas tran max_arr_on_reset max v(arr_on) from=6300n to=6600n
-meas tran max_pre_en_reset max v(pre_en) from=6300n to=6600n
-meas tran max_ready_reset max v(ready) from=6300n to=6600n
-* second wake from POR_N, then VDD collapsing with POR_N
-meas tran t_e0b when v(clk)=$&vh rise=27
-meas tran t_rdy_rise3 when v(ready)=$&vh rise=3
-meas tran max_pwr_on_por max v(pwr_on) from=8700n to=9000n
-meas tran max_arr_on_por max v(arr_on) from=8700n to=9000n
-meas tran max_pre_en_por max v(pre_en) from=8700n to=9000n
-meas tran max_ready_por max v(ready) from=8700n to=9000n
-
 let period = 250e-9
+* rising edge 0 of the wake after power-up, and its POR_N release
+meas tran t_e0 when v(clk)=$&vh rise=1 td=3350n
 let t_release = t_e0 + 1e-9
+* power-up: every output against VDD (at least 0.3 V), from 0 to POR_N's release; the same as VDD returns
+* after the collapse without POR_N
+let omax = v(pwr_on)
+let omax = omax + (v(arr_on) - omax)*(v(arr_on) gt omax)
+let omax = omax + (v(pre_en) - omax)*(v(pre_en) gt omax)
+let omax = omax + (v(ready) - omax)*(v(ready) gt omax)
+let vfloor = v(vdd) + (0.3 - v(vdd))*(v(vdd) lt 0.3)
+let out_pct = 100*omax/vfloor
+meas tran pwrup1_pct max out_pct from=0 to=3376n
+meas tran return_pct max out_pct from=8250n to=8876n
+meas tran pwrup1_pwr_on max v(pwr_on) from=0 to=3376n
+meas tran pwrup1_arr_on max v(arr_on) from=0 to=3376n
+meas tran pwrup1_pre_en max v(pre_en) from=0 to=3376n
+meas tran pwrup1_ready max v(ready) from=0 to=3376n
+* wake from POR_N
+meas tran t_pwr_on when v(pwr_on)=$&vh rise=1 td=3376n
+meas tran t_pre_rise when v(pre_en)=$&vh rise=1 td=3376n
+meas tran t_pre_fall when v(pre_en)=$&vh fall=1 td=3376n
+meas tran t_rdy_rise when v(ready)=$&vh rise=1 td=3376n
+* ready as the periphery samples it at rising edges 5 and 6
+let t_e5 = t_e0 + 5*period
+let t_e6 = t_e0 + 6*period
+meas tran ready_e5 find v(ready) at=$&t_e5
+meas tran ready_e6 find v(ready) at=$&t_e6
+* output edges into 50 fF, 10-90 %: rises in the wake, falls in the power-down by PD
+meas tran t_pwr_10r when v(pwr_on)=$&vlo rise=1 td=3376n
+meas tran t_pwr_90r when v(pwr_on)=$&vhi rise=1 td=3376n
+meas tran t_arr_10r when v(arr_on)=$&vlo rise=1 td=3376n
+meas tran t_arr_90r when v(arr_on)=$&vhi rise=1 td=3376n
+meas tran t_pre_10r when v(pre_en)=$&vlo rise=1 td=3376n
+meas tran t_pre_90r when v(pre_en)=$&vhi rise=1 td=3376n
+meas tran t_pre_90f when v(pre_en)=$&vhi fall=1 td=3376n
+meas tran t_pre_10f when v(pre_en)=$&vlo fall=1 td=3376n
+meas tran t_rdy_10r when v(ready)=$&vlo rise=1 td=3376n
+meas tran t_rdy_90r when v(ready)=$&vhi rise=1 td=3376n
+meas tran t_rdy_90f when v(ready)=$&vhi fall=1 td=5000n
+meas tran t_rdy_10f when v(ready)=$&vlo fall=1 td=5000n
+meas tran t_pwr_90f when v(pwr_on)=$&vhi fall=1 td=5000n
+meas tran t_pwr_10f when v(pwr_on)=$&vlo fall=1 td=5000n
+meas tran t_arr_90f when v(arr_on)=$&vhi fall=1 td=5000n
+meas tran t_arr_10f when v(arr_on)=$&vlo fall=1 td=5000n
+* CLK at the pin to the output at half VDD: edge 3 to pwr_on, the falling edge after edge 5 to ready
+let t_e3m = t_e0 + 3*period - 2e-9
+let t_f5 = t_e0 + 5.5*period - 2e-9
+meas tran t_clk3 when v(clk)=$&vh rise=1 td=$&t_e3m
+meas tran t_clkf5 when v(clk)=$&vh fall=1 td=$&t_f5
+* power-down by PD and the wake after it
+meas tran t_rdy_fall when v(ready)=$&vh fall=1 td=5000n
+meas tran t_pwr_off when v(pwr_on)=$&vh fall=1 td=5000n
+meas tran t_pwr_on2 when v(pwr_on)=$&vh rise=1 td=6000n
+meas tran t_rdy_rise2 when v(ready)=$&vh rise=1 td=6000n
+* VDD at 0 with the logic still in READY (no POR_N), then reset with VDD back up
+meas tran vdd_dead max v(vdd) from=7750n to=8250n
+meas tran max_pwr_on_dead max v(pwr_on) from=7750n to=8250n
+meas tran max_arr_on_dead max v(arr_on) from=7750n to=8250n
+meas tran max_pre_en_dead max v(pre_en) from=7750n to=8250n
+meas tran max_ready_dead max v(ready) from=7750n to=8250n
+meas tran end_pwr_on_dead find v(pwr_on) at=8250n
+meas tran end_ready_dead find v(ready) at=8250n
+let over_rail = v(pwr_on) - v(vdd)
+meas tran max_over_rail max over_rail from=7250n to=8250n
+meas tran max_pwr_on_reset max v(pwr_on) from=8550n to=8850n
+meas tran max_arr_on_reset max v(arr_on) from=8550n to=8850n
+meas tran max_pre_en_reset max v(pre_en) from=8550n to=8850n
+meas tran max_ready_reset max v(ready) from=8550n to=8850n
+* second wake from POR_N, then VDD collapsing with POR_N
+meas tran t_e0b when v(clk)=$&vh rise=1 td=8850n
+meas tran t_rdy_rise3 when v(ready)=$&vh rise=1 td=8876n
+meas tran max_pwr_on_por max v(pwr_on) from=10700n to=11000n
+meas tran max_arr_on_por max v(arr_on) from=10700n to=11000n
+meas tran max_pre_en_por max v(pre_en) from=10700n to=11000n
+meas tran max_ready_por max v(ready) from=10700n to=11000n
+
 * edge numbers after POR_N release: pwr_on changes on a rising edge (the edge that moved it);
 * ready changes on a falling edge (the first rising edge that sees it)
+let pwrup_out_pct = pwrup1_pct
+let return_out_pct = return_pct
+let pwrup_pwr_on_mv = pwrup1_pwr_on*1e3
+let pwrup_arr_on_mv = pwrup1_arr_on*1e3
+let pwrup_pre_en_mv = pwrup1_pre_en*1e3
+let pwrup_ready_mv = pwrup1_ready*1e3
 let edge_pwr_on = floor((t_pwr_on - t_e0)/period)
 let edge_ready_first = ceil((t_rdy_rise - t_e0)/period)
 let wake_pwr_on_us = (t_pwr_on - t_release)*1e6
@@ -87,18 +147,25 @@ let wake_pre_en_us = (t_pre_rise - t_release)*1e6
 let wake_pre_en_fall_us = (t_pre_fall - t_release)*1e6
 let wake_ready_us = (t_rdy_rise - t_release)*1e6
 let wake_first_access_us = (t_e0 + edge_ready_first*period - t_release)*1e6
-* PD: rises at 2500 ns; edges after PD falls (3500 ns) are numbered from the rising edge at 3375 ns
-let pd_ready_fall_ns = (t_rdy_fall - 2500e-9)*1e9
-let pd_pwr_off_ns = (t_pwr_off - 2500e-9)*1e9
-let pdwake_edge_pwr_on = floor((t_pwr_on2 - 3375e-9)/period)
-let pdwake_edge_ready_first = ceil((t_rdy_rise2 - 3375e-9)/period)
-let pdwake_ready_us = (t_rdy_rise2 - 3500e-9)*1e6
-let pwr_on_rise_ps = (t_pwr_90 - t_pwr_10)*1e12
-let clk_to_ready_ps = (t_rdy_rise - t_clkfall)*1e12
+* PD: rises at 5000 ns; edges after PD falls (6000 ns) are numbered from the rising edge at 5875 ns
+let pd_ready_fall_ns = (t_rdy_fall - 5000e-9)*1e9
+let pd_pwr_off_ns = (t_pwr_off - 5000e-9)*1e9
+let pdwake_edge_pwr_on = floor((t_pwr_on2 - 5875e-9)/period)
+let pdwake_edge_ready_first = ceil((t_rdy_rise2 - 5875e-9)/period)
+let pdwake_ready_us = (t_rdy_rise2 - 6000e-9)*1e6
+let pwr_on_rise_ps = (t_pwr_90r - t_pwr_10r)*1e12
+let pwr_on_fall_ps = (t_pwr_10f - t_pwr_90f)*1e12
+let arr_on_rise_ps = (t_arr_90r - t_arr_10r)*1e12
+let arr_on_fall_ps = (t_arr_10f - t_arr_90f)*1e12
+let pre_en_rise_ps = (t_pre_90r - t_pre_10r)*1e12
+let pre_en_fall_ps = (t_pre_10f - t_pre_90f)*1e12
+let ready_rise_ps = (t_rdy_90r - t_rdy_10r)*1e12
+let ready_fall_ps = (t_rdy_10f - t_rdy_90f)*1e12
+let clk_to_pwr_on_ps = (t_pwr_on - t_clk3)*1e12
+let clk_to_ready_ps = (t_rdy_rise - t_clkf5)*1e12
+let ready_e5_v = ready_e5
 let ready_e6_v = ready_e6
-let ready_e7_v = ready_e7
 let dead_vdd_mv = vdd_dead*1e3
-let dead_rtl_pwr_on_v = rtl_pwr_on
 let dead_pwr_on_mv = max_pwr_on_dead*1e3
 let dead_arr_on_mv = max_arr_on_dead*1e3
 let dead_pre_en_mv = max_pre_en_dead*1e3
@@ -110,17 +177,19 @@ let reset_pwr_on_mv = max_pwr_on_reset*1e3
 let reset_arr_on_mv = max_arr_on_reset*1e3
 let reset_pre_en_mv = max_pre_en_reset*1e3
 let reset_ready_mv = max_ready_reset*1e3
-print edge_pwr_on edge_ready_first wake_pwr_on_us wake_pre_en_us wake_pre_en_fall_us wake_ready_us wake_first_access_us
-print pd_ready_fall_ns pd_pwr_off_ns pdwake_edge_pwr_on pdwake_edge_ready_first pdwake_ready_us
-print pwr_on_rise_ps clk_to_ready_ps ready_e6_v ready_e7_v
-print dead_vdd_mv dead_rtl_pwr_on_v dead_pwr_on_mv dead_arr_on_mv dead_pre_en_mv dead_ready_mv
-print dead_end_pwr_on_mv dead_end_ready_mv collapse_pwr_on_over_rail_mv
 let wake2_edge_ready_first = ceil((t_rdy_rise3 - t_e0b)/period)
 let porcollapse_pwr_on_mv = max_pwr_on_por*1e3
 let porcollapse_arr_on_mv = max_arr_on_por*1e3
 let porcollapse_pre_en_mv = max_pre_en_por*1e3
 let porcollapse_ready_mv = max_ready_por*1e3
-print wake2_edge_ready_first porcollapse_pwr_on_mv porcollapse_arr_on_mv porcollapse_pre_en_mv porcollapse_ready_mv
+print pwrup_out_pct return_out_pct pwrup_pwr_on_mv pwrup_arr_on_mv pwrup_pre_en_mv pwrup_ready_mv
+print edge_pwr_on edge_ready_first wake_pwr_on_us wake_pre_en_us wake_pre_en_fall_us wake_ready_us wake_first_access_us
+print pd_ready_fall_ns pd_pwr_off_ns pdwake_edge_pwr_on pdwake_edge_ready_first pdwake_ready_us
+print pwr_on_rise_ps pwr_on_fall_ps arr_on_rise_ps arr_on_fall_ps pre_en_rise_ps pre_en_fall_ps ready_rise_ps ready_fall_ps
+print clk_to_pwr_on_ps clk_to_ready_ps ready_e5_v ready_e6_v
+print dead_vdd_mv dead_pwr_on_mv dead_arr_on_mv dead_pre_en_mv dead_ready_mv
+print dead_end_pwr_on_mv dead_end_ready_mv collapse_pwr_on_over_rail_mv
 print reset_pwr_on_mv reset_arr_on_mv reset_pre_en_mv reset_ready_mv
+print wake2_edge_ready_first porcollapse_pwr_on_mv porcollapse_arr_on_mv porcollapse_pre_en_mv porcollapse_ready_mv
 .endc
 .end

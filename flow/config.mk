@@ -23,8 +23,9 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0
 
-# 12 registers and 27 gates after synthesis: a fixed core that holds the platform's power ring (TopMetal1/2, within
-# the 17.5 um core margin) and its TopMetal stripes (pitch 75.6 um, offset 13.6 um), at low utilisation.
+# 12 registers, 25 gates and a tie cell after synthesis (W = 1, rtl/certa_ctrl.sv): a fixed core that holds the
+# platform's power ring (TopMetal1/2, within the 17.5 um core margin) and its TopMetal stripes (pitch 75.6 um,
+# offset 13.6 um), at low utilisation.
 export DIE_AREA  = 0 0 110 110
 export CORE_AREA = 17.5 17.5 92.5 92.5
 export PLACE_DENSITY = 0.5

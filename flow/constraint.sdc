@@ -44,7 +44,7 @@ set_output_delay -clock clk -max 25.0 [get_ports {pre_en ready}]
 set_output_delay -clock clk -min 0.0 [get_ports {pre_en ready}]
 
 # pwr_on, arr_on: change on CLK's rising edge (OFF -> WAIT, DOWN -> OFF) and drive the power block's switch
-# drivers, which hold no register; VDDP and VDDA then have W = 2 cycles to settle before precharge.
+# drivers, which hold no register; VDDP and VDDA then have W = 1 cycle to settle before precharge.
 # -max 25 ns: a tenth of the period for the drivers and their break-before-make of a few ns; -min 0: no
 # register downstream, they need only change after the edge that launches them.
 set_output_delay -clock clk -max 25.0 [get_ports {pwr_on arr_on}]

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# certa_ctrl (rtl/certa_ctrl.sv) through the kit's stock OpenROAD flow, and the routed block's timing at the
-# kit's slow and fast Liberty corners. The bench "flow" of signoff/certa.toml; also `make flow`.
+# certa_ctrl (rtl/certa_ctrl.sv) through the kit's stock OpenROAD flow, the routed block's timing at the
+# kit's slow and fast Liberty corners, and its netlist. The bench "flow" of signoff/certa.toml; also `make flow`.
 #
 #   flow/run.sh     from any folder; everything it writes is under build/flow/ (made afresh each run)
 #
@@ -12,20 +12,23 @@
 #    equal the number of markers in its report (5_route_drc.rpt); a missing log line or report is a failure.
 # 3. flow/sta.tcl on the routed block (5_route.odb, fill cells placed), one openroad session a corner:
 #    extracted parasitics, propagated clocks, 5 % derate; the worse of setup and hold at each.
+# 4. flow/cdl.tcl: the routed block as CDL (OpenROAD write_cdl, the kit's standard-cell CDL as masters) in
+#    build/flow/certa_ctrl.cdl; scripts/ctrl_netlist.py makes spice/certa_ctrl.sp of it (`make build`), with
+#    the power pins of the cells inserted after synthesis tied to vdd and vss.
 #
 # Prints on stdout exactly: drc_violations = N, slack_slow_ns = X, slack_fast_ns = Y. Exits non-zero if
 # any step fails or any figure can't be read.
 #
 # Supply: the controller runs on VDD down to 0.9 V, while the kit's slowest Liberty is at 1.08 V (ss,
-# 125 C), so the slow figure is the cells' at 1.08 V, not at 0.9 V. The project's FO4 table
-# (scripts/tables/fo4.csv, slow process at 0 C) gives 200 ps at 0.9 V and 67 ps at 1.32 V; interpolated
-# to 1.08 V (linear, or linear in log delay) it is 143 or 125 ps, so the cells are about 1.4 to 1.6 times
-# slower at 0.9 V (the table has no 125 C point at the slow process). The routed block's slow slack with
-# every cell delay scaled so, over the same 5 % derate (CERTA_STA_CELL_SCALE = 1.4, 1.6 in flow/sta.tcl, on
-# build/flow's 5_route.odb, slow Liberty): setup 8.89, 8.78 ns (the 10 ns por_n bound; clocked paths keep
-# 98.3 ns or more of a half cycle) and hold 0.388, 0.445 ns, against 9.12 and 0.274 ns unscaled. Hold grows
-# because every cell delay in it scales alike while its 0.05 ns uncertainty does not; no slow figure comes
-# near zero at 0.9 V.
+# 125 C): the slow figure covers the routed block's paths at 1.08 V only. The controller at 0.9 V is timed
+# on transistors alone, by its netlist (step 4) in the ctrl bench and the whole-macro benches at slow, 0.9 V,
+# 0 C. The project's FO4 table (scripts/tables/fo4.csv, slow process at 0 C) gives 200 ps at 0.9 V and 67 ps
+# at 1.32 V; interpolated to 1.08 V (linear, or linear in log delay) it is 143 or 125 ps, so the cells are
+# about 1.4 to 1.6 times slower at 0.9 V (the table has no 125 C point at the slow process). The routed
+# block (W = 1) with every cell delay scaled so, over the same 5 % derate (CERTA_STA_CELL_SCALE = 1.4, 1.6 in
+# flow/sta.tcl on build/flow's 5_route.odb, slow Liberty): setup 8.88, 8.76 ns (the 10 ns por_n bound;
+# clocked paths keep 98.3 ns or more of a half cycle) and hold 0.423, 0.485 ns, against 9.11 and 0.300 ns
+# unscaled. Hold grows because every cell delay in it scales alike while its 0.05 ns uncertainty does not.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -47,7 +50,9 @@ pdir=$FLOW_HOME/platforms/$platform
 slow_lib=$pdir/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 fast_lib=$pdir/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 rcx=$pdir/rcx_patterns.rules
-for f in "$slow_lib" "$fast_lib" "$rcx"; do
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+kit_cdl=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+for f in "$slow_lib" "$fast_lib" "$rcx" "$kit_cdl"; do
     [ -f "$f" ] || fail "missing $f"
 done
 
@@ -98,6 +103,16 @@ for corner in slow fast; do
     slack[$corner]=$(awk -v s="$setup" -v h="$hold" 'BEGIN { printf "%.4f", (s < h ? s : h) }')
     echo "flow: $corner setup $setup ns, hold $hold ns" >&2
 done
+
+# 4. the routed block's netlist (CDL of the kit's standard cells)
+cdl=$out/certa_ctrl.cdl
+if ! CERTA_CDL_ODB=$odb CERTA_CDL_MASTERS=$kit_cdl CERTA_CDL_OUT=$cdl \
+        openroad -no_init -no_splash -threads 1 -exit flow/cdl.tcl > "$out/cdl.log" 2>&1; then
+    tail -n 20 "$out/cdl.log" >&2
+    fail "write_cdl failed ($out/cdl.log)"
+fi
+grep -q '^\.SUBCKT certa_ctrl ' "$cdl" 2>/dev/null || fail "write_cdl left no certa_ctrl subcircuit in $cdl"
+echo "flow: the routed block's netlist in $cdl" >&2
 
 echo "drc_violations = $drc_log"
 echo "slack_slow_ns = ${slack[slow]}"

@@ -4,7 +4,7 @@
     python3 scripts/demo.py [--out build/demo]
 
 Runs `signoff sim signoff/certa.toml pattern --corner typical` (the extracted array, every other block
-on transistors, the controller's RTL through d_cosim), says how long it has been running once a minute,
+on transistors, the controller as its routed standard cells), says how long it has been running once a minute,
 then prints each word read beside the word written and ends with one verdict line.
 """
 import argparse

@@ -3,9 +3,8 @@
 * por_n asynchronous reset; pd power-down request; cs, we, a0..a3, d0..d15 access inputs (gates only);
 * q0..q15 read data (10 fF each); ready. Domains: vdd (controller, clamps), vddp (periphery, header),
 * vdda (array, from vdd or vret), vmax (always-on, the higher of vdd and vret).
-* The blocks are separate cells (spice/certa_*.sp); this file holds only the two levels above them,
-* and the controller's d_cosim model, whose file path follows the project's place ($ROOT, set by signoff).
-.model certa_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/certa_ctrl.vvp"] delay=30p
+* The blocks are separate cells (spice/certa_*.sp; the controller, spice/certa_ctrl.sp, is the flow's
+* routed standard cells on transistors); this file holds only the two levels above them.
 
 * certa_core: the array and its periphery on vddp / vdda, without controller and power switches;
 * the read-path reference and the whole macro share it.

@@ -1,0 +1,12 @@
+# The routed certa_ctrl as a CDL netlist of the kit's standard cells (OpenROAD write_cdl). Called by flow/run.sh:
+#   openroad -no_init -threads 1 -exit flow/cdl.tcl
+# with CERTA_CDL_ODB (the routed block), CERTA_CDL_MASTERS (the kit's standard-cell CDL) and CERTA_CDL_OUT.
+# Fill and decap cells are left out (no -include_fillers). scripts/ctrl_netlist.py makes spice/certa_ctrl.sp of it.
+
+foreach v {ODB MASTERS OUT} {
+  if { ![info exists ::env(CERTA_CDL_$v)] || $::env(CERTA_CDL_$v) eq "" } {
+    error "cdl.tcl: CERTA_CDL_$v is not set"
+  }
+}
+read_db $::env(CERTA_CDL_ODB)
+write_cdl -masters $::env(CERTA_CDL_MASTERS) $::env(CERTA_CDL_OUT)
