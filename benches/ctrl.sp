@@ -1,9 +1,8 @@
 ctrl: certa_ctrl on its routed gates: power-up with POR_N low, wake, PD down and up, VDD collapse without and with POR_N
 * The controller is spice/certa_ctrl.sp, the flow's routed standard cells on transistors. The tag drives it:
-* VDD ramps (a source; with the rectifier's 1 kOhm and 100 pF in series gear stopped at the 0.85 V detector's
-* edge, Design failures), CLK, POR_N and PD as 0/1 waveforms scaled by that VDD (the tag's logic runs on
-* it), 1 ns edges, each through 7 kOhm (a small gate of the tag, as the whole-macro benches). CLK rises at
-* 125 ns + k*250 ns and falls at k*250 ns.
+* VDD from a source with microsecond and 100 ns ramps; CLK, POR_N and PD as 0/1 waveforms scaled by that VDD
+* (the tag's logic runs on it), 1 ns edges, each through 7 kOhm (a small gate of the tag, as the whole-macro
+* benches). CLK rises at 125 ns + k*250 ns and falls at k*250 ns.
 *   0-3376 ns      power-up (design review, D8): VDD ramps 0 -> {vdd} from 0.5 to 2.5 us, CLK following
 *                  it, POR_N low; POR_N released 1 ns after the rising edge at 3375 ns (edge 0 of the wake,
 *                  the worst case of architecture section 6): READY first high on edge 6 (W = 1).
@@ -12,17 +11,23 @@ ctrl: certa_ctrl on its routed gates: power-up with POR_N low, wake, PD down and
 *   7250 ns        VDD collapses without POR_N (to 0 in 100 ns; POR_N is high, so it falls with the rail):
 *                  the outputs can only follow the rail. POR_N is taken low at 8250 ns, VDD returns at
 *                  8350-8450 ns with POR_N low, and POR_N is released 1 ns after the rising edge at 8875 ns.
-*   10500 ns       VDD collapses as the pins require: POR_N falls as VDD crosses 0.85 V.
+*   10500 ns       VDD collapses as the pins require: POR_N falls as VDD crosses 0.85 V (at the time the
+*                  ramp gives; a detector on v(vdd) in a B-source stopped ngspice there, Design failures).
 * Each output carries 50 fF, the flow's set_load and above each output's load in the macro (gates at
 * 1.7 fF/um, scripts/tables/mos_dc.csv, and wire at 0.24 fF/um): pwr_on 3.9 um of gate in the power
 * block's header driver and certa_io's clamp inverter (7 fF) and about 100 um of wire, 31 fF; arr_on 1.05 um
 * in the power block's shifter (2 fF) and 100 um, 26 fF; pre_en 1.5 um in certa_timing (3 fF) and 20 um,
 * 8 fF; ready 14.1 um in certa_timing, certa_rowdec and 16 SAs (24 fF) and certa_core's 14.4 fF, 43 fF.
-* Edges into 50 fF at slow (10-90 %, the run below): see the deck's printout (pwr_on_rise_ps and the rest).
-* pwrup_out_pct: the largest of the four outputs over each power-up (VDD from 0 with POR_N low, until
-* POR_N's release), as a percentage of VDD, with VDD taken as at least 0.3 V: below 0.3 V, under a
-* threshold of the kit's MOS, no gate downstream can act on an output, and an output under 30 mV counts as
-* under 10 %; the ratio to a rail of a few mV would mean nothing.
+* The flow's output cells (sg13g2_buf_1) give, into 50 fF at slow (`signoff sim signoff/certa.toml ctrl
+* --corner slow`): 10-90 % rise 759-763 ps and fall 608-609 ps on every output, 1.93 ns from CLK's rising
+* edge to pwr_on and 1.85 ns from its falling edge to ready, against a half cycle of 125 ns.
+* pwrup_out_pct (design review, D8): the largest of the four outputs over the power-up, from 0 until POR_N's
+* release, as a percentage of VDD, with VDD taken as at least 0.3 V: below 0.3 V, under a threshold of the
+* kit's MOS, no gate downstream can act on an output, so an output under 30 mV counts as under 10 %; the
+* ratio to a rail of a few mV would mean nothing. return_out_pct: the same as VDD returns after the collapse
+* without POR_N, with POR_N low; the flip-flops keep the state that collapse left on their nodes and drive
+* it out before the reset, two buffers behind the pin, can act (90 % at typical; no row: the pins require
+* POR_N low before VDD falls under 0.85 V, Design failures).
 
 xctrl clk por_n pd pwr_on arr_on pre_en ready vdd 0 certa_ctrl
 cpwr pwr_on 0 50f
@@ -30,22 +35,26 @@ carr arr_on 0 50f
 cpre pre_en 0 50f
 crdy ready 0 50f
 
-* VDD as the tag's rectifier gives it, its ramps as in the schedule above
+* VDD: its ramps as in the schedule above (with the rectifier's 1 kOhm and 100 pF in series, ngspice stopped
+* at the 0.85 V detector's edge; Design failures, the controller)
 vvdd vdd 0 pwl(0 0 500n 0 2500n {vdd} 7250n {vdd} 7350n 0 8350n 0 8450n {vdd} 10500n {vdd} 10600n 0)
 * the tag's pins: logic levels scaled by its VDD, through 7 kOhm
 vclkl clk_l 0 pulse(0 1 124.375n 1.25n 1.25n 123.75n 250n)
-vporl por_l 0 pwl(0 0 3375.375n 0 3376.625n 1 8249.375n 1 8250.625n 0 8875.375n 0 8876.625n 1)
+vporl por_l 0 pwl(0 0 3375.375n 0 3376.625n 1 8249.375n 1 8250.625n 0 8875.375n 0 8876.625n 1
++ {10499.375n+100n*(vdd-0.85)/vdd} 1 {10500.625n+100n*(vdd-0.85)/vdd} 0)
 vpdl pd_l 0 pwl(0 0 4999.475n 0 5000.725n 1 5999.475n 1 6000.725n 0)
-* the tag's 0.85 V detector on POR_N, in the last collapse only (det_l = 1 from 10.4 us)
-vdetl det_l 0 pwl(0 0 10400n 0 10401n 1)
 bclk clk_s 0 v=v(vdd)*v(clk_l)
-bpor por_s 0 v=v(vdd)*v(por_l)*(1-v(det_l)*0.5*(1-tanh((v(vdd)-0.85)/0.005)))
+bpor por_s 0 v=v(vdd)*v(por_l)
 bpd pd_s 0 v=v(vdd)*v(pd_l)
 rclk clk_s clk 7k
 rpor por_s por_n 7k
 rpd pd_s pd 7k
 
-.option method=gear reltol=1e-4
+* Time points: with no XSPICE device ngspice keeps its own trtol (7). trtol = 1 stays: at 7 pwrup_out_pct
+* moved 9.5 % at typical and 10.3 % at slow under gear, 17 % at slow under trap. trap, not the configuration's
+* gear: gear with trtol = 1 stopped at slow ('timestep too small' on the second wake's third edge); trap ran
+* at typical, slow and fast and read within 1.2 % of gear at typical (Design failures, the controller).
+.option method=trap reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
