@@ -262,16 +262,22 @@ here as open.
        read's
    * - D7: the d_cosim bridge delay (30 ps) is under the controller's own clock-to-output
      - medium
-     - open: the controller's routed netlist replaces d_cosim in every macro bench (architecture, section
-       11)
-     - comes with the fix. Until then the brownout bench at fast prints "XSPICE time is behind vtime"
-       three times (at 1.50, 5.00 and 5.25 us, outside the collapse) and its row reads met: that run is not
-       a clean run, and no row counts the message (``signoff sim signoff/certa.toml brownout --corner fast``)
+     - the controller is its routed netlist, spice/certa_ctrl.sp (flow/run.sh writes the routed block's
+       CDL with OpenROAD's write_cdl; scripts/ctrl_netlist.py ties the inserted cells' power pins and takes
+       the kit's standard cells), in spice/certa.sp and so in every macro bench; no d_cosim model, bridge or
+       compiled RTL is left. The whole-macro decks' ``set xtrtol`` lines act on XSPICE devices only and now
+       do nothing: their time-point settings are still to be remade
+     - ctrl bench at typical, slow and fast; readwrite at typical on the netlist (Design failures, the
+       controller)
    * - D8: the controller's gate netlist glitches its outputs at power-up
      - medium
-     - open, with D7
-     - comes with the fix: a power-up with CLK following VDD and POR_N low, every controller output under
-       10 % of VDD until POR_N rises, at every corner
+     - every cell's power pins tied (the flow's inserted cells came out of write_cdl unconnected). VDD ramped
+       from 0 with CLK following it and POR_N low keeps every output under 10 % of VDD. Open: VDD returning
+       after a collapse without POR_N, with POR_N low, drives the outputs to 90 % of VDD (typical) on the way up,
+       because the flip-flops keep the collapse's state on their nodes and the reset reaches them through
+       two buffers (ctrl bench ``return_out_pct``; the pins require POR_N low before VDD falls under 0.85 V)
+     - row ``ctrl_powerup_outputs`` (``ctrl.pwrup_out_pct``, at most 10 %, every corner): 5.60, 3.15,
+       6.17 % at typical, slow, fast (``signoff sim signoff/certa.toml ctrl``)
    * - D9: the brownout bench drops POR_N when the collapse starts, so the 0.85 V detector never acts
      - low
      - the pin's own POR_N level falls 200 ns after the collapse starts, once VDD is at 0 V, so the
@@ -282,7 +288,8 @@ here as open.
      - low
      - open: the dummy row is drawn with the read path's second cut (architecture, section 10); the edge
        rows hold the edge exactly with W = 1 (architecture, section 6)
-     - comes with the fix: rows ``wake_first_edge`` and ``ctrl_ready_edge`` with min = max
+     - row ``ctrl_ready_edge`` holds edge 6 exactly (min = max = 6) on the controller's routed netlist;
+       ``wake_first_edge`` comes with the whole-macro decks for W = 1
    * - D11: time-outs at twice a run's time failed CI on a busy machine
      - medium
      - every whole-macro bench's ``minutes`` about four times its longest run in the last clean-clone
@@ -313,9 +320,10 @@ here as open.
        gives every corner
    * - D14: the flow times the controller at 1.08 V, not at the macro's 0.9 V
      - low
-     - open, with D7: the controller's routed netlist runs in every macro bench at 0.9 V, and the datasheet
-       says which run covers which corner
-     - comes with the fix
+     - the controller's routed netlist runs in every macro bench at 0.9 V; the datasheet's characteristics
+       say that the flow's slow figure covers the kit's 1.08 V, 125 C Liberty only, and which run times the
+       controller at 0.9 V
+     - ctrl bench at slow: READY on edge 6, outputs 1.85-1.93 ns after their CLK edge
    * - D15: six columns' BL and BLB differ by 20-37 %; no edge dummies
      - medium
      - open: dummy edge columns and rows, or balancing lines (architecture, section 10)

@@ -265,11 +265,16 @@ Runs behind the tables, the front block and the plots:
     corners, `signoff sim signoff/certa.toml model --corner typical` and `signoff sim signoff/certa.toml
     retention --corner typical`.
 
-The controller runs on VDD down to 0.9 V, while the kit's slowest standard-cell Liberty is at 1.08 V. The
-project's FO4 tables (scripts/tables/fo4.csv, slow process) put the cells 1.4-1.6 times slower at 0.9 V.
-flow/sta.tcl at the slow corner, with every cell delay scaled by 1.4 and by 1.6, gave setup 8.89 and
-8.78 ns and hold 0.388 and 0.445 ns (the runs of flow/run.sh's note, outside CI). A 250 ns cycle leaves the
-logic far from its limits at 0.9 V.
+The controller runs on VDD down to 0.9 V, while the kit's slowest standard-cell Liberty is at 1.08 V and
+125 C. The flow's slow figure (`flow_slack_slow`) covers the routed controller at that Liberty corner only.
+At 0.9 V the controller is timed on transistors alone: its routed netlist (spice/certa_ctrl.sp) runs in the
+controller's own bench and in every whole-macro bench. At slow, 0.9 V, 0 C the controller's bench
+(`signoff sim signoff/certa.toml ctrl --corner slow`) gives READY on edge 6 and each output 1.85-1.93 ns
+after the CLK edge that moves it, with 10-90 % edges of 0.76 ns rising and 0.61 ns falling into 50 fF,
+against half a cycle of 125 ns. The project's FO4 tables (scripts/tables/fo4.csv, slow process) put the
+cells 1.4-1.6 times slower at 0.9 V than at 1.08 V. flow/sta.tcl at the slow corner on the routed W = 1
+controller, with every cell delay scaled by 1.4 and by 1.6, gave setup 8.88 and 8.76 ns and hold 0.423 and
+0.485 ns (the runs of flow/run.sh's note, outside CI).
 
 Not characterised on transistors: read energy away from typical (the energy bench runs at typical only,
 and the model gives it at every corner, above), and the write time (no bench measures it, and each write is

@@ -49,6 +49,39 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    (slow worst): the 50 fF on each output can drain only through the output PMOS into the dead rail. Not
    a failure of the macro: the POR_N pin rule brings every output to 0 before the rail dies, and the switch
    drivers fall to retention by themselves (certa_power; row `power_collapse_retains`).
+3. **The routed netlist's inserted cells had no supply.** OpenROAD's write_cdl gives the 14 cells the flow
+   adds after synthesis (input and output buffers, clock buffers and the clock-tree load, the placement
+   buffer on the reset, the hold delay, the cloned clock inverters) `_unconnected_N` on VDD and VSS. Fix:
+   scripts/ctrl_netlist.py ties every cell's VDD and VSS pins to the block's vdd and vss by pin name, and
+   refuses a net with no driver or two.
+4. **'Timestep too small' as POR_N's 0.85 V detector acts** (ctrl bench, the collapse with POR_N, node
+   xctrl.x_26_.b): with POR_N taken from a B-source of v(vdd) (tanh, 5 or 20 mV wide, or a switch with
+   hysteresis) and VDD on the rectifier's 1 kOhm and 100 pF, gear stopped where the reset began, with
+   reltol 1e-4 or 1e-3, gmin, abstol, cshunt, rshunt, itl4 or maxord changed, and at a 1 ns largest step; a
+   10 ps largest step or trap ran through. With VDD from an ideal ramp gear ran through, and trap at
+   trtol = 7 stopped there.
+   Fix: VDD from a source with its ramps, and POR_N's fall at the time the ramp crosses 0.85 V, a PWL corner
+   (ngspice then steps onto it), as the first cut's bench did.
+5. **trtol = 7 (ngspice's own once d_cosim is gone) moved the power-up figure by 9.5-17 %.** pwrup_out_pct
+   read 5.18 against 5.67 % at typical and 2.88 against 3.17 % at slow under gear, and 2.61 against 3.15 %
+   at slow under trap; the other figures moved by under 2 % (the edges) apart from sub-uV leftovers. Gear with
+   trtol = 1 then stopped at slow ('timestep too small' at 9.624 us, the second wake's third CLK edge, node
+   xctrl._10_). Fix: `.option method=trap reltol=1e-4 trtol=1` in benches/ctrl.sp; it ran at typical, slow
+   and fast and read within 1.2 % of gear at typical. The whole-macro decks run gear: the same stop may meet
+   them.
+6. **VDD returning after a collapse without POR_N drives the outputs to 90-100 % of VDD** (ctrl bench,
+   `return_out_pct`: 89.9 % typical, 99.8 % slow, 12.6 % fast), with POR_N low. The flip-flops keep the
+   collapse's state on their nodes (pwr_on still at 20-137 mV after 0.5 us at 0 V); as VDD comes back they
+   drive it out before the reset, two buffers behind the POR_N pin, powers up. Tying RESET_B straight to the
+   pin on a scratch copy of the netlist only brought it to 73 % at typical. Not fixed: the pins require POR_N
+   low before VDD falls under 0.85 V, and the power-up from a dead controller (row `ctrl_powerup_outputs`)
+   stays under 10 %. A fix would need the state cleared while VDD falls, or outputs that cannot rise before
+   the reset acts.
+7. **Two bench runs simulated the committed d_cosim netlist.** A `signoff sim` started while another run of
+   the same clone was going, with benches/ctrl.sp swapped for a variant, read spice/certa_ctrl.sp as it stood
+   in the last commit (its run folder's cells.spice held the d_cosim cell), not the working file; the cause
+   was not found. Fix: the netlist was committed, and each run's cells.spice was checked for the standard
+   cells before its figures were used.
 
 ## certa_sa
 
