@@ -267,8 +267,9 @@ here as open.
        the kit's standard cells), in spice/certa.sp and so in every macro bench; no d_cosim model, bridge or
        compiled RTL is left. The whole-macro decks' ``set xtrtol`` lines act on XSPICE devices only and now
        do nothing: their time-point settings are still to be remade
-     - ctrl bench at typical, slow and fast; readwrite at typical on the netlist (Design failures, the
-       controller)
+     - ctrl bench at typical, slow and fast; ``signoff sim signoff/certa.toml readwrite --corner typical``
+       on the netlist: 0 wrong bits, access 5.448 ns, WL/precharge gap 0.75 ns, 7.8 CPU-minutes, at
+       ngspice's own trtol (7) since no XSPICE device is left
    * - D8: the controller's gate netlist glitches its outputs at power-up
      - medium
      - every cell's power pins tied (the flow's inserted cells came out of write_cdl unconnected). VDD ramped
