@@ -32,6 +32,13 @@ RPIN = 7e3
 # d_cosim"): a bench keeps the default only where no figure moved by more than 1 %.
 MAXSTEP = 20e-9
 CHECK_TRTOL = None    # set by --trtol: every deck written with that trtol and a 5 ns largest step (the check runs)
+CHECK_RELTOL = 1e-4   # and the kit's reltol: the check decks are the first cut's tight run
+# reltol = 3e-5 where the default 1e-4 with trtol 7 stops: as the periphery powers up at slow (readwrite, wakeup:
+# the power block's level shifter and VMAX assist switching as arr_on rises) and as VDD collapses (brownout),
+# each with 'timestep too small' at node clk, the controller's clock input; the tighter reltol also keeps the
+# figures within 1 % of the check decks where trtol 7 with reltol 1e-4 did not (Design failures, "Time points
+# without d_cosim")
+RELTOL_EDGES = 3e-5
 SAMPLE = 100e-9       # Q is sampled this long after the rising edge (before the falling edge)
 N, WORDS = 16, 16
 PINS = ["por_n", "pd", "cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(N)]
@@ -148,7 +155,7 @@ class Bench:
                  f"{RPIN / 1e3:.0f} kOhm (a small gate of the tag);")
         o.append("* Q is sampled 100 ns after each read's rising edge; access runs from CLK at the pin to Q, at half of VDD.")
         o.append(".include $ROOT/spice/certa.sp")
-        o.append(f".option method=gear reltol={self.reltol:g}")
+        o.append(f".option method=gear reltol={CHECK_RELTOL if CHECK_TRTOL else self.reltol:g}")
         vdd_pts = " ".join(f"{ns(t)} {{{v}*vdd}}" for t, v in self.vdd)
         vdd_pin = "vdd"
         if self.rectifier is None:
@@ -292,6 +299,7 @@ def readwrite():
     # the last figure is the WL/precharge gap at the last read's falling edge: pre_n falls within 3 ns
     # of it at every corner, so the run ends 10 ns after that edge (no idle rising edge after it)
     b.stop = tf(k + 4) + 10e-9
+    b.reltol = RELTOL_EDGES
     b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})"]
     b.wrdata = ["v(clk)", f"v(xm.xcore.wl{FAR})", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})", "v(xm.xcore.sae)",
                 "v(xm.xcore.pre_n)", f"v(q{N - 1})", "v(vdd)"]
@@ -385,6 +393,7 @@ def wakeup():
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                           # every kept bit, at the storage nodes after READY rises
+    b.reltol = RELTOL_EDGES
     # design review R3 (D2): the accept flip-flop comes up set (slave node s at 0 V, so acc = 1) and the WE
     # register set (its slave node at VDDP) while the periphery powers up, with CLK high: pwr_on rises on the
     # third edge after POR_N's release (architecture, section 6), so an unguarded periphery would write the
@@ -454,6 +463,7 @@ def brownout():
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                            # every kept bit, at the storage nodes after READY rises
+    b.reltol = RELTOL_EDGES
     b.save += ["v(xm.vdda)", "v(xm.vddp)", "v(por_n)"]
     b.por_detector = True                           # the tag's power-on reset: POR_N low whenever VDD is under 0.85 V
     text, _ = b.text()
@@ -531,6 +541,8 @@ def supply():
     # start at 0 V it would charge through the selector's source-well diodes and its 0.2 V of gate drive only
     b.vmax_ic = "max(vdd,vret)"
     b.maxstep = 5e-6                               # nothing switches but the ramps, whose corners are time points
+    b.trtol = 1                                    # trtol 7 stopped it at every corner ('timestep too small' at the
+                                                   # rectifier's switch, node vlinked, as the rail is released)
     b.check_cells = True                           # every kept bit at the end, VDD at 0 again
     b.save += ["v(xm.vdda)", "v(xm.vmax)", "v(xm.vddp)", "v(por_n)"]
     text, _ = b.text()
