@@ -455,3 +455,52 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    mended: the work is the same; the budget holds by 3.3 CPU-minutes in the second run and the machine's
    speed under eight runs decides which side of 150 a run lands. The lever is the controller's own gates,
    which let every whole-macro bench take `set xtrtol` (design review, case E2).
+
+## Time points without d_cosim (scripts/gen_benches.py)
+
+The controller is its own gate netlist, so no XSPICE device is left: ngspice no longer forces trtol to 1,
+`set xtrtol` does nothing, and every deck runs at ngspice's own trtol = 7 unless it sets another. Each
+whole-macro bench was run at each corner where it runs in two ways, on the controller's first routed netlist
+(50 cells; the netlist of this landing differs, see the controller's notes): as generated, and as written by
+`python3 scripts/gen_benches.py --trtol 1` (trtol 1, reltol 1e-4, a 5 ns largest step: the first cut's tight
+run, the check). CPU seconds are one run each, with eight or more runs going on the machine
+(`signoff sim signoff/certa.toml BENCH --corner C`).
+
+1. **trtol 7 stopped readwrite at slow and brownout at typical.** readwrite at slow stopped at 0.889 us,
+   brownout at typical at 1.887 us, each 'timestep too small' with trouble at node clk: at slow, as arr_on
+   rises, the power block's shifter and the VMAX assist switch together (gr1 0.31 to 0.12 V and VMAX 0.72 to
+   0.84 V within 1 ns); in brownout, as VDD collapses. trtol 5, 3 and 2, trtol 7 with a 5 ns largest step,
+   gmin 1e-11, trap, abstol 1e-13 and chgtol 5e-15 all stopped at the same point (a copy of the slow deck run
+   to 0.95 us); reltol 3e-5, reltol 1e-5, chgtol 1e-15 and 1e-16, and maxord 1 ran through it. Fix: reltol
+   3e-5 with trtol 7 for readwrite, wakeup and brownout (`RELTOL_EDGES`).
+2. **trtol 7 with reltol 1e-4 moved readwrite's WL/precharge gap by more than 1 %.** Against the check runs:
+   sf 0.600 against 0.589 ns (1.9 %), fast 0.482 against 0.476 ns (1.3 %); access moved 0.1-0.6 %, the split
+   under 0.1 %. With reltol 3e-5 the figures lie within 0.1 % of the check at typical and slow (access 5.425
+   against 5.420 ns and 7.962 against 7.954 ns; gap 0.744 against 0.743 ns and 0.623 against 0.623 ns). CPU:
+   575 s at typical and 625 s at slow, against 880 and 857 s for the check decks and 447 s for trtol 7 with
+   reltol 1e-4 (which stops at slow).
+3. **trtol 7 stopped the supply bench at every corner** ('timestep too small' at the rectifier's switch,
+   node vlinked, 0.28 us and 43.6 us); trtol 1 stopped it there too. The cause was the bench's POR_N stand-in
+   (item 5), not trtol. With the stand-in mended, trtol 7 ran through at typical but moved the ramp's peak
+   current from VDD by 1.4 % (85.00 against 86.21 nA; the OFF current 8.123 against 8.134 nA, the floating
+   figures within 0.04 %), 141 against 195 CPU-seconds. Fix: the supply bench keeps trtol 1 (`b.trtol`), as it
+   ran with d_cosim.
+4. **retention takes trtol 7**: every figure within 0.3 % of the check at all five corners (81-90 s a run
+   against 127-150 s).
+5. **The POR_N stand-in on v(vdd) stopped the supply and brownout benches.** POR_N at the pins was
+   `v(vdd)*level*0.5*(1+tanh((v(vdd)-0.85)/0.005))`, a detector with no hysteresis. In the supply bench the
+   rail charges from 0 V through the rectifier's 1 kOhm; as it passed 0.85 V the detector put POR_N at
+   mid-rail, the controller's gates on it drew current, the rail sagged onto the threshold, and ngspice
+   stopped ('timestep too small', node vlinked, 0.29-0.31 us at typical, trtol 1 and 7 alike). In brownout
+   it stopped as the collapse crossed 0.85 V (node clk, 1.887 us at typical). With d_cosim the controller
+   drew nothing from VDD and the loop was open. Tried: a Schmitt trigger stand-in, first as a
+   voltage-controlled switch with hysteresis (stopped where it switched, 'trouble with porsw-instance'), then
+   as a B-source feeding back into its own threshold through 0.5 ns of RC (ran through the start with a 20 ns
+   largest step, but with the bench's 5 us step it stopped at 0.31 us, and again at 16.7 us as the floating
+   rail decayed through the threshold; chgtol 1e-15 or a 20 ns largest step moved the stop, not removed it).
+   Fix, as in the ctrl bench: no detector on v(vdd) in a deck. POR_N changes at the time that the ramp gives
+   for the corner's supply (`Bench.pin_at`, an expression of vdd): in brownout as the linear collapse crosses
+   0.85 V; in supply as the floating rail would reach 0.86 V on 100 pF and 1 MOhm (10 mV early, for the
+   macro's own current on the rail). The supply bench starts with VDD on the rectifier's capacitor at the
+   supply (`.ic`, as VMAX already did), so that POR_N's release at 126 ns finds the rail up: VDD there is
+   0.8976 V at typical (`vdd_por_release_v`). supply at typical then ran in 195 CPU-seconds.
