@@ -13,6 +13,18 @@ ctrl: certa_ctrl on its routed gates: power-up with POR_N low, wake, PD down and
 *                  8350-8450 ns with POR_N low, and POR_N is released 1 ns after the rising edge at 8875 ns.
 *   10500 ns       VDD collapses as the pins require: POR_N falls as VDD crosses 0.85 V (at the time the
 *                  ramp gives; a detector on v(vdd) in a B-source stopped ngspice there, Design failures).
+*   11000-18500 ns the standby cost (design review, D13): VDD returns at 11000-11100 ns with POR_N low,
+*                  POR_N is released 1 ns after the rising edge at 11625 ns, READY from 13000 ns. READY with
+*                  CLK running: VDD's charge over the four whole cycles 13310-14310 ns, each boundary in CLK's
+*                  low phase; CLK stopped low at 14330 ns, the static current averaged over 14500-15500 ns.
+*                  PD rises 0.1 ns after the falling edge at 15500 ns and CLK restarts at 15550 ns, low:
+*                  READY falls, OFF from the edge at 15875 ns. OFF with PD = 1 and CLK running: the four
+*                  cycles 16060-17060 ns; CLK stopped low at 17080 ns, the static current over 17500-18500 ns.
+*                  The energy of a cycle is VDD times the charge from VDD over whole cycles, over 4; the
+*                  static current is VDD's. The charge is the measure's integral of i(vvdd) over the run's
+*                  time points: two runs of one netlist that ended at different times differed by 2.4 fJ a
+*                  cycle in OFF; an integrator node on VDD's current stopped the run at slow (Design failures).
+*                  CLK, POR_N and PD come from the bench's own sources, not VDD.
 * Each output carries 50 fF, the flow's set_load and above each output's load in the macro (gates at
 * 1.7 fF/um, scripts/tables/mos_dc.csv, and wire at 0.24 fF/um): pwr_on 3.9 um of gate in the power
 * block's header driver and certa_io's clamp inverter (7 fF) and about 100 um of wire, 31 fF; arr_on 1.05 um
@@ -37,13 +49,15 @@ crdy ready 0 50f
 
 * VDD: its ramps as in the schedule above (with the rectifier's 1 kOhm and 100 pF in series, ngspice stopped
 * at the 0.85 V detector's edge; Design failures, the controller)
-vvdd vdd 0 pwl(0 0 500n 0 2500n {vdd} 7250n {vdd} 7350n 0 8350n 0 8450n {vdd} 10500n {vdd} 10600n 0)
-* the tag's pins: logic levels scaled by its VDD, through 7 kOhm
+vvdd vdd 0 pwl(0 0 500n 0 2500n {vdd} 7250n {vdd} 7350n 0 8350n 0 8450n {vdd} 10500n {vdd} 10600n 0
++ 11000n 0 11100n {vdd})
+* the tag's pins: logic levels scaled by its VDD, through 7 kOhm; clkon stops CLK in its low phase
 vclkl clk_l 0 pulse(0 1 124.375n 1.25n 1.25n 123.75n 250n)
+vclkon clkon 0 pwl(0 1 14330n 1 14340n 0 15550n 0 15560n 1 17080n 1 17090n 0)
 vporl por_l 0 pwl(0 0 3375.375n 0 3376.625n 1 8249.375n 1 8250.625n 0 8875.375n 0 8876.625n 1
-+ {10499.375n+100n*(vdd-0.85)/vdd} 1 {10500.625n+100n*(vdd-0.85)/vdd} 0)
-vpdl pd_l 0 pwl(0 0 4999.475n 0 5000.725n 1 5999.475n 1 6000.725n 0)
-bclk clk_s 0 v=v(vdd)*v(clk_l)
++ {10499.375n+100n*(vdd-0.85)/vdd} 1 {10500.625n+100n*(vdd-0.85)/vdd} 0 11625.375n 0 11626.625n 1)
+vpdl pd_l 0 pwl(0 0 4999.475n 0 5000.725n 1 5999.475n 1 6000.725n 0 15499.475n 0 15500.725n 1)
+bclk clk_s 0 v=v(vdd)*v(clk_l)*v(clkon)
 bpor por_s 0 v=v(vdd)*v(por_l)
 bpd pd_s 0 v=v(vdd)*v(pd_l)
 rclk clk_s clk 7k
@@ -58,8 +72,8 @@ rpd pd_s pd 7k
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(por_n) v(pd) v(pwr_on) v(arr_on) v(pre_en) v(ready)
-tran 1n 11000n 0 20n uic
+save v(vdd) v(clk) v(por_n) v(pd) v(pwr_on) v(arr_on) v(pre_en) v(ready) i(vvdd)
+tran 1n 18500n 0 20n uic
 meas tran vrail find v(vdd) at=3000n
 let vh = vrail/2
 let vlo = 0.1*vrail
@@ -140,6 +154,15 @@ meas tran max_pwr_on_por max v(pwr_on) from=10700n to=11000n
 meas tran max_arr_on_por max v(arr_on) from=10700n to=11000n
 meas tran max_pre_en_por max v(pre_en) from=10700n to=11000n
 meas tran max_ready_por max v(ready) from=10700n to=11000n
+* the standby cost: READY and OFF, CLK running and stopped
+meas tran q_ready_cyc integ i(vvdd) from=13310n to=14310n
+meas tran i_ready_stop avg i(vvdd) from=14500n to=15500n
+meas tran q_off_cyc integ i(vvdd) from=16060n to=17060n
+meas tran i_off_stop avg i(vvdd) from=17500n to=18500n
+meas tran sb_ready_lo min v(ready) from=13250n to=15500n
+meas tran sb_pwr_on_lo min v(pwr_on) from=13250n to=15500n
+meas tran sb_ready_hi max v(ready) from=16000n to=18500n
+meas tran sb_pwr_on_hi max v(pwr_on) from=16000n to=18500n
 
 * edge numbers after POR_N release: pwr_on changes on a rising edge (the edge that moved it);
 * ready changes on a falling edge (the first rising edge that sees it)
@@ -200,5 +223,13 @@ print dead_vdd_mv dead_pwr_on_mv dead_arr_on_mv dead_pre_en_mv dead_ready_mv
 print dead_end_pwr_on_mv dead_end_ready_mv collapse_pwr_on_over_rail_mv
 print reset_pwr_on_mv reset_arr_on_mv reset_pre_en_mv reset_ready_mv
 print wake2_edge_ready_first porcollapse_pwr_on_mv porcollapse_arr_on_mv porcollapse_pre_en_mv porcollapse_ready_mv
+* the standby cost; standby_state_ok = 1 when READY and pwr_on stayed above 90 % of VDD through the READY
+* windows and under 10 % through the OFF ones
+let e_ready_cycle_fj = abs(q_ready_cyc)*vrail/4*1e15
+let i_ready_stop_na = abs(i_ready_stop)*1e9
+let e_off_cycle_fj = abs(q_off_cyc)*vrail/4*1e15
+let i_off_stop_na = abs(i_off_stop)*1e9
+let standby_state_ok = (sb_ready_lo gt vhi)*(sb_pwr_on_lo gt vhi)*(sb_ready_hi lt vlo)*(sb_pwr_on_hi lt vlo)
+print e_ready_cycle_fj i_ready_stop_na e_off_cycle_fj i_off_stop_na standby_state_ok
 .endc
 .end

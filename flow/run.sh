@@ -25,10 +25,10 @@
 # 0 C. The project's FO4 table (scripts/tables/fo4.csv, slow process at 0 C) gives 200 ps at 0.9 V and 67 ps
 # at 1.32 V; interpolated to 1.08 V (linear, or linear in log delay) it is 143 or 125 ps, so the cells are
 # about 1.4 to 1.6 times slower at 0.9 V (the table has no 125 C point at the slow process). The routed
-# block (W = 1) with every cell delay scaled so, over the same 5 % derate (CERTA_STA_CELL_SCALE = 1.4, 1.6 in
-# flow/sta.tcl on build/flow's 5_route.odb, slow Liberty): setup 8.88, 8.76 ns (the 10 ns por_n bound;
-# clocked paths keep 98.3 ns or more of a half cycle) and hold 0.423, 0.485 ns, against 9.11 and 0.300 ns
-# unscaled. Hold grows because every cell delay in it scales alike while its 0.05 ns uncertainty does not.
+# block (W = 1, clock-gated) with every cell delay scaled so, over the same 5 % derate (CERTA_STA_CELL_SCALE =
+# 1.4, 1.6 in flow/sta.tcl on build/flow's 5_route.odb, slow Liberty): setup 9.72 ns at both (the 10 ns por_n
+# bound, through no cell; clocked paths keep 98.2 ns or more of a half cycle) and hold 0.367, 0.422 ns,
+# against 9.72 and 0.255 ns unscaled. Hold grows because every cell delay in it scales alike while its 0.05 ns uncertainty does not.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

@@ -14,7 +14,12 @@ ngspice subcircuit that spice/certa.sp and the benches instantiate:
   junction areas and perimeters the cell's layout draws), checked device by device against the kit's
   CDL (the netlist write_cdl used);
 - a check that every net has exactly one driver (a cell output, a tie cell or an input port) and that
-  no cell input is left open.
+  no cell input is left open;
+- ports that the routed block puts on one net (pwr_on and arr_on, both driven by on_q when the flow buffers
+  no port): write_cdl names the net after one of them and leaves the others unconnected, so flow/cdl.tcl
+  appends a line `*.JOINED PORT PORT ...` for each such net, and each other port is tied to the named one
+  by 1 Ohm, for the routed wire between the two pins (a few ohms of Metal2 and Metal3; the netlist carries
+  no other wire resistance or capacitance).
 
 Fill and decap cells are not in the CDL (write_cdl without -include_fillers): they fill the stand-alone
 die, not the controller's logic. Run from the project's root after flow/run.sh (`make build` does both):
@@ -115,6 +120,19 @@ def plain(name):
     return name.replace("\\", "").replace("[", "_").replace("]", "").replace("$", "_").lower()
 
 
+def read_joined(path):
+    """Groups of ports on one net, from the `*.JOINED` lines that flow/cdl.tcl appends to the CDL."""
+    groups = []
+    with open(path) as f:
+        for line in f:
+            if line.startswith("*.JOINED"):
+                names = line.split()[1:]
+                if len(names) < 2:
+                    fail(f"{path}: a *.JOINED line with fewer than two ports: {line.strip()}")
+                groups.append(names)
+    return groups
+
+
 def read_block(path):
     """Ports and instances [(name, nets, master)] of the routed block's CDL."""
     ports, insts, seen = None, [], False
@@ -160,9 +178,22 @@ def main():
     lines, masters, tied, tied_cells = [], set(), 0, set()
     names = set()
     drivers, loads = {}, {}
+    inst_nets = {plain(n) for _, nets, _ in insts for n in nets}
+    joins = []   # (port, the net it is joined to)
+    for group in read_joined(args.cdl):
+        group = [plain(p) for p in group]
+        if any(p not in PORTS or p in INPUTS or p in POWER.values() for p in group):
+            fail(f"ports {group} share a net: only outputs may (an input or a supply on it is a short)")
+        named = [p for p in group if p in inst_nets]
+        if len(named) != 1:
+            fail(f"ports {group} share a net, but {len(named)} of them name a net of the cells (one must)")
+        joins += [(p, named[0]) for p in group if p != named[0]]
+    joined = {p for p, _ in joins}
     for p in ports:
         if plain(p) in INPUTS:
             drivers.setdefault(plain(p), []).append("input port")
+        elif plain(p) in joined:
+            loads.setdefault(dict(joins)[plain(p)], []).append(f"output port {plain(p)} (joined)")
         elif plain(p) not in POWER.values():
             loads.setdefault(plain(p), []).append("output port")
     for iname, nets, master in insts:
@@ -216,8 +247,12 @@ def main():
     ]
     if open_outputs:
         out.append("* Outputs that drive nothing: " + ", ".join(f"{n} ({drivers[n][0]})" for n in open_outputs) + ".")
+    if joins:
+        out.append("* Ports on one routed net: " + "; ".join(f"{p} on {n}" for p, n in joins)
+                   + " (1 Ohm each, the wire between the pins).")
     out.append(".subckt certa_ctrl " + " ".join(PORTS))
     out += lines
+    out += [f"rjoin_{p} {p} {n} 1" for p, n in joins]
     out.append(".ends certa_ctrl")
     for m in sorted(masters):
         out.append("")

@@ -283,12 +283,14 @@ The controller runs on VDD down to 0.9 V, while the kit's slowest standard-cell 
 125 C. The flow's slow figure (`flow_slack_slow`) covers the routed controller at that Liberty corner only.
 At 0.9 V the controller is timed on transistors alone: its routed netlist (spice/certa_ctrl.sp) runs in the
 controller's own bench and in every whole-macro bench. At slow, 0.9 V, 0 C the controller's bench
-(`signoff sim signoff/certa.toml ctrl --corner slow`) gives READY on edge 6 and each output 1.85-1.93 ns
-after the CLK edge that moves it, with 10-90 % edges of 0.76 ns rising and 0.61 ns falling into 50 fF,
-against half a cycle of 125 ns. The project's FO4 tables (scripts/tables/fo4.csv, slow process) put the
+(`signoff sim signoff/certa.toml ctrl --corner slow`) gives READY on edge 6, READY 1.93 ns and pwr_on
+2.39 ns after the CLK edge that moves each, with 10-90 % edges of 0.76-0.80 ns rising and 0.61-0.64 ns
+falling for pre_en and READY into 50 fF, and 1.62 and 1.30 ns for pwr_on and arr_on, one register's
+output on both pins (100 fF), against half a cycle of 125 ns. The project's FO4 tables (scripts/tables/fo4.csv, slow process) put the
 cells 1.4-1.6 times slower at 0.9 V than at 1.08 V. flow/sta.tcl at the slow corner on the routed W = 1
-controller, with every cell delay scaled by 1.4 and by 1.6, gave setup 8.88 and 8.76 ns and hold 0.423 and
-0.485 ns (the runs of flow/run.sh's note, outside CI).
+controller, with every cell delay scaled by 1.4 and by 1.6, gave setup 9.72 ns at both (the 10 ns bound
+on por_n, which reaches the reset pins through no cell; clocked paths keep 98.2 ns or more) and hold 0.367
+and 0.422 ns (the runs of flow/run.sh's note, outside CI).
 
 Not characterised on transistors: the macro's read energy away from typical, and the write time. The
 energy bench runs at typical only. At every corner the model gives the read energy, and so does the read

@@ -76,12 +76,44 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    pin on a scratch copy of the netlist only brought it to 73 % at typical. Not fixed: the pins require POR_N
    low before VDD falls under 0.85 V, and the power-up from a dead controller (row `ctrl_powerup_outputs`)
    stays under 10 %. A fix would need the state cleared while VDD falls, or outputs that cannot rise before
-   the reset acts.
+   the reset acts. With no port buffers (POR_N straight to every RESET_B) and the clock-gated netlist, the
+   ctrl bench read 36.3 % at typical, 53.6 % at slow and 19.4 % at fast.
 7. **Two bench runs simulated the committed d_cosim netlist.** A `signoff sim` started while another run of
    the same clone was going, with benches/ctrl.sp swapped for a variant, read spice/certa_ctrl.sp as it stood
    in the last commit (its run folder's cells.spice held the d_cosim cell), not the working file; the cause
    was not found. Fix: the netlist was committed, and each run's cells.spice was checked for the standard
    cells before its figures were used.
+
+8. **The routed controller on the raw clock cost the standby rows** (design review, D13). The stock flow's
+   netlist (50 cells, 564 MOS: 12 flip-flops, port buffers, three sg13g2_buf_4 in the clock tree and a dummy
+   load, a hold delay cell) put the wakeup bench at typical at 362.7 fJ an idle cycle against 121.2 with the
+   ideal controller (row idle_cycle_energy, at most 151) and the ACTIVE idle current at 17.69 against 12.70 nA
+   (row active_idle_current, at most 15.9). Fix: a latch-based clock gate on the registers (kit cell
+   sg13g2_lgcp_1), shut in READY with PD = 0 and in OFF with PD = 1; binary states with the switch enable as
+   state bit 2 (no register of its own); the wait counter dropped by the flow at W = 1; no port buffers, a
+   clock tree of sg13g2_buf_1 with no dummy load, no hold margin (flow/config.mk): 27 cells, 336 MOS.
+   `signoff sim signoff/certa.toml wakeup --corner typical`: 127.6 fJ and 15.46 nA, both met; wake-up
+   1.505 us, 0 wrong bits. On the way, the gate alone on the 10-register binary controller gave 53 cells
+   and 558 MOS (8.4 nA of Liberty leakage at 1.2 V, typical, against 9.3 for the stock netlist), and with
+   the counter dropped as well 34 cells (5.8 nA); the ctrl bench at typical read 1.61 nA static in READY
+   there against 1.34 nA for the final netlist. The flow's area-oriented mapping (ABC_AREA = 1) gave 5.2
+   against 5.1 nA and was not kept.
+9. **OFF current over its row with the gated controller** (`signoff sim signoff/certa.toml supply --corner
+   typical`, with the supply bench remade by the POR_N detector fix then in progress on the main line): 5.80 nA (VDD 3.48, VRET
+   2.32) against at most 4.35; the ideal controller gave 3.48 (VDD 1.16). The controller's share is about
+   2.3 nA at 0.9 V (the ctrl bench: 2.72 nA static in OFF with PD = 1, 1.34 in READY), leaving 0.87 nA for it
+   under the row. Not fixed: the kit's Liberty (typical, 1.2 V, 25 C) gives sg13g2_dfrbpq_1 510.5 pW (425 pA)
+   and the whole netlist 6.14 nW (5.12 nA), which the bench's 2.3-2.7 nA at 0.9 V scales by about 0.5; the
+   seven registers alone (three state bits, the two-stage synchroniser, the two falling-edge outputs) are
+   about 1.4 nA at 0.9 V, and even a controller of five registers and no gates would be about 1.0 nA. The
+   row is out of reach for any controller of this kit's standard cells; it needs the controller's own
+   leakage cut by design (its supply switched off in OFF, or cells of longer or stacked devices).
+10. **The ctrl bench's standby energy from the measure's integral moved by 2.4 fJ a cycle** (OFF at
+    typical: 11.0 fJ from the full run, 8.6 fJ from the waveform of a run of the same netlist that ended at
+    17.1 us). An integrator node (VDD's current into 1 pF through a current-controlled source) read 8.62 and
+    8.63 fJ for READY and OFF at typical, but stopped the run at slow with 'timestep too small' at 13.12 us
+    (node xctrl.x_15_.net1), and at 12.62 us with 10 pF. Kept: the measure's integral; the printed figures
+    carry that spread.
 
 ## certa_sa
 
