@@ -26,14 +26,15 @@ Design review of the plan
      - Test or run
    * - R1: wake-up one clock edge short (first access on edge 8, over 2 us)
      - high
-     - the edge leaving OFF closes the switches and starts WAIT (W = 2); first access on edge 7
+     - the edge leaving OFF closes the switches and starts WAIT; with W = 1 (architecture, section 6, second
+       cut) the first access is on edge 6, 1.50 us after a POR_N release just after an edge
        (rtl/certa_ctrl.sv)
-     - wakeup bench, POR_N released 1 ns after a rising edge: rows ``wake_first_edge`` (at most 7) and
-       ``wake_up`` (at most 2 us, slow); ctrl bench, row ``ctrl_ready_edge`` at all five corners; logic
-       bench (benches/certa_logic_tb.sv around rtl/certa_model.sv), READY first seen at edge 7 and not
-       earlier for POR_N released at 11 offsets from 0.1 to 249.9 ns after a rising edge (row
-       ``logic_bench``): W = 3 and planted fault 4 (W - 1) each gave failures = 2 on a scratch copy
-       (``sh benches/logic.sh``)
+     - wakeup bench, POR_N released 1 ns after a rising edge: rows ``wake_first_edge`` (exactly 6, min = max)
+       and ``wake_up`` (at most 2 us, slow); ctrl bench on the controller's routed gates, row
+       ``ctrl_ready_edge`` (exactly 6) at all five corners; logic bench (benches/certa_logic_tb.sv around
+       rtl/certa_model.sv), READY first seen at edge 6 and not earlier for POR_N released at 11 offsets from
+       0.1 to 249.9 ns after a rising edge (row ``logic_bench``): planted fault 4 (OFF straight to PRE, the
+       wait one cycle short) is caught by the faults check (logic bench failures = 7)
    * - R2: same-edge races on READY and the input pins
      - high
      - ready and pre_en retimed on CLK's falling edge; registers on the raw CLK with the accept condition as
@@ -250,47 +251,60 @@ here as open.
        worst data pattern
    * - D5: the logic benches catch 4 of 11 controller slips, the reset test none
      - medium
-     - open: the controller's second cut (architecture, sections 6 and 11): the model's READY is the
-       controller's, pre_en drives its precharge state, the reset test samples every controller output,
-       every wake offers an access on its first edge
-     - comes with the fix: the slips as deliberate test-bug patches and a make target that prints each
-       caught or missed
+     - the model's READY is the controller's ready, pre_en drives its precharge state, the reset test samples
+       every controller output (pwr_on, arr_on, pre_en, ready, Q and READY), every wake in the logic bench
+       offers an access on its first edge, and the bench checks the controller's registers in reset
+       (architecture, sections 6 and 11)
+     - ``make slips`` (tests/slips/, eleven deliberate test-bug patches, outside CI): 11 of 11 caught on the
+       clock-gated W = 1 controller, 11 by the logic bench and 5 by the reset test (the slips table of
+       tests/slips/README.md); slip 5 (count left out of reset) is seen only by the check of the
+       controller's registers, since no pin shows it
    * - D6: the model's read energy counts the bitline restore as leakage (0.07 pJ at typical)
      - medium
-     - open, with D5: each stage deck integrated over the whole cycle
-     - comes with the fix: a project row holding the model's read energy within 15 % of the reference
-       read's
+     - each stage deck of the model bench runs one whole 250 ns cycle, so the bitline restore counts once as
+       charge and the model's leakage is the settled static current; the reference read measures its energy
+       over the same cycle
+     - row ``model_energy`` (the model's read energy within 15 % of the reference's, every corner):
+       3.65, 4.38, 5.63, 5.47, 3.10 % at typical, slow, fast, sf, fs (``signoff sim signoff/certa.toml model
+       --corner X``, before the controller's clock gate; the clean-clone run's figures are in the README)
    * - D7: the d_cosim bridge delay (30 ps) is under the controller's own clock-to-output
      - medium
      - the controller is its routed netlist, spice/certa_ctrl.sp (flow/run.sh writes the routed block's
        CDL with OpenROAD's write_cdl; scripts/ctrl_netlist.py ties the inserted cells' power pins and takes
        the kit's standard cells), in spice/certa.sp and so in every macro bench; no d_cosim model, bridge or
-       compiled RTL is left. The whole-macro decks' ``set xtrtol`` lines act on XSPICE devices only and now
-       do nothing: their time-point settings are still to be remade
-     - ctrl bench at typical, slow and fast; ``signoff sim signoff/certa.toml readwrite --corner typical``
-       on the netlist: 0 wrong bits, access 5.448 ns, WL/precharge gap 0.75 ns, 7.8 CPU-minutes, at
-       ngspice's own trtol (7) since no XSPICE device is left
+       compiled RTL is left, and ``set xtrtol`` (which acts on XSPICE devices only) is gone from every deck.
+       Each whole-macro bench's time-point settings were remade without the bridge and checked against the
+       tight run (trtol 1, reltol 1e-4, 5 ns largest step; ``python3 scripts/gen_benches.py --trtol 1``):
+       ngspice's own trtol 7 with reltol 3e-5 for readwrite, wakeup and brownout, trtol 7 for retention,
+       energy and pattern, trtol 1 for supply (Design failures, "Time points without d_cosim")
+     - ctrl bench at all five corners; every whole-macro bench of the clean-clone run on the netlist;
+       readwrite at typical and slow with reltol 3e-5 within 0.1 % of the tight run (access 5.425 against
+       5.420 ns and 7.962 against 7.954 ns; WL/precharge gap 0.744 against 0.743 ns and 0.623 against 0.623
+       ns), retention within 0.3 % at all five corners, supply's trtol 7 1.4 % off on the ramp's peak
+       current (so it keeps trtol 1); these checks ran on the controller's first routed netlist (50 cells)
    * - D8: the controller's gate netlist glitches its outputs at power-up
      - medium
      - every cell's power pins tied (the flow's inserted cells came out of write_cdl unconnected). VDD ramped
        from 0 with CLK following it and POR_N low keeps every output under 10 % of VDD. Open: VDD returning
-       after a collapse without POR_N, with POR_N low, drives the outputs to 90 % of VDD (typical) on the way up,
-       because the flip-flops keep the collapse's state on their nodes and the reset reaches them through
-       two buffers (ctrl bench ``return_out_pct``; the pins require POR_N low before VDD falls under 0.85 V)
-     - row ``ctrl_powerup_outputs`` (``ctrl.pwrup_out_pct``, at most 10 %, every corner): 5.60, 3.15,
-       6.17 % at typical, slow, fast (``signoff sim signoff/certa.toml ctrl``)
+       after a collapse without POR_N, with POR_N low, drives the largest output to 36.3 % of VDD at typical
+       (53.6 slow, 19.4 fast; 90 % on the ungated netlist) on the way up, because the flip-flops keep the
+       collapse's state on their nodes until the reset reaches them (ctrl bench ``return_out_pct``, no row;
+       the pins require POR_N low before VDD falls under 0.85 V); listed in signoff/pending
+     - row ``ctrl_powerup_outputs`` (``ctrl.pwrup_out_pct``, at most 10 %, every corner): 7.01, 5.07, 6.51 %
+       at typical, slow, fast on the clock-gated netlist (``signoff sim signoff/certa.toml ctrl --corner X``)
    * - D9: the brownout bench drops POR_N when the collapse starts, so the 0.85 V detector never acts
      - low
-     - the pin's own POR_N level falls 200 ns after the collapse starts, once VDD is at 0 V, so the
-       0.85 V detector stand-in asserts POR_N at the macro's pin; it is released after the wake as before
+     - POR_N at the macro's pin falls as the collapse crosses 0.85 V, at the time the linear fall gives for
+       the corner's supply (a detector on v(vdd) in the deck stopped ngspice once the controller was its
+       gates: Design failures, "Time points without d_cosim"); it is released after the wake as before
      - brownout bench at typical and fast (row ``brownout_data``); it prints ``vdd_por_fall_v``, VDD
-       when POR_N at the pin falls through half the detector's level
+       when POR_N at the pin falls through half of 0.85 V
    * - D10: rwl is an ideal 29 fF, and the edge rows allow up to edge 7
      - low
-     - open: the dummy row is drawn with the read path's second cut (architecture, section 10); the edge
-       rows hold the edge exactly with W = 1 (architecture, section 6)
-     - row ``ctrl_ready_edge`` holds edge 6 exactly (min = max = 6) on the controller's routed netlist;
-       ``wake_first_edge`` comes with the whole-macro decks for W = 1
+     - the edge rows hold the edge exactly with W = 1 (architecture, section 6). Open: the dummy row is drawn
+       with the read path's second cut (architecture, section 10)
+     - rows ``ctrl_ready_edge`` (controller's routed gates, all five corners) and ``wake_first_edge`` (whole
+       macro, slow) hold edge 6 exactly (min = max = 6), so an edge early fails them on transistors too
    * - D11: time-outs at twice a run's time failed CI on a busy machine
      - medium
      - every whole-macro bench's ``minutes`` about four times its longest run in the last clean-clone
@@ -309,16 +323,20 @@ here as open.
        environment and the build included, on a machine running other simulations)
    * - D13: no current figure for ACTIVE idle or OFF with VDD up
      - medium
-     - measured, not changed: the wakeup bench, in its first ACTIVE period, runs two idle cycles (CS =
-       0, CLK running) and prints the second one's energy (``e_idle_fj``), then stops CLK for 5 us and
-       prints the static current of each rail averaged over the last 1 us (``i_active_idle_na``); the supply
-       bench prints the OFF current with CLK stopped (``i_off_na``). Project rows hold each at its
-       measured figure plus a quarter at typical and fast. The idle cycle costs about 120 fJ at typical,
-       over the 30 fJ at which architecture section 10 gives the registers a gated clock: that clock comes
-       with the read path's second cut
+     - measured: the wakeup bench, in its first ACTIVE period, runs two idle cycles (CS = 0, CLK running) and
+       prints the second one's energy (``e_idle_fj``), then stops CLK for 5 us and prints the static current
+       of each rail averaged over the last 1 us (``i_active_idle_na``); the supply bench prints the OFF
+       current with CLK stopped (``i_off_na``). Project rows hold each at its figure with the ideal
+       controller plus a quarter at typical and fast. The controller's routed gates on the raw clock put
+       the idle cycle at 362.7 fJ at typical; the controller now takes a latch-based clock gate, shut in
+       READY with PD = 0 and in OFF with PD = 1, and a lean netlist of 27 cells (architecture, section 10).
+       Open: the OFF current, 5.80 nA against at most 4.35 at typical, is the controller's own leakage
+       (about 2.3 nA in OFF), which no controller of the kit's standard cells brings under the 0.87 nA the
+       row leaves it (Design failures, certa_ctrl); listed in signoff/pending with its best figure
      - rows ``active_idle_current``, ``active_idle_current_fast``, ``idle_cycle_energy``,
-       ``idle_cycle_energy_fast``, ``off_current``, ``off_current_fast``; the datasheet's power-state table
-       gives every corner
+       ``idle_cycle_energy_fast``, ``off_current``, ``off_current_fast``; at typical 15.46 nA, 127.6 fJ and
+       5.80 nA (``signoff sim signoff/certa.toml wakeup --corner typical``, ``... supply --corner typical``);
+       the datasheet's power-state table gives every corner
    * - D14: the flow times the controller at 1.08 V, not at the macro's 0.9 V
      - low
      - the controller's routed netlist runs in every macro bench at 0.9 V; the datasheet's characteristics
@@ -354,10 +372,11 @@ Review of the plan's second cut
    * - E2: the whole-macro benches are most of CI's time; certa64 would add about 260 CPU-minutes
      - high
      - every configuration has its line in the README's run-time table before it lands; certa64 runs as a
-       recorded make target until a timed clean-clone run holds the budget with it; xtrtol once d_cosim is
-       gone
-     - the README's run-time table from the timed clean-clone ``.ci/run`` (this issue adds no configuration;
-       its new bench, supply, has its line)
+       recorded make target until a timed clean-clone run holds the budget with it. d_cosim is gone (D7),
+       and ngspice's own trtol 7 is taken wherever it held every figure within 1 % of the tight run; the
+       controller's gates still made the whole-macro benches dearer, not cheaper (F1)
+     - the README's run-time table from the timed clean-clone ``.ci/run`` (this landing adds no
+       configuration)
    * - E3: every pair twisted at mid-array cancels nothing when both neighbours fall
      - medium
      - open, with D4: odd pairs twisted at the middle, even pairs at one and three quarters
@@ -372,6 +391,47 @@ Review of the plan's second cut
      - open: a second flow run for the macro, die fitted to the cells, no ring, pins on the abutting edge
        (architecture, section 11)
      - comes with the drawn macro: an area row at 8,000 um2 (target 6,000)
+
+Review of the floating-rail landing
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 37 37
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1: CI cost: 146.7 to 185.5 CPU-minutes in three clean-clone runs against a budget of 150, with the
+       drawn blocks still to add DRC, LVS and extraction
+     - high
+     - the controller's gate netlist (D7) replaced d_cosim, but its gates cost time in every whole-macro
+       bench, not less: the budget is not held (a listed miss, ``ci-budget`` in signoff/pending, with its
+       cause). The controller was made lean and clock-gated (architecture, section 10), which cut its
+       transistors from 564 to 336; readwrite, wakeup and brownout need reltol 3e-5 to run through at all
+       (Design failures, "Time points without d_cosim"); the lever left is to start the corner runs in
+       READY from a full ``.ic`` (design review of the third cut, case G5)
+     - the README's run-time table, from the timed clean-clone ``.ci/run`` of this landing
+   * - F2: VMAX dead band with VDD held at VRET (47 mV under both rails at fast, 0.70 V)
+     - low
+     - none needed now: no row fails at this size; certa64's DROP register and DEEP bit on VMAX come with
+       their own bench (architecture, section 12)
+     - comes with certa64: VDD held at VRET for 20 us at fast
+   * - F3: two definitions of "both rails" (wakeup's ACTIVE idle current summed signed currents)
+     - low
+     - one definition in every bench: the sum of each rail's magnitude (scripts/gen_benches.py)
+     - wakeup bench, ``i_active_idle_na`` (rows ``active_idle_current`` and ``active_idle_current_fast``)
+   * - F4: the wake-up check (D2) fails with the three power-up guards of R3 out together, but no run shows
+       that each alone is needed
+     - low
+     - open: no scratch run per guard has been made
+     - comes with the fix: one scratch run per guard with the WE register forced, recorded here
+   * - F5: after a collapse without POR_N the header's gate sits about 0.2 V under VSS (3.1 nA at typical);
+       the off header leaks 12-22 nA from a VDD held at 0.1-0.8 V at fast
+     - low
+     - none needed for retention (the current is drawn from the abandoned rail)
+     - power bench and powerfloat bench figures; open: the datasheet's power table does not list them yet
 
 Departures from the architecture
 --------------------------------

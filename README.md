@@ -6,7 +6,7 @@ and keeps its data on a 0.7 V retention rail (VRET, from the tag's storage capac
 retention power gating. A PMOS header cuts the periphery, and a PMOS switch pair moves the array supply
 from VDD to VRET. When the field goes, VDD may be left floating on the rectifier's capacitance: the
 macro holds it up by nothing, and its retention current stays as with VDD at 0 V (design review, case D1).
-A SystemVerilog controller wakes it from the tag's power-on reset in seven 4 MHz cycles. Every block is on transistors; the bitcell array, its replica column and its precharge row are
+A SystemVerilog controller, clock-gated and on its routed standard cells in every macro bench, wakes it from the tag's power-on reset in six 4 MHz cycles. Every block is on transistors; the bitcell array, its replica column and its precharge row are
 drawn with gdstk, and every bench that holds the array simulates its extraction. A real-number SystemVerilog
 model around the controller's own RTL takes its figures from block simulations of each read stage at every
 corner, the controller has a self-checking Icarus bench and a reset test and goes through the kit's stock
@@ -17,7 +17,7 @@ OpenROAD flow, and doc/datasheet.md is the user guide.
        │          [certa_power] header ──► VDDP (periphery), clamp     │
  VRET ─┼─────────► switch pair + VMAX selector ──► VDDA (array)        │
        │                 ▲ pwr_on, arr_on                             │
- CLK ──┼──► [certa_ctrl (SV)] ── pre_en, ready ──► READY               │
+ CLK ──┼──► [certa_ctrl (gates)] ─ pre_en, ready ──► READY             │
  POR_N ┤          ▲ PD                                                 │
        │  A[3:0] ─► [certa_io regs] ─► [certa_rowdec] ─► WL[15:0], rwl  │
  CS,WE ┴──────────► [certa_timing] ─ pre_n, wle, wen, sae              │
@@ -136,7 +136,7 @@ caught all four, with five entries):
 | 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | row power_collapse_retains (430.2-572.0 mV at the five corners, at most 10); second entry: the model's row model_retention (236759 nA at typical, at most 50), the model bench's power block in its retention state conducting from VDDA into the dead VDD. Since the fix of D1 the macro's own retention_current row fails too (20924 nA at typical on a patched copy, `signoff sim signoff/certa.toml retention --corner typical`, outside CI): the driver opens the retention switch and the ACTIVE-only assist ties VMAX to the dead VDD |
 | 2: bitcell access 0.9 um, twice the pull-down | tests/faults/access_wider_than_pulldown.patch | row read_snm (25.0 mV at fast, at least 50) |
 | 3: equalise PMOS gate left off pre_n (scripts/draw_array.py) | tests/faults/equalise_gate.patch | LVS of signoff/array.toml (pre_n lacks 16 gates) |
-| 4: wait counter one cycle short | tests/faults/wait_counter_short.patch | row logic_bench (2 failed checks: READY first seen at edge 6) |
+| 4: wait one cycle short (OFF straight to PRE, W = 1) | tests/faults/wait_counter_short.patch | row logic_bench (7 failed checks: READY first seen at edge 5) |
 
 The datasheet, doc/datasheet.md, is the user guide: pins, timing, power states, the characteristics with
 the run behind each, and its plots (`make plots`).
@@ -208,7 +208,7 @@ On a fresh clone, two commands do all the set-up, with an empty HOME too:
 
 `make help` lists the rest: `make bench-NAME` (CORNER=slow) runs one bench while you work, `make crossings`
 runs readwrite at ss 1.32 V 0 C and ff 0.9 V 70 C (doc/crossings.md), `make flow` takes certa_ctrl through
-the kit's stock OpenROAD flow, `make plots` remakes the datasheet's plots (outside CI, about 32
+the kit's stock OpenROAD flow, `make slips` runs the controller's eleven slips (tests/slips/, outside CI), `make plots` remakes the datasheet's plots (outside CI, about 32
 CPU-minutes), and `make layout-png` the array's picture.
 
 ## Layout of the project
@@ -230,6 +230,7 @@ CPU-minutes), and `make layout-png` the array's picture.
 | signoff/array.toml | the drawn array's configuration (kind analog: DRC, LVS, extraction, its own row) |
 | signoff/pending | every figure not yet met and every part not yet built (empty) |
 | tests/faults/ | the planted faults, each a patch |
+| tests/slips/ | eleven controller slips, deliberate test-bug patches that `make slips` runs on a scratch copy and prints caught or missed (outside CI; design review, case D5) |
 | doc/design_review.rst | every review case with its severity, fix and run |
 | doc/datasheet.md, scripts/plot_datasheet.py | the user guide and the script that draws its plots from the `make plots` runs |
 | scripts/run_times.py | each bench's time in a `signoff run`, for the run-time table |

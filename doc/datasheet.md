@@ -26,7 +26,7 @@ moves the array from VDD to VRET through a PMOS switch pair. You may then take V
 floating, and the data stay.
 
 To wake the macro, you release POR_N with VDD up and PD = 0. The controller closes the switches, waits,
-precharges the bitlines and raises READY. It accepts your first access on the seventh rising edge
+precharges the bitlines and raises READY. It accepts your first access on the sixth rising edge
 (section 6).
 
 The macro is built from these blocks (architecture, sections 1 and 4). The bitcell array is a 6T array
@@ -193,7 +193,7 @@ Wait for READY before you offer an access, or offer it on edge 6. An access offe
 is not accepted. The logic bench (`sh benches/logic.sh`, Icarus, the controller inside the behavioural
 model) offers an access on every edge of each wake up to edge 6, at eleven POR_N release offsets across
 the clock period and after retention, PD, POR_N cuts and a VDD collapse, and checks that edge 6 takes it
-and no edge before it does; for the wake by PD, edge 4. The wakeup bench offers its first read on edge 7,
+and no edge before it does; for the wake by PD, edge 4. The wakeup bench offers its first read on edge 6,
 with CS held low before it. Figure 3 shows the whole sequence
 at slow, from a power-down through 2 us in retention to the first read.
 
@@ -368,11 +368,18 @@ The faults check of `signoff run` requires the named check to fail on that copy.
 | 1: main switch driver on VDD instead of VMAX | tests/faults/switch_driver_on_vdd.patch | Row `power_collapse_retains`, 430.2-572.0 mV at the five corners (at most 10). A second entry is the model's row `model_retention`, 236759 nA at typical (at most 50). The model bench holds the power block in its retention state, and its main switch then conducts from VDDA into the dead VDD. The macro's retention row fails on it too, 20924 nA at typical (at most 50), with VDDA at 0.22 V. The driver on VDD opens the retention switch as well, so the array sits on the dead rail. Since design review case D1 the VMAX assist acts while the retention switch is open, so it also ties VMAX to the dead VDD. The first cut's 4.45 nA held that row (Design failures, planted faults). Runs [8] |
 | 2: bitcell access 0.9 um, twice the pull-down | tests/faults/access_wider_than_pulldown.patch | row `read_snm` |
 | 3: equalise PMOS gate left off pre_n (scripts/draw_array.py) | tests/faults/equalise_gate.patch | LVS of signoff/array.toml (pre_n lacks 16 gates) |
-| 4: wait counter one cycle short | tests/faults/wait_counter_short.patch | Row `logic_bench`. READY is first seen at edge 6 (failures = 2 on a patched copy, `sh benches/logic.sh`). The ngspice controller bench's row `ctrl_ready_edge` (at most 7) does not see it |
+| 4: wait one cycle short (OFF straight to PRE, W = 1) | tests/faults/wait_counter_short.patch | Row `logic_bench`. READY is first seen at edge 5 and the first access is taken there (failures = 7 on a patched copy, `sh benches/logic.sh`). The controller's ngspice bench simulates the committed netlist, which the patch of the RTL does not reach in signoff's copy, so row `ctrl_ready_edge` is not this fault's catch |
 
 ## 10. Open items
 
-signoff/pending is empty. No row judges these known limits, and none puts access at risk.
+signoff/pending holds the project row `off_current`, unmet: with VDD up and PD = 1 the macro draws 5.80 nA
+at typical against the row's 4.35, which was set with an ideal controller. The controller's own standard
+cells leak about 2.3 nA of it, and no controller of the kit's cells brings that under the row (Design
+failures, certa_ctrl). It also lists design review case D8 as open: if VDD comes back after a collapse
+without POR_N (the pins forbid it), the controller's outputs rise to 19-54 % of VDD on the way up before its
+reset takes hold. Keep POR_N low whenever VDD is under 0.85 V.
+
+No row judges these known limits, and none puts access at risk.
 
 - The bitlines swing far past the split the SA needs on every read (design review, case C5).
 - VMAX lags VDD in OFF by tens of mV for microseconds after VDD returns, and the off main switch then leaks a

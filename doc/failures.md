@@ -107,7 +107,11 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    seven registers alone (three state bits, the two-stage synchroniser, the two falling-edge outputs) are
    about 1.4 nA at 0.9 V, and even a controller of five registers and no gates would be about 1.0 nA. The
    row is out of reach for any controller of this kit's standard cells; it needs the controller's own
-   leakage cut by design (its supply switched off in OFF, or cells of longer or stacked devices).
+   leakage cut by design (its supply switched off in OFF, or cells of longer or stacked devices). The three
+   netlists tried against the row: the stock flow's, 8.13 nA (VDD 5.82, VRET 2.32; the same bench at
+   typical, POR_N stand-in mended); the gated 27-cell one, 5.80 nA, the best; the area-oriented mapping
+   (ABC_AREA = 1), 5.2 against 5.1 nA of Liberty leakage, not kept and not run in the bench. The row stays in
+   signoff/pending as unmet, with 5.80 nA.
 10. **The ctrl bench's standby energy from the measure's integral moved by 2.4 fJ a cycle** (OFF at
     typical: 11.0 fJ from the full run, 8.6 fJ from the waveform of a run of the same netlist that ended at
     17.1 us). An integrator node (VDD's current into 1 pF through a current-controlled source) read 8.62 and
