@@ -280,8 +280,9 @@ here as open.
      - ctrl bench at all five corners; every whole-macro bench of the clean-clone run on the netlist;
        readwrite at typical and slow with reltol 3e-5 within 0.1 % of the tight run (access 5.425 against
        5.420 ns and 7.962 against 7.954 ns; WL/precharge gap 0.744 against 0.743 ns and 0.623 against 0.623
-       ns), retention within 0.3 % at all five corners, supply's trtol 7 1.4 % off on the ramp's peak
-       current (so it keeps trtol 1); these checks ran on the controller's first routed netlist (50 cells)
+       ns), retention within 0.3 % at all five corners and supply's trtol 7 1.4 % off on the ramp's peak
+       current (so it keeps trtol 1), these on the controller's first routed netlist (50 cells); energy
+       within 0.74 % at typical on the clock-gated one (27 cells)
    * - D8: the controller's gate netlist glitches its outputs at power-up
      - medium
      - every cell's power pins tied (the flow's inserted cells came out of write_cdl unconnected). VDD ramped
@@ -342,7 +343,8 @@ here as open.
      - the controller's routed netlist runs in every macro bench at 0.9 V; the datasheet's characteristics
        say that the flow's slow figure covers the kit's 1.08 V, 125 C Liberty only, and which run times the
        controller at 0.9 V
-     - ctrl bench at slow: READY on edge 6, outputs 1.85-1.93 ns after their CLK edge
+     - ctrl bench at slow on the clock-gated netlist: READY on edge 6, READY 1.93 ns and pwr_on 2.39 ns after
+       the CLK edge that moves each
    * - D15: six columns' BL and BLB differ by 20-37 %; no edge dummies
      - medium
      - open: dummy edge columns and rows, or balancing lines (architecture, section 10)

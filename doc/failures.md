@@ -540,3 +540,12 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    macro's own current on the rail). The supply bench starts with VDD on the rectifier's capacitor at the
    supply (`.ic`, as VMAX already did), so that POR_N's release at 126 ns finds the rail up: VDD there is
    0.8976 V at typical (`vdd_por_release_v`). supply at typical then ran in 195 CPU-seconds.
+6. **On the clock-gated controller (27 cells) every bench ran through with these settings** (one run each,
+   six to eight runs going at once, `signoff sim signoff/certa.toml BENCH --corner C`): readwrite at slow,
+   fast and sf in 548, 511 and 506 CPU-seconds (WL/precharge gap 0.621, 0.478 and 0.590 ns; the check decks
+   on the first netlist gave 0.623, 0.476 and 0.589), wakeup at typical, slow and fast in 828, 912 and 864,
+   brownout at typical in 592, pattern at typical in 1005 (its one figure, wrong bits, is 0 either way),
+   energy at typical in 335 (1.0095 pJ), supply in 208, retention at typical and fast in 66 and 73. The
+   checks of items 1-4 ran on the first netlist and were not repeated on this one.
+7. **energy takes trtol 7**: on the clock-gated netlist at typical it read 1.0095 pJ against 1.0170 pJ for
+   the check deck (0.74 %), in 335 against 652 CPU-seconds.
