@@ -65,10 +65,11 @@ rpor por_s por_n 7k
 rpd pd_s pd 7k
 
 * Time points: with no XSPICE device ngspice keeps its own trtol (7). trtol = 1 stays: at 7 pwrup_out_pct
-* moved 9.5 % at typical and 10.3 % at slow under gear, 17 % at slow under trap. trap, not the configuration's
-* gear: gear with trtol = 1 stopped at slow ('timestep too small' on the second wake's third edge); trap ran
-* at typical, slow and fast and read within 1.2 % of gear at typical (Design failures, the controller).
-.option method=trap reltol=1e-4 trtol=1
+* moved 9.5 % at typical and 10.3 % at slow under gear, 17 % at slow under trap. On the clock-gated netlist
+* trap with reltol 1e-4 stopped at sf ('timestep too small', node xctrl.x_15_.net1), trap with reltol 3e-5 at
+* typical and slow, gear with reltol 1e-4 at fs; gear with reltol 3e-5 ran at all five corners, within 0.9 %
+* of trap's pwrup_out_pct at typical (Design failures, the controller).
+.option method=gear reltol=3e-5 trtol=1
 
 .control
 set num_threads=1

@@ -275,7 +275,7 @@ here as open.
        compiled RTL is left, and ``set xtrtol`` (which acts on XSPICE devices only) is gone from every deck.
        Each whole-macro bench's time-point settings were remade without the bridge and checked against the
        tight run (trtol 1, reltol 1e-4, 5 ns largest step; ``python3 scripts/gen_benches.py --trtol 1``):
-       ngspice's own trtol 7 with reltol 3e-5 for readwrite, wakeup and brownout, trtol 7 for retention,
+       ngspice's own trtol 7 with reltol 3e-5 for readwrite and brownout and 1e-5 for wakeup, trtol 7 for retention,
        energy and pattern, trtol 1 for supply (Design failures, "Time points without d_cosim")
      - ctrl bench at all five corners; every whole-macro bench of the clean-clone run on the netlist;
        readwrite at typical and slow with reltol 3e-5 within 0.1 % of the tight run (access 5.425 against

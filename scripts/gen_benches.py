@@ -40,6 +40,9 @@ CHECK_RELTOL = 1e-4   # and the kit's reltol: the check decks are the first cut'
 # figures within 1 % of the check decks where trtol 7 with reltol 1e-4 did not (Design failures, "Time points
 # without d_cosim")
 RELTOL_EDGES = 3e-5
+# reltol = 1e-5 for wakeup: with 3e-5 it stopped at fs as VDD returns with POR_N low ('timestep too small' at
+# 10.78 us, node clk), on the clock-gated controller (Design failures, "Time points without d_cosim")
+RELTOL_WAKE = 1e-5
 SAMPLE = 100e-9       # Q is sampled this long after the rising edge (before the falling edge)
 N, WORDS = 16, 16
 PINS = ["por_n", "pd", "cs", "we"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(N)]
@@ -406,7 +409,7 @@ def wakeup():
     b.idle(first + 1)
     b.stop = tr(first) + SAMPLE + 5e-9
     b.check_cells = True                           # every kept bit, at the storage nodes after READY rises
-    b.reltol = RELTOL_EDGES
+    b.reltol = RELTOL_WAKE
     # design review R3 (D2): the accept flip-flop comes up set (slave node s at 0 V, so acc = 1) and the WE
     # register set (its slave node at VDDP) while the periphery powers up, with CLK high: pwr_on rises on the
     # third edge after POR_N's release (architecture, section 6), so an unguarded periphery would write the

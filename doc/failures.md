@@ -111,13 +111,23 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    netlists tried against the row: the stock flow's, 8.13 nA (VDD 5.82, VRET 2.32; the same bench at
    typical, POR_N stand-in mended); the gated 27-cell one, 5.80 nA, the best; the area-oriented mapping
    (ABC_AREA = 1), 5.2 against 5.1 nA of Liberty leakage, not kept and not run in the bench. The row stays in
-   signoff/pending as unmet, with 5.80 nA.
+   signoff/pending as unmet, with 5.80 nA. Its fast twin (off_current_fast, at most 220 nA) fails for the same
+   cause in the clean-clone CI: 317.8 nA at fast, 1.32 V, 70 C, against 176.2 with the ideal controller; the
+   ctrl bench puts the controller's OFF current at 161.7 nA there, against the 44 nA the row leaves it. It
+   stays in signoff/pending too.
 10. **The ctrl bench's standby energy from the measure's integral moved by 2.4 fJ a cycle** (OFF at
     typical: 11.0 fJ from the full run, 8.6 fJ from the waveform of a run of the same netlist that ended at
     17.1 us). An integrator node (VDD's current into 1 pF through a current-controlled source) read 8.62 and
     8.63 fJ for READY and OFF at typical, but stopped the run at slow with 'timestep too small' at 13.12 us
     (node xctrl.x_15_.net1), and at 12.62 us with 10 pF. Kept: the measure's integral; the printed figures
     carry that spread.
+11. **trap stopped the ctrl bench at sf on the clock-gated netlist** (clean-clone CI: 'timestep too small' at
+    9.124 us, node xctrl.x_15_.net1, just before a CLK edge of the second wake). Tried at all five corners
+    (`signoff sim signoff/certa.toml ctrl --corner C`): trap with reltol 3e-5 stopped at typical and slow,
+    gear with reltol 1e-4 at fs; gear with reltol 3e-5 and trtol 1 ran at all five (134-142 CPU-seconds a
+    corner), pwrup_out_pct 7.07 against 7.01 % for trap with reltol 1e-4 at typical (0.9 %). Where such a
+    stop falls moves with any change (a 30 Ohm join of pwr_on and arr_on ran through at sf, 1 and 300 Ohm
+    did not): the fix is the setting that ran everywhere, not a cause found. Fix: gear, reltol 3e-5, trtol 1.
 
 ## certa_sa
 
@@ -549,3 +559,9 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    checks of items 1-4 ran on the first netlist and were not repeated on this one.
 7. **energy takes trtol 7**: on the clock-gated netlist at typical it read 1.0095 pJ against 1.0170 pJ for
    the check deck (0.74 %), in 335 against 652 CPU-seconds.
+8. **reltol 3e-5 stopped wakeup at fs on the clock-gated netlist** (clean-clone CI: 'timestep too small' at
+   10.78 us, node clk, as VDD returns from 0 V with POR_N low after the 2 us off). On a copy of that deck run
+   to 11.2 us: as generated and with a 30 Ohm join of pwr_on and arr_on it stopped at the same point;
+   reltol 1e-5 ran through, in about the same CPU time to that point (13.5 against 12 minutes to 10.78 us);
+   chgtol 1e-15 had not reached 11.2 us after 14.7 CPU-minutes and was stopped. Fix: reltol 1e-5 for wakeup
+   (`RELTOL_WAKE`); the other corners of wakeup had run through at 3e-5 in the same CI.
