@@ -408,13 +408,15 @@ Review of the floating-rail landing
    * - F1: CI cost: 146.7 to 185.5 CPU-minutes in three clean-clone runs against a budget of 150, with the
        drawn blocks still to add DRC, LVS and extraction
      - high
-     - the controller's gate netlist (D7) replaced d_cosim, but its gates cost time in every whole-macro
-       bench, not less: the budget is not held (a listed miss, ``ci-budget`` in signoff/pending, with its
-       cause). The controller was made lean and clock-gated (architecture, section 10), which cut its
-       transistors from 564 to 336; readwrite, wakeup and brownout need reltol 3e-5 to run through at all
-       (Design failures, "Time points without d_cosim"); the lever left is to start the corner runs in
-       READY from a full ``.ic`` (design review of the third cut, case G5)
-     - the README's run-time table, from the timed clean-clone ``.ci/run`` of this landing
+     - open, a listed miss (``ci-budget`` in signoff/pending) with its cause: the controller's gate netlist
+       (D7) replaced d_cosim, but ngspice stopped on its gates at the settings that ran with d_cosim, and the
+       settings that run through at every corner (reltol 3e-5 for readwrite and brownout, 1e-5 for wakeup,
+       gear with reltol 3e-5 for ctrl; Design failures, "Time points without d_cosim") cost more. The
+       controller itself was made lean and clock-gated (architecture, section 10), 564 to 336 transistors.
+       The lever left is to start the corner runs in READY from a full ``.ic`` (design review of the third
+       cut, case G5)
+     - the timed clean-clone ``.ci/run`` of ca2081f (README, run time): 263.8 CPU-minutes, longest run 22.5
+       (wakeup at slow), 39.9 minutes of wall time on 8 cores; about 132 minutes on 2 cores (estimated)
    * - F2: VMAX dead band with VDD held at VRET (47 mV under both rails at fast, 0.70 V)
      - low
      - none needed now: no row fails at this size; certa64's DROP register and DEEP bit on VMAX come with

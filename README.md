@@ -28,9 +28,13 @@ OpenROAD flow, and doc/datasheet.md is the user guide.
 
 ## Results
 
-All figures are from one clean-clone `.ci/run` of commit 5ccfbe3 (8 cores, 2026-12-23, the second of two; `env HOME=$(mktemp -d)
-CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml and signoff/certa.toml. The
-verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF PASS certa`**, and signoff/pending is empty. Sources:
+All figures are from one clean-clone `.ci/run` of commit ca2081f (8 cores, 2026-12-24, the second of two; `env
+HOME=$(mktemp -d) CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml and signoff/certa.toml.
+It exited 0. The verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF OPEN certa`**: certa is not signed off.
+The two rows that failed, off_current and off_current_fast, are in signoff/pending, unmet, with their cause (the
+controller's own leakage in OFF; design review, case D13). signoff/pending also lists the CI budget, unmet, and
+design review case D8's open return case. Commits after ca2081f change only the README, the datasheet, the design
+failures, the design review and signoff/pending's wording. Sources:
 "extracted" means the bench simulated the drawn array's capacitance-only extraction with the other blocks
 as their transistor schematics; "schematic" means the bench holds no array (a bitcell, a block);
 "model" means the real-number model rtl/certa_model.sv, whose figures come from the model bench's block
@@ -40,54 +44,55 @@ simulations at that corner; "logic" and "flow" are the Icarus benches and the Op
 |---|---|---|---|---|---|
 | - | function_far: farthest word, both polarities | 0 wrong bits | 0 at every corner | all five | extracted |
 | - | function_pattern: 16-word pattern | 0 wrong bits | 0 | typical | extracted |
-| 1 | read_access | <= 40 ns | 7.933 ns, a read after an idle cycle (typical 5.406, fast 1.845, sf 5.610, fs 5.290) | slow | extracted |
+| 1 | read_access | <= 40 ns | 7.971 ns, a read after an idle cycle (typical 5.431, fast 1.852, sf 5.641, fs 5.307) | slow | extracted |
 | 2 | read_snm, mean - 3 sigma of 50 | >= 50 mV | 85.8 mV, worst of three (typical 128.4, slow 162.1) | fast at 0.9 V | schematic (bitcell) |
 | 3 | write_margin, mean - 3 sigma of 50 | >= 50 mV | 167.6 mV | slow | schematic (bitcell) |
 | 4 | hold_margin, mean - 3 sigma of 50 | >= 60 mV | 247.8 mV | fast, 0.7 V | schematic (bitcell) |
-| 5 | retention_current | <= 50 nA | 2.99 nA (VRET 2.59, VDD 0.40) | typical | extracted |
-| 6 | wake_up | <= 2 us | 1.757 us (READY first high on edge 7) | slow | extracted |
-| 7 | read_energy | <= 2 pJ | 1.007 pJ | typical | extracted |
-| 8 | retention_current_fast (stretch) | <= 250 nA | 130.0 nA (VRET 126.2, VDD 3.8) | fast | extracted |
-| 9 | model_access: the model's access against the read-path reference | <= 15 % | 4.32 % (typical 2.05, fast 0.38, sf 1.97, fs 1.37) | slow | model against extracted |
-| 10 | logic_bench: failed checks of the controller's self-checking bench | 0 | 0 (10 checks) | one run | logic |
+| 5 | retention_current | <= 50 nA | 3.50 nA (VRET 2.58, VDD 0.92: the controller's gates, on the dead VDD) | typical | extracted |
+| 6 | wake_up | <= 2 us | 1.507 us (READY first high on edge 6; typical 1.505, fast 1.501) | slow | extracted |
+| 7 | read_energy | <= 2 pJ | 1.010 pJ | typical | extracted |
+| 8 | retention_current_fast (stretch) | <= 250 nA | 129.9 nA (VRET 126.2, VDD 3.8) | fast | extracted |
+| 9 | model_access: the model's access against the read-path reference | <= 15 % | 4.57 % (typical 2.21, fast 0.05, sf 1.89, fs 1.50) | slow | model against extracted |
+| 10 | logic_bench: failed checks of the controller's self-checking bench | 0 | 0 (14 checks) | one run | logic |
 | 11 | logic_reset: unknown output bits after reset | 0 | 0 | one run | logic |
 | 12 | flow_route: routing violations | 0 | 0 | one run | flow |
-| 13 | flow_slack_slow, worst setup or hold, 5 % derate | >= 0 ns | 0.2735 ns (hold; setup 9.12 ns) | kit's slow Liberty (1.08 V, 125 C) | flow |
-| 14 | flow_slack_fast, worst setup or hold, 5 % derate | >= 0 ns | 0.0865 ns (hold; setup 9.63 ns) | kit's fast Liberty (1.32 V, -40 C) | flow |
+| 13 | flow_slack_slow, worst setup or hold, 5 % derate | >= 0 ns | 0.2548 ns (hold; setup 9.72 ns) | kit's slow Liberty (1.08 V, 125 C) | flow |
+| 14 | flow_slack_fast, worst setup or hold, 5 % derate | >= 0 ns | 0.0786 ns (hold; setup 9.89 ns) | kit's fast Liberty (1.32 V, -40 C) | flow |
 
 Project rows (signoff/certa.toml), same run:
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
 | model_retention: the model's retention current | <= 50 nA | 2.95 nA (array 2.66, power block 0.29) | typical | model |
-| model_energy (D6): the model's read energy against the read-path reference's over one whole cycle | <= 15 % | new since that run: 5.63 % at fast (typical 3.65, slow 4.38, sf 5.47, fs 3.10), from the model bench's runs below | all five | model against extracted |
-| wl_precharge_gap (R10) | >= 0.2 ns | 0.477 ns at fast (0.589-0.933 elsewhere) | all five | extracted |
-| wake_first_edge (R1) | <= 7 | 7 | slow | extracted |
+| model_energy (D6): the model's read energy against the read-path reference's over one whole cycle | <= 15 % | 5.63 % at fast (typical 3.65, slow 4.38, sf 5.47, fs 3.10) | all five | model against extracted |
+| wl_precharge_gap (R10) | >= 0.2 ns | 0.478 ns at fast (0.590-0.935 elsewhere) | all five | extracted |
+| wake_first_edge (R1, D10) | exactly 6 | 6 | slow | extracted |
 | wake_data (R3, R4, second review 2, D2) | 0 bits | 0 (one port read and all 256 storage nodes; accept flip-flop and WE register forced set at power-up) | all five | extracted |
 | brownout_data (R5, D9) | 0 bits | 0 (one port read and all 256 storage nodes) | typical, fast | extracted |
 | vdda_follows_vret (second review 1) | <= 10 mV | 0.55 mV at fast | all five | extracted |
 | array_retention (R8) | <= 6 nA | 2.66 nA, the array alone | typical | extracted |
-| ctrl_ready_edge (R1) | <= 7 | 7 | all five | schematic (controller) |
+| ctrl_ready_edge (R1, D10) | exactly 6 | 6 at every corner | all five | schematic (controller's routed gates) |
+| ctrl_powerup_outputs (D8): VDD ramped from 0 with CLK following it, POR_N low; largest output until POR_N rises | <= 10 % of VDD | 8.02 % at fs (typical 7.07, slow 5.07, fast 6.50, sf 7.33) | all five | schematic (controller's routed gates) |
 | power_collapse_retains (R5) | <= 10 mV | 0.040 mV at fast | all five | schematic (power block) |
 | vdda_write_dip | <= 30 mV | 21.1 mV at fs | all five | schematic (power block) |
 | switch_break_before_make_on / _off | >= 1 ns | 1.88 / 1.80 ns at fast | all five | schematic (power block) |
 | sa_offset, sigma of 50 | <= 16.7 mV | 14.37 mV at fast (13.93 typical, 13.29 slow) | typical, slow, fast | schematic (SA) |
-| float_retention_current (D1): VDD left floating on 100 pF and 1 MOhm, current from VRET once VDD has decayed | <= 50 nA | 2.54 nA (VDD decays to 2.24 mV) | typical | extracted |
+| float_retention_current (D1): VDD left floating on 100 pF and 1 MOhm, current from VRET once VDD has decayed | <= 50 nA | 2.54 nA (VDD decays to 2.17 mV) | typical | extracted |
 | float_retention_current_fast (stretch) | <= 250 nA | 126.2 nA | fast | extracted |
-| ramp_peak_vdd / ramp_peak_vret (D1): VDD 0 to the supply and back over 20 us each way, POR_N low | <= 1000 nA | 74.5 / 129.2 nA at fast (typical 13.0 / 3.58) | all five | extracted |
+| ramp_peak_vdd / ramp_peak_vret (D1): VDD 0 to the supply and back over 20 us each way, POR_N low | <= 1000 nA | 210.6 / 129.2 nA at fast (typical 50.0 / 3.58) | all five | extracted |
 | supply_data: the 256 storage nodes after OFF, the floating VDD and the ramp | 0 bits | 0 | all five | extracted |
-| off_current / off_current_fast (D13): PD = 1, VDD up, CLK stopped | <= 4.35 / 220 nA | 3.48 / 176.2 nA | typical / fast | extracted |
-| active_idle_current / _fast (D13): READY = 1, CLK stopped | <= 15.9 / 1010 nA | 12.70 / 808.2 nA | typical / fast | extracted |
-| idle_cycle_energy / _fast (D13): CS = 0, CLK running | <= 151 / 1216 fJ | 121.2 / 972.7 fJ | typical / fast | extracted |
+| off_current / off_current_fast (D13): PD = 1, VDD up, CLK stopped | <= 4.35 / 220 nA | **unmet, in signoff/pending**: 5.80 / 317.8 nA, the controller's own leakage (3.48 / 176.2 with the ideal controller the rows were set from) | typical / fast | extracted |
+| active_idle_current / _fast (D13): READY = 1, CLK stopped | <= 15.9 / 1010 nA | 15.46 / 981.1 nA (12.70 / 808.2 with the ideal controller) | typical / fast | extracted |
+| idle_cycle_energy / _fast (D13): CS = 0, CLK running | <= 151 / 1216 fJ | 129.3 / 1098.1 fJ (362.7 at typical for the controller on the raw clock; 121.2 / 972.7 with the ideal controller) | typical / fast | extracted |
 | power_float_into_vdd, power_float_crowbar, power_float_vret (D1): the power block alone, enables at 0, VDD held at 0 to 0.8 V | <= 1 nA each | 0.123, 0.618, 0.173 nA | typical | schematic (power block) |
 | power_float_decays (D1): VDD released onto 100 pF and 1 MOhm, its level 600 us later | <= 10 mV | 3.32 mV at fast (2.24-2.29 elsewhere) | all five | schematic (power block) |
 
 The model at each corner: the model's access time in its Icarus run against the reference read through
 certa_core on the extracted array, its read energy against the reference's over one whole cycle of that
-read (design review, case D6), and its retention current. The figures are from `signoff sim
-signoff/certa.toml model --corner X` at each of the five corners, run on the whole-cycle model bench after
-the CI run above (so the model_access figures differ from row 9's there); each run took 1.8-2.1 CPU-minutes
-with the array's extraction, 106-123 s of it the bench itself (116 s for the bench before, same machine).
+read (design review, case D6), and its retention current. The figures are the model bench's at each of the
+five corners in the CI run above (rows 9 and model_energy); each run took 1.9-2.2 CPU-minutes there. The
+model bench holds no controller gates, so its figures are those of the same bench before the controller's
+netlist.
 
 | Corner | Model access | Reference | Error | Model read energy | Reference energy | Error | Model retention |
 |---|---|---|---|---|---|---|---|
@@ -150,38 +155,40 @@ four times the bench's longest run; design review, case D11):
 
 | Bench | Runs | CPU minutes per run | Sum | `minutes` |
 |---|---|---|---|---|
-| wakeup (with the idle cycles and the CLK stop) | 5 | 7.78-8.40 | 40.2 | 38 |
-| readwrite | 5 | 6.64-7.40 | 34.4 | 26 |
-| pattern | 1 | 14.48 | 14.5 | 56 |
-| brownout | 2 | 7.00-7.13 | 14.1 | 32 |
-| model (stage decks, reference, Icarus) | 5 | 1.52-1.59 | 7.7 | 8 |
-| supply (new: OFF, floating VDD, ramp) | 5 | 1.28-1.39 | 6.7 | 6 |
-| saoff | 150 | 0.04-0.06 | 6.5 | |
-| energy | 1 | 5.80 | 5.8 | 22 |
-| retention | 5 | 0.92-1.04 | 4.9 | 5 |
-| power, ctrl | 5 each | 0.22-0.25 | 2.3 | |
-| flow (ORFS and two timing runs, one thread) | 1 | 0.91 | 0.9 | 4 |
-| powerfloat (new: the power block with VDD held low, then floating) | 5 | 0.11-0.12 | 0.6 | |
-| rsnm, wm, hsnm, arrleak | 251 | 0.01-0.09 | 1.8 | |
+| wakeup (reltol 1e-5) | 5 | 19.68-22.53 | 102.1 | 61 |
+| readwrite (reltol 3e-5) | 5 | 9.28-10.67 | 50.6 | 38 |
+| brownout (reltol 3e-5) | 2 | 10.16-10.44 | 20.6 | 47 |
+| pattern | 1 | 19.19 | 19.2 | 67 |
+| supply (trtol 1) | 5 | 3.17-3.48 | 16.7 | 14 |
+| ctrl (the controller's routed gates, gear with reltol 3e-5) | 5 | 2.04-2.18 | 10.6 | 8 |
+| model (stage decks, reference, Icarus) | 5 | 1.93-2.23 | 10.3 | 8 |
+| saoff | 150 | 0.04-0.08 | 6.8 | |
+| energy | 1 | 6.64 | 6.6 | 23 |
+| retention | 5 | 1.09-1.44 | 6.1 | 5 |
+| power, powerfloat | 5 each | 0.11-0.30 | 1.9 | |
+| flow (ORFS, two timing runs and the CDL, one thread) | 1 | 0.95 | 1.0 | 4 |
+| rsnm, wm, hsnm, arrleak | 251 | 0.01-0.14 | 2.7 | |
 | logic (Icarus bench and reset test) | 1 | under 0.01 | 0.0 | |
-| all benches of signoff/certa.toml | 447 | | 140.4 | |
-| the faults check of signoff/certa.toml (four faults, five entries, rerunning their rows) | | | 97 s of wall time | |
-| `.ci/run` in all (user + system, /usr/bin/time) | | | 146.7 | |
+| all benches of signoff/certa.toml | 447 | | 255.1 | |
+| the faults check of signoff/certa.toml (four faults, five entries, rerunning their rows) | | | 112 s of wall time | |
+| `.ci/run` in all (user + system, /usr/bin/time) | | | 263.8 | |
 
-The budget is 150 CPU-minutes for the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8
-cores: this run took 146.7 CPU-minutes, its longest run 14.5, and 20.8 minutes of wall time (`make test`
-20.4; 146.3 CPU-minutes). A clean-clone run of the same commit just before it, with none of this session's
-other runs going and the same figures in every row, took 185.5 CPU-minutes and 25.9 minutes of wall time:
-every bench ran 25-35 % slower there, unchanged decks too (readwrite 41.0 CPU-minutes, pattern 19.2), so
-the machine's own speed under eight runs varied that much between the two runs; the budget holds in the
-second run and not in the first. On a 2-core machine the work would need about 73 minutes of wall time at
-the second run's speed and about 93 at the first's (CPU-minutes over two cores; an estimate: no 2-core run
-was made), inside CI's 120. Against the last landing's run (131.2 CPU-minutes) the supply and powerfloat
-benches add 7.3 and the wakeup bench's idle cycles and CLK stop 3.4; readwrite, whose deck is the same, took
-3.6 more, so part of the rest is the machine's speed again. That run simulated the controller through
-d_cosim; its routed gates (spice/certa_ctrl.sp) have replaced it since, so no bench forces trtol to 1 any
-more (architecture, section 11; design review, case E2), and this table is not yet remade. Of the 146.7, signoff/array.toml (DRC, LVS,
-extraction, bl_split at three corners, its fault) is about 2.5 CPU-minutes.
+**The budget is not held** (signoff/pending, `ci-budget`; design review, case F1). It is 150 CPU-minutes for
+the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8 cores: this run took 263.8
+CPU-minutes (`make test` 262.3), its longest run 22.5 (wakeup at slow; four of the five wakeup runs are over
+20), and 39.9 minutes of wall time on an idle 8-core machine. On a 2-core machine the work would need about
+132 minutes of wall time (CPU-minutes over two cores; an estimate: no 2-core run was made), over CI's 120.
+The cause is the controller's routed gates in every whole-macro bench: with them ngspice stopped
+('timestep too small') at the settings that ran with d_cosim, and the settings that run through at every
+corner cost more, not less (Design failures, "Time points without d_cosim"). Against the last landing's
+146.7 CPU-minutes: wakeup 40.2 to 102.1 (reltol 1e-5, the only setting tried that ran through at all five
+corners: 3e-5 stopped at fs, 2e-5 and 3e-5 with a 1 aF shunt on every node at slow), readwrite 34.4 to
+50.6, brownout 14.1 to 20.6, pattern 14.5 to 19.2, supply 6.7 to 16.7 (trtol 1, as
+with d_cosim), ctrl 1.2 to 10.6. The lever left is to start the corner runs in READY from a full `.ic`, with
+one wake run at slow (design review of the third cut, case G5). A first clean-clone run of this landing,
+with wakeup at reltol 3e-5 and the ctrl bench on trap, took 192.9 CPU-minutes and 30.0 minutes of wall time
+and failed (wakeup stopped at fs, ctrl at sf). Of the 263.8, signoff/array.toml (DRC, LVS, extraction,
+bl_split at three corners, its fault) is about 2.5 CPU-minutes.
 
 `make demo` on a fresh clone with an empty HOME took 16.2 minutes in all (16.1 of simulation, on a machine
 running other simulations) and ended `demo: PASS: all 16 words read back as written, 0 wrong bits`.
@@ -228,7 +235,7 @@ CPU-minutes), and `make layout-png` the array's picture.
 | scripts/mos_tables.py, scripts/tables/ | gm/ID, ID/W, Ioff/W, Cgg/W and FO4 tables from the kit, against VDD and corner (generated CSVs) |
 | signoff/certa.toml | the macro's sign-off configuration (kind models); signoff/certa.limits.toml is the locked copy of the limits |
 | signoff/array.toml | the drawn array's configuration (kind analog: DRC, LVS, extraction, its own row) |
-| signoff/pending | every figure not yet met and every part not yet built (empty) |
+| signoff/pending | every figure not yet met and every part not yet built: the OFF current rows, the CI budget, design review D8's return case |
 | tests/faults/ | the planted faults, each a patch |
 | tests/slips/ | eleven controller slips, deliberate test-bug patches that `make slips` runs on a scratch copy and prints caught or missed (outside CI; design review, case D5) |
 | doc/design_review.rst | every review case with its severity, fix and run |

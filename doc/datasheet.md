@@ -11,7 +11,7 @@
 
 This 1-port macro has a one-cycle data access at 4 MHz and keeps its data on VRET while VDD is gone.
 
-Status: the clean-clone CI run of commit 5ccfbe3 (README, Results) gave `SIGNOFF PASS array` for the drawn array and `SIGNOFF PASS certa` for the macro, with signoff/pending empty.
+Status: the clean-clone CI run of commit ca2081f (README, Results) gave `SIGNOFF PASS array` for the drawn array and `SIGNOFF OPEN certa` for the macro: the macro is not signed off. Its two OFF-current rows are unmet and stand in signoff/pending with their cause (section 10). Every limit of the specification is met.
 
 ## 1. Function
 
@@ -134,17 +134,21 @@ and the runs are listed in section 7.
 
 | State | Measured | typical | slow | fast | sf | fs | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| ACTIVE idle: VDD up, READY = 1, CLK stopped | static current, mean 4-5 us after CLK stops | 12.70 | 1.171 | 808.2 | 8.052 | 118.6 | project rows <= 15.9 at typical, <= 1010 at fast | nA | [1] `active_idle_current`, `active_idle_current_fast` |
-| Idle cycle: CS = 0, CLK running | energy per cycle | 121.2 | 114.3 | 972.7 | 118.2 | 145.8 | project rows <= 151 at typical, <= 1216 at fast | fJ | [1] `idle_cycle_energy`, `idle_cycle_energy_fast` |
-| OFF: PD = 1, VDD up, CLK stopped | current, mean over 10-12 us after CLK stops | 3.48 (VDD 1.16, VRET 2.32) | 1.18 (VDD 0.704, VRET 0.477) | 176 (VDD 58.9, VRET 117) | 1.21 (VDD 0.720, VRET 0.489) | 43.2 (VDD 4.96, VRET 38.2) | project rows <= 4.35 at typical, <= 220 at fast | nA | [1] `off_current`, `off_current_fast` |
-| RETAIN: VDD at 0 V | current, mean over 4-6 us | 2.99 (VRET 2.59, VDD 0.404) | 0.424 (VRET 0.171, VDD 0.253) | 130 (VRET 126, VDD 3.78) | 1.04 (VRET 0.731, VDD 0.309) | 40.2 (VRET 39.6, VDD 0.619) | <= 50 at typical, stretch <= 250 at fast | nA | [1] `retention_current`, `retention_current_fast` |
+| ACTIVE idle: VDD up, READY = 1, CLK stopped | static current, mean 4-5 us after CLK stops | 15.46 | 1.367 | 981.1 | 10.24 | 132.5 | project rows <= 15.9 at typical, <= 1010 at fast | nA | [1] `active_idle_current`, `active_idle_current_fast` |
+| Idle cycle: CS = 0, CLK running | energy per cycle | 129.3 | 124.0 | 1098 | 127.7 | 158.1 | project rows <= 151 at typical, <= 1216 at fast | fJ | [1] `idle_cycle_energy`, `idle_cycle_energy_fast` |
+| OFF: PD = 1, VDD up, CLK stopped | current, mean over 10-12 us after CLK stops | 5.80 (VDD 3.48, VRET 2.32) | 0.334 (VDD 0.265, VRET 0.069) | 318 (VDD 201, VRET 117) | 2.96 (VDD 2.48, VRET 0.487) | 56.8 (VDD 18.6, VRET 38.2) | project rows <= 4.35 at typical, <= 220 at fast: **both unmet** (signoff/pending; the controller's own leakage, section 10) | nA | [1] `off_current`, `off_current_fast` |
+| RETAIN: VDD at 0 V | current, mean over 4-6 us | 3.50 (VRET 2.58, VDD 0.924) | 1.18 (VRET 0.172, VDD 1.01) | 130 (VRET 126, VDD 3.76) | 1.44 (VRET 0.729, VDD 0.714) | 40.3 (VRET 39.5, VDD 0.859) | <= 50 at typical, stretch <= 250 at fast | nA | [1] `retention_current`, `retention_current_fast` |
 | RETAIN: VDD floating on 100 pF and 1 MOhm | current from VRET once VDD has decayed (mean over 550-600 us after the release) | 2.54 | 0.0800 | 126 | 0.559 | 39.5 | <= 50 at typical, stretch <= 250 at fast | nA | [1] `float_retention_current`, `float_retention_current_fast` |
-| RETAIN: VDD floating on 100 pF and 1 MOhm | VDD 600 us after the release | 2.24 | 2.24 | 3.00 | 2.26 | 2.20 |  | mV | [1] |
-| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current of the macro's VDD pin | 13.0 | 15.2 | 74.5 | 14.4 | 19.9 | <= 1000 at every corner | nA | [1] `ramp_peak_vdd` |
-| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current from VRET | 3.58 | 1.13 | 129 | 3.47 | 40.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vret` |
+| RETAIN: VDD floating on 100 pF and 1 MOhm | VDD 600 us after the release | 2.17 | 2.26 | 2.12 | 2.26 | 1.77 |  | mV | [1] |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current of the macro's VDD pin | 50.0 | 78.7 | 211 | 55.2 | 52.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vdd` |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current from VRET | 3.58 | 1.14 | 129 | 3.47 | 40.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vret` |
 
 The tag's clock runs whenever the field is there, so the idle cycle is the macro's standby cost to you
-(architecture, section 10). Figure 4 gives the retention current, VDD at 0 V, from 0 to 70 C.
+(architecture, section 10). The controller's registers take a latch-based clock gate, shut in READY with
+PD = 0 and in OFF with PD = 1, so an idle cycle costs the controller about 8.5 fJ at typical (its own
+bench), against about 240 fJ on the raw clock. With CLK stopped the controller's 27 standard cells leak
+1.2 nA in READY and 2.7 nA in OFF at typical, 184 and 162 nA at fast; that leakage is why the OFF rows are
+unmet (section 10). Figure 4 gives the retention current, VDD at 0 V, from 0 to 70 C.
 
 When the field goes, VDD may float on the rectifier's capacitance. The supply bench stands in for it with
 100 pF and the tag's 1 MOhm. The macro holds VDD up by nothing, so it decays with your tag's own RC, and the
@@ -208,21 +212,21 @@ is that run's row.
 
 | Characteristic | typical | slow | fast | sf | fs | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| Read access, CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 5.406 | 7.933 | 1.845 | 5.610 | 5.290 | <= 40 at slow | ns | extracted, [1] `read_access` (slow) and readwrite |
+| Read access, CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 5.431 | 7.971 | 1.852 | 5.641 | 5.307 | <= 40 at slow | ns | extracted, [1] `read_access` (slow) and readwrite |
 | Farthest word written and read, both polarities (0xA5A5, then 0x5A5A) | 0 | 0 | 0 | 0 | 0 | 0 | wrong bits | extracted, [1] `function_far` |
 | 16-word pattern, every word written and read back | 0 | | | | | 0 | wrong bits | extracted, [1] `function_pattern` |
 | Read static noise margin at 0.9 V, WL and both BLs at VDD, smaller lobe, mean - 3 sigma of 50 | 128.4 | 162.1 | 85.8 | | | >= 50, worst of typical, slow, fast | mV | schematic (bitcell), [1] `read_snm` |
 | Write margin at 0.9 V, lower of both directions, mean - 3 sigma of 50 | | 167.6 | | | | >= 50 at slow | mV | schematic (bitcell), [1] `write_margin` |
 | Hold static noise margin, 0.7 V on VRET, WL at 0, BLs at 0 V, mean - 3 sigma of 50 | | | 247.8 | | | >= 60 at fast | mV | schematic (bitcell), [1] `hold_margin` |
 | Retention current of the array alone, array on VRET, WLs and bitlines at 0 V | 2.66 | | | | | project row <= 6 | nA | extracted, [1] `array_retention` |
-| Wake-up, POR_N release to the first correct read of a word kept through retention | | 1.757 | | | | <= 2 at slow | us | extracted, [1] `wake_up` |
-| Rising edge at which READY is first seen high, POR_N released 1 ns after a rising edge | | 7 | | | | project row <= 7 | edge | extracted, [1] `wake_first_edge` |
-| The same, the controller's own bench | 7 | 7 | 7 | 7 | 7 | project row <= 7 | edge | schematic (controller), [1] `ctrl_ready_edge` |
+| Wake-up, POR_N release to the first correct read of a word kept through retention | | 1.507 | | | | <= 2 at slow | us | extracted, [1] `wake_up` |
+| Rising edge at which READY is first seen high, POR_N released 1 ns after a rising edge | | 6 | | | | project row exactly 6 | edge | extracted, [1] `wake_first_edge` |
+| The same, the controller's own bench on its routed gates | 6 | 6 | 6 | 6 | 6 | project row exactly 6 | edge | schematic (controller), [1] `ctrl_ready_edge` |
 | Kept data after power-down, retention and wake, one read through the ports and all 256 storage nodes, accept flip-flop forced set at power-up | 0 | 0 | 0 | 0 | 0 | project row 0 | wrong bits | extracted, [1] `wake_data` |
 | Kept data after a VDD collapse mid-read, PD = 0, POR_N asserting at 0.85 V | 0 | | 0 | | | project row 0 | wrong bits | extracted, [1] `brownout_data` |
 | Kept data after OFF, the floating VDD and the ramp of section 5, all 256 storage nodes | 0 | 0 | 0 | 0 | 0 | project row 0 | wrong bits | extracted, [1] `supply_data` |
-| Read energy at 0.9 V, alternating reads of two complementary words | 1.007 | | | | | <= 2 at typical | pJ per read | extracted, [1] `read_energy` |
-| WL/precharge non-overlap at the farthest WL, both edges of an access | 0.742 | 0.621 | 0.477 | 0.589 | 0.933 | project row >= 0.2 | ns | extracted, [1] `wl_precharge_gap` |
+| Read energy at 0.9 V, alternating reads of two complementary words | 1.010 | | | | | <= 2 at typical | pJ per read | extracted, [1] `read_energy` |
+| WL/precharge non-overlap at the farthest WL, both edges of an access | 0.744 | 0.621 | 0.478 | 0.590 | 0.935 | project row >= 0.2 | ns | extracted, [1] `wl_precharge_gap` |
 | Bitline split at sae, farthest column, second read (readwrite's `split_mv`) | 877 | 882 | 1237 | 877 | 876 | (the SA is sized for 100 mV) | mV | extracted, [1] readwrite |
 | VDDA following a 50 mV step of VRET in retention, VDD at 0 V | 0.015 | 0.0035 | 0.55 | 0.0054 | 0.23 | project row <= 10 | mV | extracted, [1] `vdda_follows_vret` |
 | VRET minus VDDA after VDD collapses with the enables at 1, no POR_N | 0.031 | 0.036 | 0.040 | 0.027 | 0.036 | project row <= 10 | mV | schematic (power block), [1] `power_collapse_retains` |
@@ -249,15 +253,15 @@ Characteristics that are not per corner:
 | Read access at the crossings, ss 1.32 V 0 C / ff 0.9 V 70 C | 2.625 / 3.786 | <= 40 | ns | extracted, [3] |
 | Retention current against temperature at typical, VDD 0 V, VRET 0.7 V, 0-70 C in steps of 10 C | 1.15 at 0 C to 19.6 at 70 C | (the limit is set at 27 C) | nA | extracted, [4], Figure 4 |
 | The same at fast | 6.31 at 0 C to 130 at 70 C | (the stretch limit is set at 70 C) | nA | extracted, [4], Figure 4 |
-| Controller: failed checks of the self-checking bench around the model (10 checks) | 0 | 0 | | logic (Icarus), [1] `logic_bench` |
+| Controller: failed checks of the self-checking bench around the model (14 checks) | 0 | 0 | | logic (Icarus), [1] `logic_bench` |
 | Controller: unknown output bits after reset | 0 | 0 | | logic (Icarus), [1] `logic_reset` |
 | Controller: routing violations in the kit's stock OpenROAD flow | 0 | 0 | | flow, [1] `flow_route` |
-| Controller: worst slack at the kit's slow Liberty corner (1.08 V, 125 C), 5 % derate | 0.2735 (hold, setup 9.12) | >= 0 | ns | flow, [1] `flow_slack_slow` |
-| Controller: worst slack at the kit's fast Liberty corner (1.32 V, -40 C), 5 % derate | 0.0865 (hold, setup 9.63) | >= 0 | ns | flow, [1] `flow_slack_fast` |
+| Controller: worst slack at the kit's slow Liberty corner (1.08 V, 125 C), 5 % derate | 0.2548 (hold, setup 9.72) | >= 0 | ns | flow, [1] `flow_slack_slow` |
+| Controller: worst slack at the kit's fast Liberty corner (1.32 V, -40 C), 5 % derate | 0.0786 (hold, setup 9.89) | >= 0 | ns | flow, [1] `flow_slack_fast` |
 
 Runs behind the tables, the front block and the plots:
 
-1. The clean-clone CI run, `.ci/run` of commit 5ccfbe3 on 2026-12-23 (README, Results). Its `make test` ran
+1. The clean-clone CI run, `.ci/run` of commit ca2081f on 2026-12-24 (README, Results). Its `make test` ran
    `signoff run signoff/certa.toml`, which gave the macro's rows.
 2. The same run's `signoff run signoff/array.toml`, which gave the drawn array's rows (DRC, LVS,
    `certa_array.area_um2` and `bl_split`).
@@ -275,9 +279,8 @@ Runs behind the tables, the front block and the plots:
 8. Planted fault 1 on a patched copy (section 9): `signoff sim signoff/certa.toml power` at the five
     corners, `signoff sim signoff/certa.toml model --corner typical` and `signoff sim signoff/certa.toml
     retention --corner typical`.
-9. The model bench with whole-cycle stage decks (design review, case D6), outside CI after run [1]:
-    `signoff sim signoff/certa.toml model --corner typical`, and the same with `--corner slow`, `fast`,
-    `sf` and `fs`.
+9. The model bench with whole-cycle stage decks (design review, case D6), in run [1] at each corner (the
+    same figures as `signoff sim signoff/certa.toml model --corner typical` and the other four corners).
 
 The controller runs on VDD down to 0.9 V, while the kit's slowest standard-cell Liberty is at 1.08 V and
 125 C. The flow's slow figure (`flow_slack_slow`) covers the routed controller at that Liberty corner only.
@@ -295,7 +298,7 @@ and 0.422 ns (the runs of flow/run.sh's note, outside CI).
 Not characterised on transistors: the macro's read energy away from typical, and the write time. The
 energy bench runs at typical only. At every corner the model gives the read energy, and so does the read
 through certa_core that the model is held against (above). That reference holds no controller or power
-block, and at typical it read 1.011 pJ against the energy bench's 1.007 pJ. No bench measures the write
+block, and at typical it read 1.011 pJ against the energy bench's 1.010 pJ. No bench measures the write
 time, and each write is checked by the read that follows.
 
 ## 8. Plots
@@ -303,6 +306,8 @@ time, and each write is checked by the read that follows.
 scripts/plot_datasheet.py draws each plot from the run folders that `make plots` fills, outside CI. `make
 plots` runs the commands of runs [4] to [7] of section 7, at most two simulations at once, then the script.
 The runs are of the committed decks, whose `wrdata` lines write the waveforms into each run's folder.
+`make plots` was not rerun for the controller's routed gates and W = 1: Figures 1 to 4 are from the decks of
+the last landing, with the controller through d_cosim and W = 2 (Figure 3's first access is on edge 7, not 6).
 
 ![Figure 1: a read at slow](datasheet_read_slow.png)
 

@@ -502,6 +502,17 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    speed under eight runs decides which side of 150 a run lands. The lever is the controller's own gates,
    which let every whole-macro bench take `set xtrtol` (design review, case E2).
 
+## The CI budget, third cut (the controller's gates)
+
+1. **The budget is not held.** The clean-clone `.ci/run` of ca2081f took 263.8 CPU-minutes (150), its
+   longest run 22.5 CPU-minutes (20) and 39.9 minutes of wall time on 8 cores (25); a first clean-clone run
+   of the same work with wakeup at reltol 3e-5 and the ctrl bench on trap took 192.9 and 30.0 and failed
+   (wakeup stopped at fs, ctrl at sf). The controller's gates were to pay for themselves by trtol 7 (design
+   review, case E2); instead trtol 7 with the kit's reltol stopped three whole-macro benches, and the reltol
+   that runs through costs more than the d_cosim runs did. Not fixed in this landing: the lever left is to
+   start the corner runs in READY from a full .ic (design review of the third cut, case G5), which takes the
+   power-up, where the stops fall, out of all but one run. Listed in signoff/pending (`ci-budget`).
+
 ## Time points without d_cosim (scripts/gen_benches.py)
 
 The controller is its own gate netlist, so no XSPICE device is left: ngspice no longer forces trtol to 1,
@@ -564,4 +575,11 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    to 11.2 us: as generated and with a 30 Ohm join of pwr_on and arr_on it stopped at the same point;
    reltol 1e-5 ran through, in about the same CPU time to that point (13.5 against 12 minutes to 10.78 us);
    chgtol 1e-15 had not reached 11.2 us after 14.7 CPU-minutes and was stopped. Fix: reltol 1e-5 for wakeup
-   (`RELTOL_WAKE`); the other corners of wakeup had run through at 3e-5 in the same CI.
+   (`RELTOL_WAKE`); the other corners of wakeup had run through at 3e-5 in the same CI. The second
+   clean-clone CI ran wakeup through at all five corners at 1e-5, but in 19.7-22.5 CPU-minutes a run against
+   8.9-15.0 at 3e-5 (README, run time). Cheaper settings tried after it, each at all five corners: reltol
+   2e-5, and 3e-5 with cshunt = 1e-18 (1 aF on every node); both stopped at slow at 0.890 us, the first
+   cut's stop as arr_on rises (item 1), and were abandoned there. 1e-5 moved the idle-cycle energy against
+   3e-5 by 1.3 % at typical (129.25 against 127.56 fJ) and 2.1 % at slow (124.04 against 121.48); the wake-up
+   time, the edge and the ACTIVE idle current by under 0.1 %. No check deck was run for wakeup on the
+   clock-gated netlist.
