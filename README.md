@@ -107,7 +107,7 @@ as charge, and the model's leakage term is the read path's settled static curren
 0.004 pJ a cycle); before, each deck's last nanosecond, still in the restore, stood for 250 ns of leakage
 (0.083 pJ at typical, model 1.096 pJ). The reference's cycle counts every supply's charge as the macro's
 energy bench does, without the controller and the power block: at typical it read 1.011 pJ against the
-energy bench's 1.007 pJ (row 7). The model reads 3-6 % under the reference at every corner. A copy of
+energy bench's 1.010 pJ (row 7). The model reads 3-6 % under the reference at every corner. A copy of
 the reference with a 0 V source in each block's supply (typical, run before the registers' fix of Design
 failures, the model bench, case 6, which touches no precharge) put 276 fC on the precharge row over the
 cycle against deck array's 236 fC, about the whole 0.037 pJ at typical. A likely cause, not run to show
@@ -118,9 +118,9 @@ The model's sum is short of the reference everywhere: its stages are driven by i
 measured one stage before, and each misses some of the overlap and coupling of the whole path. Its stages
 at slow (ns): edge to accept and registers 2.188, pre_n to wle 1.071, decoder and WL 1.227, bitline split
 (rwl to rbl) 0.911, rbl to sae 1.250, sense 0.459, Q into 10 fF 0.378 (design review R9's two stages are
-the second and the fifth). The reference's read (7.842 ns at slow) is not readwrite's access (7.933 ns):
+the second and the fifth). The reference's read (7.842 ns at slow) is not readwrite's access (7.971 ns):
 the reference starts from .ic with ideal supplies and READY, readwrite reads after a wake through the power
-block's header, and the row compares the model with the reference only. Why the reference reads 0.09 ns
+block's header, and the row compares the model with the reference only. Why the reference reads 0.13 ns
 faster at slow was not analysed.
 
 The drawn array (signoff/array.toml, `SIGNOFF PASS array`): DRC 0 errors, LVS matched, capacitance-only
@@ -175,8 +175,8 @@ four times the bench's longest run; design review, case D11):
 
 **The budget is not held** (signoff/pending, `ci-budget`; design review, case F1). It is 150 CPU-minutes for
 the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8 cores: this run took 263.8
-CPU-minutes (`make test` 262.3), its longest run 22.5 (wakeup at slow; four of the five wakeup runs are over
-20), and 39.9 minutes of wall time on an idle 8-core machine. On a 2-core machine the work would need about
+CPU-minutes (`make test` 262.3), its longest run 22.5 (wakeup at slow; two of the five wakeup runs, slow and sf, are
+over 20), and 39.9 minutes of wall time on an idle 8-core machine. On a 2-core machine the work would need about
 132 minutes of wall time (CPU-minutes over two cores; an estimate: no 2-core run was made), over CI's 120.
 The cause is the controller's routed gates in every whole-macro bench: with them ngspice stopped
 ('timestep too small') at the settings that ran with d_cosim, and the settings that run through at every
