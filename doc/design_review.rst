@@ -309,8 +309,8 @@ here as open.
    * - D11: time-outs at twice a run's time failed CI on a busy machine
      - medium
      - every whole-macro bench's ``minutes`` about four times its longest run in the last clean-clone
-       CI (signoff/certa.toml): readwrite 26, pattern 56, wakeup 38, brownout 30, energy 22,
-       retention 5, supply 6, model 8, flow 4
+       CI (signoff/certa.toml): readwrite 43, pattern 77, wakeup 90, brownout 47, energy 27,
+       retention 6, supply 14, ctrl 9, model 9, flow 4 (from the clean-clone CI of ca2081f)
      - the README's run-time table, from the timed clean-clone ``.ci/run`` of this change, gives each
        bench's longest run beside its ``minutes``
    * - D12: ``make demo`` failed on a fresh clone, printed nothing for 16 minutes and gave no verdict

@@ -34,7 +34,8 @@ It exited 0. The verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF OPEN cert
 The two rows that failed, off_current and off_current_fast, are in signoff/pending, unmet, with their cause (the
 controller's own leakage in OFF; design review, case D13). signoff/pending also lists the CI budget, unmet, and
 design review case D8's open return case. Commits after ca2081f change only the README, the datasheet, the design
-failures, the design review and signoff/pending's wording. Sources:
+failures, the design review, signoff/pending's wording and the benches' time-outs (`minutes`, raised to
+about four times each bench's longest run in this run). Sources:
 "extracted" means the bench simulated the drawn array's capacitance-only extraction with the other blocks
 as their transistor schematics; "schematic" means the bench holds no array (a bitcell, a block);
 "model" means the real-number model rtl/certa_model.sv, whose figures come from the model bench's block
@@ -155,16 +156,16 @@ four times the bench's longest run; design review, case D11):
 
 | Bench | Runs | CPU minutes per run | Sum | `minutes` |
 |---|---|---|---|---|
-| wakeup (reltol 1e-5) | 5 | 19.68-22.53 | 102.1 | 61 |
-| readwrite (reltol 3e-5) | 5 | 9.28-10.67 | 50.6 | 38 |
+| wakeup (reltol 1e-5) | 5 | 19.68-22.53 | 102.1 | 90 |
+| readwrite (reltol 3e-5) | 5 | 9.28-10.67 | 50.6 | 43 |
 | brownout (reltol 3e-5) | 2 | 10.16-10.44 | 20.6 | 47 |
-| pattern | 1 | 19.19 | 19.2 | 67 |
+| pattern | 1 | 19.19 | 19.2 | 77 |
 | supply (trtol 1) | 5 | 3.17-3.48 | 16.7 | 14 |
-| ctrl (the controller's routed gates, gear with reltol 3e-5) | 5 | 2.04-2.18 | 10.6 | 8 |
-| model (stage decks, reference, Icarus) | 5 | 1.93-2.23 | 10.3 | 8 |
+| ctrl (the controller's routed gates, gear with reltol 3e-5) | 5 | 2.04-2.18 | 10.6 | 9 |
+| model (stage decks, reference, Icarus) | 5 | 1.93-2.23 | 10.3 | 9 |
 | saoff | 150 | 0.04-0.08 | 6.8 | |
-| energy | 1 | 6.64 | 6.6 | 23 |
-| retention | 5 | 1.09-1.44 | 6.1 | 5 |
+| energy | 1 | 6.64 | 6.6 | 27 |
+| retention | 5 | 1.09-1.44 | 6.1 | 6 |
 | power, powerfloat | 5 each | 0.11-0.30 | 1.9 | |
 | flow (ORFS, two timing runs and the CDL, one thread) | 1 | 0.95 | 1.0 | 4 |
 | rsnm, wm, hsnm, arrleak | 251 | 0.01-0.14 | 2.7 | |
