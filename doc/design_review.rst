@@ -291,8 +291,8 @@ here as open.
        (53.6 slow, 19.4 fast; 90 % on the ungated netlist) on the way up, because the flip-flops keep the
        collapse's state on their nodes until the reset reaches them (ctrl bench ``return_out_pct``, no row;
        the pins require POR_N low before VDD falls under 0.85 V); listed in signoff/pending
-     - row ``ctrl_powerup_outputs`` (``ctrl.pwrup_out_pct``, at most 10 %, every corner): 7.01, 5.07, 6.51 %
-       at typical, slow, fast on the clock-gated netlist (``signoff sim signoff/certa.toml ctrl --corner X``)
+     - row ``ctrl_powerup_outputs`` (``ctrl.pwrup_out_pct``, at most 10 %, every corner): 7.07, 5.07, 6.50,
+       7.33, 8.02 % at typical, slow, fast, sf, fs on the clock-gated netlist (the clean-clone CI of ca2081f)
    * - D9: the brownout bench drops POR_N when the collapse starts, so the 0.85 V detector never acts
      - low
      - POR_N at the macro's pin falls as the collapse crosses 0.85 V, at the time the linear fall gives for
@@ -331,13 +331,13 @@ here as open.
        controller plus a quarter at typical and fast. The controller's routed gates on the raw clock put
        the idle cycle at 362.7 fJ at typical; the controller now takes a latch-based clock gate, shut in
        READY with PD = 0 and in OFF with PD = 1, and a lean netlist of 27 cells (architecture, section 10).
-       Open: the OFF current, 5.80 nA against at most 4.35 at typical, is the controller's own leakage
-       (about 2.3 nA in OFF), which no controller of the kit's standard cells brings under the 0.87 nA the
-       row leaves it (Design failures, certa_ctrl); listed in signoff/pending with its best figure
+       Open: the OFF current, 5.80 nA against at most 4.35 at typical and 317.8 against at most 220 nA at
+       fast, is the controller's own leakage (about 2.3 and 140 nA in OFF), which no controller of the kit's
+       standard cells brings under the 0.87 and 44 nA the rows leave it (Design failures, certa_ctrl); both
+       listed in signoff/pending with their best figures
      - rows ``active_idle_current``, ``active_idle_current_fast``, ``idle_cycle_energy``,
-       ``idle_cycle_energy_fast``, ``off_current``, ``off_current_fast``; at typical 15.46 nA, 127.6 fJ and
-       5.80 nA (``signoff sim signoff/certa.toml wakeup --corner typical``, ``... supply --corner typical``);
-       the datasheet's power-state table gives every corner
+       ``idle_cycle_energy_fast``, ``off_current``, ``off_current_fast``; at typical 15.46 nA, 129.3 fJ and
+       5.80 nA (the clean-clone CI of ca2081f); the datasheet's power-state table gives every corner
    * - D14: the flow times the controller at 1.08 V, not at the macro's 0.9 V
      - low
      - the controller's routed netlist runs in every macro bench at 0.9 V; the datasheet's characteristics
