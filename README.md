@@ -189,7 +189,10 @@ with d_cosim), ctrl 1.2 to 10.6. The lever left is to start the corner runs in R
 one wake run at slow (design review of the third cut, case G5). A first clean-clone run of this landing,
 with wakeup at reltol 3e-5 and the ctrl bench on trap, took 192.9 CPU-minutes and 30.0 minutes of wall time
 and failed (wakeup stopped at fs, ctrl at sf). Of the 263.8, signoff/array.toml (DRC, LVS, extraction,
-bl_split at three corners, its fault) is about 2.5 CPU-minutes.
+bl_split at three corners, its fault) is about 2.5 CPU-minutes. A third clean-clone run, of 2e5bb45 (this
+table's commit with the time-outs raised), gave the same verdicts and the same figures in every row, exit 0,
+in 252.7 CPU-minutes and 37.4 minutes of wall time; its longest run was wakeup at slow, 22.3 CPU-minutes, the
+only one over 20.
 
 `make demo` on a fresh clone with an empty HOME took 16.2 minutes in all (16.1 of simulation, on a machine
 running other simulations) and ended `demo: PASS: all 16 words read back as written, 0 wrong bits`.
