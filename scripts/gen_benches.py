@@ -34,11 +34,11 @@ RPIN = 7e3
 MAXSTEP = 20e-9
 CHECK_TRTOL = None    # set by --trtol: every deck written with that trtol and a 5 ns largest step (the check runs)
 CHECK_RELTOL = 1e-4   # and the kit's reltol: the check decks are the first cut's tight run
-# reltol = 3e-5 where the default 1e-4 with trtol 7 stops: as the periphery powers up at slow (readwrite, wakeup:
-# the power block's level shifter and VMAX assist switching as arr_on rises) and as VDD collapses (brownout),
-# each with 'timestep too small' at node clk, the controller's clock input; the tighter reltol also keeps the
-# figures within 1 % of the check decks where trtol 7 with reltol 1e-4 did not (Design failures, "Time points
-# without d_cosim")
+# reltol = 3e-5 where the default 1e-4 with trtol 7 stops: as the periphery powers up at slow (readwrite; wakeup too,
+# which now takes RELTOL_WAKE below: the power block's level shifter and VMAX assist switching as arr_on rises) and
+# as VDD collapses (brownout), each with 'timestep too small' at node clk, the controller's clock input; the
+# tighter reltol also keeps the figures within 1 % of the check decks where trtol 7 with reltol 1e-4 did not
+# (Design failures, "Time points without d_cosim")
 RELTOL_EDGES = 3e-5
 # reltol = 1e-5 for wakeup: with 3e-5 it stopped at fs as VDD returns with POR_N low ('timestep too small' at
 # 10.78 us, node clk), on the clock-gated controller (Design failures, "Time points without d_cosim")
@@ -94,7 +94,6 @@ class Bench:
         self.save = []
         self.check_cells = False                        # count wrong bits at every storage node at the stop time
         self.trtol = None                               # ngspice's truncation-error factor where the default 7 does not fit (above)
-        self.options = {}                               # further `.option NAME=VALUE` lines where a bench needs them (Design failures)
         self.reltol = 1e-4                              # the kit's setting for SG13G2 MOS runs (the kit notes, ngspice)
         self.wrdata = []                                # vectors written to <name>.txt in the run folder (the datasheet's plots)
         self.clk_off = []                               # (start, end): no CLK cycle starts in these windows (CLK held low)
@@ -232,8 +231,6 @@ class Bench:
         trtol = CHECK_TRTOL or self.trtol
         if trtol:
             o.insert(o.index(".control"), f".option trtol={trtol:g}")
-        for key, value in self.options.items():
-            o.insert(o.index(".control"), f".option {key}={value:g}")
         maxstep = ns(self.maxstep) if self.maxstep else "5n" if CHECK_TRTOL else ns(MAXSTEP)
         o.append(f"tran 1n {ns(self.stop)} 0 {maxstep} uic")
         if self.wrdata:
@@ -564,8 +561,8 @@ def supply():
                                                    # POR_N rises at 126 ns, when a rail charged from 0 V through the 1 kOhm
                                                    # would be at 72 % of it
     b.maxstep = 5e-6                               # nothing switches but the ramps, whose corners are time points
-    b.trtol = 1                                    # trtol 7 stopped it at every corner ('timestep too small' at the
-                                                   # rectifier's switch, node vlinked, as the rail is released)
+    b.trtol = 1                                    # trtol 7 moved the ramp's peak VDD current by 1.4 % at typical (its
+                                                   # stops at node vlinked were the old POR_N detector's; Design failures)
     b.check_cells = True                           # every kept bit at the end, VDD at 0 again
     b.save += ["v(xm.vdda)", "v(xm.vmax)", "v(xm.vddp)", "v(por_n)"]
     text, _ = b.text()

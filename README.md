@@ -34,8 +34,9 @@ It exited 0. The verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF OPEN cert
 The two rows that failed, off_current and off_current_fast, are in signoff/pending, unmet, with their cause (the
 controller's own leakage in OFF; design review, case D13). signoff/pending also lists the CI budget, unmet, and
 design review case D8's open return case. Commits after ca2081f change only the README, the datasheet, the design
-failures, the design review, signoff/pending's wording and the benches' time-outs (`minutes`, raised to
-about four times each bench's longest run in this run). Sources:
+failures, the design review, signoff/pending's wording, the benches' time-outs (`minutes`, raised to
+about four times each bench's longest run in this run), and in scripts/gen_benches.py an unused option
+hook and three comments (the decks it writes are byte-identical). Sources:
 "extracted" means the bench simulated the drawn array's capacitance-only extraction with the other blocks
 as their transistor schematics; "schematic" means the bench holds no array (a bitcell, a block);
 "model" means the real-number model rtl/certa_model.sv, whose figures come from the model bench's block
