@@ -32,11 +32,10 @@ module certa_model (
 
     // ---- stage delays of a read, ns (Section 5, slow at 0.9 V, 0 C) ----
     real t_accept_ns;   // edge to accept and registers (certa_timing, certa_io)
-    real t_prewle_ns;   // pre_n to wle (certa_timing)
-    real t_wl_ns;       // decoder and WL (certa_rowdec): wle to the replica WL rwl, which copies a row's path
+    real t_prewle_ns;   // pre_n to rle, the replica row's enable, which leads wle (certa_timing; section 10)
+    real t_wl_ns;       // decoder and replica WL (certa_rowdec): rle to rwl, which copies a row's path
     real t_split_ns;    // bitline split (certa_array): rwl to rbl at half VDD, the replica column timing the
-                        // split that the SAs see (the far column's split at sae is then 0.80-1.01 V in the
-                        // model bench's decks, 0.88-1.24 V in readwrite, over the five corners)
+                        // split that the SAs see (the data WLs rise after rwl; sae ends them, section 10)
     real t_sae_ns;      // rbl to sae (replica column, certa_timing)
     real t_sense_ns;    // sense (certa_sa)
     real t_q_ns;        // Q into 10 fF (certa_io)

@@ -100,6 +100,7 @@ class Bench:
         self.maxstep = None                             # largest time step, where the bench's own default does not fit
         self.vmax_ic = None                             # VMAX's start (.ic), where the bench sets one
         self.vdd_ic = False                             # VDD starts at the supply (.ic), with the rectifier's capacitor charged
+        self.ready_start = False                        # starts in READY from the operating point of ready_state() (below)
         # VDD from the tag's rectifier: [(time, 1 driven / 0 floating)]. While driven, the source reaches the rail
         # through the rectifier's 1 kOhm; while floating, nothing drives the rail and it sits on the rectifier's
         # 100 pF and the tag's 1 MOhm load (architecture section 3). The macro's own VDD current flows in vmvdd.
@@ -144,6 +145,9 @@ class Bench:
 
     def preload(self, words):
         self.ic.update(words)
+
+    def mem_at_start(self):
+        return dict(self.ic)
 
     # ---- deck text ----
     def pwl(self, ev):
@@ -214,10 +218,13 @@ class Bench:
         o += self.extra
         ics = [f"v(xm.vmax)={{{self.vmax_ic}}}"] if self.vmax_ic else []
         ics += ["v(vdd)={vdd}"] if self.vdd_ic else []
+        state = ready_state(self.mem_at_start()) if self.ready_start else []
+        ics += [f"v({n})={{{lvl}*vdd}}" for n, lvl in state]
         for addr, data in sorted(self.ic.items()):
             for c in range(N):
                 b = (data >> c) & 1
-                ics.append(f"v({cell_node(addr, c, 'q')})={{{b}*vret}} v({cell_node(addr, c, 'qb')})={{{1 - b}*vret}}")
+                cv = "vdd" if self.ready_start else "vret"       # VDDA: on VDD in READY, on VRET in retention and at a uic start
+                ics.append(f"v({cell_node(addr, c, 'q')})={{{b}*{cv}}} v({cell_node(addr, c, 'qb')})={{{1 - b}*{cv}}}")
         for i in range(0, len(ics), 4):
             o.append(".ic " + " ".join(ics[i:i + 4]))
         o.append(".control")
@@ -232,10 +239,21 @@ class Bench:
         if trtol:
             o.insert(o.index(".control"), f".option trtol={trtol:g}")
         maxstep = ns(self.maxstep) if self.maxstep else "5n" if CHECK_TRTOL else ns(MAXSTEP)
-        o.append(f"tran 1n {ns(self.stop)} 0 {maxstep} uic")
+        # uic, or for a READY start the operating point with the .ic nodes held (ngspice releases them at t = 0)
+        o.append(f"tran 1n {ns(self.stop)} 0 {maxstep}" + ("" if self.ready_start else " uic"))
         if self.wrdata:
             o += ["set wr_singlescale", "set wr_vecnames", f"wrdata {self.name}.txt " + " ".join(self.wrdata)]
         o.append("let errors = 0")
+        if self.ready_start:
+            # design review of the third cut, case G5: a run that starts from a stored state fails if any state node
+            # starts between 30 % and 70 % of its rail; each is read 1 ns after the start, against the corner's VDD
+            o.append("let ic_midrail = 0")
+            for j, (n, _lvl) in enumerate(state):
+                o.append(f"meas tran icv{j} find v({n}) at=1n")
+                o.append(f"let ic_midrail = ic_midrail + (icv{j} gt 0.3*vdd_start)*(icv{j} lt 0.7*vdd_start)")
+            o.insert(o.index("let ic_midrail = 0"), "meas tran vdd_start find v(vdd) at=1n")
+            o.append("print ic_midrail")
+            o.append("let errors = errors + ic_midrail")
         tacc = []
         for j, (k, exp, qprev) in enumerate(self.reads):
             ts = tr(k) + SAMPLE
@@ -284,6 +302,33 @@ PWR_ON_EDGE = 3
 FIRST_EDGE = 6
 
 
+def ready_state(_mem):
+    """The state nodes of the macro in READY, idle between accesses with CLK low, PD = 0, CS = 0, POR_N high, and
+    their levels as a share of VDD (design review of the third cut, case G5; the model bench's reference starts
+    its core the same way, design review R7). ngspice computes the operating point with these nodes held and
+    releases them at t = 0, so every other node (gate outputs, the registers' masters and the clock gates' latches,
+    open while CLK is low) starts where they put it. One node a bistable loop: the controller's seven registers
+    (READY = 3'b111 with state[2] on the pwr_on net, ready up, pre_en down, the POR_N synchroniser passed), the power
+    block's level shifter (arr_on = 1: sb low, s at VMAX), the accept flip-flop and the WE register (0 after an
+    idle cycle), the address and data registers (0, as their pins), and the 16 SA output latches (0, as after
+    the wake: cleared while READY was 0). The array's cells come from the bench's preload."""
+    st = [(f"xm.xctrl.{n}", 1) for n in ("state_0", "state_1", "sync_0", "sync_1")]
+    st += [("xm.pwr_on", 1), ("ready", 1), ("xm.pre_en", 0)]           # the controller's ports: nets of certa
+    st += [("xm.xpwr.sb", 0), ("xm.xpwr.s", 1), ("xm.xcore.xtim.acc", 0),
+           ("xm.xcore.xtim.we_r", 0)]
+    st += [(f"xm.xcore.ar{i}", 0) for i in range(4)] + [(f"xm.xcore.dr{i}", 0) for i in range(N)]
+    st += [(f"xm.xcore.s{c}", 0) for c in range(N)]
+    return st
+
+
+def ready_start(b):
+    """The bench starts in READY (ready_state): POR_N high from the start, the first access on edge 1, after one
+    idle cycle from the operating point. The wake itself is the wakeup bench's, at every corner."""
+    b.ready_start = True
+    b.events["por_n"] = [(0.0, 1)]
+    return 1
+
+
 def wake(b, k_por=0):
     """POR_N released 1 ns after rising edge k_por; returns the first edge with an access, k_por + FIRST_EDGE."""
     b.pin("por_n", tr(k_por) + 1e-9, 1)
@@ -296,9 +341,10 @@ def pattern_word(a):
 
 
 def readwrite():
-    b = Bench("readwrite", "wake, write the farthest word 0xA5A5, read it at once, write 0x5A5A, read it after an idle cycle")
+    b = Bench("readwrite", "from READY, write the farthest word 0xA5A5, read it at once, write 0x5A5A, read it after an "
+                           "idle cycle, then write and read 0x0000 and 0xFFFF")
     b.preload({a: 0x0F0F if a % 2 else 0xF0F0 for a in range(WORDS)})
-    k = wake(b)
+    k = ready_start(b)
     b.write(k, FAR, 0xA5A5)
     b.read(k + 1, FAR)
     b.write(k + 2, FAR, 0x5A5A)
@@ -308,29 +354,48 @@ def readwrite():
     # the second read comes after an idle cycle, so the access figure holds both cases.
     b.idle(k + 3)
     b.read(k + 4, FAR)
-    b.idle(k + 5)
+    # 0x0000 and 0xFFFF: every column reads the same value, so both neighbours of a pair fall on the same side
+    # and a pair's coupling to them takes from its split (design review, cases D4 and E3)
+    b.write(k + 5, FAR, 0x0000)
+    b.read(k + 6, FAR)
+    b.write(k + 7, FAR, 0xFFFF)
+    b.read(k + 8, FAR)
+    b.idle(k + 9)
     # the last figure is the WL/precharge gap at the last read's falling edge: pre_n falls within 3 ns
     # of it at every corner, so the run ends 10 ns after that edge (no idle rising edge after it)
-    b.stop = tf(k + 4) + 10e-9
+    kr = k + 8
+    b.stop = tf(kr) + 10e-9
     b.reltol = RELTOL_EDGES
-    b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})"]
+    b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)"]
+    b.save += [f"v(xm.xcore.bl{c})" for c in range(N)] + [f"v(xm.xcore.blb{c})" for c in range(N)]
     b.wrdata = ["v(clk)", f"v(xm.xcore.wl{FAR})", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})", "v(xm.xcore.sae)",
                 "v(xm.xcore.pre_n)", f"v(q{N - 1})", "v(vdd)"]
     text, tacc = b.text()
-    # access: the slower of the two reads; non-overlap of WL and precharge at the WL (design review R10)
+    # access: the slower of the reads; non-overlap of WL and precharge at the WL (design review R10). The WL of a
+    # read now falls once sae has fired, inside the high phase (architecture, section 10), and the precharge
+    # returns after CLK's fall: the gap on that side runs from the WL's fall after the read's edge
     ctl = vec_max("t_access_ns", tacc) + ["print t_access_ns"]
-    kr = k + 4
-    ctl += [f"meas tran twl_off when v(xm.xcore.wl{FAR})=$&h10 fall=1 td={ns(tf(kr))}",
+    ctl += [f"meas tran twl_off when v(xm.xcore.wl{FAR})=$&h10 fall=1 td={ns(tr(kr))}",
             f"meas tran tpre_on when v(xm.xcore.pre_n)=$&h90 fall=1 td={ns(tf(kr))}",
             f"meas tran tpre_off when v(xm.xcore.pre_n)=$&h90 rise=1 td={ns(tr(kr))}",
             f"meas tran twl_on when v(xm.xcore.wl{FAR})=$&h10 rise=1 td={ns(tr(kr))}",
             "let g1 = (tpre_on - twl_off)*1e9", "let g2 = (twl_on - tpre_off)*1e9",
             "let nonoverlap_ns = g1 + (g2 - g1)*(g2 lt g1)",
             "print nonoverlap_ns"]
-    # bitline split of the farthest column when sae fires (the SA offset is held against half of it)
-    ctl += [f"meas tran vbl_sae find v(xm.xcore.bl{N - 1}) when v(xm.xcore.sae)=$&h50 rise=1 td={ns(tr(kr))}",
-            f"meas tran vblb_sae find v(xm.xcore.blb{N - 1}) when v(xm.xcore.sae)=$&h50 rise=1 td={ns(tr(kr))}",
-            "let split_mv = abs(vbl_sae - vblb_sae)*1e3", "print split_mv"]
+    # the split at sae (architecture, section 10; row split_at_sae): on every read, every column's bitline pair
+    # when sae crosses half of VDD, signed so that the side the cell pulls down is the lower one; the least of
+    # them all (the SA offset is held against half of a 100 mV split)
+    splits = []
+    for j, (kk, exp, _q) in enumerate(b.reads):
+        for c in range(N):
+            ctl += [f"meas tran sb{j}c{c} find v(xm.xcore.bl{c}) when v(xm.xcore.sae)=$&h50 rise=1 td={ns(tr(kk))}",
+                    f"meas tran sbb{j}c{c} find v(xm.xcore.blb{c}) when v(xm.xcore.sae)=$&h50 rise=1 td={ns(tr(kk))}"]
+            sign = "" if (exp >> c) & 1 else "-"
+            ctl.append(f"let sp{j}c{c} = {sign}(sb{j}c{c} - sbb{j}c{c})*1e3")
+            splits.append(f"sp{j}c{c}")
+        ctl += vec_max(f"spmax{j}", [f"-sp{j}c{c}" for c in range(N)]) + [f"let split{j}_mv = -spmax{j}"]
+    ctl += vec_max("spmaxall", [f"-{x}" for x in splits]) + ["let split_at_sae_mv = -spmaxall",
+                                                              "print split_at_sae_mv " + " ".join(f"split{j}_mv" for j in range(len(b.reads)))]
     ctl = ["let h10 = 0.1*vs1", "let h50 = 0.5*vs1", "let h90 = 0.9*vs1"] + ctl
     text = text.replace("let errors = abs(errors)", "\n".join(ctl) + "\nlet errors = abs(errors)")
     return text

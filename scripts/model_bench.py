@@ -11,14 +11,20 @@ the tree). Each stage of the read (architecture, section 5) is its own short ngs
 at its input whose edge is the one measured at that node by the stage before it:
 
     deck   blocks                                    stages (50 % to 50 % of VDD)
-    array  rowdec, array, SAs, write drivers         decoder and WL (wle -> rwl), bitline split (rwl -> rbl)
+    array  rowdec, array, SAs, write drivers         decoder and replica WL (rle -> rwl), bitline split (rwl -> rbl)
     timing timing, io, rowdec, SAs                   edge to accept and registers (CLK at the pin -> pre_n),
-                                                     pre_n -> wle, rbl -> sae (design review R9)
+                                                     pre_n -> rle, rbl -> sae (design review R9)
     sense  two SAs, one per polarity                 sae -> SA output
     qdrv   io                                        SA output -> Q into 10 fF, both polarities
     arrret array on VRET, WLs and bitlines at 0 V    the array's retention current
     pwrret power block, VDD at 0, VDDA at VRET       the power block's retention current
     ref    certa_core (spice/certa.sp)               one read, CLK at the pin -> Q, the reference
+
+The read's path runs through the replica row (architecture, section 10): rle, the timing block's early copy
+of wle, raises rwl ahead of the data WLs, rbl fires sae, and sae ends the WLs. Deck array runs twice: a first
+pass gives the pre_n load and rbl's edge to deck timing, which measures how far wle lags rle and how long rbl
+takes to fire sae; the second pass raises the data WLs that much after rwl and fires sae at its time, so that
+the bitlines' swing, their restore and the split at sae are the read's.
 
 The model's access time is the sum of the stage delays; its retention current the sum of the two
 retention decks (the architecture's definition: |I| of every rail). The reference is simulated last; no
@@ -86,9 +92,9 @@ LEAD = 2e-9               # each energy window starts this long before its deck'
                           # energy bench's do
 T_SETTLED = 10e-9         # a deck's settled static current: its mean over the last 10 ns of its cycle
 T0 = 6e-9                 # first event of every deck: the periphery settles from its .ic until then
-HIGH_A = 8e-9             # the WL's high phase in deck array: the read cell pulls its bitline to 0 within it
-                          # (about 2.5 ns at typical), so the precharge restores a whole swing, as in the
-                          # macro's 125 ns (whose rest only adds leakage, counted in the settled current)
+HIGH_A = 8e-9             # the enables' high phase in deck array: in the second pass sae has ended the WLs well
+                          # within it, so the precharge restores the read's own swing (in the first pass, with
+                          # sae held low, the read cell pulls its bitline to 0 within it, about 2.5 ns at typical)
 HIGH_T = 12e-9            # CLK's high phase in deck timing: sae has fired (rbl falls at T0 + 8 ns) within it
 STEP = "50p"              # print step of every tran
 TMAX = "5n"               # largest time step; ngspice's own step control sets the steps at the edges. At
@@ -181,38 +187,40 @@ def cell_pairs(prefix):
     return out
 
 
-def register_pairs(reg, pin, held, enabled=True):
-    """The idle state of one certa_dffe (spice/certa_gates.sp) with CLK low: the slave holds `held`; the
-    master follows the pin while enabled, else the kept value. Left to uic, a register settles to 1 and
-    then loads its pin on the edge, an energy no read of the same data has (the reference's 16 data
-    registers and the write drivers' inverters after them: 112 fC at typical, 1.111 against 1.009 pJ)."""
-    master = (1 - pin) if enabled else (1 - held)
+def register_pairs(reg, pin, held):
+    """The idle state of one register on the gated clock (certa_dffg, spice/certa_gates.sp) with gclk low: the
+    slave holds `held`, the master follows the pin (gclk has no edge outside an accepted cycle, so the master is
+    open). Left to uic, a register settles to 1 and then loads its pin on the edge, an energy no read of the
+    same data has (the reference's 16 data registers and the write drivers' inverters after them: 112 fC at
+    typical, 1.111 against 1.009 pJ, with the first cut's registers)."""
+    master = 1 - pin
     return [(f"{reg}.s", held * VDD), (f"{reg}.qb", (1 - held) * VDD),
             (f"{reg}.m", master * VDD), (f"{reg}.mb", (1 - master) * VDD)]
 
 
-def io_pairs(io, outs, address, data, enabled=True):
+def io_pairs(io, outs, address, data):
     """certa_io's registers idle, holding the levels of their pins (address `address`, data `data`); `outs`
     names the nets of their outputs ar0..ar3, dr0..dr15 as the deck sees them."""
     pairs = []
     for i in range(4):
         b = (address >> i) & 1
-        pairs += register_pairs(f"{io}.xra{i}", b, b, enabled) + [(f"{outs}ar{i}", b * VDD)]
+        pairs += register_pairs(f"{io}.xra{i}", b, b) + [(f"{outs}ar{i}", b * VDD)]
     for i in range(16):
         b = (data >> i) & 1
-        pairs += register_pairs(f"{io}.xrd{i}", b, b, enabled) + [(f"{outs}dr{i}", b * VDD)]
+        pairs += register_pairs(f"{io}.xrd{i}", b, b) + [(f"{outs}dr{i}", b * VDD)]
     return pairs
 
 
 def timing_pairs(tim):
     """certa_timing idle between accesses (CLK low, READY = 1, PD = 0, CS = 1, WE = 0, pre_en = 0, rbl
-    high): every internal node of its accept, precharge, wle, wen and sae paths, so that none starts at 0 V
+    high): every internal node of its accept, clock gate, precharge, wle, rle, wen and sae paths, so that none starts at 0 V
     (at slow with a 1 ns largest step, wle rose through half of VDD at 0.19 ns from such a start)."""
     hi, lo = VDD, 0.0
     pairs = [("acc", lo), ("xacc.s", hi), ("xacc.m", hi), ("xacc.mb", lo), ("pdb", hi), ("enb", lo),
              ("nrdy", lo), ("act", lo), ("actb", hi), ("actd", lo), ("prx", hi), ("pre_n0", lo),
              ("pre_nb", hi), ("w1", hi), ("w2", lo), ("w3", hi), ("pred", lo), ("wleb", hi), ("wenb", hi),
-             ("rbf", lo), ("rdb", hi), ("sa1", hi), ("sa2", lo), ("saeb", hi), ("we_r", lo)]
+             ("rbf", lo), ("rdb", hi), ("sa1", hi), ("sa2", lo), ("saeb", hi), ("we_r", lo), ("rleb", hi),
+             ("en", hi), ("xcg.ckb", hi), ("xcg.l", hi), ("xcg.lb", lo), ("xcg.lf", hi), ("xcg.gb", hi)]
     pairs += [(f"d{k}", hi if k % 2 else lo) for k in range(1, 8)]
     return [(f"{tim}.{n}", v) for n, v in pairs] + register_pairs(f"{tim}.xwe", 0, 0)
 
@@ -252,41 +260,52 @@ BUS = {k: " ".join(f"{k}{i}" for i in range(n)) for k, n in (("a", 4), ("d", 16)
 
 # ---------------------------------------------------------------------------------------------------
 # array: decoder and WL, bitline split; the load pre_n puts on the timing block
-def deck_array():
-    t_pre = T0 - 1e-9           # the precharge turns off before the WL rises, as pre_n leads wle
+def deck_array(lag=0.0, t_kill=None, sae_edge=0.2e-9, name="array"):
+    """lag: wle after rle (deck timing's wle_lag_ns); t_kill: sae's 50 % point after T0, or None to hold sae at 0
+    (the first pass, which gives only the pre_n load and rbl's edge)."""
+    t_pre = T0 - 1e-9           # the precharge turns off before the replica row rises, as pre_n leads rle
     t_start = T0 - LEAD         # the cycle: the precharge falls 2 ns after the WL and restores the bitlines in
     t_end = t_start + T_CYCLE   # about 2 ns; the rest of the cycle is the nodes' settling and leakage
-    l = ["* rowdec, array (extracted), SAs and write drivers on the bitlines; wle through a copy of the timing",
-         "* block's wle driver (a unit inverter, then the 2x xwl2) from an ideal ramp",
-         f"xdec {BUS['a']} wle ready {BUS['wl']} rwl vddpd vdd 0 certa_rowdec",
+    if t_kill is None:
+        sae_src = "vsae sae 0 0"
+    else:
+        # sae falls 1 ns after the enables, as act's fall reaches wleb and rleb one stage after it and sae four
+        sae_src = f"vsae sae 0 {pwl(0.0, [ramp(T0 + t_kill, True, full_edge(sae_edge)), ramp(T0 + HIGH_A + 1e-9, False, full_edge(sae_edge))])}"
+    l = ["* rowdec, array (extracted), SAs and write drivers on the bitlines; rle and wle each through a copy of the",
+         "* timing block's driver (a unit inverter, then a NOR2 as xrl2 and xwl2 with its sae input tied low) from an",
+         "* ideal ramp, wle later by deck timing's lag; in the second pass sae rises at deck timing's time",
+         f"xdec {BUS['a']} wle rle sae ready {BUS['wl']} rwl vddpd vdd 0 certa_rowdec",
          f"xarr {BUS['bl']} {BUS['blb']} {BUS['wl']} rwl rbl pre_n vdda vddpa 0 certa_array"]
     l += [f"xsa{c} bl{c} blb{c} sae ready s{c} vddps 0 certa_sa" for c in range(16)]
     l += [f"xwd{c} bl{c} blb{c} 0 wen vddps 0 certa_wdrv" for c in range(16)]
     loads = wire_loads()
     l += [loads["rwl"], loads["rbl"],
-          "xrbd rbl rbf vddps 0 certa_inv wn=0.3u wp=0.3u     ; the timing block's rbl detector (xrb) on rbl",
+          "xrbd rbl rbf vddps 0 certa_inv wn=0.3u wp=1.2u     ; the timing block's rbl detector (xrb) on rbl",
           "xf1 win wf vddf 0 certa_inv                        ; fixture: unit inverter",
-          "xf2 wf wle vddf 0 certa_inv wn=0.6u wp=1.2u        ; fixture: copy of xwl2, the wle driver",
-          f"vwin win 0 {pwl(0.0, [ramp(T0, True, 0.1e-9), ramp(T0 + HIGH_A, False, 0.1e-9)])}",
+          "xf2 wf 0 wle vddf 0 certa_nor2 wn=0.6u wp=2.4u     ; fixture: copy of xwl2, the wle driver",
+          "xf3 rin rf vddf 0 certa_inv                        ; fixture: unit inverter",
+          "xf4 rf 0 rle vddf 0 certa_nor2 wn=0.3u wp=1.2u     ; fixture: copy of xrl2, the rle driver",
+          f"vwin win 0 {pwl(0.0, [ramp(T0 + lag, True, 0.1e-9), ramp(T0 + HIGH_A, False, 0.1e-9)])}",
+          f"vrin rin 0 {pwl(0.0, [ramp(T0, True, 0.1e-9), ramp(T0 + HIGH_A, False, 0.1e-9)])}",
           f"vpre pre_n 0 {pwl(0.0, [ramp(t_pre, True, 0.2e-9), ramp(T0 + HIGH_A + 2e-9, False, 0.2e-9)])}",
           "vvdd vdd 0 {vdd}", "vvddpd vddpd 0 {vdd}", "vvddpa vddpa 0 {vdd}", "vvdda vdda 0 {vdd}",
-          "vvddps vddps 0 {vdd}", "vvddf vddf 0 {vdd}", "vrdy ready 0 {vdd}", "vsae sae 0 0", "vwen wen 0 0"]
+          "vvddps vddps 0 {vdd}", "vvddf vddf 0 {vdd}", "vrdy ready 0 {vdd}", sae_src, "vwen wen 0 0"]
     l += [f"va{i} a{i} 0 {{vdd}}" for i in range(4)]
     for src in ("vpre", "vvddpd", "vvddpa", "vvdda", "vvddps"):
         l += meter(src)
     pairs = cell_pairs("xarr") + [(f"bl{c}", VDD) for c in range(16)] + [(f"blb{c}", VDD) for c in range(16)]
-    pairs += [(f"wl{r}", 0.0) for r in range(16)] + [("rwl", 0.0), ("rbl", VDD), ("wle", 0.0), ("wf", VDD)]
+    pairs += [(f"wl{r}", 0.0) for r in range(16)] + [("rwl", 0.0), ("rbl", VDD), ("wle", 0.0), ("wf", VDD),
+                                                     ("rle", 0.0), ("rf", VDD)]
     l += ics(pairs)
     l += [".control", "set num_threads=1", tran(t_end),
-          f"meas tran twle when v(wle)={VH} rise=1",
+          f"meas tran trle when v(rle)={VH} rise=1",
           f"meas tran trwl when v(rwl)={VH} rise=1",
-          f"meas tran twl15 when v(wl15)={VH} rise=1",
           f"meas tran trbl when v(rbl)={VH} fall=1",
           f"meas tran trbl80 when v(rbl)={0.8 * VDD} fall=1",
           f"meas tran trbl20 when v(rbl)={0.2 * VDD} fall=1",
-          "let t_wl_ns = (trwl - twle)*1e9", "let t_wl15_ns = (twl15 - twle)*1e9",
+          "let t_wl_ns = (trwl - trle)*1e9",
           "let t_split_ns = (trbl - trwl)*1e9", "let rbl_edge_ns = (trbl20 - trbl80)*1e9",
-          "print t_wl_ns t_wl15_ns t_split_ns rbl_edge_ns twle trbl"]
+          "print t_wl_ns t_split_ns rbl_edge_ns trle trbl"]
     # the load of pre_n: the charge its edge takes, over VDD
     l += charge("vpre", "qpre", f"at={t_pre - 0.3e-9:.6e}", f"at={t_pre + 1.5e-9:.6e}")
     l += [f"let c_pre_ff = qpre/{VDD}*1e15", "print c_pre_ff"]
@@ -297,14 +316,14 @@ def deck_array():
           f"let e_split_pj = (qpch + qcel - (ipch + icel)*{T_CYCLE:.6e})*{VDD}*1e12",
           "let i_q_array_na = (idec + ipch + icel + iper)*1e9",
           "print e_wl_pj e_split_pj i_q_array_na",
-          f"wrdata {DIR}/array_bl.txt v(bl{COL1}) v(blb{COL1}) v(bl{COL0}) v(blb{COL0})",
+          f"wrdata {DIR}/{name}_bl.txt " + " ".join(f"v(bl{c}) v(blb{c})" for c in range(16)),
           ".endc"]
-    return run("array", l, ["t_wl_ns", "t_split_ns", "rbl_edge_ns", "trbl", "c_pre_ff", "e_wl_pj",
-                            "e_split_pj", "i_q_array_na"])
+    return run(name, l, ["t_wl_ns", "t_split_ns", "rbl_edge_ns", "trbl", "c_pre_ff", "e_wl_pj",
+                         "e_split_pj", "i_q_array_na"])
 
 
 # ---------------------------------------------------------------------------------------------------
-# timing: edge to accept and registers, pre_n -> wle, rbl -> sae
+# timing: edge to accept and registers, pre_n -> rle, rbl -> sae
 def deck_timing(c_pre_ff, rbl_edge):
     t_rbl = T0 + 8e-9           # after wle at every corner; sae waits for act, which holds the high phase
     t_start = T0 - LEAD         # the cycle: after CLK falls, the eight-stage delay chain lets pre_n fall within
@@ -312,11 +331,11 @@ def deck_timing(c_pre_ff, rbl_edge):
     loads = wire_loads()
     l = ["* timing and io (CLK, en and the registers) on vddpt, the supply counted here; the rowdec (wle's load)",
          "* and the 16 SAs (sae's load, a static 0.1 V split on their bitlines) on supplies not counted",
-         f"xtim clk cs we pd ready pre_en rbl en pre_n wle wen sae vddpt 0 certa_timing",
-         f"xio clk en {BUS['a']} {BUS['d']} {BUS['ar']} {BUS['dr']} {BUS['s']} {BUS['q']} pwr_on vddpt vdd 0 certa_io",
-         f"xdec {BUS['ar']} wle ready {BUS['wl']} rwl vddpd vdd 0 certa_rowdec"]
+         f"xtim clk cs we pd ready pre_en rbl gclk pre_n wle rle wen sae vddpt 0 certa_timing",
+         f"xio gclk {BUS['a']} {BUS['d']} {BUS['ar']} {BUS['dr']} {BUS['s']} {BUS['q']} pwr_on vddpt vdd 0 certa_io",
+         f"xdec {BUS['ar']} wle rle sae ready {BUS['wl']} rwl vddpd vdd 0 certa_rowdec"]
     l += [f"xsa{c} vbh vbl sae ready sa{c} vddps 0 certa_sa" for c in range(16)]
-    l += [loads[n] for n in ("clk", "en", "pre_n", "sae", "wen")]
+    l += [loads[n] for n in ("clk", "gclk", "pre_n", "sae", "wen")]
     l += [f"cpre_arr pre_n 0 {c_pre_ff:.4g}f   ; the array's precharge row, measured by deck array",
           f"vclkl clk_l 0 {pwl(0.0, [ramp(T0, True, EDGE_PIN), ramp(T0 + HIGH_T, False, EDGE_PIN)])}",
           f"rclk clk_l clk {RPIN:g}",
@@ -326,7 +345,7 @@ def deck_timing(c_pre_ff, rbl_edge):
           "vcs cs 0 {vdd}", "vwe we 0 0", "vpd pd 0 0"]
     l += [f"va{i} a{i} 0 {{vdd}}" for i in range(4)] + [f"vd{i} d{i} 0 0" for i in range(16)]
     l += [f"vs{i} s{i} 0 0" for i in range(16)] + [f"cq{i} q{i} 0 10f" for i in range(16)] + meter("vvddpt")
-    pairs = [("pre_n", 0.0), ("en", VDD), ("wle", 0.0), ("sae", 0.0), ("wen", 0.0)] + timing_pairs("xtim")
+    pairs = [("pre_n", 0.0), ("gclk", 0.0), ("wle", 0.0), ("rle", 0.0), ("sae", 0.0), ("wen", 0.0)] + timing_pairs("xtim")
     pairs += [(f"wl{r}", 0.0) for r in range(16)] + [("rwl", 0.0)]
     # the registers (address 15, data 0) hold what their pins hold, as after a read of the same word
     pairs += io_pairs("xio", "", 0xF, 0x0000)
@@ -335,13 +354,15 @@ def deck_timing(c_pre_ff, rbl_edge):
           f"meas tran tclk when v(clk)={VH} rise=1",
           f"meas tran tpre when v(pre_n)={VH} rise=1",
           f"meas tran twle when v(wle)={VH} rise=1",
+          f"meas tran trle when v(rle)={VH} rise=1",
           f"meas tran trbl when v(rbl)={VH} fall=1",
           f"meas tran tsae when v(sae)={VH} rise=1",
           f"meas tran tsae20 when v(sae)={0.2 * VDD} rise=1",
           f"meas tran tsae80 when v(sae)={0.8 * VDD} rise=1",
-          "let t_accept_ns = (tpre - tclk)*1e9", "let t_prewle_ns = (twle - tpre)*1e9",
+          "let t_accept_ns = (tpre - tclk)*1e9", "let t_prewle_ns = (trle - tpre)*1e9",
+          "let wle_lag_ns = (twle - trle)*1e9",
           "let t_sae_ns = (tsae - trbl)*1e9", "let sae_edge_ns = (tsae80 - tsae20)*1e9",
-          "print t_accept_ns t_prewle_ns t_sae_ns sae_edge_ns"]
+          "print t_accept_ns t_prewle_ns t_sae_ns sae_edge_ns wle_lag_ns"]
     # the cycle's charge on vddpt; pre_n -> wle and rbl -> sae take theirs from their own windows, the edge to
     # accept and registers the rest of the cycle (CLK's falling edge and the precharge's return included)
     l += cycle_charge("vvddpt", t_start, "all")
@@ -353,29 +374,32 @@ def deck_timing(c_pre_ff, rbl_edge):
           f"let e_accept_pj = (qall - iq*{T_CYCLE:.6e})*{VDD}*1e12 - e_prewle_pj - e_sae_pj",
           "let i_q_timing_na = iq*1e9",
           "print e_accept_pj e_prewle_pj e_sae_pj i_q_timing_na", ".endc"]
-    return run("timing", l, ["t_accept_ns", "t_prewle_ns", "t_sae_ns", "sae_edge_ns", "e_accept_pj",
+    return run("timing", l, ["t_accept_ns", "t_prewle_ns", "t_sae_ns", "sae_edge_ns", "wle_lag_ns", "e_accept_pj",
                              "e_prewle_pj", "e_sae_pj", "i_q_timing_na"])
 
 
-def split_at(t):
-    """The split of each polarity's column at time t in deck array (from its bitline waveforms)."""
+def split_at(t, name="array2"):
+    """The least split of each polarity at time t in deck array's second pass (from its bitline waveforms):
+    over the columns reading a 1 (blb falls) and over those reading a 0 (bl falls)."""
     rows = []
-    for line in open(os.path.join(DIR, "array_bl.txt")):
+    for line in open(os.path.join(DIR, f"{name}_bl.txt")):
         f = line.split()
         try:
             rows.append([float(x) for x in f])
         except ValueError:
             continue
     if not rows:
-        fail("deck array wrote no bitline data")
+        fail(f"deck {name} wrote no bitline data")
     # wrdata: time v1 time v2 ... (one time column per vector); linear between the two time points around t
     k = next((i for i, r in enumerate(rows) if r[0] >= t), None)
     if k is None or k == 0:
-        fail(f"deck array's bitline data do not hold t = {t:.4e} s")
+        fail(f"deck {name}'s bitline data do not hold t = {t:.4e} s")
     a, b = rows[k - 1], rows[k]
     x = (t - a[0]) / (b[0] - a[0]) if b[0] > a[0] else 0.0
-    bl1, blb1, bl0, blb0 = (a[j] + x * (b[j] - a[j]) for j in (1, 3, 5, 7))
-    return bl1 - blb1, blb0 - bl0
+    v = [a[j] + x * (b[j] - a[j]) for j in range(1, len(a), 2)]       # bl0 blb0 bl1 blb1 ...
+    ones = [v[2 * c] - v[2 * c + 1] for c in range(16) if (WORD >> c) & 1]
+    zeros = [v[2 * c + 1] - v[2 * c] for c in range(16) if not (WORD >> c) & 1]
+    return min(ones), min(zeros)
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -411,14 +435,14 @@ def deck_q(s_rise, s_fall):
     t_start = t0 - LEAD         # the cycle
     t_end = t_start + T_CYCLE
     l = ["* certa_io with the registers idle; s0 rises and s1 falls, every Q into 10 fF",
-         f"xio 0 0 {BUS['a']} {BUS['d']} {BUS['ar']} {BUS['dr']} {BUS['s']} {BUS['q']} pwr_on vddpq vdd 0 certa_io",
+         f"xio 0 {BUS['a']} {BUS['d']} {BUS['ar']} {BUS['dr']} {BUS['s']} {BUS['q']} pwr_on vddpq vdd 0 certa_io",
          f"vs0 s0 0 {pwl(0.0, [ramp(t0, True, full_edge(s_rise))])}",
          f"vs1 s1 0 {pwl(VDD, [ramp(t0, False, full_edge(s_fall))])}",
          "vvdd vdd 0 {vdd}", "vvddpq vddpq 0 {vdd}", "vpwr pwr_on 0 {vdd}"]
     l += [f"vs{i} s{i} 0 0" for i in range(2, 16)]
     l += [f"va{i} a{i} 0 0" for i in range(4)] + [f"vd{i} d{i} 0 0" for i in range(16)]
     l += [f"cq{i} q{i} 0 10f" for i in range(16)] + meter("vvddpq")
-    l += ics([("q0", 0.0), ("xio.qb0", VDD), ("q1", VDD), ("xio.qb1", 0.0)] + io_pairs("xio", "", 0, 0, False))
+    l += ics([("q0", 0.0), ("xio.qb0", VDD), ("q1", VDD), ("xio.qb1", 0.0)] + io_pairs("xio", "", 0, 0))
     l += [".control", "set num_threads=1", tran(t_end),
           f"meas tran ts0 when v(s0)={VH} rise=1", f"meas tran ts1 when v(s1)={VH} fall=1",
           f"meas tran tq0 when v(q0)={VH} rise=1", f"meas tran tq1 when v(q1)={VH} fall=1",
@@ -484,7 +508,7 @@ def deck_ref():
                   (f"xcore.xwd{c}.db", VDD)]
     # the registers (address 15, data 0, WE 0) hold what their pins hold, as after a read of the same address
     pairs += io_pairs("xcore.xio", "xcore.", 0xF, 0x0000) + timing_pairs("xcore.xtim")
-    pairs += [("xcore.rbl", VDD), ("xcore.pre_n", 0.0), ("xcore.en", VDD), ("xcore.wle", 0.0), ("xcore.sae", 0.0),
+    pairs += [("xcore.rbl", VDD), ("xcore.pre_n", 0.0), ("xcore.gclk", 0.0), ("xcore.wle", 0.0), ("xcore.rle", 0.0), ("xcore.sae", 0.0),
               ("xcore.wen", 0.0)]
     l += ics(pairs)
     l += [".control", "set num_threads=1", tran(t_end),
@@ -530,9 +554,12 @@ def run_model(params):
 
 
 def main():
-    a = deck_array()
-    t = deck_timing(a["c_pre_ff"], a["rbl_edge_ns"] * 1e-9)
-    split1, split0 = split_at(a["trbl"] + t["t_sae_ns"] * 1e-9)
+    a1 = deck_array()
+    t = deck_timing(a1["c_pre_ff"], a1["rbl_edge_ns"] * 1e-9)
+    t_sae_abs = a1["trbl"] + t["t_sae_ns"] * 1e-9        # sae's 50 % point: rbl's fall (the replica row's path does
+    a = deck_array(lag=t["wle_lag_ns"] * 1e-9, t_kill=t_sae_abs - T0,        # not wait for wle) plus rbl -> sae
+                   sae_edge=t["sae_edge_ns"] * 1e-9, name="array2")
+    split1, split0 = split_at(t_sae_abs)
     s = deck_sense(split1, split0, t["sae_edge_ns"] * 1e-9)
     q = deck_q(s["s_rise_ns"] * 1e-9, s["s_fall_ns"] * 1e-9)
     ra, rp = deck_arrret(), deck_pwrret()

@@ -9,9 +9,9 @@
 * certa_core: the array and its periphery on vddp / vdda, without controller and power switches;
 * the read-path reference and the whole macro share it.
 .subckt certa_core clk cs we pd ready pre_en pwr_on a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddp vdda vdd vss
-xtim clk cs we pd ready pre_en rbl en pre_n wle wen sae vddp vss certa_timing
-xio clk en a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pwr_on vddp vdd vss certa_io
-xdec ar0 ar1 ar2 ar3 wle ready wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp vdd vss certa_rowdec
+xtim clk cs we pd ready pre_en rbl gclk pre_n wle rle wen sae vddp vss certa_timing
+xio gclk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pwr_on vddp vdd vss certa_io
+xdec ar0 ar1 ar2 ar3 wle rle sae ready wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp vdd vss certa_rowdec
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl pre_n vdda vddp vss certa_array
 * Wire loads of the long nets outside the array (the array's own wiring comes from its extraction).
 * Floorplan: the drawn array is 17 columns of 2.98 um (16 and the replica column, the farthest) and three
@@ -23,8 +23,8 @@ xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 csae sae vss 14.4f         ; sae: 60 um, timing to 16 SAs across the array width
 cwen wen vss 14.4f         ; wen: 60 um, timing to 16 write drivers (32 gates) across the width
 cpre pre_n vss 12f      ; pre_n: 50 um, timing up the decoder side to the precharge row (its run along the 49 gates is extracted)
-cclk clk vss 16.8f       ; CLK: 70 um, pin to the timing block and the 21 registers along the array's bottom
-cen en vss 16.8f         ; en: 70 um, timing to the 21 register enables along the array's bottom
+cclk clk vss 16.8f       ; CLK: 70 um, pin to the timing block (its accept flip-flop and clock gate) and the controller
+cgclk gclk vss 14.4f     ; gclk: 60 um, the timing block's clock gate to the 20 address and data registers along the array
 * rwl copies a WL's load (architecture section 4): it is laid as a dummy WL, 52 um along the array's bottom
 * edge from the decoder to the replica column (the farthest); 19.1 fF is a drawn WL's extracted wiring
 * (signoff/array.toml), 10 fF the 29 access gates that a WL drives beyond the replica's 3 (about 0.35 fF each).

@@ -70,3 +70,33 @@ xs1 s qb vdd vss certa_inv                        ; slave node
 xs2 qb q vdd vss certa_inv                        ; output and slave keeper source, unit drive
 xt4 q s ckb ck vdd vss certa_tg                   ; slave loop closed while clk = 0
 .ends certa_dffe
+
+* Positive-edge D flip-flop without enable, for a gated clock (the address, data and WE registers: the timing
+* block's clock gate gives them an edge only in an accepted cycle, architecture, section 10). Node names as
+* certa_dffe's (m, mb, s, qb), so a bench's .ic and forcing name the same nodes.
+* d drives a gate only (a pin may sit at VDD while this flip-flop's supply is off).
+.subckt certa_dffg d clk q vdd vss
+xdi d di vdd vss certa_inv wn=0.15u wp=0.3u       ; input buffer: the pin sees a gate, not a diffusion
+xc1 clk ckb vdd vss certa_inv                     ; local clock complement
+xc2 ckb ck vdd vss certa_inv                      ; local true clock
+xt1 di m ckb ck vdd vss certa_tg                  ; master open while clk = 0
+xm1 m mb vdd vss certa_inv                        ; master node
+xm2 mb mf vdd vss certa_inv wn=0.15u wp=0.15u     ; weak master keeper
+xt2 mf m ck ckb vdd vss certa_tg                  ; master loop closed while clk = 1
+xt3 mb s ck ckb vdd vss certa_tg                  ; slave open while clk = 1
+xs1 s qb vdd vss certa_inv                        ; slave node
+xs2 qb q vdd vss certa_inv                        ; output and slave keeper source, unit drive
+xt4 q s ckb ck vdd vss certa_tg                   ; slave loop closed while clk = 0
+.ends certa_dffg
+
+* Clock gate, latch-based: a latch open while clk = 0 takes en, and gclk = clk.en held through the high phase,
+* so gclk has no glitch whatever en does while clk is high.
+.subckt certa_cgate clk en gclk vdd vss
+xc1 clk ckb vdd vss certa_inv                     ; latch clock complement
+xt1 en l ckb clk vdd vss certa_tg                 ; latch open while clk = 0
+xl1 l lb vdd vss certa_inv                        ; latch node
+xl2 lb lf vdd vss certa_inv wn=0.15u wp=0.15u     ; weak keeper
+xt2 lf l clk ckb vdd vss certa_tg                 ; latch loop closed while clk = 1
+xg1 clk l gb vdd vss certa_nand2                  ; gclk = clk.l
+xg2 gb gclk vdd vss certa_inv wn=1.2u wp=2.4u     ; 4x unit: 21 register clock inputs (about 20 fF) and the 60 um line (14.4 fF)
+.ends certa_cgate
