@@ -48,6 +48,11 @@ gds: build/gds/certa_array.gds
 build/gds/certa_array.gds: scripts/draw_array.py | $(VENV)
 	$(PYTHON_GDS) scripts/draw_array.py --out $@
 
+# the drawn row decoder (signoff/rowdec.toml)
+gds: build/gds/certa_rowdec.gds
+build/gds/certa_rowdec.gds: scripts/draw_rowdec.py | $(VENV)
+	$(PYTHON_GDS) scripts/draw_rowdec.py --out $@
+
 layout-png: doc/certa_array_layout.png
 doc/certa_array_layout.png: scripts/plot_layout.py build/gds/certa_array.gds
 	@mkdir -p doc

@@ -3,38 +3,32 @@
 * a two-inverter WL driver, and a replica row path rwl that copies one row's gates and load.
 * Every WL and rwl has an NMOS clamp to VSS held on by not-ready from the VDD domain: while READY = 0
 * (OFF, WAIT, PRE and while VDDP powers up) no WL can rise, whatever state the periphery comes up in.
-* Load of a WL: 32 access gates and the wire, about 11 fF (certa_array); target rise 1.5 ns at slow.
+* Load of a WL: 32 access gates and the wire, about 30 fF (certa_array); target rise 1.5 ns at slow.
 
 .subckt certa_wlrow pa_n pb_n nrdy wl vddp vss
 xnor pa_n pb_n sel vddp vss certa_nor2                  ; row select, one gate load (the first driver)
-xd1 sel wlb vddp vss certa_inv                          ; unit inverter drives the 2x last stage
-xd2 wlb wl vddp vss certa_inv wn=0.3u wp=0.45u          ; WL driver: 11 fF in well under 1.5 ns at slow, PMOS kept small so the clamp wins at power-up
-xcl wl nrdy vss vss sg13_lv_nmos w=0.8u l=0.13u         ; WL clamp while not ready: 1.8x the driver PMOS's width and ~3.5x its current, WL stays under ~0.15 V at power-up
+xd1 sel wlb vddp vss certa_inv                          ; unit inverter drives the last stage (1.5 um of gate, 1.7x its own)
+xd2 wlb wl vddp vss certa_inv wn=0.6u wp=1.2u           ; WL driver: the drawn decoder's WL at 90 % of VDDP in 1.5 ns at slow into a data WL (32 access gates and 19 fF of wire), wp=0.45u took 2.21 ns (rowdec_wl bench, extracted, slow); wn=0.6u keeps the WL's fall at slow where wn=0.3u had it with the first cut's loads (1.9 ns from wle)
+xcl wl nrdy vss vss sg13_lv_nmos w=2.2u l=0.13u         ; WL clamp while not ready: 1.8x the driver PMOS's width, as in the first cut; against the driver fully on it holds the WL at 56 mV (typical) and 87 mV (fs, 1.32 V, 70 C), DC operating point of the two devices alone
 .ends certa_wlrow
 
 .subckt certa_rowdec a0 a1 a2 a3 wle ready wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp vdd vss
-xrdy ready nrdy vdd vss certa_inv wn=0.6u wp=1.2u       ; not-ready on the VDD domain: up before VDDP; 2x unit for 17 clamp gates (~20 fF)
+xrdy ready nrdy vdd vss certa_inv wn=0.6u wp=1.2u       ; not-ready on the VDD domain: up before VDDP; 2x unit for 17 clamp gates (37 um of gate); READY changes only between accesses
 xi0 a0 ab0 vddp vss certa_inv                           ; address complement, 2 predecoder loads
 xi1 a1 ab1 vddp vss certa_inv                           ; address complement
 xi2 a2 ab2 vddp vss certa_inv                           ; address complement
 xi3 a3 ab3 vddp vss certa_inv                           ; address complement
-xpa0 wle ab1 ab0 pa0_n vddp vss certa_nand3               ; predecoder A0: drives 4 NOR inputs
-xpa1 wle ab1 a0 pa1_n vddp vss certa_nand3               ; predecoder A1: drives 4 NOR inputs
-xpa2 wle a1 ab0 pa2_n vddp vss certa_nand3               ; predecoder A2: drives 4 NOR inputs
-xpa3 wle a1 a0 pa3_n vddp vss certa_nand3               ; predecoder A3: drives 4 NOR inputs
+xpa0 wle ab1 ab0 pa0_n vddp vss certa_nand3 wn=1.8u      ; predecoder A0: its drawn line (about 20 fF) and 4 NOR inputs (6 um of gate); wn=0.9u left row 12 at 1.62 ns (rowdec_wl bench, slow)
+xpa1 wle ab1 a0 pa1_n vddp vss certa_nand3 wn=1.8u      ; predecoder A1: its drawn line (about 20 fF) and 4 NOR inputs (6 um of gate); wn=0.9u left row 12 at 1.62 ns (rowdec_wl bench, slow)
+xpa2 wle a1 ab0 pa2_n vddp vss certa_nand3 wn=1.8u      ; predecoder A2: its drawn line (about 20 fF) and 4 NOR inputs (6 um of gate); wn=0.9u left row 12 at 1.62 ns (rowdec_wl bench, slow)
+xpa3 wle a1 a0 pa3_n vddp vss certa_nand3 wn=1.8u      ; predecoder A3: its drawn line (about 20 fF) and 4 NOR inputs (6 um of gate); wn=0.9u left row 12 at 1.62 ns (rowdec_wl bench, slow)
 xpb0 ab3 ab2 pb0_n vddp vss certa_nand2                  ; predecoder B0: drives 4 NOR inputs
 xpb1 ab3 a2 pb1_n vddp vss certa_nand2                  ; predecoder B1: drives 4 NOR inputs
 xpb2 a3 ab2 pb2_n vddp vss certa_nand2                  ; predecoder B2: drives 4 NOR inputs
 xpb3 a3 a2 pb3_n vddp vss certa_nand2                  ; predecoder B3: drives 4 NOR inputs
-* predecoder lines along the decoder: 16 rows of 2.54 um, 41 um each, at 0.24 fF/um (spice/certa.sp, wire loads)
-cpa0 pa0_n vss 9.8f                                     ; predecoder line A0, 41 um
-cpa1 pa1_n vss 9.8f                                     ; predecoder line A1, 41 um
-cpa2 pa2_n vss 9.8f                                     ; predecoder line A2, 41 um
-cpa3 pa3_n vss 9.8f                                     ; predecoder line A3, 41 um
-cpb0 pb0_n vss 9.8f                                     ; predecoder line B0, 41 um
-cpb1 pb1_n vss 9.8f                                     ; predecoder line B1, 41 um
-cpb2 pb2_n vss 9.8f                                     ; predecoder line B2, 41 um
-cpb3 pb3_n vss 9.8f                                     ; predecoder line B3, 41 um
+* The predecoder lines pa0_n..pb3_n are drawn (scripts/draw_rowdec.py: Metal2 lines up the decoder, about
+* 50 um each with their jogs), so their wire loads, 9.8 fF each, left this file with the drawing
+* (architecture, section 11: a drawn leaf loses its wire-load capacitors); extraction gives them.
 xrow0 pa0_n pb0_n nrdy wl0 vddp vss certa_wlrow   ; row 0: A1A0=00 A3A2=00
 xrow1 pa1_n pb0_n nrdy wl1 vddp vss certa_wlrow   ; row 1: A1A0=01 A3A2=00
 xrow2 pa2_n pb0_n nrdy wl2 vddp vss certa_wlrow   ; row 2: A1A0=10 A3A2=00
@@ -52,7 +46,7 @@ xrow13 pa1_n pb3_n nrdy wl13 vddp vss certa_wlrow   ; row 13: A1A0=01 A3A2=11
 xrow14 pa2_n pb3_n nrdy wl14 vddp vss certa_wlrow   ; row 14: A1A0=10 A3A2=11
 xrow15 pa3_n pb3_n nrdy wl15 vddp vss certa_wlrow   ; row 15: A1A0=11 A3A2=11
 * replica row path: the same NAND3, NOR2 and driver as a row, inputs tied active; certa_array loads rwl as a WL
-xpar wle vddp vddp par_n vddp vss certa_nand3           ; copy of predecoder A, always selected
+xpar wle vddp vddp par_n vddp vss certa_nand3 wn=1.8u   ; copy of predecoder A, always selected
 xrrow par_n vss nrdy rwl vddp vss certa_wlrow           ; copy of a row (pb side tied selected)
 xpad0 par_n vddp pdum0 vddp vss certa_nor2              ; dummy NOR input: par_n sees 4 NOR inputs like pa_n (output held 0)
 xpad1 par_n vddp pdum1 vddp vss certa_nor2              ; dummy NOR input

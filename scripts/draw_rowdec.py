@@ -1,0 +1,470 @@
+# Draws certa_rowdec (16 word-line rows, the rwl row, the predecoders) in IHP SG13G2 logic rules.
+"""Writes build/gds/certa_rowdec.gds, the layout that signoff/rowdec.toml checks against spice/certa_rowdec.sp.
+
+The decoder runs up the array's left side at the array's row pitch (2.54 um); its right edge abuts the
+array's x = 0, and row r's wl leaves it on Metal1 at the y of the array's WL strap for row r (0.16-0.32
+from the row's WL edge; odd rows mirrored in y, as in the array). Devices lie on their side: Activ strips
+run along y and gates along x, so a device's width is along x and a row's 2.54 um holds its stacks.
+Names of rules are those of the kit's layout rules (SG13G2 Layout Rules, cited as in the layout primer).
+
+    .venv/bin/python scripts/draw_rowdec.py [--out build/gds/certa_rowdec.gds]
+
+Columns, left to right: the Metal2 bus (predecoder lines, and below row 0 the predecoders' inputs), the
+NOR2 (NMOS strip on vss, PMOS strip on vddp), the two-inverter WL driver (PMOS strip, NMOS strip), the WL
+clamp and the nrdy line. Below row 0: the rwl row (a copy of a row, pa = par_n, pb = vss), the three dummy
+NOR2 loads on par_n, a jog channel, the predecoder NAND3s and NAND2s, a jog channel, the address
+inverters, and the not-ready inverter on vdd; the inputs and supplies leave at the bottom edge on Metal2.
+"""
+import argparse
+import pathlib
+import gdstk
+
+# GDS layers (layer, datatype), LR section 2
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
+VIA1, METAL2, METAL2_PIN, METAL2_TEXT = (19, 0), (10, 0), (10, 2), (10, 25)
+
+ROWS = 16
+CH = 2.54          # row pitch, the array's cell height
+ROW0_Y = 0.0       # y of row 0's WL edge: the array's y = 0 (a shift of the array's rows moves this alone)
+RWL_Y = ROW0_Y     # y of the rwl row's WL edge: one more row below row 0, mirrored like an odd row
+WLM = (0.16, 0.32)  # WL Metal1 strap from the row's WL edge, as the array draws it
+P = 0.255          # half gate pitch: contact 0.16 / 2 + 0.11 (Cnt.f) + gate 0.13 / 2
+
+# ---- x positions (decoder frame: x = 0 left edge, x = W the array's x = 0) ----
+BP = 0.46                              # Metal2 bus pitch: 0.20 lines, 0.26 apart (Mn.b 0.21)
+XB = [0.30 + BP * i for i in range(11)]  # bus tracks
+N1 = (5.20, 5.50)                      # NOR2 NMOS strip (row); predecoder NMOS strips end at N1[1]
+XVSS1 = 5.35                           # vss line over the NMOS strips
+P1X = 6.32                             # PMOS strips start 0.82 from N1 (pSD 0.31 from the tie's pSD, pSD.b)
+XVDP1 = P1X + 0.30                     # vddp line over the PMOS strips
+NWL = P1X - 0.31                       # n-well left edge (NW.c), 0.435 from the substrate tie (NW.f)
+P2 = (8.25, 9.45)                      # inverter PMOS strip: 1.20 at the WL driver, 0.60 at the first stage (from P2[0])
+XVDP2 = P2[0] + 0.225                  # its vddp and wlb contacts and vddp line
+NWR = P2[1] + 0.31                     # n-well right edge (NW.c)
+N2 = (10.07, 10.37)                    # inverter NMOS strip, 0.31 from the n-well (NW.d): 0.30 at the first stage
+N2W = N2[0] + 0.60                     # and 0.60 at the WL driver
+XVSS2 = 10.94                          # vss line between the inverter NMOS and the clamp
+N3 = (11.21, 12.31)                    # clamp NMOS strip: two fingers of 1.10 (W = 2.20) on a shared vss contact
+XNRDY = 12.53                          # nrdy line, over the clamp's gate contact
+W = 13.05                              # decoder width; its n-well ends 3.29 from this edge (NW.b1 1.80 to the array's vdda n-well)
+XOUT = [7.10 + 0.58 * k for k in range(9)]  # predecoder output tracks (below row 0 only), 0.38 apart to cut their coupling
+
+
+def snap(v):
+    # 5 nm grid (LR section 3.1)
+    return round(v / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    # One rectangle in um, snapped to the grid
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def cont(cell, xc, yc):
+    # One 0.16 um contact (Cnt.a) centred at (xc, yc)
+    box(cell, CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+
+
+def via1(cell, xc, yc, pad="h"):
+    """One 0.19 um Via1 (V1.a) centred at (xc, yc) with Metal2 over it (0.05 end caps along y, Mn.c1) and a Metal1
+    pad under it: "h" 0.40 x 0.23, "v" 0.23 x 0.40 (area 0.092, M1.d; V1.c1 end caps), None where a 0.21 run covers it."""
+    box(cell, VIA1, xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
+    if pad == "h":
+        box(cell, METAL1, xc - 0.20, yc - 0.115, xc + 0.20, yc + 0.115)
+    elif pad == "v":
+        box(cell, METAL1, xc - 0.115, yc - 0.20, xc + 0.115, yc + 0.20)
+    box(cell, METAL2, xc - 0.10, yc - 0.145, xc + 0.10, yc + 0.145)
+
+
+def pin(cell, name, x0, y0, x1, y1, pin_layer=METAL1_PIN, text_layer=METAL1_TEXT):
+    # A port: pin shape inside its metal, text on the metal's text purpose (never TEXT 63/0)
+    box(cell, pin_layer, x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer[0], texttype=text_layer[1]))
+
+
+def hbar(cell, x0, x1, yc, h=0.16):
+    # Metal1 run along x, flush with contacts at yc (M1.c1: end caps along x)
+    box(cell, METAL1, x0, yc - h / 2, x1, yc + h / 2)
+
+
+def stack(cell, x0, x1, yb, n, contacts, pmos=False, xcs=None):
+    """One MOS strip on its side: Activ x0..x1 (the width), levels yb + k * P for k = 0 .. 2n (contacts at even
+    k, gates at odd k, drawn by the caller). contacts: the even levels that get contacts (others are left as
+    bare diffusion between two gates of a series stack). Returns the contact x positions."""
+    box(cell, ACTIV, x0, yb - 0.15, x1, yb + 2 * n * P + 0.15)       # 0.07 past the end contacts (Cnt.c)
+    if xcs is None:
+        m = max(1, int((x1 - x0 - 0.14 + 0.20) // 0.36))
+        span = (m - 1) * 0.36
+        xcs = [snap((x0 + x1) / 2 - span / 2 + 0.36 * i) for i in range(m)]
+    for k in contacts:
+        for xc in xcs:
+            cont(cell, xc, yb + k * P)
+        hbar(cell, xcs[0] - 0.13, xcs[-1] + 0.13, yb + k * P)
+    if pmos:
+        # pSD 0.30 past the gates along x (pSD.i), 0.18 past the strip along y (pSD.c)
+        box(cell, PSD, x0 - 0.30, yb - 0.33, x1 + 0.30, yb + 2 * n * P + 0.33)
+    return xcs
+
+
+def gate(cell, x0, x1, yc):
+    # Gate poly along x, L = 0.13, from x0 to x1 (the callers give the 0.18 end caps, Gat.c)
+    box(cell, GATPOLY, x0, yc - 0.065, x1, yc + 0.065)
+
+
+def gate_pad(cell, xc, yc):
+    # 0.30 x 0.30 poly pad with its contact (Cnt.d 0.07) and Metal1 end caps along x
+    box(cell, GATPOLY, xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
+    cont(cell, xc, yc)
+    hbar(cell, xc - 0.13, xc + 0.13, yc)
+
+
+def sub_tie(cell, xn, yb):
+    # Substrate tie at yb + 0.105 .. 0.405 (Activ 0.45 x 0.30, Act.d) with its Via1 on the vss line
+    box(cell, ACTIV, xn - 0.225, yb + 0.105, xn + 0.225, yb + 0.405)
+    box(cell, PSD, xn - 0.40, yb, xn + 0.35, yb + 0.435)            # 0.18 from the strip above (pSD.d), area 0.33 (pSD.k)
+    cont(cell, xn, yb + 0.255)
+    via1(cell, xn, yb + 0.255)
+
+
+def well_tie(cell, xp, yc):
+    # N-well tie centred at yc: N+ Activ (no pSD) 0.45 x 0.30, 0.03 from the PMOS strip's pSD (pSD.d1), Via1 on vddp
+    box(cell, ACTIV, xp - 0.225, yc - 0.15, xp + 0.225, yc + 0.15)
+    cont(cell, xp, yc)
+    via1(cell, xp, yc)
+
+
+class Lines:
+    # Metal2 lines along y: each is drawn from its lowest to its highest tap (Via1), with the end caps of via1
+    def __init__(self):
+        self.taps = {}
+
+    def tap(self, name, x, y):
+        self.taps.setdefault(name, [x, []])[1].append(y)
+
+    def draw(self, cell):
+        for name, (x, ys) in self.taps.items():
+            box(cell, METAL2, x - 0.10, min(ys) - 0.145, x + 0.10, max(ys) + 0.145)
+
+
+# ---- a word-line row: y from the WL edge (0) to the vddp edge (CH) ----
+L0 = 0.255          # wl contacts: the Activ 0.105 from the row edge (Act.b 0.21 to the mirrored row)
+K0 = L0 + 2 * P     # first contact level of the NOR2 stack (0.765); inputs at K0 + P (b) and K0 + 3P (a)
+XPAD = 4.85         # NOR2 input pads, 0.20 left of N1: their Metal1 0.24 from the strip's
+XG1 = 8.03          # first stage's gate contact, between the NOR2's and the driver's PMOS strips
+XG2 = 9.69          # driver's gate contact, between the driver's PMOS and NMOS strips
+
+
+def make_wlrow():
+    # certa_wlrow: NOR2, first stage, WL driver, WL clamp. The n-well tie is placed by the top cell (not in the top row).
+    c = gdstk.Cell("certa_wlrow")
+    sub_tie(c, XVSS1, 0.0)
+    # NOR2: NMOS [vss] b [sel] a [vss]; PMOS [sel] b [m] a [vddp] (spice: a next to vddp, b next to sel)
+    xn = stack(c, *N1, K0, 2, (0, 2, 4))
+    stack(c, P1X, P1X + 1.20, K0, 2, (0, 4), pmos=True, xcs=[XVDP1, XVDP1 + 0.36, XVDP1 + 0.72])
+    for k in (0, 4):
+        via1(c, XVSS1, K0 + k * P, "v")
+    via1(c, XVDP1, K0 + 4 * P)
+    for k in (1, 3):
+        gate_pad(c, XPAD, K0 + k * P)
+        gate(c, XPAD, P1X + 1.20 + 0.18, K0 + k * P)
+    # sel: NMOS middle contact, down the N-P gap to the PMOS's sel contacts, on to the first stage's gate
+    hbar(c, xn[0] - 0.13, 5.86, K0 + 2 * P)
+    box(c, METAL1, 5.70, K0 - 0.08, 5.86, K0 + 2 * P + 0.08)
+    hbar(c, 5.70, XG1 + 0.08, K0)
+    box(c, METAL1, XG1 - 0.13, K0 - 0.08, XG1 + 0.13, K0 + P + 0.13)   # as wide as the pad's Metal1: no notch (M1.b)
+    # inverter pair: PMOS [wl] driver [vddp] first [wlb]; NMOS [wl] driver [vss] first [wlb]
+    box(c, ACTIV, P2[0], L0 - 0.15, P2[1], L0 + 3 * P - 0.135)        # driver PMOS W = 1.20; 0.07 below the first stage's gate (Gat.d)
+    box(c, ACTIV, P2[0], L0 - 0.15, P2[0] + 0.60, L0 + 4 * P + 0.15)  # first stage W = 0.60, and the vddp contact between the two
+    for k in (2, 4):
+        cont(c, XVDP2, L0 + k * P)
+    for x in (XVDP2, XVDP2 + 0.36, XVDP2 + 0.72):
+        cont(c, x, L0)
+    box(c, PSD, 7.80, L0 - 0.33, P2[1] + 0.30, L0 + 4 * P + 0.33)      # joins the NOR2's pSD (pSD.b)
+    via1(c, XVDP2, L0 + 2 * P, "v")
+    box(c, ACTIV, N2[0], L0 - 0.15, N2W, L0 + 3 * P - 0.135)          # driver NMOS W = 0.60; 0.07 below the first stage's gate
+    box(c, ACTIV, N2[0], L0 - 0.15, N2[1], L0 + 4 * P + 0.15)          # first stage W = 0.30
+    xs = [(N2[0] + N2[1]) / 2]
+    for k in (2, 4):
+        cont(c, xs[0], L0 + k * P)
+    hbar(c, xs[0] - 0.13, xs[0] + 0.13, L0 + 4 * P)
+    cont(c, (N2[0] + N2W) / 2, L0)                                    # driver drain, centred in its 0.60
+    gate_pad(c, XG1, L0 + 3 * P)                                      # first stage gate, from sel
+    gate(c, XG1, N2[1] + 0.18, L0 + 3 * P)
+    gate(c, P2[0] - 0.18, N2W + 0.18, L0 + P)                         # driver gate, from wlb
+    box(c, GATPOLY, XG2 - 0.15, L0 + P - 0.065, XG2 + 0.15, 0.75)
+    cont(c, XG2, 0.60)                                                # 0.185 above the wl Metal1 (M1.b)
+    box(c, METAL1, XG2 - 0.13, 0.52, XG2 + 0.13, L0 + 4 * P + 0.08)   # wlb up to the stages' wlb contacts
+    hbar(c, XVDP2 - 0.13, xs[0] + 0.13, L0 + 4 * P)
+    # clamp: [wl] nrdy [vss] nrdy [wl], two fingers of 1.10; its gates join in a poly bar past the strip, up to a
+    # contact under nrdy above the upper wl contacts
+    xc = stack(c, *N3, L0, 2, (0, 4))
+    for x in xc[:2]:
+        cont(c, x, L0 + 2 * P)                                        # shared vss; its run ends 0.47 short of the wl riser (M1.b)
+    box(c, METAL1, xs[0] - 0.13, L0 + 2 * P - 0.105, xc[1] + 0.13, L0 + 2 * P + 0.105)   # vss of the stage and the clamp
+    via1(c, XVSS2, L0 + 2 * P, None)
+    for k in (1, 3):
+        gate(c, N3[0] - 0.18, XNRDY + 0.15, L0 + k * P)
+    box(c, GATPOLY, XNRDY - 0.15, L0 + P - 0.065, XNRDY + 0.15, 1.80)
+    cont(c, XNRDY, 1.65)                                              # Metal1 0.18 above the upper wl run (M1.b)
+    via1(c, XNRDY, 1.65)
+    # wl: the stages' and the clamp's wl contacts, out to the right edge at the array's strap
+    box(c, METAL1, XVDP2 - 0.13, WLM[0], N3[1] + 0.21, L0 + 0.08)
+    box(c, METAL1, XVDP2 - 0.13, WLM[0], W, WLM[1])
+    hbar(c, xc[0] - 0.13, N3[1] + 0.21, L0 + 4 * P)
+    box(c, METAL1, N3[1] + 0.05, WLM[0], N3[1] + 0.21, L0 + 4 * P + 0.08)
+    # n-well over both PMOS strips, the full row height (joins the rows above and below)
+    box(c, NWELL, NWL, 0.0, NWR, CH)
+    return c
+
+
+def make_wlrow_top():
+    # The top row's WL edge is the decoder's top edge: its n-well goes 0.21 past it, 0.31 past the driver PMOS (NW.c)
+    c = gdstk.Cell("certa_wlrow_top")
+    c.add(gdstk.Reference(make_wlrow.cell))
+    box(c, NWELL, NWL, -0.21, NWR, 0.0)
+    return c
+
+
+# ---- predecoder gates in bands: NMOS strip ending at N1[1], PMOS strip from P1X, inputs on pads at the left ----
+NLEV = {"inv": 1, "nand2": 2, "nand3": 3, "nor2": 2}
+
+
+def band_height(kind):
+    # ties (0.765 below the stack), the stack, 0.355 above it: Activ 0.46 and pSD 0.28 to the next band's ties
+    return K0 + 2 * NLEV[kind] * P + 0.15 + 0.355
+
+
+def band_gate(top, lines, kind, yb, wn, wp, ins, out=None):
+    """One gate in a band starting at yb: ties at yb, the stack from yb + K0. kind: inv, nand2, nand3, nor2.
+    ins: (line name, x) of each input in the spice order (a, b, c). out: (line name, x) of the output track,
+    or None (left open). Returns the output's y."""
+    sub_tie(top, XVSS1, yb)
+    well_tie(top, XVDP1, yb + 0.255)
+    lines.tap("vss", XVSS1, yb + 0.255)
+    lines.tap("vddp", XVDP1, yb + 0.255)
+    y0 = yb + K0
+    n = NLEV[kind]
+    nx = (N1[1] - wn, N1[1])
+    px = (P1X, P1X + wp)
+    if kind == "inv":
+        nc, pc, glev = (0, 2), (0, 2), {1: ins[0]}
+    elif kind == "nor2":
+        nc, pc, glev = (0, 2, 4), (0, 4), {1: ins[1], 3: ins[0]}      # b next to the output in the PMOS stack
+    else:
+        nc = (0, 2 * n)                                               # series NMOS: output at 0, vss at the top
+        pc = tuple(range(0, 2 * n + 1, 2))                            # parallel PMOS: output and vddp alternate
+        glev = {2 * i + 1: ins[i] for i in range(n)}                  # a next to the output (spice order)
+    xn = stack(top, *nx, y0, n, nc)
+    xp = stack(top, *px, y0, n, pc, pmos=True, xcs=[XVDP1] if wp < 1.0 else [XVDP1, XVDP1 + 0.36, XVDP1 + 0.72])
+    xpad = nx[0] - 0.35
+    for k, (name, xin) in glev.items():
+        gate_pad(top, xpad, y0 + k * P)
+        gate(top, xpad, px[1] + 0.18, y0 + k * P)
+        x1 = max(xpad + 0.13, xin + 0.145)
+        box(top, METAL1, min(xin - 0.145, x1 - 0.45), y0 + k * P - 0.105, x1, y0 + k * P + 0.105)   # area 0.094 or more (M1.d)
+        via1(top, xin, y0 + k * P, None)
+        lines.tap(name, xin, y0 + k * P)
+
+    def supply(x, k, name):
+        via1(top, x, y0 + k * P, "v")
+        lines.tap(name, x, y0 + k * P)
+
+    xr = px[1] + 0.05                                                 # output riser right of the PMOS strip
+    yo = None
+    if kind == "inv":
+        supply(XVSS1, 0, "vss")
+        supply(XVDP1, 0, "vddp")
+        hbar(top, xn[0] - 0.13, xp[-1] + 0.13, y0 + 2 * P)
+        yo = y0 + 2 * P
+    elif kind == "nor2":
+        for k in (0, 4):
+            supply(XVSS1, k, "vss")
+        supply(XVDP1, 4, "vddp")
+        hbar(top, xn[0] - 0.13, 5.86, y0 + 2 * P)
+        box(top, METAL1, 5.70, y0 - 0.08, 5.86, y0 + 2 * P + 0.08)
+        hbar(top, 5.70, xp[0], y0)
+    else:
+        supply(XVSS1, 2 * n, "vss")
+        for k in range(2, 2 * n + 1, 4):
+            supply(XVDP1, k, "vddp")
+        hbar(top, xn[0] - 0.13, xr + 0.16, y0)
+        for k in range(4, 2 * n + 1, 4):
+            hbar(top, xp[0] - 0.13, xr + 0.16, y0 + k * P)
+            box(top, METAL1, xr, y0 - 0.08, xr + 0.16, y0 + k * P + 0.08)
+        yo = y0
+    if out is not None:
+        name, xo = out
+        box(top, METAL1, xn[0] - 0.13, yo - 0.105, xo + 0.145, yo + 0.105)
+        via1(top, xo, yo, None)
+        lines.tap(name, xo, yo)
+    box(top, NWELL, NWL, yb - 0.30, px[1] + 0.31, yb + band_height(kind))   # 0.405 past the tie below (NW.e)
+    return yo
+
+
+def jog(top, lines, name, x_from, x_to, y, from_name=None):
+    # Metal1 jog along x between two Metal2 lines at y (a 0.21 run, Via1 at both ends)
+    box(top, METAL1, min(x_from, x_to) - 0.145, y - 0.105, max(x_from, x_to) + 0.145, y + 0.105)
+    via1(top, x_from, y, None)
+    via1(top, x_to, y, None)
+    lines.tap(from_name or name, x_from, y)
+    lines.tap(name, x_to, y)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/gds/certa_rowdec.gds")
+    a = ap.parse_args()
+
+    row = make_wlrow()
+    make_wlrow.cell = row
+    row_top = make_wlrow_top()
+    top = gdstk.Cell("certa_rowdec")
+    lines = Lines()
+    # Bus lines to the rows. Below row 0 (from the jog channel up through the dummy loads and the rwl row) they
+    # sit side by side on tracks 2-9, with vss (the rwl row's pb input) on 0 and par_n on 1. Tracks 0 and 1 are
+    # free above the rwl row's inputs, so pa0_n and pb0_n jog onto them there, and each pa line (they carry
+    # wle's edge) has a free track or a pb line that ends lower beside it up the rows: pa2_n beside pa3_n took
+    # 11.9 fF of the 23.9 fF on pa3_n, and pb3_n beside it 9.4 fF of 21.6.
+    lo = {"vss_r": XB[0], "par_n": XB[1], "pb3_n": XB[2], "pb1_n": XB[3], "pa1_n": XB[4], "pa0_lo": XB[5],
+          "pa2_n": XB[6], "pb2_n": XB[7], "pb0_lo": XB[8], "pa3_n": XB[9]}
+    bus = dict(lo, pa0_n=XB[0], pb0_n=XB[1])
+    YJOG = {"pa0": RWL_Y - 0.33, "pb0": ROW0_Y + 0.30}   # in the free Metal1 bands of the rwl row and row 0
+    def place_row(y_edge, mirrored, a_name, b_name, nwell_tie=True):
+        # a row with its WL edge at y_edge; mirrored rows grow downwards. Input stubs: b at K0 + P, a at K0 + 3P
+        cell = row if nwell_tie else row_top
+        if mirrored:
+            top.add(gdstk.Reference(cell, (0, snap(y_edge)), x_reflection=True))
+        else:
+            top.add(gdstk.Reference(cell, (0, snap(y_edge))))
+        s = -1 if mirrored else 1
+        for lev, name in ((K0 + P, b_name), (K0 + 3 * P, a_name)):
+            yc = y_edge + s * lev
+            xin = bus[name]
+            box(top, METAL1, xin - 0.145, yc - 0.105, XPAD + 0.13, yc + 0.105)
+            via1(top, xin, yc, None)
+            lines.tap(name, xin, yc)
+        if nwell_tie:
+            well_tie(top, XVDP1, y_edge + s * 0.255)
+        y0, y1 = sorted((y_edge + s * WLM[0], y_edge + s * WLM[1]))
+        return y0, y1
+
+    # word-line rows: even rows upright, odd rows mirrored (two rows share the vddp edge, as the array's share vdda)
+    wl_pins = {}
+    for r in range(ROWS):
+        mirrored = r % 2 == 1
+        y_edge = ROW0_Y + (r + 1) * CH if mirrored else ROW0_Y + r * CH
+        wl_pins[f"wl{r}"] = place_row(y_edge, mirrored, f"pa{r % 4}_n", f"pb{r // 4}_n", nwell_tie=r != ROWS - 1)
+    ytop = ROW0_Y + ROWS * CH
+    for name, x in (("vss", XVSS1), ("vddp", XVDP1), ("vddp2", XVDP2), ("vss2", XVSS2), ("nrdy", XNRDY)):
+        lines.tap(name, x, ytop - 0.30)
+    # the rwl row: the same row, pa = par_n and pb = vss
+    wl_pins["rwl"] = place_row(RWL_Y, True, "par_n", "vss_r")
+    for n in ("pa0", "pb0"):
+        jog(top, lines, f"{n}_n", lo[f"{n}_lo"], bus[f"{n}_n"], YJOG[n], from_name=f"{n}_lo")
+    y = RWL_Y - CH
+
+    # dummy NOR2 loads on par_n (b = vddp), under the rwl row
+    for i in range(3):
+        y -= band_height("nor2")
+        band_gate(top, lines, "nor2", y, 0.30, 1.20, (("par_n", bus["par_n"]), ("vddp_t2", XB[10])))
+    # jog channel: predecoder output tracks to the bus; the driver column's vddp and vss lines to the main ones
+    jogs = [("vddp2", XVDP2, XVDP1, "vddp"), ("vss2", XVSS2, XVSS1, "vss"), ("vddp_t2", XVDP1, XB[10], None),
+            ("vss_r", XVSS1, XB[0], None), ("par_n", XOUT[8], XB[1], "par_o")]
+    lo_name = lambda n: n.replace("0_n", "0_lo")
+    jogs += [(lo_name(f"pa{i}_n"), XOUT[4 + i], lo[lo_name(f"pa{i}_n")], f"pa{i}_o") for i in (3, 2, 1, 0)]
+    jogs += [(lo_name(f"pb{i}_n"), XOUT[i], lo[lo_name(f"pb{i}_n")], f"pb{i}_o") for i in (3, 2, 1, 0)]
+    y -= 0.40
+    for name, x_from, x_to, other in jogs:
+        if name in ("vddp2", "vss2"):
+            jog(top, lines, other, x_to, x_from, y, from_name=other)
+            lines.tap(name, x_from, y)
+        elif name in ("vddp_t2", "vss_r"):
+            src = "vddp" if name == "vddp_t2" else "vss"
+            jog(top, lines, name, x_from, x_to, y, from_name=src)
+        else:
+            jog(top, lines, name, x_from, x_to, y, from_name=other)
+        y -= 0.46
+    y -= 0.10
+
+    # predecoder NAND3s (wle in each) and NAND2s, and the replica path's NAND3 (inputs b, c tied to vddp)
+    inx = {"vddp_t": XB[0], "wle": XB[1]}
+    for k in range(4):
+        inx[f"a{k}"] = XB[2 + 2 * k]
+        inx[f"ab{k}"] = XB[3 + 2 * k]
+    nands = [("par_o", "nand3", ("wle", "vddp_t", "vddp_t"), XOUT[8])]
+    # pa3's NAND3 lowest: the farthest row's line is then also the longest one (row 15 the worst address)
+    nands += [(f"pa{i}_o", "nand3", ("wle", "a1" if i & 2 else "ab1", "a0" if i & 1 else "ab0"), XOUT[4 + i]) for i in (0, 1, 2, 3)]
+    nands += [(f"pb{i}_o", "nand2", ("a3" if i & 2 else "ab3", "a2" if i & 1 else "ab2"), XOUT[i]) for i in (3, 2, 1, 0)]
+    for name, kind, ins, xo in nands:
+        y -= band_height(kind)
+        band_gate(top, lines, kind, y, 1.80 if kind == "nand3" else 0.60, 0.60, [(s, inx[s]) for s in ins], (name, xo))
+    # jog channel: the address complements to their input tracks; vddp for the replica NAND3's tied inputs
+    y -= 0.40
+    jog(top, lines, "vddp_t", XVDP1, inx["vddp_t"], y, from_name="vddp")
+    y -= 0.46
+    for k in range(4):
+        jog(top, lines, f"ab{k}", XOUT[k], inx[f"ab{k}"], y, from_name=f"ab{k}_o")
+        y -= 0.46
+    y -= 0.10
+    # address inverters
+    for k in (3, 2, 1, 0):
+        y -= band_height("inv")
+        band_gate(top, lines, "inv", y, 0.30, 0.60, [(f"a{k}", inx[f"a{k}"])], (f"ab{k}_o", XOUT[k]))
+
+    # not-ready inverter on vdd: its PMOS strip in its own n-well at the left, 1.80 from the vddp wells (NW.b1)
+    y -= band_height("inv")
+    yb = y
+    sub_tie(top, XVSS1, yb)
+    lines.tap("vss", XVSS1, yb + 0.255)
+    y0 = yb + K0
+    XRP = (2.70, 3.90)
+    XVDD = 3.52
+    stack(top, *XRP, y0, 1, (0, 2), pmos=True, xcs=[2.85, 3.21, 3.57])
+    stack(top, N1[1] - 0.60, N1[1], y0, 1, (0, 2))
+    via1(top, XVSS1, y0, "v")
+    lines.tap("vss", XVSS1, y0)
+    via1(top, XVDD, y0, "v")
+    lines.tap("vdd", XVDD, y0)
+    gate_pad(top, 2.35, y0 + P)
+    gate(top, 2.35, N1[1] + 0.18, y0 + P)
+    box(top, METAL1, XB[0] - 0.145, y0 + P - 0.105, 2.35 + 0.13, y0 + P + 0.105)
+    via1(top, XB[0], y0 + P, None)
+    lines.tap("ready", XB[0], y0 + P)
+    box(top, METAL1, 2.72, y0 + 2 * P - 0.105, XNRDY + 0.145, y0 + 2 * P + 0.105)
+    via1(top, XNRDY, y0 + 2 * P, None)
+    lines.tap("nrdy", XNRDY, y0 + 2 * P)
+    well_tie(top, XVDD, yb + 0.255)                                   # on vdd
+    lines.tap("vdd", XVDD, yb + 0.255)
+    box(top, NWELL, XRP[0] - 0.31, yb - 0.30, NWL - 1.80, yb + band_height("inv"))
+    ybot = yb - 0.55
+
+    # the inputs and supplies leave at the bottom edge
+    bottom = [("ready", XB[0]), ("wle", inx["wle"]), ("a0", inx["a0"]), ("a1", inx["a1"]), ("a2", inx["a2"]),
+              ("a3", inx["a3"]), ("vdd", XVDD), ("vss", XVSS1), ("vddp", XVDP1)]
+    for name, x in bottom:
+        lines.tap(name, x, ybot + 0.145)
+    lines.draw(top)
+
+    # ports: wl and rwl on the right edge (Metal1, at the array's straps), the rest on Metal2 at the bottom edge
+    for name, (y0_, y1_) in wl_pins.items():
+        box(top, METAL1, W - 0.30, y0_, W, y1_)
+        pin(top, name, W - 0.30, y0_, W, y1_)
+    for name, x in bottom:
+        pin(top, name, x - 0.10, ybot, x + 0.10, ybot + 0.30, METAL2_PIN, METAL2_TEXT)
+
+    out = pathlib.Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(top, *top.dependencies(True))
+    lib.write_gds(str(out))
+    print(f"{out}: {W:.2f} x {ytop - ybot:.2f} um: x 0 to {W:.2f}, y {ybot:.3f} to {ytop:.2f} (row 0's WL edge at y = {ROW0_Y})")
+    for name, (y0_, y1_) in wl_pins.items():
+        print(f"  {name:5s} Metal1 x {W - 0.30:.2f} to {W:.2f}, y {y0_:.3f} to {y1_:.3f}")
+    for name, x in bottom:
+        print(f"  {name:5s} Metal2 x {x - 0.10:.2f} to {x + 0.10:.2f}, y {ybot:.3f} to {ybot + 0.30:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -583,3 +583,30 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    3e-5 by 1.3 % at typical (129.25 against 127.56 fJ) and 2.1 % at slow (124.04 against 121.48); the wake-up
    time, the edge and the ACTIVE idle current by under 0.1 %. No check deck was run for wakeup on the
    clock-gated netlist.
+
+## certa_rowdec drawn (scripts/draw_rowdec.py, signoff/rowdec.toml)
+
+1. **WL rise 2.21 ns at slow against the 1.5 ns target with the first cut's sizes.** The WL driver's PMOS
+   (0.45 um) had been sized for 11 fF; a data WL of the drawn array is its 32 access gates and about 19 fF of
+   wire, and the first stage's 90 % point is slow on a weak PMOS. Stages on the extracted decoder at slow
+   (`signoff sim signoff/rowdec.toml rowdec_wl --corner slow`, row 15): wle to pa3_n 565 ps, NOR2 350, first
+   stage 120, driver to half rail 574, half rail to 90 % 601. Fix: driver PMOS 1.2 um and the clamp 2.2 um
+   (still 1.8x the driver PMOS's width); 1.518 ns.
+2. **The predecoder lines loaded each other.** Side by side on the Metal2 bus, pa2_n took 11.9 fF of the
+   23.9 fF on pa3_n; with the lines interleaved pb3_n took 9.4 fF of 21.6. Fix: the bus keeps no two pa lines
+   side by side and jogs pa0_n and pb0_n onto the tracks the rwl row frees, so each pa line has a free track or
+   a pb line that ends lower beside it; row 15 took 1.427 ns.
+3. **Row 15 was not the worst address.** With that bus, rows 12 to 14 took 1.62 ns at slow: their lines
+   carried 19 to 23 fF against 17.6 on pa3_n, from longer output tracks in the predecoder block, 0.24 um
+   apart. Fix: the predecoder NAND3s at wn 1.8 um (the pa lines' only driver), their output tracks 0.38 um
+   apart, pa3_n's NAND3 lowest, and the bench selects rows 12 to 15 in turn and reports the slowest: 1.271 ns
+   at slow (row 14), 0.921 typical, 0.329 fast (`signoff run signoff/rowdec.toml`).
+4. **The WL's fall slowed.** The larger driver PMOS and NAND3 drains slowed the fall from wle's fall to the
+   WL at 10 % of VDDP to 2.41 ns at slow with the driver NMOS at 0.3 um (the first cut's schematic with its
+   wire capacitors, the same load: 1.89 ns). Fix: driver NMOS 0.6 um; 1.89 ns at slow and 0.51 ns at fast
+   (first cut 0.52), on the extracted decoder with the bench's load (a copy of the rowdec_wl deck with one
+   more measure, outside the configuration).
+5. **DRC on the way** (`signoff run signoff/rowdec.toml --only drc,lvs`): a Metal1 notch under the first
+   stage's gate pad (M1.b), short input stubs under 0.09 um2 (M1.d) and a via past a stub's end (V1.c1), and
+   the top row's driver PMOS 0.105 um from the n-well edge (NW.c): that row's n-well now reaches 0.21 um past
+   the decoder's top edge.
