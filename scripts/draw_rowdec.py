@@ -14,6 +14,8 @@ NOR2 (NMOS strip on vss, PMOS strip on vddp), the two-inverter WL driver (PMOS s
 clamp and the nrdy line. Below row 0: the rwl row (a copy of a row, pa = par_n, pb = vss), the three dummy
 NOR2 loads on par_n, a jog channel, the predecoder NAND3s and NAND2s, a jog channel, the address
 inverters, and the not-ready inverter on vdd; the inputs and supplies leave at the bottom edge on Metal2.
+The predecoder gates sit in bands with ties under every fourth one; the top row's n-well reaches 0.21 um
+past the decoder's top edge (its driver PMOS is 0.105 from that edge, NW.c).
 """
 import argparse
 import pathlib
@@ -28,6 +30,7 @@ ROWS = 16
 CH = 2.54          # row pitch, the array's cell height
 ROW0_Y = 0.0       # y of row 0's WL edge: the array's y = 0 (a shift of the array's rows moves this alone)
 RWL_Y = ROW0_Y     # y of the rwl row's WL edge: one more row below row 0, mirrored like an odd row
+RWL_PIN = (RWL_Y - 0.32, RWL_Y - 0.16)  # rwl's Metal1 pin on the right edge: that row's WL strap
 WLM = (0.16, 0.32)  # WL Metal1 strap from the row's WL edge, as the array draws it
 P = 0.255          # half gate pitch: contact 0.16 / 2 + 0.11 (Cnt.f) + gate 0.13 / 2
 
@@ -228,28 +231,35 @@ def make_wlrow_top():
 
 
 # ---- predecoder gates in bands: NMOS strip ending at N1[1], PMOS strip from P1X, inputs on pads at the left ----
-NLEV = {"inv": 1, "nand2": 2, "nand3": 3, "nor2": 2}
+NLEV = {"inv": 1, "inv2": 2, "nand2": 2, "nand3": 3, "nor2": 2}
+BG = 0.36           # Activ gap between bands: their PMOS pSD meet (0.18 each, pSD.b), facing Via1 pads 0.26 apart (M1.b)
+Y0T = K0            # first contact level above a band's edge with ties under the stack (as in a row)
+Y0 = BG / 2 + 0.15  # without ties
 
 
-def band_height(kind):
-    # ties (0.765 below the stack), the stack, 0.355 above it: Activ 0.46 and pSD 0.28 to the next band's ties
-    return K0 + 2 * NLEV[kind] * P + 0.15 + 0.355
+def band_height(kind, tie):
+    # the stack, with the ties under it or not, and half the gap to the next band on both sides
+    return (Y0T if tie else Y0) + 2 * NLEV[kind] * P + 0.15 + BG / 2
 
 
-def band_gate(top, lines, kind, yb, wn, wp, ins, out=None):
-    """One gate in a band starting at yb: ties at yb, the stack from yb + K0. kind: inv, nand2, nand3, nor2.
-    ins: (line name, x) of each input in the spice order (a, b, c). out: (line name, x) of the output track,
-    or None (left open). Returns the output's y."""
-    sub_tie(top, XVSS1, yb)
-    well_tie(top, XVDP1, yb + 0.255)
-    lines.tap("vss", XVSS1, yb + 0.255)
-    lines.tap("vddp", XVDP1, yb + 0.255)
-    y0 = yb + K0
+def band_gate(top, lines, kind, yb, wn, wp, ins, outs, tie):
+    """One gate in a band starting at yb; tie: a substrate and an n-well tie under the stack (every few bands:
+    LU.a, LU.b 20 um). kind: inv, inv2 (two inverters on a shared supply contact), nand2, nand3, nor2.
+    ins: (line name, x) of each input in the spice order (a, b, c; inv2: the lower, then the upper inverter).
+    outs: the (line name, x) output tracks (inv2: two; nor2: none)."""
+    if tie:
+        sub_tie(top, XVSS1, yb)
+        well_tie(top, XVDP1, yb + 0.255)
+        lines.tap("vss", XVSS1, yb + 0.255)
+        lines.tap("vddp", XVDP1, yb + 0.255)
+    y0 = yb + (Y0T if tie else Y0)
     n = NLEV[kind]
     nx = (N1[1] - wn, N1[1])
     px = (P1X, P1X + wp)
     if kind == "inv":
         nc, pc, glev = (0, 2), (0, 2), {1: ins[0]}
+    elif kind == "inv2":
+        nc, pc, glev = (0, 2, 4), (0, 2, 4), {1: ins[0], 3: ins[1]}   # outputs at 0 and 4, the supplies shared at 2
     elif kind == "nor2":
         nc, pc, glev = (0, 2, 4), (0, 4), {1: ins[1], 3: ins[0]}      # b next to the output in the PMOS stack
     else:
@@ -272,12 +282,15 @@ def band_gate(top, lines, kind, yb, wn, wp, ins, out=None):
         lines.tap(name, x, y0 + k * P)
 
     xr = px[1] + 0.05                                                 # output riser right of the PMOS strip
-    yo = None
+    ylev = []
     if kind == "inv":
         supply(XVSS1, 0, "vss")
         supply(XVDP1, 0, "vddp")
-        hbar(top, xn[0] - 0.13, xp[-1] + 0.13, y0 + 2 * P)
-        yo = y0 + 2 * P
+        ylev = [y0 + 2 * P]
+    elif kind == "inv2":
+        supply(XVSS1, 2, "vss")
+        supply(XVDP1, 2, "vddp")
+        ylev = [y0, y0 + 4 * P]
     elif kind == "nor2":
         for k in (0, 4):
             supply(XVSS1, k, "vss")
@@ -293,14 +306,13 @@ def band_gate(top, lines, kind, yb, wn, wp, ins, out=None):
         for k in range(4, 2 * n + 1, 4):
             hbar(top, xp[0] - 0.13, xr + 0.16, y0 + k * P)
             box(top, METAL1, xr, y0 - 0.08, xr + 0.16, y0 + k * P + 0.08)
-        yo = y0
-    if out is not None:
-        name, xo = out
+        ylev = [y0]
+    for yo, (name, xo) in zip(ylev, outs):
         box(top, METAL1, xn[0] - 0.13, yo - 0.105, xo + 0.145, yo + 0.105)
         via1(top, xo, yo, None)
         lines.tap(name, xo, yo)
-    box(top, NWELL, NWL, yb - 0.30, px[1] + 0.31, yb + band_height(kind))   # 0.405 past the tie below (NW.e)
-    return yo
+    # n-well 0.31 past the PMOS strip (NW.c), 0.405 past a tie (NW.e); the bands' wells overlap
+    box(top, NWELL, NWL, yb - 0.30, px[1] + 0.31, yb + band_height(kind, tie) + 0.30)
 
 
 def jog(top, lines, name, x_from, x_to, y, from_name=None):
@@ -361,30 +373,32 @@ def main():
         lines.tap(name, x, ytop - 0.30)
     # the rwl row: the same row, pa = par_n and pb = vss
     wl_pins["rwl"] = place_row(RWL_Y, True, "par_n", "vss_r")
+    assert all(abs(u - v) < 1e-9 for u, v in zip(wl_pins["rwl"], RWL_PIN))
     for n in ("pa0", "pb0"):
         jog(top, lines, f"{n}_n", lo[f"{n}_lo"], bus[f"{n}_n"], YJOG[n], from_name=f"{n}_lo")
     y = RWL_Y - CH
 
     # dummy NOR2 loads on par_n (b = vddp), under the rwl row
     for i in range(3):
-        y -= band_height("nor2")
-        band_gate(top, lines, "nor2", y, 0.30, 1.20, (("par_n", bus["par_n"]), ("vddp_t2", XB[10])))
+        y -= band_height("nor2", i == 0)
+        band_gate(top, lines, "nor2", y, 0.30, 1.20, (("par_n", bus["par_n"]), ("vddp_t2", XB[10])), (), i == 0)
     # jog channel: predecoder output tracks to the bus; the driver column's vddp and vss lines to the main ones
-    jogs = [("vddp2", XVDP2, XVDP1, "vddp"), ("vss2", XVSS2, XVSS1, "vss"), ("vddp_t2", XVDP1, XB[10], None),
-            ("vss_r", XVSS1, XB[0], None), ("par_n", XOUT[8], XB[1], "par_o")]
+    jogs = [("par_n", XOUT[8], XB[1], "par_o")]
     lo_name = lambda n: n.replace("0_n", "0_lo")
     jogs += [(lo_name(f"pa{i}_n"), XOUT[4 + i], lo[lo_name(f"pa{i}_n")], f"pa{i}_o") for i in (3, 2, 1, 0)]
     jogs += [(lo_name(f"pb{i}_n"), XOUT[i], lo[lo_name(f"pb{i}_n")], f"pb{i}_o") for i in (3, 2, 1, 0)]
     y -= 0.40
+    # vddp: the driver column's line and the dummy loads' tie line (track 10) on the main one; vss likewise, with
+    # the rwl row's pb input (track 0)
+    for names, xs in ((("vddp2", "vddp", "vddp_t2"), (XVDP2, XVDP1, XB[10])),
+                      (("vss2", "vss", "vss_r"), (XVSS2, XVSS1, XB[0]))):
+        box(top, METAL1, min(xs) - 0.145, y - 0.105, max(xs) + 0.145, y + 0.105)
+        for name, x in zip(names, xs):
+            via1(top, x, y, None)
+            lines.tap(name, x, y)
+        y -= 0.46
     for name, x_from, x_to, other in jogs:
-        if name in ("vddp2", "vss2"):
-            jog(top, lines, other, x_to, x_from, y, from_name=other)
-            lines.tap(name, x_from, y)
-        elif name in ("vddp_t2", "vss_r"):
-            src = "vddp" if name == "vddp_t2" else "vss"
-            jog(top, lines, name, x_from, x_to, y, from_name=src)
-        else:
-            jog(top, lines, name, x_from, x_to, y, from_name=other)
+        jog(top, lines, name, x_from, x_to, y, from_name=other)
         y -= 0.46
     y -= 0.10
 
@@ -397,9 +411,11 @@ def main():
     # pa3's NAND3 lowest: the farthest row's line is then also the longest one (row 15 the worst address)
     nands += [(f"pa{i}_o", "nand3", ("wle", "a1" if i & 2 else "ab1", "a0" if i & 1 else "ab0"), XOUT[4 + i]) for i in (0, 1, 2, 3)]
     nands += [(f"pb{i}_o", "nand2", ("a3" if i & 2 else "ab3", "a2" if i & 1 else "ab2"), XOUT[i]) for i in (3, 2, 1, 0)]
-    for name, kind, ins, xo in nands:
-        y -= band_height(kind)
-        band_gate(top, lines, kind, y, 1.80 if kind == "nand3" else 0.60, 0.60, [(s, inx[s]) for s in ins], (name, xo))
+    for i, (name, kind, ins, xo) in enumerate(nands):
+        tie = i % 4 == 0                                              # ties in every fourth band (LU.a, LU.b)
+        y -= band_height(kind, tie)
+        band_gate(top, lines, kind, y, 1.80 if kind == "nand3" else 0.60, 0.60, [(s, inx[s]) for s in ins],
+                  [(name, xo)], tie)
     # jog channel: the address complements to their input tracks; vddp for the replica NAND3's tied inputs
     y -= 0.40
     jog(top, lines, "vddp_t", XVDP1, inx["vddp_t"], y, from_name="vddp")
@@ -408,13 +424,15 @@ def main():
         jog(top, lines, f"ab{k}", XOUT[k], inx[f"ab{k}"], y, from_name=f"ab{k}_o")
         y -= 0.46
     y -= 0.10
-    # address inverters
-    for k in (3, 2, 1, 0):
-        y -= band_height("inv")
-        band_gate(top, lines, "inv", y, 0.30, 0.60, [(f"a{k}", inx[f"a{k}"])], (f"ab{k}_o", XOUT[k]))
+    # address inverters, two a band on a shared supply contact
+    for k in (2, 0):
+        tie = k == 2
+        y -= band_height("inv2", tie)
+        band_gate(top, lines, "inv2", y, 0.30, 0.60, [(f"a{k}", inx[f"a{k}"]), (f"a{k + 1}", inx[f"a{k + 1}"])],
+                  [(f"ab{k}_o", XOUT[k]), (f"ab{k + 1}_o", XOUT[k + 1])], tie)
 
     # not-ready inverter on vdd: its PMOS strip in its own n-well at the left, 1.80 from the vddp wells (NW.b1)
-    y -= band_height("inv")
+    y -= band_height("inv", True)
     yb = y
     sub_tie(top, XVSS1, yb)
     lines.tap("vss", XVSS1, yb + 0.255)
@@ -437,7 +455,7 @@ def main():
     lines.tap("nrdy", XNRDY, y0 + 2 * P)
     well_tie(top, XVDD, yb + 0.255)                                   # on vdd
     lines.tap("vdd", XVDD, yb + 0.255)
-    box(top, NWELL, XRP[0] - 0.31, yb - 0.30, NWL - 1.80, yb + band_height("inv"))
+    box(top, NWELL, XRP[0] - 0.31, yb - 0.30, NWL - 1.80, yb + band_height("inv", True) + 0.13)   # 0.31 past P+ (NW.c)
     ybot = yb - 0.55
 
     # the inputs and supplies leave at the bottom edge

@@ -600,12 +600,14 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    carried 19 to 23 fF against 17.6 on pa3_n, from longer output tracks in the predecoder block, 0.24 um
    apart. Fix: the predecoder NAND3s at wn 1.8 um (the pa lines' only driver), their output tracks 0.38 um
    apart, pa3_n's NAND3 lowest, and the bench selects rows 12 to 15 in turn and reports the slowest: 1.271 ns
-   at slow (row 14), 0.921 typical, 0.329 fast (`signoff run signoff/rowdec.toml`).
+   at slow (row 14), 0.921 typical, 0.329 fast (`signoff run signoff/rowdec.toml`). With the predecoder
+   block compacted afterwards (ties in every fourth band, two address inverters a band; the decoder 91.94 um
+   tall, then 81.94): 1.242 ns at slow (row 14), 0.900 typical, 0.323 fast.
 4. **The WL's fall slowed.** The larger driver PMOS and NAND3 drains slowed the fall from wle's fall to the
    WL at 10 % of VDDP to 2.41 ns at slow with the driver NMOS at 0.3 um (the first cut's schematic with its
-   wire capacitors, the same load: 1.89 ns). Fix: driver NMOS 0.6 um; 1.89 ns at slow and 0.51 ns at fast
-   (first cut 0.52), on the extracted decoder with the bench's load (a copy of the rowdec_wl deck with one
-   more measure, outside the configuration).
+   wire capacitors, the same load: 1.89 ns). Fix: driver NMOS 0.6 um; 1.89 ns at slow, and in the compacted
+   decoder 1.82 ns at slow, 1.28 typical, 0.49 fast (first cut 0.52 at fast), row 12 on the extracted decoder
+   with the bench's load (copies of the rowdec_wl runs with one more measure, outside the configuration).
 5. **DRC on the way** (`signoff run signoff/rowdec.toml --only drc,lvs`): a Metal1 notch under the first
    stage's gate pad (M1.b), short input stubs under 0.09 um2 (M1.d) and a via past a stub's end (V1.c1), and
    the top row's driver PMOS 0.105 um from the n-well edge (NW.c): that row's n-well now reaches 0.21 um past
