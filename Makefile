@@ -20,7 +20,7 @@ help:
 	@echo "make crossings  readwrite on the extracted array at two crossings of the ranges (doc/crossings.md)"
 	@echo "make flow       the controller through the kit's stock OpenROAD flow and its slow and fast timing"
 	@echo "make plots      the datasheet's plots (doc/datasheet_*.png) from their bench runs"
-	@echo "make layout-png doc/certa_array_layout.png from the drawn array"
+	@echo "make layout-png doc/certa_array_layout.png, doc/certa_sa_layout.png, doc/certa_wdrv_layout.png from the drawn blocks"
 	@echo "make slips      the controller slips (tests/slips/) against the logic bench and the reset test; not in CI"
 
 build: tables spice/certa_array.sp benches ctrl gds
@@ -44,14 +44,24 @@ spice/certa_array.sp: scripts/gen_array.py spice/certa_bitcell.sp
 	$(PYTHON) scripts/gen_array.py --bitcell spice/certa_bitcell.sp --out $@
 
 # the drawn array (gdstk in the project's .venv); its plot, committed, needs the klayout module of PYTHON_EXE
-gds: build/gds/certa_array.gds
+gds: build/gds/certa_array.gds build/gds/certa_sa.gds build/gds/certa_wdrv.gds
 build/gds/certa_array.gds: scripts/draw_array.py | $(VENV)
 	$(PYTHON_GDS) scripts/draw_array.py --out $@
+build/gds/certa_sa.gds: scripts/draw_sa.py | $(VENV)
+	$(PYTHON_GDS) scripts/draw_sa.py --out $@
+build/gds/certa_wdrv.gds: scripts/draw_wdrv.py | $(VENV)
+	$(PYTHON_GDS) scripts/draw_wdrv.py --out $@
 
-layout-png: doc/certa_array_layout.png
+layout-png: doc/certa_array_layout.png doc/certa_sa_layout.png doc/certa_wdrv_layout.png
 doc/certa_array_layout.png: scripts/plot_layout.py build/gds/certa_array.gds
 	@mkdir -p doc
 	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_array.gds $@
+doc/certa_sa_layout.png: scripts/plot_layout.py build/gds/certa_sa.gds
+	@mkdir -p doc
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_sa.gds $@
+doc/certa_wdrv_layout.png: scripts/plot_layout.py build/gds/certa_wdrv.gds
+	@mkdir -p doc
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_wdrv.gds $@
 
 BLOCK_BENCHES := rsnm hsnm arrleak
 

@@ -1,0 +1,403 @@
+# Draws certa_sa, one column's sense amplifier, at the array's column pitch in IHP SG13G2 logic rules.
+"""Writes build/gds/certa_sa.gds, the layout that signoff/sa.toml checks against spice/certa_sa.sp.
+
+One column slice, 2.98 um wide (x from -1.49 to +1.49 about the column's axis), abutting the write
+driver's top edge; slices abut side by side into the row of 16. Names of rules are those of the kit's
+layout rules (SG13G2 Layout Rules, cited as in the layout primer). Units: um.
+
+    .venv/bin/python scripts/draw_sa.py [--out build/gds/certa_sa.gds]
+
+Layers: bl and blb enter at the bottom edge on Metal2 at x = -1.20 and +1.20, as the array and the write
+driver carry them. d, the write driver's input from the data register above, passes through on Metal2 at
+x = 0, bottom edge to top edge, touching nothing. q leaves at the top edge on Metal2 at x = +1.23 (a Metal3
+jumper over d brings it from the set stack's drain at the left). The lines along the row are Metal3 straps
+across the whole slice width at fixed y: sae, vss, vddp, vss, ready, vddp, vss from the bottom; the row's
+assembly joins the two vddp straps (the output latch's well is its own), the vss straps meet through the
+substrate ties as well.
+
+Matching (architecture, section 11): the latch is mirrored about x = 0. Its two gate lines run as
+straight poly from the latch NMOS row through the latch PMOS row, the load inverters (xdmi on sn, xdp on
+sp) and the set stacks (xs2 on sn, dummy xdm2 on sp), so each latch node carries the same gates at the
+same places; the isolation pair sits at both ends of the PMOS row, and the sae poly runs up both sides.
+Rows from the bottom: foot (two 0.6 um fingers), latch NMOS, cross-coupling, latch PMOS with the isolation
+devices, vddp, load inverters' PMOS, set stacks, saeb, load inverters' NMOS, vss, then the output latch
+(xsb, xnr and the reset stack; their PMOS; vddp; the keeper's PMOS; the keeper and xcl; vss). No separate
+poly dummies are drawn: the rules leave no room for one beside the latch NMOS row (the sae lines pass it
+0.075 um away, the same on both sides), and the latch PMOS gates have the isolation gates outside them.
+"""
+import argparse
+import pathlib
+import gdstk
+
+# GDS layers (layer, datatype), LR section 2
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
+VIA1, METAL2, METAL2_PIN, METAL2_TEXT = (19, 0), (10, 0), (10, 2), (10, 25)
+VIA2, METAL3, METAL3_PIN, METAL3_TEXT = (29, 0), (30, 0), (30, 2), (30, 25)
+
+CW = 2.98      # column pitch of the array
+XE = CW / 2    # slice edge
+
+
+def snap(v):
+    # 5 nm grid (LR section 3.1)
+    return round(v / 0.005) * 0.005
+
+
+def box(c, layer, x0, y0, x1, y1):
+    # One rectangle in um, snapped to the grid
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    c.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def cont(c, xc, yc):
+    # One 0.16 um contact (Cnt.a) centred at (xc, yc)
+    box(c, CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+
+
+def via1(c, xc, yc):
+    # One 0.19 um Via1 (V1.a) centred at (xc, yc)
+    box(c, VIA1, xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
+
+
+def via2(c, xc, yc):
+    # One 0.19 um Via2 (Vn.a) centred at (xc, yc)
+    box(c, VIA2, xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
+
+
+def pin(c, name, x0, y0, x1, y1, pin_layer, text_layer):
+    # A port: pin shape inside its metal, text on the metal's text purpose (never TEXT 63/0)
+    box(c, pin_layer, x0, y0, x1, y1)
+    c.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer[0], texttype=text_layer[1]))
+
+
+def stack(c, xc, yc, m1=True):
+    # Metal1 -> Via1 -> Metal2 pad -> Via2 (to a Metal3 strap), stacked at (xc, yc).
+    # Metal1 0.29 x 0.21 (V1.c 0.01, V1.c1 0.05); Metal2 0.50 x 0.29, area 0.145 (Mn.d 0.144).
+    if m1:
+        box(c, METAL1, xc - 0.145, yc - 0.105, xc + 0.145, yc + 0.105)
+    via1(c, xc, yc)
+    box(c, METAL2, xc - 0.25, yc - 0.145, xc + 0.25, yc + 0.145)
+    via2(c, xc, yc)
+
+
+def strap(c, name, yc, h=0.30):
+    # Metal3 strap along the row, across the whole slice; its pin at the slice's left edge
+    box(c, METAL3, -XE, yc - h / 2, XE, yc + h / 2)
+    pin(c, name, -XE, yc - h / 2, -XE + 0.30, yc + h / 2, METAL3_PIN, METAL3_TEXT)
+
+
+def row(c, x0, x1, y0, w, xcs):
+    # A horizontal Activ strip [x0, x1] x [y0, y0 + w] with S/D contacts at xcs, each with its Metal1
+    # strip (0.05 end caps, M1.c1). Contacts are 0.34 apart (Cnt.a + Cnt.b) across w. Returns their y.
+    box(c, ACTIV, x0, y0, x1, y0 + w)
+    n = 1 + int((w - 0.30 + 1e-9) // 0.34)
+    ym = y0 + w / 2
+    ycs = [ym + (i - (n - 1) / 2) * 0.34 for i in range(n)]
+    for xc in xcs:
+        for yc in ycs:
+            cont(c, xc, yc)
+        box(c, METAL1, xc - 0.08, ycs[0] - 0.13, xc + 0.08, ycs[-1] + 0.13)
+    return ycs
+
+
+def dogbone(c, x0, x1, y0, w, xcs):
+    # A narrow device strip (W < 0.30) with 0.30 x 0.30 contact pads at xcs (primer: contacts 0.14
+    # from the gate, Gat.d 0.07 from the pads); Metal1 0.16 x 0.26 on each contact.
+    box(c, ACTIV, x0, y0, x1, y0 + w)
+    yc = y0 + w / 2
+    for xc in xcs:
+        box(c, ACTIV, xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
+        cont(c, xc, yc)
+        box(c, METAL1, xc - 0.08, yc - 0.13, xc + 0.08, yc + 0.13)
+    return yc
+
+
+def gate(c, xc, L, y0, y1):
+    box(c, GATPOLY, xc - L / 2, y0, xc + L / 2, y1)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/gds/certa_sa.gds")
+    a = ap.parse_args()
+    c = gdstk.Cell("certa_sa")
+
+    # ---- bottom: sae and vss straps (Metal3) ----
+    Y_SAE, Y_VSS = 0.35, 0.95
+    strap(c, "sae", Y_SAE)
+    strap(c, "vss", Y_VSS)
+
+    # ---- foot xft: [vss] sae [tail] sae [vss], two fingers of 0.6 (W 1.2 in all), L 0.13 ----
+    FB = 1.75                                                       # 0.55 above the tie's pSD (pSD.j 0.30 to the gates)
+    ycf = row(c, -0.66, 0.66, FB, 0.60, [-0.51, 0.0, 0.51])
+    for s in (-1, 1):
+        gate(c, s * 0.255, 0.13, 1.27, FB + 0.60 + 0.18)            # down into the sae bar, 0.18 end cap above (Gat.c)
+    # sae poly: a bar under the foot joins its gates to the two sae lines that run up both sides
+    XS = 0.94                                                       # sae lines beside the latch NMOS, 0.075 from its Activ (Gat.d)
+    box(c, GATPOLY, -XS - 0.065, 1.27, XS + 0.065, 1.57)
+    # vss: the foot's outer strips down to a bar over a substrate tie, Via stacks to the vss strap
+    for x in (-0.51, 0.51):
+        box(c, METAL1, x - 0.08, Y_VSS, x + 0.08, ycf[0] + 0.13)
+    box(c, METAL1, -0.745, Y_VSS - 0.105, 0.745, Y_VSS + 0.105)
+    box(c, ACTIV, -0.225, Y_VSS - 0.15, 0.225, Y_VSS + 0.15)        # tie 0.45 x 0.30 (Act.d)
+    box(c, PSD, -0.325, Y_VSS - 0.25, 0.325, Y_VSS + 0.25)          # area 0.325 (pSD.k), 0.10 past the tie
+    cont(c, 0.0, Y_VSS)
+    for x in (-0.60, 0.60):
+        stack(c, x, Y_VSS)
+    # sae: the lines' contacts on the sae strap, Metal1 to Via stacks
+    for s in (-1, 1):
+        box(c, GATPOLY, s * XS - 0.15, Y_SAE - 0.15, s * XS + 0.15, Y_SAE + 0.15)   # contact pad 0.30 (Cnt.d)
+        cont(c, s * XS, Y_SAE)
+        box(c, METAL1, s * 0.455, Y_SAE - 0.105, s * (XS + 0.13), Y_SAE + 0.105)
+        stack(c, s * 0.60, Y_SAE)
+
+    # ---- latch NMOS xln1, xln2: [sp] sn [tail] sp [sn], W 1.2, L 0.26 ----
+    NB = 2.90                                                       # gate end caps 0.18 from the foot's (Gat.b)
+    NT = NB + 1.20
+    XSP = 0.65                                                      # sp, sn contacts: 0.18 of Metal1 from the gate contacts
+    XL = 0.32                                                       # latch gate centres, L 0.26
+    ycn = row(c, -0.80, 0.80, NB, 1.20, [-XSP, 0.0, XSP])
+    box(c, METAL1, -0.08, ycf[0] - 0.13, 0.08, ycn[-1] + 0.13)      # tail: foot's middle strip to the latch's
+
+    # ---- cross-coupling between the latch rows (Metal1 at two levels, mirrored in x) ----
+    YB, YA = NT + 0.22, NT + 0.61                                   # sn -> gate L (lower), sp -> gate R (upper)
+    XGC = 0.31                                                      # gate contacts, 0.18 of Metal1 from the sp/sn strips
+    box(c, GATPOLY, -XGC - 0.15, YB - 0.15, -XGC + 0.15, YB + 0.15)
+    box(c, GATPOLY, XGC - 0.15, YA - 0.15, XGC + 0.15, YA + 0.15)
+    cont(c, -XGC, YB)
+    cont(c, XGC, YA)
+    box(c, METAL1, -XGC - 0.08, YB - 0.13, -XGC + 0.08, YB + 0.13)
+    box(c, METAL1, -XGC - 0.08, YB - 0.08, XSP + 0.08, YB + 0.08)    # sn to gate L
+    box(c, METAL1, XGC - 0.08, YA - 0.13, XGC + 0.08, YA + 0.13)
+    box(c, METAL1, -XSP - 0.08, YA - 0.08, XGC + 0.08, YA + 0.08)    # sp to gate R
+
+    # ---- latch PMOS row with the isolation pair: [bl] sae [sp] sn [vddp] sp [sn] sae [blb], W 0.3 ----
+    PB = NT + 0.85
+    PT = PB + 0.30
+    XI = 0.905                                                      # isolation gates, L 0.13
+    ycp = row(c, -1.31, 1.31, PB, 0.30, [])
+    PC = ycp[0]
+    for x in (-1.16, 0.0):
+        cont(c, x, PC)
+        cont(c, -x, PC)
+    for s in (-1, 1):
+        cont(c, s * XSP, PC)
+        # sp, sn: one strip from the latch NMOS drain to the PMOS drain
+        box(c, METAL1, s * XSP - 0.08, ycn[0] - 0.13, s * XSP + 0.08, PC + 0.13)
+        # bl, blb: contact and Via1 on the Metal2 line from the bottom edge (the line ends here)
+        box(c, METAL1, s * 1.03, PC - 0.22, s * 1.305, PC + 0.22)
+        via1(c, s * 1.20, PC)
+        box(c, METAL2, s * 1.10, 0.0, s * 1.30, PC + 0.145)
+    pin(c, "bl", -1.30, 0.0, -1.10, 0.30, METAL2_PIN, METAL2_TEXT)
+    pin(c, "blb", 1.10, 0.0, 1.30, 0.30, METAL2_PIN, METAL2_TEXT)
+
+    # ---- vddp: bar over two n-well ties, Via stacks to the vddp strap ----
+    Y_VDD = PT + 0.48
+    for s in (-1, 1):
+        box(c, ACTIV, s * 0.395, Y_VDD - 0.15, s * 0.815, Y_VDD + 0.15)   # tie 0.42 x 0.30, area 0.126 (Act.d), no pSD
+        cont(c, s * 0.605, Y_VDD)
+        stack(c, s * 0.60, Y_VDD)
+    box(c, METAL1, -0.745, Y_VDD - 0.105, 0.745, Y_VDD + 0.105)
+    strap(c, "vddp", Y_VDD)
+
+    # ---- load inverters' PMOS: [dmi] sn [vddp] sp [dp], W 0.45 ----
+    P2B = Y_VDD + 0.48                                              # pSD 0.03 from the ties (pSD.d1), 0.30 past the gates (pSD.i)
+    ycp2 = row(c, -0.66, 0.66, P2B, 0.45, [-0.51, 0.0, 0.51])
+    # ---- set stacks: [q] saeb [x1] sn [vddp] sp [xd] saeb [dq], W 1.2 (xs1, xs2 | xdm2, xdm1) ----
+    SB = P2B + 0.45 + 0.29                                          # saeb end caps 0.11 above the load PMOS's Activ (Gat.d)
+    ST = SB + 1.20
+    ycs = row(c, -0.97, 0.97, SB, 1.20, [-0.82, 0.0, 0.82])
+    for s in (-1, 1):
+        gate(c, s * 0.565, 0.13, SB - 0.18, ST + 0.18)
+    # vddp spine: latch PMOS, bar, load PMOS, set stacks
+    box(c, METAL1, -0.08, PC - 0.13, 0.08, ycs[-1] + 0.13)
+
+    # ---- gate lines: L 0.26 through the latch rows, L 0.13 above (sn at -XL, sp at +XL) ----
+    for s in (-1, 1):
+        box(c, GATPOLY, s * XL - 0.13, NB - 0.18, s * XL + 0.13, PT + 0.18)
+        box(c, GATPOLY, s * 0.19, PT + 0.18, s * 0.32, ST + 0.65)
+    # ---- sae lines: beside the latch NMOS, isolation gates in the PMOS row, outside the set stacks ----
+    for s in (-1, 1):
+        box(c, GATPOLY, s * (XS - 0.065), Y_SAE - 0.15, s * (XS + 0.065), NT + 0.30)
+        box(c, GATPOLY, s * (XI - 0.065), NT + 0.20, s * (XS + 0.065), NT + 0.50)     # jog, 0.10 above the NMOS
+        box(c, GATPOLY, s * (XI - 0.065), NT + 0.20, s * (XI + 0.065), PT + 0.25)
+        box(c, GATPOLY, s * (XI - 0.065), PT + 0.07, s * 1.17, PT + 0.25)             # jog out, 0.07 above the PMOS
+
+    # ---- saeb: contacts above the set stacks, bar across, up on Metal2 at -1.17 to the output latch ----
+    YSB = ST + 0.23                                                 # contact 0.15 above Activ; Metal1 0.23 above the q, dq strips
+    for s in (-1, 1):
+        box(c, GATPOLY, s * 0.50, YSB - 0.15, s * 0.80, YSB + 0.15)       # pad 0.18 from the gate lines (Gat.b)
+        cont(c, s * 0.65, YSB)
+        box(c, METAL1, s * 0.57, YSB - 0.13, s * 0.73, YSB + 0.13)
+    box(c, METAL1, -1.275, YSB - 0.08, 0.73, YSB + 0.08)
+    box(c, METAL1, -1.275, YSB - 0.145, -1.065, YSB + 0.145)
+    via1(c, -1.17, YSB)                                             # saeb rises on Metal2 at -1.17
+    # q: the set stack's drain; a Metal3 jumper over d carries it to its Metal2 riser at +1.23
+    YQJ = ycs[1] + 0.15
+    box(c, METAL1, -1.315, YQJ - 0.105, -0.74, YQJ + 0.105)
+    via1(c, -1.17, YQJ)
+    box(c, METAL2, -1.315, YQJ - 0.25, -1.025, YQJ + 0.25)
+    via2(c, -1.17, YQJ)
+    box(c, METAL3, -1.315, YQJ - 0.15, 1.375, YQJ + 0.15)
+    box(c, METAL2, 1.085, YQJ - 0.25, 1.375, YQJ + 0.25)
+    via2(c, 1.23, YQJ)
+    # dp, dmi: load inverters' drains, up on Metal2 at +-0.54 over the set stacks to their NMOS
+    for s in (-1, 1):
+        box(c, METAL1, s * 0.43, ycp2[0] - 0.215, s * 0.645, ycp2[0] + 0.215)
+        via1(c, s * 0.54, ycp2[0])
+
+    # ---- load inverters' NMOS: [dmi] sn [vss] sp [dp], W 0.15 (dog bone); gates jog out 0.03 for the pads ----
+    N3B = ST + 0.80                                                 # pads 0.43 outside the n-well (NW.d 0.31), room for the gates' jog
+    yc3 = dogbone(c, -0.72, 0.72, N3B, 0.15, [-0.57, 0.0, 0.57])
+    for s in (-1, 1):
+        box(c, GATPOLY, s * 0.19, ST + 0.50, s * 0.32, ST + 0.65)
+        box(c, GATPOLY, s * 0.22, ST + 0.53, s * 0.35, N3B + 0.15 + 0.18)   # jog 0.12 tall (Gat.a at the corners), 0.15 above the saeb pads
+        box(c, METAL1, s * 0.435, yc3 - 0.215, s * 0.65, yc3 + 0.215)
+        via1(c, s * 0.54, yc3)
+        box(c, METAL2, s * 0.44, ycp2[0] - 0.145, s * 0.64, yc3 + 0.145)   # dp and dmi; dp runs on up (below)
+
+    # ---- vss (second strap): bar over a substrate tie above the load inverters' NMOS ----
+    Y_V2 = N3B + 0.70                                               # tie's pSD 0.30 from the NMOS gates (pSD.j)
+    box(c, ACTIV, -0.225, Y_V2 - 0.15, 0.225, Y_V2 + 0.15)
+    box(c, PSD, -0.325, Y_V2 - 0.25, 0.325, Y_V2 + 0.25)
+    cont(c, 0.0, Y_V2)
+    box(c, METAL1, -0.745, Y_V2 - 0.105, 1.315, Y_V2 + 0.105)
+    stack(c, -0.60, Y_V2)
+    strap(c, "vss", Y_V2)
+    box(c, METAL1, -0.08, yc3 - 0.13, 0.08, Y_V2)                    # the load NMOS's vss up to the bar
+
+    # ---- output latch, lower row (NMOS): [saeb] sae [vss] ready [nrdy] (xsb, xnr; W 0.15) | [q] dp [x2] sae [vss] (xr1, xr2; W 0.6) ----
+    NAB = Y_V2 + 0.60                                               # 0.30 from the tie's pSD (pSD.j)
+    yA = NAB + 0.30
+    dogbone(c, -1.385, -0.055, yA - 0.075, 0.15, [-1.235, -0.665, -0.095])
+    ycA = row(c, 0.265, 1.385, NAB, 0.60, [0.415, 1.235])
+    GS_N, GR_N = (-1.015, -0.885), (-0.445, -0.315)                 # xsb's sae gate, xnr's ready gate
+    GD, GE = (0.605, 0.735), (0.915, 1.045)                         # xr1's dp gate, xr2's sae gate
+    YJ = NAB - 0.35                                                 # sae jogs, 0.33 under the row
+    box(c, GATPOLY, -1.17, YJ, GS_N[1], YJ + 0.17)                  # left sae line to xsb's gate
+    box(c, GATPOLY, GE[0], YJ, 1.17, YJ + 0.17)                     # right sae line to xr2's gate
+    for s in (-1, 1):
+        box(c, GATPOLY, s * 1.04, PT + 0.07, s * 1.17, YJ + 0.17)
+    box(c, GATPOLY, GE[0], YJ, GE[1], NAB + 0.60 + 0.18)
+    box(c, GATPOLY, GD[0], NAB - 0.37, GD[1], NAB + 0.60 + 0.18)
+    # dp: the riser ends on xr1's gate contact under the row
+    YDP = NAB - 0.22
+    box(c, GATPOLY, 0.40, YDP - 0.15, 0.70, YDP + 0.15)
+    cont(c, 0.55, YDP)
+    box(c, METAL1, 0.42, YDP - 0.08, 0.80, YDP + 0.21)             # 0.18 above the vss bar, area 0.11 (M1.d)
+    via1(c, 0.54, YDP + 0.065)
+    box(c, METAL2, 0.44, yc3, 0.64, YDP + 0.21)
+    # vss strips of the row down to the bar
+    box(c, METAL1, -0.745, Y_V2, -0.585, yA + 0.13)
+    box(c, METAL1, 1.155, Y_V2, 1.315, ycA[0] + 0.13)
+
+    # ---- output latch, upper inverters' PMOS: [saeb] sae [vddp] ready [nrdy], W 0.3 ----
+    PYB = NAB + 1.30
+    ycY = row(c, -1.18, 0.14, PYB, 0.30, [-1.03, -0.52, -0.01])
+    GS_P, GR_P = (-0.84, -0.71), (-0.33, -0.20)
+    YRC = NAB + 0.75                                                # ready's contact, 0.10 above the NMOS pads
+    box(c, GATPOLY, GS_N[0], NAB - 0.35, GS_N[1], YRC + 0.46)
+    box(c, GATPOLY, GS_N[0], YRC + 0.33, GS_P[1], YRC + 0.46)       # sae jog, 0.18 above ready's pad
+    box(c, GATPOLY, GS_P[0], YRC + 0.33, GS_P[1], PYB + 0.48)
+    box(c, GATPOLY, GR_N[0], yA - 0.075 - 0.18, GR_N[1], YRC + 0.15)
+    box(c, GATPOLY, -0.60, YRC - 0.15, -0.30, YRC + 0.15)          # ready's pad, left of its gate
+    box(c, GATPOLY, GR_N[0], YRC + 0.05, GR_P[1], YRC + 0.20)
+    box(c, GATPOLY, GR_P[0], YRC + 0.05, GR_P[1], PYB + 0.48)
+    cont(c, -0.45, YRC)
+    box(c, METAL1, -0.745, YRC - 0.13, -0.37, YRC + 0.13)
+    stack(c, -0.60, YRC)
+    strap(c, "ready", YRC)
+    # saeb: xsb's drains and the riser from the set stacks
+    box(c, METAL1, -1.315, yA - 0.13, -0.95, ycY[0] + 0.13)
+    via1(c, -1.17, YRC)
+    box(c, METAL2, -1.27, YSB - 0.145, -1.07, YRC + 0.145)
+    # nrdy: xnr's drains, then right and up on Metal2 at +0.74 to xcl's gate
+    box(c, METAL1, -0.175, yA - 0.13, 0.07, ycY[0] + 0.13)
+    box(c, METAL1, -0.09, ycY[0] - 0.08, 0.845, ycY[0] + 0.08)
+    box(c, METAL1, 0.635, ycY[0] - 0.145, 0.845, ycY[0] + 0.145)
+    via1(c, 0.74, ycY[0])
+    # q: the riser's jog onto xr1's drain
+    YQ1 = NAB + 0.70
+    box(c, METAL1, 0.335, ycA[0] - 0.13, 0.495, YQ1 + 0.145)
+    box(c, METAL1, 0.31, YQ1 - 0.145, 0.52, YQ1 + 0.145)
+    via1(c, 0.415, YQ1)
+    box(c, METAL2, 0.315, YQ1 - 0.145, 1.33, YQ1 + 0.145)
+
+    # ---- vddp (second strap) over an n-well tie; keeper PMOS [lb] q [vddp] lb [q], W 0.15, L 0.26 ----
+    Y_D2 = PYB + 0.78
+    box(c, ACTIV, -0.73, Y_D2 - 0.15, -0.31, Y_D2 + 0.15)
+    cont(c, -0.52, Y_D2)
+    box(c, METAL1, -0.745, Y_D2 - 0.105, -0.25, Y_D2 + 0.105)
+    stack(c, -0.60, Y_D2)
+    strap(c, "vddp", Y_D2)
+    box(c, METAL1, -0.60, ycY[0], -0.44, Y_D2)
+    PXB = Y_D2 + 0.48
+    yX = dogbone(c, -1.18, 0.52, PXB + 0.075, 0.15, [-1.03, -0.33, 0.37])
+    box(c, METAL1, -0.41, Y_D2, -0.25, yX)
+    # ---- keeper NMOS and clear: [lb] q [vss] lb [q] nrdy [vss] (xk1, xk2 W 0.15, L 0.26; xcl W 0.3) ----
+    YLO, YHI = PXB + 0.59, PXB + 0.98                               # lb -> gate lb (lower), q -> gate q (upper)
+    NBB = YHI + 0.31
+    yB = dogbone(c, -1.18, 0.52, NBB + 0.075, 0.15, [-1.03, -0.33, 0.37])
+    row(c, 0.22, 1.03, NBB, 0.30, [0.88])
+    GQ, GL, GN = (-0.81, -0.55), (-0.11, 0.15), (0.56, 0.69)
+    for g in (GQ, GL):
+        box(c, GATPOLY, g[0], PXB - 0.18 + 0.075, g[1], NBB + 0.225 + 0.18)
+    box(c, GATPOLY, GN[0], YHI - 0.15, GN[1], NBB + 0.30 + 0.18)
+    box(c, GATPOLY, -0.13, YLO - 0.15, 0.17, YLO + 0.15)
+    cont(c, 0.02, YLO)
+    box(c, METAL1, -0.06, YLO - 0.13, 0.10, YLO + 0.13)
+    box(c, METAL1, -1.11, YLO - 0.08, 0.10, YLO + 0.08)               # lb to gate lb
+    box(c, GATPOLY, -0.83, YHI - 0.15, -0.53, YHI + 0.15)
+    cont(c, -0.68, YHI)
+    box(c, METAL1, -0.76, YHI - 0.13, -0.60, YHI + 0.13)
+    box(c, METAL1, -0.76, YHI - 0.08, 0.45, YHI + 0.08)               # q to gate q
+    box(c, METAL1, -1.11, yX - 0.13, -0.95, yB + 0.13)                 # lb
+    box(c, METAL1, 0.29, yX - 0.13, 0.45, yB + 0.13)                   # q
+    box(c, GATPOLY, 0.59, YHI - 0.15, 0.89, YHI + 0.15)               # nrdy: xcl's gate contact
+    cont(c, 0.74, YHI)
+    box(c, METAL1, 0.635, YHI - 0.145, 1.0, YHI + 0.145)
+    via1(c, 0.74, YHI)
+    box(c, METAL2, 0.64, ycY[0] - 0.145, 0.84, YHI + 0.145)
+    # q: the keeper's drain over to the riser
+    box(c, METAL1, 0.29, yX - 0.08, 1.335, yX + 0.08)
+    box(c, METAL1, 1.125, yX - 0.145, 1.335, yX + 0.145)
+    via1(c, 1.23, yX)
+    # ---- vss (third strap) ----
+    Y_V3 = NBB + 0.85
+    box(c, ACTIV, -0.225, Y_V3 - 0.15, 0.225, Y_V3 + 0.15)
+    box(c, PSD, -0.325, Y_V3 - 0.25, 0.325, Y_V3 + 0.25)
+    cont(c, 0.0, Y_V3)
+    box(c, METAL1, -0.745, Y_V3 - 0.105, 0.96, Y_V3 + 0.105)
+    stack(c, -0.60, Y_V3)
+    strap(c, "vss", Y_V3)
+    box(c, METAL1, -0.41, yB, -0.25, Y_V3)
+    box(c, METAL1, 0.80, yB, 0.96, Y_V3)
+    TOP = Y_V3 + 0.30
+    box(c, METAL2, 1.13, YQJ - 0.25, 1.33, TOP)                       # q riser to the top edge
+    pin(c, "q", 1.13, TOP - 0.30, 1.33, TOP, METAL2_PIN, METAL2_TEXT)
+    box(c, NWELL, -XE, PYB - 0.31, XE, PXB + 0.30 + 0.31)
+    box(c, PSD, -XE, PYB - 0.30, XE, PYB + 0.60)
+    box(c, PSD, -XE, PXB - 0.30, XE, PXB + 0.60)
+
+    # ---- wells and implants ----
+    box(c, NWELL, -1.62, PB - 0.40, 1.62, PT + 0.31)                # past the slice edge: P+ at 1.31 (NW.c); merges with the neighbours'
+    box(c, NWELL, -XE, PB - 0.40, XE, ST + 0.31)
+    box(c, PSD, -XE, PB - 0.30, XE, PT + 0.30)
+    box(c, PSD, -XE, P2B - 0.30, XE, ST + 0.30)
+
+    # d feed-through
+    box(c, METAL2, -0.10, 0.0, 0.10, TOP)
+    height = TOP
+
+    out = pathlib.Path(a.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(c)
+    lib.write_gds(str(out))
+    print(f"{out}: {CW:.2f} x {height:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -583,3 +583,43 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    3e-5 by 1.3 % at typical (129.25 against 127.56 fJ) and 2.1 % at slow (124.04 against 121.48); the wake-up
    time, the edge and the ACTIVE idle current by under 0.1 %. No check deck was run for wakeup on the
    clock-gated netlist.
+
+## certa_sa drawn (scripts/draw_sa.py, signoff/sa.toml)
+
+1. **The resolution row is missed at slow: 0.738 ns against 0.5** (`signoff run signoff/sa.toml`, sa_resolve:
+   0.464 / 0.738 / 0.135 ns at typical / slow / fast, sae at VDD/2 to q at VDD/2, the worse of a read of 1
+   and a read of 0, 100 mV at the SA's pins; the latch nodes reach 90 % of VDD apart in 0.592 / 0.764 /
+   0.281 ns). Cause: the SA's own speed at slow, 0.9 V, not the drawing. Recorded attempts on the same
+   bench at slow: (a) the first bench, with the offset bench's 60 fF of sae load: 0.665 ns extracted,
+   0.594 ns on the schematic (`signoff sim signoff/sa.toml sa_resolve --corner slow [--schematic]`);
+   (b) a sharp sae edge (the 8x driver into 5 fF, a scratch copy of the deck): 0.605 ns extracted, so no
+   sae driver brings the SA under 0.5 ns; (c) the drawn load on sae (15 x 8 fF, each SA's gates and its
+   extracted 3.9 fF of wiring, twice the 60 fF the offset bench assumes): 0.738 ns, the committed bench.
+   The drawing adds 1.35 / 1.33 fF of wiring to sp / sn (balanced to 2 %) and 3.2 fF to q. Open: the
+   row needs a change of the SA's circuit or of the sae driver, which are the lead's; the timing block's sae
+   driver and the offset bench's 60 fF were sized for a lighter SA than the drawn one.
+2. **NW.c at the latch PMOS row's ends** (`signoff run signoff/sa.toml --only drc`: 0.18 of 0.31 at
+   x = +-1.40). The row [bl] isolation [sp] latch [vddp] latch [sn] isolation [blb] needs 2.62 um of P+
+   Activ (the latch gates' 0.26 um, contacts 0.11 from every gate); the slice's n-well ends at +-1.49.
+   Fix: the n-well over that row only runs out to +-1.62 and merges with the neighbours'; a tap-gap filler
+   must carry n-well over it (y 4.55 to 5.56 um), as the report to the lead says.
+3. **Gat.a at the load NMOS's gate jog** (0.114 um between the corners of a 0.055 um step). The gate lines
+   move 0.03 um out so that the vss contact's 0.30 um pad keeps Gat.d; the jog now is 0.12 um tall and
+   0.15 um above the saeb pads (Gat.b at the corners).
+4. **Two vddp straps, three vss straps.** The output latch's PMOS sit in a well of their own, and no Metal2
+   track is free along the slice to join its vddp strap to the latch wells' (d on Metal2 at x = 0, bl and
+   blb, the q, dp and saeb risers); LVS reported 'the port vddp is open'. Kept: both straps run the whole
+   slice on Metal3 and the row's assembly joins them (`joined = ["vddp"]`); the vss straps meet through
+   the substrate ties.
+
+## certa_wdrv drawn (scripts/draw_wdrv.py, signoff/wdrv.toml)
+
+1. **The cell was not written at slow or typical** in the first bench (q 0.16 V after the write of 1).
+   Cause: the word line rose 0.5 ns before wen's input edge, and the floating bitline on the cell's 0 side
+   fell to 0.23 V through the access device before the driver pulled the other one, so both bitlines were
+   low. In the timing block wle starts both (wen = wle.we_r, the WL a decoder later). Fix: the word line
+   rises with wen's input edge.
+2. **The written check read the cell too early**: with the word line still high, the floating bitline on
+   the cell's new high side droops and holds that node down (q 0.78 V, q - qb -0.37 V after the write of 0
+   at slow). Fix: the check 0.5 ns after the word line falls (q - qb 0.898 / -0.884 V at slow); the row
+   reads 0.408 / 0.547 / 0.150 ns at typical / slow / fast (`signoff run signoff/wdrv.toml`).
