@@ -158,11 +158,16 @@ def main():
     NT = NB + 1.20
     XSP = 0.65                                                      # sp, sn contacts: 0.18 of Metal1 from the gate contacts
     XL = 0.32                                                       # latch gate centres, L 0.26
-    ycn = row(c, -0.80, 0.80, NB, 1.20, [-XSP, 0.0, XSP])
-    box(c, METAL1, -0.08, ycf[0] - 0.13, 0.08, ycn[-1] + 0.13)      # tail: foot's middle strip to the latch's
+    ycn = row(c, -0.80, 0.80, NB, 1.20, [-XSP, XSP])
+    for yc in ycn[:-1]:
+        cont(c, 0.0, yc)                                            # tail: no top contact, its Metal1 0.34 further from sn's cross wire
+    box(c, METAL1, -0.08, ycf[0] - 0.13, 0.08, ycn[-2] + 0.13)      # tail: foot's middle strip to the latch's
 
     # ---- cross-coupling between the latch rows (Metal1 at two levels, mirrored in x) ----
-    YB, YA = NT + 0.22, NT + 0.61                                   # sn -> gate L (lower), sp -> gate R (upper)
+    # sn -> gate L (lower), sp -> gate R (upper). The lower wire passes near the tail, the upper near the
+    # latch PMOS row's vddp: 0.47 and 0.38 um away (0.27 and 0.18 in the first cut, whose nominal offset was
+    # -4.5 mV at slow against -2.5 now; Design failures, certa_sa drawn)
+    YB, YA = NT + 0.42, NT + 0.81
     XGC = 0.31                                                      # gate contacts, 0.18 of Metal1 from the sp/sn strips
     box(c, GATPOLY, -XGC - 0.15, YB - 0.15, -XGC + 0.15, YB + 0.15)
     box(c, GATPOLY, XGC - 0.15, YA - 0.15, XGC + 0.15, YA + 0.15)
@@ -174,7 +179,7 @@ def main():
     box(c, METAL1, -XSP - 0.08, YA - 0.08, XGC + 0.08, YA + 0.08)    # sp to gate R
 
     # ---- latch PMOS row with the isolation pair: [bl] sae [sp] sn [vddp] sp [sn] sae [blb], W 0.3 ----
-    PB = NT + 0.85
+    PB = NT + 1.25
     PT = PB + 0.30
     XI = 0.905                                                      # isolation gates, L 0.13
     ycp = row(c, -1.31, 1.31, PB, 0.30, [])
@@ -382,8 +387,8 @@ def main():
     box(c, PSD, -XE, PXB - 0.30, XE, PXB + 0.60)
 
     # ---- wells and implants ----
-    box(c, NWELL, -1.62, PB - 0.40, 1.62, PT + 0.31)                # past the slice edge: P+ at 1.31 (NW.c); merges with the neighbours'
-    box(c, NWELL, -XE, PB - 0.40, XE, ST + 0.31)
+    box(c, NWELL, -1.62, PB - 0.31, 1.62, PT + 0.31)                # past the slice edge: P+ at 1.31 (NW.c); merges with the neighbours'
+    box(c, NWELL, -XE, PB - 0.31, XE, ST + 0.31)
     box(c, PSD, -XE, PB - 0.30, XE, PT + 0.30)
     box(c, PSD, -XE, P2B - 0.30, XE, ST + 0.30)
 

@@ -586,23 +586,23 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
 
 ## certa_sa drawn (scripts/draw_sa.py, signoff/sa.toml)
 
-1. **The resolution row is missed at slow: 0.738 ns against 0.5** (`signoff run signoff/sa.toml`, sa_resolve:
-   0.464 / 0.738 / 0.135 ns at typical / slow / fast, sae at VDD/2 to q at VDD/2, the worse of a read of 1
-   and a read of 0, 100 mV at the SA's pins; the latch nodes reach 90 % of VDD apart in 0.592 / 0.764 /
+1. **The resolution row is missed at slow: 0.739 ns against 0.5** (`signoff run signoff/sa.toml`, sa_resolve:
+   0.465 / 0.739 / 0.135 ns at typical / slow / fast, sae at VDD/2 to q at VDD/2, the worse of a read of 1
+   and a read of 0, 100 mV at the SA's pins; the latch nodes reach 90 % of VDD apart in 0.596 / 0.766 /
    0.281 ns). Cause: the SA's own speed at slow, 0.9 V, not the drawing. Recorded attempts on the same
    bench at slow: (a) the first bench, with the offset bench's 60 fF of sae load: 0.665 ns extracted,
    0.594 ns on the schematic (`signoff sim signoff/sa.toml sa_resolve --corner slow [--schematic]`);
    (b) a sharp sae edge (the 8x driver into 5 fF, a scratch copy of the deck): 0.605 ns extracted, so no
-   sae driver brings the SA under 0.5 ns; (c) the drawn load on sae (15 x 8 fF, each SA's gates and its
-   extracted 3.9 fF of wiring, twice the 60 fF the offset bench assumes): 0.738 ns, the committed bench.
-   The drawing adds 1.35 / 1.33 fF of wiring to sp / sn (balanced to 2 %) and 3.2 fF to q. Open: the
-   row needs a change of the SA's circuit or of the sae driver, which are the lead's; the timing block's sae
-   driver and the offset bench's 60 fF were sized for a lighter SA than the drawn one.
+   sae driver brings this SA under 0.5 ns; (c) the drawn load on sae, the committed bench: each drawn SA
+   takes 7.9 fF from sae at slow (a scratch deck: the charge from a 0 to VDD ramp), twice what the offset
+   bench's 60 fF assumes for 15, so 120 fF: 0.739 ns. The drawing adds 1.42 / 1.41 fF of wiring to sp /
+   sn and 3.2 fF to q. Open: the row needs a change of the SA's circuit or of the sae driver, which are the
+   lead's; the timing block's sae driver and the offset bench's 60 fF were sized for a lighter SA.
 2. **NW.c at the latch PMOS row's ends** (`signoff run signoff/sa.toml --only drc`: 0.18 of 0.31 at
    x = +-1.40). The row [bl] isolation [sp] latch [vddp] latch [sn] isolation [blb] needs 2.62 um of P+
    Activ (the latch gates' 0.26 um, contacts 0.11 from every gate); the slice's n-well ends at +-1.49.
    Fix: the n-well over that row only runs out to +-1.62 and merges with the neighbours'; a tap-gap filler
-   must carry n-well over it (y 4.55 to 5.56 um), as the report to the lead says.
+   must carry n-well over it (y 5.04 to 5.96 um in the slice).
 3. **Gat.a at the load NMOS's gate jog** (0.114 um between the corners of a 0.055 um step). The gate lines
    move 0.03 um out so that the vss contact's 0.30 um pad keeps Gat.d; the jog now is 0.12 um tall and
    0.15 um above the saeb pads (Gat.b at the corners).
@@ -610,7 +610,17 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    track is free along the slice to join its vddp strap to the latch wells' (d on Metal2 at x = 0, bl and
    blb, the q, dp and saeb risers); LVS reported 'the port vddp is open'. Kept: both straps run the whole
    slice on Metal3 and the row's assembly joins them (`joined = ["vddp"]`); the vss straps meet through
-   the substrate ties.
+   the substrate ties as well as along the row.
+5. **A built-in offset from the cross-coupling.** The offset bench's deck run on the extracted SA without
+   mismatch (a scratch copy with the gates included, `signoff sim` on this configuration) read -4.5 / -5.1 mV
+   at slow / typical in the first cut, against 0.15 / 0.15 mV on the schematic (-2.8 mV at fast on the
+   schematic too). Cause: the two cross-coupling wires lie at two heights, sn's near the tail (which falls
+   at firing and pulls sn down) and sp's near the latch PMOS row's vddp (sp 0.03 fF heavier on the rails);
+   making both equal in a copy of the extracted netlist took the offset to -0.4 mV at slow. Fix, partial:
+   the gap between the latch rows 0.40 um taller and no top tail contact (sn-tail 0.071 against sp-tail
+   0.059 fF); now -2.5 / -2.8 / -4.5 mV at slow / typical / fast. Open: the rest, about 2.6 mV at slow and
+   typical and 1.8 at fast over the schematic, is in the topology of one Metal1 layer for both wires (d
+   takes Metal2 at the axis); it adds to the mismatch the offset row measures as a sigma.
 
 ## certa_wdrv drawn (scripts/draw_wdrv.py, signoff/wdrv.toml)
 
