@@ -8,8 +8,8 @@ certa wdrv_pull: the drawn write driver pulling its bitline under the write trip
 * bl pulled) fights its q pull-up. wen comes from a copy of the timing block's wen driver (unit inverter
 * standing for its NAND2, then the 2x unit inverter) loaded by the other 15 write drivers and the wire
 * (24 fF), its input a 50 ps edge.
-* The write trip is taken conservatively as 0.1 VDD (the cell's own write margin, the write-margin bench,
-* is 167.6 mV at slow as mean - 3 sigma, above it).
+* The write trip is taken conservatively as 0.1 VDD (the datasheet's write margin at slow, mean - 3 sigma
+* of 50 cells on the write-margin bench, is 167.6 mV, above it).
 * t_pull_ns: wen at VDD/2 to the pulled bitline at 0.1 VDD, the worse of the two writes; the cell must
 * have flipped each time: its nodes half VDD apart the right way round 0.5 ns after the word line falls
 * (while it is high, the floating bitline on the cell's new high side droops and holds that node down).
