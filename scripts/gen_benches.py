@@ -146,9 +146,6 @@ class Bench:
     def preload(self, words):
         self.ic.update(words)
 
-    def mem_at_start(self):
-        return dict(self.ic)
-
     # ---- deck text ----
     def pwl(self, ev):
         ev = sorted(ev, key=lambda e: e[0])
@@ -218,8 +215,8 @@ class Bench:
         o += self.extra
         ics = [f"v(xm.vmax)={{{self.vmax_ic}}}"] if self.vmax_ic else []
         ics += ["v(vdd)={vdd}"] if self.vdd_ic else []
-        state = ready_state(self.mem_at_start()) if self.ready_start else []
-        ics += [f"v({n})={{{lvl}*vdd}}" for n, lvl in state]
+        held, state = ready_state() if self.ready_start else ([], [])
+        ics += [f"v({n})={{{lvl}*vdd}}" for n, lvl in held]
         for addr, data in sorted(self.ic.items()):
             for c in range(N):
                 b = (data >> c) & 1
@@ -230,6 +227,7 @@ class Bench:
         o.append(".control")
         o.append("set num_threads=1")
         sv = ["v(vdd)", "v(vret)", "v(clk)", "v(ready)", "i(vvdd)", "i(vvret)"] + [f"v(q{i})" for i in range(N)] + self.save
+        sv += [f"v({n})" for n, _lvl in state if n != "ready"]
         if self.rectifier is not None:
             sv.append("i(vmvdd)")
         if self.check_cells:
@@ -239,8 +237,7 @@ class Bench:
         if trtol:
             o.insert(o.index(".control"), f".option trtol={trtol:g}")
         maxstep = ns(self.maxstep) if self.maxstep else "5n" if CHECK_TRTOL else ns(MAXSTEP)
-        # uic, or for a READY start the operating point with the .ic nodes held (ngspice releases them at t = 0)
-        o.append(f"tran 1n {ns(self.stop)} 0 {maxstep}" + ("" if self.ready_start else " uic"))
+        o.append(f"tran 1n {ns(self.stop)} 0 {maxstep} uic")
         if self.wrdata:
             o += ["set wr_singlescale", "set wr_vecnames", f"wrdata {self.name}.txt " + " ".join(self.wrdata)]
         o.append("let errors = 0")
@@ -302,23 +299,82 @@ PWR_ON_EDGE = 3
 FIRST_EDGE = 6
 
 
-def ready_state(_mem):
-    """The state nodes of the macro in READY, idle between accesses with CLK low, PD = 0, CS = 0, POR_N high, and
-    their levels as a share of VDD (design review of the third cut, case G5; the model bench's reference starts
-    its core the same way, design review R7). ngspice computes the operating point with these nodes held and
-    releases them at t = 0, so every other node (gate outputs, the registers' masters and the clock gates' latches,
-    open while CLK is low) starts where they put it. One node a bistable loop: the controller's seven registers
-    (READY = 3'b111 with state[2] on the pwr_on net, ready up, pre_en down, the POR_N synchroniser passed), the power
-    block's level shifter (arr_on = 1: sb low, s at VMAX), the accept flip-flop and the WE register (0 after an
-    idle cycle), the address and data registers (0, as their pins), and the 16 SA output latches (0, as after
-    the wake: cleared while READY was 0). The array's cells come from the bench's preload."""
-    st = [(f"xm.xctrl.{n}", 1) for n in ("state_0", "state_1", "sync_0", "sync_1")]
-    st += [("xm.pwr_on", 1), ("ready", 1), ("xm.pre_en", 0)]           # the controller's ports: nets of certa
-    st += [("xm.xpwr.sb", 0), ("xm.xpwr.s", 1), ("xm.xcore.xtim.acc", 0),
-           ("xm.xcore.xtim.we_r", 0)]
-    st += [(f"xm.xcore.ar{i}", 0) for i in range(4)] + [(f"xm.xcore.dr{i}", 0) for i in range(N)]
-    st += [(f"xm.xcore.s{c}", 0) for c in range(N)]
-    return st
+# The controller's registers in READY (rtl/certa_ctrl.sv: READY = 3'b111, state[2] on the pwr_on net; ready up, pre_en
+# down; the POR_N synchroniser passed), by the net of each register's Q in spice/certa_ctrl.sp
+CTRL_READY = {"state_0": 1, "state_1": 1, "pwr_on": 1, "ready": 1, "pre_en": 0, "sync_0": 1, "sync_1": 1}
+CTRL_PORT_NETS = {"pwr_on": "xm.pwr_on", "ready": "ready", "pre_en": "xm.pre_en"}   # the controller's ports: nets of certa
+
+
+def ctrl_registers(path=os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "certa_ctrl.sp")):
+    """(instance, Q net) of each flip-flop of the controller's routed netlist (the kit's sg13g2_dfrbpq_1: Q CLK D
+    RESET_B VDD VSS); its slave latch is net5 (Q = net5 through net1) with net2 the other side of the loop, its
+    master net6 with net4."""
+    regs = []
+    for line in open(path):
+        f = line.split()
+        if len(f) >= 8 and f[0].lower().startswith("x") and f[7] == "sg13g2_dfrbpq_1":
+            regs.append((f[0], f[1]))
+    if len(regs) != len(CTRL_READY) or {q for _i, q in regs} != set(CTRL_READY):
+        raise SystemExit(f"gen_benches: the controller's registers {regs} are not the READY state's {sorted(CTRL_READY)}")
+    return regs
+
+
+def ready_state():
+    """The .ic of a bench that starts in READY (uic), idle between accesses with CLK low, PD = 0, CS = 0 and POR_N
+    high, each level a share of VDD (design review of the third cut, case G5; the model bench's reference starts
+    its core the same way, design review R7). An operating point with these nodes held took 3.3 CPU-minutes of
+    gmin stepping at typical (Design failures, "The CI budget, fourth cut"), so the bench starts from them. Both
+    nodes of each bistable loop: the controller's seven
+    registers (CTRL_READY), the power block's level shifter (arr_on = 1: sb low, s at VMAX), the accept flip-flop
+    and the WE register (0 after an idle cycle), the address and data registers (0, as their pins) and the 16 SA
+    output latches (0, as after the wake: cleared while READY was 0). The array's cells come from the bench's
+    preload. Returns (held, checked): the second is the state nodes and the registers' outputs that the start
+    check reads."""
+    held, out = [], []
+    for inst, q in ctrl_registers():
+        v = CTRL_READY[q]
+        # slave net5 (Q) and net2; master net6 and net4 (the slave takes net4): ready and pre_en are retimed on the
+        # falling edge, so with CLK low their slaves are open onto their masters, and a posedge register's master
+        # holds its D, the same level in READY's idle cycle
+        held += [(f"xm.xctrl.{inst}.net5", v), (f"xm.xctrl.{inst}.net2", 1 - v),
+                 (f"xm.xctrl.{inst}.net4", v), (f"xm.xctrl.{inst}.net6", 1 - v)]
+        out.append((CTRL_PORT_NETS.get(q, f"xm.xctrl.{q}"), v))
+    held += [("xm.xpwr.sb", 0), ("xm.xpwr.s", 1)]
+    held += [("xm.xcore.xtim.xacc.s", 1), ("xm.xcore.xtim.xacc.sf", 1), ("xm.xcore.xtim.xwe.s", 0),
+             ("xm.xcore.xtim.xwe.qb", 1)]
+    out += [("xm.xcore.xtim.acc", 0), ("xm.xcore.xtim.we_r", 0), ("xm.arr_on", 1), ("xm.vddp", 1), ("xm.vdda", 1),
+            ("xm.vmax", 1)]
+    for r in [f"xra{i}" for i in range(4)] + [f"xrd{i}" for i in range(N)]:
+        held += [(f"xm.xcore.xio.{r}.s", 0), (f"xm.xcore.xio.{r}.qb", 1)]
+    out += [(f"xm.xcore.ar{i}", 0) for i in range(4)] + [(f"xm.xcore.dr{i}", 0) for i in range(N)]
+    for c in range(N):
+        held += [(f"xm.xcore.s{c}", 0), (f"xm.xcore.xsa{c}.lb", 1)]
+    # with uic every node left out starts at 0 V: the rails, the power block's switch gates and delay chains, the
+    # timing block's gate outputs, the decoder's predecoder lines and the bitlines start at their idle levels
+    # too, so that no node with a start at 0 V drives a state node or a WL (the model bench's reference takes the
+    # timing block's list for the same reason)
+    rails = [("xm.vddp", 1), ("xm.vdda", 1), ("xm.vmax", 1), ("xm.arr_on", 1)]
+    rails += [(f"xm.xpwr.{n}", v) for n, v in (("hg", 0), ("ab", 0), ("gm", 0), ("gr", 1), ("gr1", 0), ("grd", 1),
+                                                 ("gm1", 1), ("gmd", 0), ("mx", 0))]
+    rails += [(f"xm.xcore.xtim.{n}", v) for n, v in TIMING_IDLE] + [("xm.xcore.gclk", 0), ("xm.xcore.pre_n", 0),
+                                                                    ("xm.xcore.wle", 0), ("xm.xcore.rle", 0),
+                                                                    ("xm.xcore.sae", 0), ("xm.xcore.wen", 0),
+                                                                    ("xm.xcore.rbl", 1)]
+    rails += [(f"xm.xcore.xdec.{n}", 1) for n in [f"pa{i}_n" for i in range(4)] + ["par_n", "ab0", "ab1", "ab2", "ab3"]]
+    rails += [(f"xm.xcore.xdec.pb{i}_n", 0 if i == 0 else 1) for i in range(4)] + [("xm.xcore.xdec.nrdy", 0)]
+    rails += [(f"xm.xcore.bl{c}", 1) for c in range(N)] + [(f"xm.xcore.blb{c}", 1) for c in range(N)]
+    rails += [(f"xm.xcore.xsa{c}.{n}", 1) for c in range(N) for n in ("sp", "sn")]
+    return held + rails, held + out
+
+
+# certa_timing idle between accesses with CLK low, READY = 1, PD = 0, CS = 0, WE = 0, pre_en = 0 and rbl high: every
+# internal node of its accept, clock gate, precharge, wle, rle, wen and sae paths (a share of VDD); the model bench
+# starts its timing deck and its reference from the same list, with CS = 1 (en and the latch high)
+TIMING_IDLE = [("acc", 0), ("xacc.s", 1), ("xacc.m", 1), ("xacc.mb", 0), ("pdb", 1), ("enb", 1), ("en", 0),
+               ("nrdy", 0), ("act", 0), ("actb", 1), ("actd", 0), ("prx", 1), ("pre_n0", 0), ("pre_nb", 1), ("w1", 1),
+               ("w2", 0), ("w3", 1), ("pred", 0), ("wleb", 1), ("wenb", 1), ("rbf", 0), ("rdb", 1), ("sa1", 1),
+               ("sa2", 0), ("saeb", 1), ("we_r", 0), ("rleb", 1), ("xcg.ckb", 1), ("xcg.l", 0), ("xcg.lb", 1),
+               ("xcg.lf", 0), ("xcg.gb", 1)] + [(f"d{k}", k % 2) for k in range(1, 8)]
 
 
 def ready_start(b):
@@ -365,7 +421,8 @@ def readwrite():
     # of it at every corner, so the run ends 10 ns after that edge (no idle rising edge after it)
     kr = k + 8
     b.stop = tf(kr) + 10e-9
-    b.reltol = RELTOL_EDGES
+    # from READY the periphery does not power up: the kit's reltol moved no figure by 1 % against 3e-5 at typical
+    # (Design failures, "The CI budget, fourth cut")
     b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)"]
     b.save += [f"v(xm.xcore.bl{c})" for c in range(N)] + [f"v(xm.xcore.blb{c})" for c in range(N)]
     b.wrdata = ["v(clk)", f"v(xm.xcore.wl{FAR})", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})", "v(xm.xcore.sae)",
@@ -402,9 +459,9 @@ def readwrite():
 
 
 def pattern():
-    b = Bench("pattern", "wake, write all 16 words with the pattern, read them all back")
+    b = Bench("pattern", "from READY, write all 16 words with the pattern, read them all back")
     b.preload({a: ~pattern_word(a) & 0xFFFF for a in range(WORDS)})   # the complement: every bit must be written
-    k = wake(b)
+    k = ready_start(b)
     for a in range(WORDS):
         b.write(k + a, a, pattern_word(a))
     for a in range(WORDS):
@@ -446,10 +503,10 @@ def power_cycle(b, k, off_us=2.0):
 
 
 def wakeup():
-    b = Bench("wakeup", "write, idle cycles and CLK stopped (ACTIVE idle), power down with an access on the PD edge, "
+    b = Bench("wakeup", "from READY, write, idle cycles and CLK stopped (ACTIVE idle), power down with an access on the PD edge, "
                         "VDD off 2 us, wake, read a kept word, check all 256 storage nodes")
     b.preload({a: pattern_word(a) for a in range(WORDS)})
-    k = wake(b)
+    k = ready_start(b)                             # the wake this bench checks is the one after power-down
     b.write(k, FAR, 0xA5A5)
     b.write(k + 1, 0, 0x5A5A)
     # ACTIVE idle (design review D13): two cycles with CS = 0 and CLK running, the second one's energy;
@@ -522,7 +579,7 @@ def brownout():
     b = Bench("brownout", "VDD collapses mid-read with PD = 0, POR_N asserting at 0.85 V; wake, read the word in flight, "
                           "check all 256 storage nodes")
     b.preload({a: pattern_word(a) for a in range(WORDS)})
-    k = wake(b)
+    k = ready_start(b)
     b.read(k, 3)
     b.setup(k + 1, cs=1, we=0, pd=0, a=FAR)        # the read in flight when VDD collapses: not checked
     t0 = tr(k + 1) + 3e-9                           # WL high, bitlines splitting
@@ -555,7 +612,7 @@ def energy():
     b = Bench("energy", "alternating reads of two complementary words; charge from VDD and VRET per read")
     b.preload({0: 0xA5A5, 1: 0x5A5A})
     b.preload({a: pattern_word(a) for a in range(2, WORDS)})
-    k = wake(b)
+    k = ready_start(b)
     for i in range(5):
         b.read(k + i, i % 2)
     b.idle(k + 5)

@@ -1,4 +1,4 @@
-# Renders the drawn array (build/gds/certa_array.gds) to doc/certa_array_layout.png with KLayout, for the datasheet.
+# Renders a drawn block's GDS (build/gds/certa_*.gds) to a PNG in doc/ with KLayout, for the datasheet.
 """Run with $PYTHON_EXE (it has the klayout module):
 
     $PYTHON_EXE scripts/plot_layout.py build/gds/certa_array.gds doc/certa_array_layout.png
@@ -17,6 +17,8 @@ LAYERS = [
     (8, 0, "Metal1", 0x0050ff),
     (19, 0, "Via1", 0x404040),
     (10, 0, "Metal2", 0xc000c0),
+    (29, 0, "Via2", 0x202020),
+    (30, 0, "Metal3", 0xe08000),
 ]
 
 

@@ -213,6 +213,26 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    the predecoder lines and the extracted WL slow the WL's fall, while the precharge comes back after a
    fixed six-stage delay of the access phase. The gap at the rising edge stayed 1.3-1.8 ns. Fix: the delay
    chain has eight long-channel stages instead of six (certa_timing); the precharge phase keeps over 120 ns.
+2. **The read path's second cut (architecture, section 10): a faster sense chain alone fired sae at 490-630 mV.**
+   Scratch copies of the model bench's reference deck at slow (one read of 0xA5A5 at row 15 on the extracted
+   array, outside the project) with the sense chain cut from five stages to three (the access gating settled in
+   sa2 before rbl falls, then detector, NAND2 and driver) and the replica column at 3, 6, 10 and 16 cells: rbl
+   crossed half of VDD 0.50-0.57 ns after the data WL and sae fired 1.25-1.60 ns after it, with the least split
+   at sae 490-630 mV. The replica row's rwl rises with the data WLs, and a 100 mV split at the far column takes
+   about 0.45 ns from the WL, less than the detector chain alone. Fix: rle, the replica row's own enable, taken
+   from pre_n two stages after it rises, so rwl leads the data WLs by the four delay stages (0.6-0.8 ns); the
+   lead is gate delays, as is the chain it covers. Same scratch deck with rle: sae 0.93 ns after the WL at slow,
+   least split 318 mV; 171 mV with 6 replica cells. The array keeps 3 (the larger margin to 100 mV).
+3. **The WL fell 1.6 ns after sae when only wle was gated.** With wle = ...!sae the WL falls five stages later
+   (wle, predecoder, NOR2, two driver stages) and the far bitline had swung fully by then (scratch deck, slow).
+   Fix: each WL driver's last stage is a NOR2 with sae (certa_rowdec); the WL falls 0.46 ns after sae at slow
+   and 0.31 ns at typical in the same deck.
+4. **The leaner read drew more energy, not less.** Model bench at typical (`signoff sim signoff/certa.toml model
+   --corner typical`, before the clock gate): the bitline restore fell from 0.211 to 0.186 pJ and the sense from
+   0.211 to 0.183, but a 16x sae driver and the decoder's 17 kill gates on sae raised sae's share from 0.095 to
+   0.141 pJ; the reference read 1.040 pJ against the first cut's 1.0105. Fix: the 8x sae driver of the first
+   cut (access +0.09 ns at slow). The near columns still swing 0.5 V before the WL falls (the WL reaches them
+   first), so the bitlines keep most of their 0.2 pJ; the 0.8 pJ target is not reached (README, results).
 
 ## Whole-macro benches on the extracted array, and the CI budget
 
