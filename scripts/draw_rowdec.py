@@ -10,12 +10,15 @@ Names of rules are those of the kit's layout rules (SG13G2 Layout Rules, cited a
     .venv/bin/python scripts/draw_rowdec.py [--out build/gds/certa_rowdec.gds]
 
 Columns, left to right: the Metal2 bus (predecoder lines, and below row 0 the predecoders' inputs), the
-NOR2 (NMOS strip on vss, PMOS strip on vddp), the two-inverter WL driver (PMOS strip, NMOS strip), the WL
-clamp and the nrdy line. Below row 0: the rwl row (a copy of a row, pa = par_n, pb = vss), the three dummy
-NOR2 loads on par_n, a jog channel, the predecoder NAND3s and NAND2s, a jog channel, the address
-inverters, and the not-ready inverter on vdd; the inputs and supplies leave at the bottom edge on Metal2.
-The predecoder gates sit in bands with ties under every fourth one; the top row's n-well reaches 0.21 um
-past the decoder's top edge (its driver PMOS is 0.105 from that edge, NW.c).
+NOR2 (NMOS strip on vss, PMOS strip on vddp), the WL driver's PMOS strip (the NOR2 of wlb and sae, a stack of two
+at 2.40, with the first stage's 0.60 at its right end), the gap with the sae and wlb gate pads under the sae line,
+the driver's NMOS strip (0.60 twice and the first stage's 0.30), the vss line, the WL clamp and the nrdy line. The
+sae line (Metal2) runs up the gap column through every row and the rwl row; below them it jogs right of the
+predecoder outputs (12.60) and, under the not-ready inverter, left to its pin beside vddp's. Below row 0: the rwl
+row (a copy of a row, pa = par_n, pb = vss), the three dummy NOR2 loads on par_n, a jog channel, the predecoder
+NAND3s and NAND2s (the replica path's NAND3 on rle, which comes up track 10 and jogs onto track 2), a jog channel,
+the address inverters, and the not-ready inverter on vdd; the inputs and supplies leave at the bottom edge on
+Metal2. The predecoder gates sit in bands with ties under every fourth one.
 """
 import argparse
 import pathlib
@@ -42,15 +45,16 @@ XVSS1 = 5.35                           # vss line over the NMOS strips
 P1X = 6.32                             # PMOS strips start 0.82 from N1 (pSD 0.31 from the tie's pSD, pSD.b)
 XVDP1 = P1X + 0.30                     # vddp line over the PMOS strips
 NWL = P1X - 0.31                       # n-well left edge (NW.c), 0.435 from the substrate tie (NW.f)
-P2 = (8.25, 9.45)                      # inverter PMOS strip: 1.20 at the WL driver, 0.60 at the first stage (from P2[0])
-XVDP2 = P2[0] + 0.225                  # its vddp and wlb contacts and vddp line
+P2 = (8.25, 10.65)                     # WL driver PMOS strip: the stack of two at 2.40, the first stage's 0.60 at its right end
+XVDP2 = P2[0] + 0.30                   # the driver's vddp line, over the leftmost of its vddp contacts
 NWR = P2[1] + 0.31                     # n-well right edge (NW.c)
-N2 = (10.07, 10.37)                    # inverter NMOS strip, 0.31 from the n-well (NW.d): 0.30 at the first stage
-N2W = N2[0] + 0.60                     # and 0.60 at the WL driver
-XVSS2 = 10.94                          # vss line between the inverter NMOS and the clamp
-N3 = (11.21, 12.31)                    # clamp NMOS strip: two fingers of 1.10 (W = 2.20) on a shared vss contact
-XNRDY = 12.53                          # nrdy line, over the clamp's gate contact
-W = 13.05                              # decoder width; its n-well ends 3.29 from this edge (NW.b1 1.80 to the array's vdda n-well)
+XG2 = NWR                              # the gap's gate pads (sae, wlb) and the sae line, midway between the strips
+N2 = (11.27, 11.87)                    # WL driver NMOS strip, 0.31 from the n-well (NW.d): 0.60 for the NOR2's two, 0.30 at the first stage
+XVSS2 = N2[1] + 0.27                   # vss line between the driver NMOS and the clamp
+N3 = (N2[1] + 0.54, N2[1] + 1.64)      # clamp NMOS strip: two fingers of 1.10 (W = 2.20) on a shared wl contact; gates 0.18 from the driver's (Gat.b)
+XNRDY = N3[1] + 0.22                   # nrdy line, over the clamp's gate contact (Cnt.e 0.14)
+W = NWR + 3.29                         # decoder width, 14.25 (1.20 more than the inverter driver's): the n-well ends 3.29 from this edge (NW.b1 1.80 to the array's vdda n-well)
+XSAE = (XG2, 12.60, 7.10)              # the sae line: up the rows, beside the predecoder outputs (from the first jog channel down), to its pin
 XOUT = [7.10 + 0.58 * k for k in range(9)]  # predecoder output tracks (below row 0 only), 0.38 apart to cut their coupling
 
 
@@ -152,15 +156,22 @@ class Lines:
 
 
 # ---- a word-line row: y from the WL edge (0) to the vddp edge (CH) ----
-L0 = 0.255          # wl contacts: the Activ 0.105 from the row edge (Act.b 0.21 to the mirrored row)
+L0 = 0.255          # the substrate tie's contact: its Activ 0.105 from the row edge (Act.b 0.21 to the mirrored row)
 K0 = L0 + 2 * P     # first contact level of the NOR2 stack (0.765); inputs at K0 + P (b) and K0 + 3P (a)
 XPAD = 4.85         # NOR2 input pads, 0.20 left of N1: their Metal1 0.24 from the strip's
 XG1 = 8.03          # first stage's gate contact, between the NOR2's and the driver's PMOS strips
-XG2 = 9.69          # driver's gate contact, between the driver's PMOS and NMOS strips
+LD = 0.61           # the driver's and the clamp's first contact level: their vss and wl runs 0.185 above the wl strap (M1.b)
+YS = LD + 4 * P + 0.285   # first stage's gate: 0.07 above the driver strips' top (Gat.d), so their vddp and vss contacts span them
+YW = YS + P         # first stage's wlb contacts
+YNRDY = 2.05        # the clamp's gate contact: its Via1 pad 0.20 above the upper vss run (M1.b)
 
 
 def make_wlrow():
-    # certa_wlrow: NOR2, first stage, WL driver, WL clamp. The n-well tie is placed by the top cell (not in the top row).
+    """certa_wlrow: NOR2 (row select), first stage, WL driver (NOR2 of wlb and sae), WL clamp. The n-well tie is
+    placed by the top cell (not in the top row). The driver strips carry, bottom to top, the gates sae, wlb and
+    sel along x: PMOS [wl] sae [m] wlb [vddp] sel [wlb] (the spice stack: sae next to wl, wlb next to vddp), NMOS
+    [vss] sae [wl] wlb [vss] sel [wlb]; the clamp [vss] nrdy [wl] nrdy [vss]. The wl strap runs under the driver
+    NMOS and the clamp, from the PMOS's wl contacts to the right edge, and rises past the clamp to the wl run."""
     c = gdstk.Cell("certa_wlrow")
     sub_tie(c, XVSS1, 0.0)
     # NOR2: NMOS [vss] b [sel] a [vss]; PMOS [sel] b [m] a [vddp] (spice: a next to vddp, b next to sel)
@@ -172,61 +183,60 @@ def make_wlrow():
     for k in (1, 3):
         gate_pad(c, XPAD, K0 + k * P)
         gate(c, XPAD, P1X + 1.20 + 0.18, K0 + k * P)
-    # sel: NMOS middle contact, down the N-P gap to the PMOS's sel contacts, on to the first stage's gate
+    # sel: NMOS middle contact, down the N-P gap to the PMOS's sel contacts, on and up to the first stage's gate
     hbar(c, xn[0] - 0.13, 5.86, K0 + 2 * P)
     box(c, METAL1, 5.70, K0 - 0.08, 5.86, K0 + 2 * P + 0.08)
     hbar(c, 5.70, XG1 + 0.08, K0)
-    box(c, METAL1, XG1 - 0.13, K0 - 0.08, XG1 + 0.13, K0 + P + 0.13)   # as wide as the pad's Metal1: no notch (M1.b)
-    # inverter pair: PMOS [wl] driver [vddp] first [wlb]; NMOS [wl] driver [vss] first [wlb]
-    box(c, ACTIV, P2[0], L0 - 0.15, P2[1], L0 + 3 * P - 0.135)        # driver PMOS W = 1.20; 0.07 below the first stage's gate (Gat.d)
-    box(c, ACTIV, P2[0], L0 - 0.15, P2[0] + 0.60, L0 + 4 * P + 0.15)  # first stage W = 0.60, and the vddp contact between the two
-    for k in (2, 4):
-        cont(c, XVDP2, L0 + k * P)
-    for x in (XVDP2, XVDP2 + 0.36, XVDP2 + 0.72):
-        cont(c, x, L0)
-    box(c, PSD, 7.80, L0 - 0.33, P2[1] + 0.30, L0 + 4 * P + 0.33)      # joins the NOR2's pSD (pSD.b)
-    via1(c, XVDP2, L0 + 2 * P, "v")
-    box(c, ACTIV, N2[0], L0 - 0.15, N2W, L0 + 3 * P - 0.135)          # driver NMOS W = 0.60; 0.07 below the first stage's gate
-    box(c, ACTIV, N2[0], L0 - 0.15, N2[1], L0 + 4 * P + 0.15)          # first stage W = 0.30
-    xs = [(N2[0] + N2[1]) / 2]
-    for k in (2, 4):
-        cont(c, xs[0], L0 + k * P)
-    hbar(c, xs[0] - 0.13, xs[0] + 0.13, L0 + 4 * P)
-    cont(c, (N2[0] + N2W) / 2, L0)                                    # driver drain, centred in its 0.60
-    gate_pad(c, XG1, L0 + 3 * P)                                      # first stage gate, from sel
-    gate(c, XG1, N2[1] + 0.18, L0 + 3 * P)
-    gate(c, P2[0] - 0.18, N2W + 0.18, L0 + P)                         # driver gate, from wlb
-    box(c, GATPOLY, XG2 - 0.15, L0 + P - 0.065, XG2 + 0.15, 0.75)
-    cont(c, XG2, 0.60)                                                # 0.185 above the wl Metal1 (M1.b)
-    box(c, METAL1, XG2 - 0.13, 0.52, XG2 + 0.13, L0 + 4 * P + 0.08)   # wlb up to the stages' wlb contacts
-    hbar(c, XVDP2 - 0.13, xs[0] + 0.13, L0 + 4 * P)
-    # clamp: [wl] nrdy [vss] nrdy [wl], two fingers of 1.10; its gates join in a poly bar past the strip, up to a
-    # contact under nrdy above the upper wl contacts
-    xc = stack(c, *N3, L0, 2, (0, 4))
-    for x in xc[:2]:
-        cont(c, x, L0 + 2 * P)                                        # shared vss; its run ends 0.47 short of the wl riser (M1.b)
-    box(c, METAL1, xs[0] - 0.13, L0 + 2 * P - 0.105, xc[1] + 0.13, L0 + 2 * P + 0.105)   # vss of the stage and the clamp
-    via1(c, XVSS2, L0 + 2 * P, None)
+    box(c, METAL1, XG1 - 0.13, K0 - 0.08, XG1 + 0.13, YS + 0.08)      # as wide as the pad's Metal1: no notch (M1.b)
+    gate_pad(c, XG1, YS)
+    gate(c, XG1, N2[0] + 0.30 + 0.18, YS)                            # first stage gate across both narrow parts
+    # driver PMOS, W = 2.40 each of the stack of two; the first stage's 0.60 at the right end runs on past sel
+    box(c, ACTIV, P2[0], LD - 0.15, P2[1], LD + 4 * P + 0.15)
+    box(c, ACTIV, P2[1] - 0.60, LD - 0.15, P2[1], YW + 0.15)
+    xp = [snap(P2[0] + 0.30 + 0.36 * i) for i in range(6)]
+    for k in (0, 4):                                                  # wl and vddp across the strip; m (k = 2) bare
+        for x in xp:
+            cont(c, x, LD + k * P)
+        hbar(c, xp[0] - 0.13, xp[-1] + 0.13, LD + k * P)
+    via1(c, XVDP2, LD + 4 * P, "v")
+    cont(c, P2[1] - 0.30, YW)
+    box(c, PSD, 7.80, LD - 0.33, P2[1] + 0.30, CH)                   # joins the NOR2's pSD, and the mirrored row's at CH (pSD.b)
+    # driver NMOS, 0.60 each for sae and wlb on a shared wl contact; the first stage's 0.30 at the left end
+    box(c, ACTIV, N2[0], LD - 0.15, N2[1], LD + 4 * P + 0.15)
+    box(c, ACTIV, N2[0], LD - 0.15, N2[0] + 0.30, YW + 0.15)
+    xm = snap((N2[0] + N2[1]) / 2)
+    for k in (0, 2, 4):
+        cont(c, xm, LD + k * P)
+    cont(c, N2[0] + 0.15, YW)
+    # the driver's gates along x across both strips: sae (LD + P) and wlb (LD + 3P), pads in the gap between them
     for k in (1, 3):
-        gate(c, N3[0] - 0.18, XNRDY + 0.15, L0 + k * P)
-    box(c, GATPOLY, XNRDY - 0.15, L0 + P - 0.065, XNRDY + 0.15, 1.80)
-    cont(c, XNRDY, 1.65)                                              # Metal1 0.18 above the upper wl run (M1.b)
-    via1(c, XNRDY, 1.65)
-    # wl: the stages' and the clamp's wl contacts, out to the right edge at the array's strap
-    box(c, METAL1, XVDP2 - 0.13, WLM[0], N3[1] + 0.21, L0 + 0.08)
-    box(c, METAL1, XVDP2 - 0.13, WLM[0], W, WLM[1])
-    hbar(c, xc[0] - 0.13, N3[1] + 0.21, L0 + 4 * P)
-    box(c, METAL1, N3[1] + 0.05, WLM[0], N3[1] + 0.21, L0 + 4 * P + 0.08)
+        gate(c, P2[0] - 0.18, N2[1] + 0.18, LD + k * P)
+    box(c, GATPOLY, XG2 - 0.15, LD + P - 0.15, XG2 + 0.15, LD + P + 0.15)
+    cont(c, XG2, LD + P)
+    via1(c, XG2, LD + P, "v")                                         # on the sae line
+    gate_pad(c, XG2, LD + 3 * P)
+    box(c, METAL1, XG2 - 0.13, LD + 3 * P - 0.08, XG2 + 0.13, YW + 0.08)   # wlb up to the first stage's wlb contacts
+    hbar(c, P2[1] - 0.30 - 0.13, N2[0] + 0.15 + 0.13, YW)
+    # clamp: [vss] nrdy [wl] nrdy [vss], two fingers of 1.10; its gates join in a poly bar past the strip, up to a
+    # contact under nrdy above the upper vss run
+    xc = stack(c, *N3, LD, 2, (0, 2, 4))
+    for k in (1, 3):
+        gate(c, N3[0] - 0.18, XNRDY + 0.15, LD + k * P)
+    box(c, GATPOLY, XNRDY - 0.15, LD + P - 0.065, XNRDY + 0.15, YNRDY + 0.15)
+    cont(c, XNRDY, YNRDY)
+    via1(c, XNRDY, YNRDY)
+    # vss: the driver NMOS's and the clamp's outer contacts, on the vss line between them
+    for k in (0, 4):
+        box(c, METAL1, xm - 0.13, LD + k * P - 0.105, xc[-1] + 0.13, LD + k * P + 0.105)
+        via1(c, XVSS2, LD + k * P, None)
+    # wl: the driver NMOS's and the clamp's middle contacts, down past the clamp to the strap; the strap from the
+    # PMOS's wl contacts to the right edge at the array's WL strap
+    hbar(c, xm - 0.13, N3[1] + 0.34, LD + 2 * P)
+    box(c, METAL1, N3[1] + 0.18, WLM[0], N3[1] + 0.34, LD + 2 * P + 0.08)   # 0.23 from the vss runs' ends (M1.b)
+    box(c, METAL1, xp[0] - 0.13, WLM[0], xp[0] + 0.13, LD + 0.08)
+    box(c, METAL1, xp[0] - 0.13, WLM[0], W, WLM[1])
     # n-well over both PMOS strips, the full row height (joins the rows above and below)
     box(c, NWELL, NWL, 0.0, NWR, CH)
-    return c
-
-
-def make_wlrow_top():
-    # The top row's WL edge is the decoder's top edge: its n-well goes 0.21 past it, 0.31 past the driver PMOS (NW.c)
-    c = gdstk.Cell("certa_wlrow_top")
-    c.add(gdstk.Reference(make_wlrow.cell))
-    box(c, NWELL, NWL, -0.21, NWR, 0.0)
     return c
 
 
@@ -331,7 +341,6 @@ def main():
 
     row = make_wlrow()
     make_wlrow.cell = row
-    row_top = make_wlrow_top()
     top = gdstk.Cell("certa_rowdec")
     lines = Lines()
     # Bus lines to the rows. Below row 0 (from the jog channel up through the dummy loads and the rwl row) they
@@ -345,7 +354,7 @@ def main():
     YJOG = {"pa0": RWL_Y - 0.33, "pb0": ROW0_Y + 0.30}   # in the free Metal1 bands of the rwl row and row 0
     def place_row(y_edge, mirrored, a_name, b_name, nwell_tie=True):
         # a row with its WL edge at y_edge; mirrored rows grow downwards. Input stubs: b at K0 + P, a at K0 + 3P
-        cell = row if nwell_tie else row_top
+        cell = row
         if mirrored:
             top.add(gdstk.Reference(cell, (0, snap(y_edge)), x_reflection=True))
         else:
@@ -359,6 +368,7 @@ def main():
             lines.tap(name, xin, yc)
         if nwell_tie:
             well_tie(top, XVDP1, y_edge + s * 0.255)
+        lines.tap("sae", XSAE[0], y_edge + s * (LD + P))                # the row's sae pad (Via1 in the row)
         y0, y1 = sorted((y_edge + s * WLM[0], y_edge + s * WLM[1]))
         return y0, y1
 
@@ -367,13 +377,18 @@ def main():
     for r in range(ROWS):
         mirrored = r % 2 == 1
         y_edge = ROW0_Y + (r + 1) * CH if mirrored else ROW0_Y + r * CH
+        # the top row's tie would sit 0.105 from the decoder's top edge, under NW.e: its neighbours' ties serve it
         wl_pins[f"wl{r}"] = place_row(y_edge, mirrored, f"pa{r % 4}_n", f"pb{r // 4}_n", nwell_tie=r != ROWS - 1)
     ytop = ROW0_Y + ROWS * CH
-    for name, x in (("vss", XVSS1), ("vddp", XVDP1), ("vddp2", XVDP2), ("vss2", XVSS2), ("nrdy", XNRDY)):
+    for name, x in (("vss", XVSS1), ("vddp", XVDP1), ("vddp2", XVDP2), ("vss2", XVSS2), ("nrdy", XNRDY), ("sae", XSAE[0])):
         lines.tap(name, x, ytop - 0.30)
     # the rwl row: the same row, pa = par_n and pb = vss
     wl_pins["rwl"] = place_row(RWL_Y, True, "par_n", "vss_r")
     assert all(abs(u - v) < 1e-9 for u, v in zip(wl_pins["rwl"], RWL_PIN))
+    # its first stage's PMOS is 0.22 from its vddp edge: the n-well goes 0.15 further down (NW.c), over the dummy loads'
+    box(top, NWELL, NWL, RWL_Y - CH - 0.15, NWR, RWL_Y - CH)
+    # and its driver's pSD, which ends at that edge, joins the top dummy load's over 0.31 (pSD.a)
+    box(top, PSD, P1X + 1.20 - 0.01, RWL_Y - CH - 0.31, P2[1] + 0.30, RWL_Y - CH)
     for n in ("pa0", "pb0"):
         jog(top, lines, f"{n}_n", lo[f"{n}_lo"], bus[f"{n}_n"], YJOG[n], from_name=f"{n}_lo")
     y = RWL_Y - CH
@@ -396,18 +411,25 @@ def main():
         for name, x in zip(names, xs):
             via1(top, x, y, None)
             lines.tap(name, x, y)
+        if "vddp2" in names:
+            # sae: from the rows' gap column to its track right of the predecoder outputs, beside the vddp jog
+            jog(top, lines, "sae_lo", XSAE[0], XSAE[1], y, from_name="sae")
         y -= 0.46
     for name, x_from, x_to, other in jogs:
         jog(top, lines, name, x_from, x_to, y, from_name=other)
         y -= 0.46
+    # rle: up track 10 from the bottom edge (free below the dummy loads' tie line), onto track 2 (free above pa1's
+    # band) down to the replica NAND3's input: an input track must lie left of a NAND3's pads
+    jog(top, lines, "rle", XB[10], XB[2], y, from_name="rle_lo")
+    y -= 0.46
     y -= 0.10
 
-    # predecoder NAND3s (wle in each) and NAND2s, and the replica path's NAND3 (inputs b, c tied to vddp)
-    inx = {"vddp_t": XB[0], "wle": XB[1]}
+    # predecoder NAND3s (wle in each) and NAND2s, and the replica path's NAND3 (rle, inputs b, c tied to vddp)
+    inx = {"vddp_t": XB[0], "wle": XB[1], "rle": XB[2]}
     for k in range(4):
         inx[f"a{k}"] = XB[2 + 2 * k]
         inx[f"ab{k}"] = XB[3 + 2 * k]
-    nands = [("par_o", "nand3", ("wle", "vddp_t", "vddp_t"), XOUT[8])]
+    nands = [("par_o", "nand3", ("rle", "vddp_t", "vddp_t"), XOUT[8])]
     # pa3's NAND3 lowest: the farthest row's line is then also the longest one (row 15 the worst address)
     nands += [(f"pa{i}_o", "nand3", ("wle", "a1" if i & 2 else "ab1", "a0" if i & 1 else "ab0"), XOUT[4 + i]) for i in (0, 1, 2, 3)]
     nands += [(f"pb{i}_o", "nand2", ("a3" if i & 2 else "ab3", "a2" if i & 1 else "ab2"), XOUT[i]) for i in (3, 2, 1, 0)]
@@ -458,18 +480,22 @@ def main():
     box(top, NWELL, XRP[0] - 0.31, yb - 0.30, NWL - 1.80, yb + band_height("inv", True) + 0.13)   # 0.31 past P+ (NW.c)
     ybot = yb - 0.55
 
-    # the inputs and supplies leave at the bottom edge
-    bottom = [("ready", XB[0]), ("wle", inx["wle"]), ("a0", inx["a0"]), ("a1", inx["a1"]), ("a2", inx["a2"]),
-              ("a3", inx["a3"]), ("vdd", XVDD), ("vss", XVSS1), ("vddp", XVDP1)]
-    for name, x in bottom:
-        lines.tap(name, x, ybot + 0.145)
+    # sae: under the not-ready inverter, from its track to its pin beside vddp's
+    jog(top, lines, "sae_pin", XSAE[1], XSAE[2], yb + 0.30, from_name="sae_lo")   # its pin's line 1.0 long (Mn.d)
+
+    # the inputs and supplies leave at the bottom edge (pin name, x, the line it ends)
+    bottom = [("ready", XB[0], "ready"), ("wle", inx["wle"], "wle"), ("a0", inx["a0"], "a0"), ("a1", inx["a1"], "a1"),
+              ("a2", inx["a2"], "a2"), ("a3", inx["a3"], "a3"), ("vdd", XVDD, "vdd"), ("rle", XB[10], "rle_lo"),
+              ("vss", XVSS1, "vss"), ("vddp", XVDP1, "vddp"), ("sae", XSAE[2], "sae_pin")]
+    for name, x, line in bottom:
+        lines.tap(line, x, ybot + 0.145)
     lines.draw(top)
 
     # ports: wl and rwl on the right edge (Metal1, at the array's straps), the rest on Metal2 at the bottom edge
     for name, (y0_, y1_) in wl_pins.items():
         box(top, METAL1, W - 0.30, y0_, W, y1_)
         pin(top, name, W - 0.30, y0_, W, y1_)
-    for name, x in bottom:
+    for name, x, _ in bottom:
         pin(top, name, x - 0.10, ybot, x + 0.10, ybot + 0.30, METAL2_PIN, METAL2_TEXT)
 
     out = pathlib.Path(a.out)
@@ -480,7 +506,7 @@ def main():
     print(f"{out}: {W:.2f} x {ytop - ybot:.2f} um: x 0 to {W:.2f}, y {ybot:.3f} to {ytop:.2f} (row 0's WL edge at y = {ROW0_Y})")
     for name, (y0_, y1_) in wl_pins.items():
         print(f"  {name:5s} Metal1 x {W - 0.30:.2f} to {W:.2f}, y {y0_:.3f} to {y1_:.3f}")
-    for name, x in bottom:
+    for name, x, _ in bottom:
         print(f"  {name:5s} Metal2 x {x - 0.10:.2f} to {x + 0.10:.2f}, y {ybot:.3f} to {ybot + 0.30:.3f}")
 
 

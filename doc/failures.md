@@ -612,3 +612,25 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    stage's gate pad (M1.b), short input stubs under 0.09 um2 (M1.d) and a via past a stub's end (V1.c1), and
    the top row's driver PMOS 0.105 um from the n-well edge (NW.c): that row's n-well now reaches 0.21 um past
    the decoder's top edge.
+6. **The NOR2 WL driver (read path, second cut: sae ends the WL) did not fit the inverter's strips.** With its
+   three gates straight across both strips, the driver NMOS must read [vss] sae [wl] wlb [vss] sel [wlb]: its
+   lowest contact is vss, on the level where the wl strap ran to the right edge, and the PMOS stack of two at
+   2.4 um is twice the inverter's width. Fix: the driver's and the clamp's contacts start 0.61 um above the WL
+   edge so the strap runs under them; the clamp reads [vss] nrdy [wl] nrdy [vss], and wl rises past it to the
+   strap; the first stage's gate sits 0.07 um above the driver strips (their vddp and vss contacts span
+   them); sae and wlb have their pads in the gap between the strips, under the sae line (Metal2). The decoder
+   is 1.20 um wider (14.25 um) and 0.46 um taller (82.40 um: a jog for rle, whose replica NAND3 needs an
+   input track left of its pads). The row's n-well no longer reaches past the decoder's top edge. WL rise at
+   slow 1.242 -> 1.337 ns (row 14; the first stage now drives 3.0 um of gate against 1.8), 0.960 typical,
+   0.343 fast (`signoff run signoff/rowdec.toml`).
+7. **DRC on the way** (`signoff run signoff/rowdec.toml --only drc,lvs`): pSD.a where the rwl row's driver pSD,
+   which reaches its vddp edge to join the mirrored row's, met the top dummy load's over 0.02 um (a 0.31 um
+   pSD joint there now); M2.d on the sae pin's line, 0.445 um long (0.089 um2; its jog moved up, 1.0 um long).
+8. **The WL falls later after sae than the schematic's comment says** ("within about 0.3 ns of sae at slow").
+   rowdec_wl's t_wl_kill_ns (v(sae) at half VDDP to wl15 at 10 % of VDDP; sae through 7 kOhm, its own
+   10-90 % edge 0.92 ns at the pin) is 1.120 ns at slow, 0.889 typical, 0.404 fast (`signoff run
+   signoff/rowdec.toml`). With sae from the timing block's sae inverter (wn 2.4 um, wp 4.8 um) and the 16 SAs'
+   sae gates and 14.4 fF of line as its load (a copy of the bench outside the configuration, `signoff sim`),
+   it is 0.827 ns at slow (wl15 at 90 % after 0.31 ns, at 50 % after 0.57), 0.599 typical, 0.224 fast, and
+   0.828 at slow on the schematic: the driver NMOS (0.6 um) into a data WL, not the drawing. Open: the sizes
+   are the schematic's.
