@@ -353,7 +353,9 @@ def ready_state():
     # timing block's gate outputs, the decoder's predecoder lines and the bitlines start at their idle levels
     # too, so that no node with a start at 0 V drives a state node or a WL (the model bench's reference takes the
     # timing block's list for the same reason)
-    rails = [("xm.vddp", 1), ("xm.vdda", 1), ("xm.vmax", 1), ("xm.arr_on", 1)]
+    # POR_N at the pin (with uic it started at 0 V and reset the controller through its 7 kOhm: a synchroniser's
+    # master read 0.33 V at 1 ns at slow, Design failures, "The CI budget, fourth cut")
+    rails = [("por_n", 1), ("por_n_s", 1), ("xm.vddp", 1), ("xm.vdda", 1), ("xm.vmax", 1), ("xm.arr_on", 1)]
     rails += [(f"xm.xpwr.{n}", v) for n, v in (("hg", 0), ("ab", 0), ("gm", 0), ("gr", 1), ("gr1", 0), ("grd", 1),
                                                  ("gm1", 1), ("gmd", 0), ("mx", 0))]
     rails += [(f"xm.xcore.xtim.{n}", v) for n, v in TIMING_IDLE] + [("xm.xcore.gclk", 0), ("xm.xcore.pre_n", 0),
@@ -421,8 +423,7 @@ def readwrite():
     # of it at every corner, so the run ends 10 ns after that edge (no idle rising edge after it)
     kr = k + 8
     b.stop = tf(kr) + 10e-9
-    # from READY the periphery does not power up: the kit's reltol moved no figure by 1 % against 3e-5 at typical
-    # (Design failures, "The CI budget, fourth cut")
+    b.reltol = RELTOL_EDGES
     b.save += ["v(xm.xcore.pre_n)", f"v(xm.xcore.wl{FAR})", "v(xm.xcore.sae)"]
     b.save += [f"v(xm.xcore.bl{c})" for c in range(N)] + [f"v(xm.xcore.blb{c})" for c in range(N)]
     b.wrdata = ["v(clk)", f"v(xm.xcore.wl{FAR})", f"v(xm.xcore.bl{N - 1})", f"v(xm.xcore.blb{N - 1})", "v(xm.xcore.sae)",

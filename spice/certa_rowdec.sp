@@ -10,8 +10,8 @@
 
 .subckt certa_wlrow pa_n pb_n nrdy sae wl vddp vss
 xnor pa_n pb_n sel vddp vss certa_nor2                  ; row select, one gate load (the first driver)
-xd1 sel wlb vddp vss certa_inv                          ; unit inverter drives the last stage (1.5 um of gate, 1.7x its own)
-xd2 wlb sae wl vddp vss certa_nor2 wn=0.6u wp=2.4u      ; WL driver, wl = !wlb.!sae: the PMOS stack of two at 2.4u pulls up as a 1.2u inverter, which put the drawn decoder's WL at 90 % of VDDP in 1.5 ns at slow into a data WL (32 access gates and 19 fF of wire; wp=0.45u took 2.21 ns, rowdec_wl bench, extracted, slow); NMOS 0.6u each: the WL falls within about 0.3 ns of sae at slow
+xd1 sel wlb vddp vss certa_inv                          ; unit inverter drives the last stage (3.0 um of gate, wlb of the NOR2)
+xd2 wlb sae wl vddp vss certa_nor2 wn=0.6u wp=2.4u      ; WL driver, wl = !wlb.!sae: the PMOS stack of two at 2.4u pulls up as a 1.2u inverter, which put the drawn decoder's WL at 90 % of VDDP in 1.5 ns at slow into a data WL (32 access gates and 19 fF of wire; wp=0.45u took 2.21 ns, rowdec_wl bench, extracted, slow); NMOS 0.6u each: from sae the WL is at 90 % of VDDP in 0.31 ns and at 10 % in 0.83 ns at slow (rowdec_wl's t_wl_kill_ns with the timing block's sae driver, a scratch copy)
 xcl wl nrdy vss vss sg13_lv_nmos w=2.2u l=0.13u         ; WL clamp while not ready: 1.8x the driver PMOS's width, as in the first cut; against the driver fully on it holds the WL at 56 mV (typical) and 87 mV (fs, 1.32 V, 70 C), DC operating point of the two devices alone
 .ends certa_wlrow
 
