@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
-"""Writes spice/certa_array.sp, the 16 x 16 bitcell array with its replica column and precharge.
+"""Writes spice/certa_array.sp, the 16 x 16 bitcell array with its replica column, dummy rows and precharge.
 
 The replica cells copy the read path of certa_bitcell (access NMOS in series with pull-down NMOS,
 storage node tied to 0), so their sizes are read from spice/certa_bitcell.sp: an NMOS whose gate
 is wl is the access device, an NMOS whose source is vss is the pull-down.
+The two dummy rows (architecture, section 10; design review, cases D10 and D15) are the bitcell's own
+devices, read from spice/certa_bitcell.sp, with q tied to vss and bl, blb open (the drawn dummy cell has
+no Via1 on its bitline pads): the lower row's access gates are on rwl, the upper row's on vss.
+The drawing's twisted pairs change no connection: a cell in a swapped quarter is drawn mirrored, so its
+q stays on bl.
 
     python3 scripts/gen_array.py [--bitcell spice/certa_bitcell.sp] [--out spice/certa_array.sp] [--k 3]
 """
@@ -35,6 +40,24 @@ def cell_sizes(path):
     return acc, pd
 
 
+def cell_devices(path):
+    """The bitcell's devices as (name, [d, g, s, b], model and sizes), in file order."""
+    devs, inside = [], False
+    with open(path) as f:
+        for line in f:
+            line = line.split(";")[0].split("$")[0].strip()
+            if line.lower().startswith(".subckt certa_bitcell"):
+                inside = True
+            elif line.lower().startswith(".ends"):
+                inside = False
+            elif inside and line[:1] in "xX":
+                t = line.split()
+                devs.append((t[0], t[1:5], " ".join(t[5:])))
+    if len(devs) != 6:
+        raise ValueError(f"{path}: certa_bitcell should hold 6 devices, found {len(devs)}")
+    return devs
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--bitcell", default="spice/certa_bitcell.sp")
@@ -45,6 +68,7 @@ def main():
         ap.error("--k must be 1..16")
     try:
         (aw, al), (pw, pl) = cell_sizes(a.bitcell)
+        devs = cell_devices(a.bitcell)
     except (OSError, ValueError) as e:
         print(f"gen_array: {e}", file=sys.stderr)
         return 2
@@ -56,10 +80,18 @@ def main():
     o.append("* certa_array: 16 x 16 6T cells, a replica column, per-column precharge and equalise (architecture, section 4).")
     o.append("* Cell xr<row>c<col>; column 15 lies farthest from the row decoder. No wire-load capacitors: the array is drawn")
     o.append("* (scripts/draw_array.py), and the netlist extracted from its layout carries the wiring capacitance.")
+    o.append("* Dummy rows xdw<col> (access gates on rwl) and xdt<col> (on vss): certa_bitcell's devices with q on vss,")
+    o.append("* bl and blb open, so rwl carries a data WL's 32 access gates and each dummy cell holds q = 0.")
     o.append(f".subckt certa_array {bls} {blbs} {wls} rwl rbl pre_n vdda vddp vss")
     for r in range(ROWS):
         for c in range(COLS):
             o.append(f"xr{r}c{c} bl{c} blb{c} wl{r} vdda vss certa_bitcell")
+    for pre, wl in (("xdw", "rwl"), ("xdt", "vss")):
+        for c in range(COLS):
+            nets = {"q": "vss", "qb": f"{pre[1:]}{c}_qb", "bl": f"{pre[1:]}{c}_bl", "blb": f"{pre[1:]}{c}_blb",
+                    "wl": wl, "vdda": "vdda", "vss": "vss"}
+            for name, pins, rest in devs:
+                o.append(f"{pre}{c}{name[1:]} {' '.join(nets[n] for n in pins)} {rest}")
     o.append(f"* replica column: {a.k} cells on rwl pull rbl (access in series with pull-down, node held at 0);")
     o.append(f"* rbl falls {a.k}x as fast as a bitline, so sae fires when a bitline has split about VDD/(2*{a.k}).")
     for r in range(ROWS):
