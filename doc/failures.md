@@ -583,3 +583,15 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    3e-5 by 1.3 % at typical (129.25 against 127.56 fJ) and 2.1 % at slow (124.04 against 121.48); the wake-up
    time, the edge and the ACTIVE idle current by under 0.1 %. No check deck was run for wakeup on the
    clock-gated netlist.
+
+## certa_array, second cut (architecture, section 10; design review, cases D4, D10, D15, E3)
+
+1. **A twist's Metal1 jog beside a vdda rail unbalanced the odd columns.** In the twist strip's first
+   drawing the second line of a pair ran 2.1 um on Metal1, 0.185 um from the vdda rail of the row below, to
+   pass under the vss line. A Magic extraction of the strip alone (outside the project) gave 0.46 fF from
+   that run to the rail, 0.22 fF/um; the odd columns, which twist once, carried bl 12.71 against blb 12.06 fF
+   of wiring, 5.4 % (`signoff run signoff/array.toml --only drc,lvs,pex`, the extraction's wiring
+   capacitance). Fix: that line runs across the strip on Metal2 and drops to Metal1 only under the vss line,
+   1.2 um long and 0.375 um from both rails: 12.54 against 12.15 fF of wiring (3.2 %), and 15.62 against
+   15.24 fF with the devices (2.5 %, an AC deck on the extracted netlist at typical, lines at 0.9 V, WLs at
+   0 V; outside the project). The even columns twist twice, once in each role, and stay within 0.3 %.
