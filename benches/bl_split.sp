@@ -14,9 +14,10 @@ certa bl_split: far word line to a 100 mV split on every column, both polarities
 * falls from 1 to 2 ns.
 * t_split_ns: wl15 at VDD/2 to a 100 mV split, the worst column of either copy (architecture, section 4: 1 ns
 * at slow). Also printed: the worst column's time in each copy (t_all0_ns, t_all1_ns), that column's number
-* (col_all0, col_all1), and dip_mv: how far the line that should stay high had fallen from its precharge
-* level when its column reached the 100 mV split (the read cell's own droop on that side, the coupling of its
-* column and its neighbours, and the leak), the most over every column of both copies.
+* (col_all0, col_all1), and hi_fall_mv: how far the line that should stay high fell from wl15's VDD/2 point
+* to its column's 100 mV split, the most over every column of both copies. With twisted pairs the
+* neighbours' falling lines couple about equally into both lines of a column (about 3 of a line's 15.6 fF
+* face falling lines), so this fall is mostly common to the pair; the split, and t_split_ns, carry the rest.
 * Storage nodes are the extracted netlist's flat names (schematic xr15c15/q becomes xr15c15_q).
 .include $ROOT/spice/certa_gates.sp
 .include $ROOT/spice/certa_sa.sp
@@ -181,7 +182,7 @@ tran 5p 4n
 let vh = 0.5*v(vddp)[0]
 let ok = 1
 let t_split_ns = -1
-let dip_mv = 0
+let hi_fall_mv = -1
 * copy a0: every column reads 0, bl falls
 let twl = -1
 meas tran twl when v(a0wl15)=$&vh rise=1
@@ -212,9 +213,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let col_all0 = $c
     end
     meas tran vhi find hi when split=0.1 rise=1
-    let dc = (hi[0] - vhi)*1e3
-    if dc > dip_mv
-      let dip_mv = dc
+    meas tran vhw find hi when v(a0wl15)=$&vh rise=1
+    let dc = (vhw - vhi)*1e3
+    if dc > hi_fall_mv
+      let hi_fall_mv = dc
     end
   end
 end
@@ -251,9 +253,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let col_all1 = $c
     end
     meas tran vhi find hi when split=0.1 rise=1
-    let dc = (hi[0] - vhi)*1e3
-    if dc > dip_mv
-      let dip_mv = dc
+    meas tran vhw find hi when v(a1wl15)=$&vh rise=1
+    let dc = (vhw - vhi)*1e3
+    if dc > hi_fall_mv
+      let hi_fall_mv = dc
     end
   end
 end
@@ -261,7 +264,7 @@ if t_all1_ns > t_split_ns
   let t_split_ns = t_all1_ns
 end
 if ok > 0.5
-  print t_split_ns t_all0_ns t_all1_ns col_all0 col_all1 dip_mv
+  print t_split_ns t_all0_ns t_all1_ns col_all0 col_all1 hi_fall_mv
 else
   echo "bl_split: no figure"
 end
