@@ -25,8 +25,9 @@ Twists: odd columns swap bl and blb in the middle strip, even columns in the fir
 quarter has every column's bl at x = -1.20 from the column's centre and blb at +1.20 (the pins). Along the
 bitlines the quarters' coupling to a neighbour's line adds up to the same for bl and blb, with the dummy rows
 and the precharge row counted in the end quarters; a cell in a swapped quarter is drawn mirrored in x, so
-its q still sits on bl. In a strip one line crosses over on Metal3, the other jogs under the vss line on
-Metal1.
+its q still sits on bl. In a strip one line crosses over on Metal3, the other runs across on Metal2 and
+under the vss line on Metal1; an odd column, which twists once, carries in the first strip the other part
+of a twist on each line as an open stub, so that every bitline has one of each, as an even column's.
 Balance: the tap gaps hold one vss Metal2 line, 0.38 um from the bitlines on both sides, as far as a
 neighbouring column's line; the decoder's side has the same vss line beside bl0; vdda joins its rails on a
 Metal2 line at the decoder's side, beyond that vss line.
@@ -342,7 +343,7 @@ def make_rep_dummy(on_rwl):
 
 
 def make_strip(kind):
-    # Twist strip at a vdda edge, HT high (y from the row below's vdda edge); kind: twist, straight, tap, rep
+    # Twist strip at a vdda edge, HT high (y from the row below's vdda edge); kind: twist, straight, balance, tap, rep
     # The rows' vdda rails reach 0.08 into it from both sides; n-well (and pSD over the cells) runs through.
     c = gdstk.Cell("certa_strip_" + kind)
     w = TW / 2 if kind == "tap" else CW / 2
@@ -356,9 +357,25 @@ def make_strip(kind):
     if kind == "rep":
         box(c, METAL2, -1.30, 0.0, -1.10, HT)                      # rbl
         return c
-    if kind == "straight":
+    if kind in ("straight", "balance"):
         for x in (-1.20, 1.20):
             box(c, METAL2, x - 0.10, 0.0, x + 0.10, HT)
+    if kind == "straight":
+        return c
+    if kind == "balance":
+        # An odd column twists once, so one line has line a's part of a twist and the other line b's; here, in
+        # a strip where it does not twist, each line gets the other part as an open stub. Without them the odd
+        # columns' bl and blb differed by 3.2 % of wiring (12.54 against 12.15 fF), and the odd columns' lines
+        # were 0.3 to 0.7 fF under the even columns', which twist twice, once in each part.
+        box(c, METAL2, -1.30, YB - 0.10, -0.315, YB + 0.10)        # line at -1.20: line b's run, open after its Metal1
+        via1(c, -0.46, YB)
+        box(c, METAL1, -0.605, YB - 0.105, 0.605, YB + 0.105)
+        via1(c, 0.46, YB)
+        box(c, METAL2, 0.315, YB - 0.10, 0.70, YB + 0.30)          # open end, 0.40 from the line at +1.20; area 0.154 (Mn.d)
+        via2(c, 1.20, 0.10)                                        # line at +1.20: line a's Metal3, mirrored, open
+        box(c, METAL3, -XA - 0.10, 0.0, 1.345, 0.20)
+        box(c, METAL3, -XA - 0.10, 0.0, -XA + 0.10, YA + 0.10)
+        box(c, METAL3, -1.345, YA - 0.10, -XA + 0.10, YA + 0.10)
         return c
     # line a (at -1.20 below) crosses on Metal3 to +1.20; Via2 enclosed 0.005 / 0.05 by Metal2 and Metal3 (Vn.c, Mn.c1)
     box(c, METAL2, -1.30, 0.0, -1.10, 0.245)
@@ -396,7 +413,7 @@ def main():
     bit, dummy, tap = make_bitcell(), make_bitcell(dummy=True), make_tap()
     rep_on, rep_off = make_replica(True), make_replica(False)
     rep_drwl, rep_dtop = make_rep_dummy(True), make_rep_dummy(False)
-    strip = {k: make_strip(k) for k in ("twist", "straight", "tap", "rep")}
+    strip = {k: make_strip(k) for k in ("twist", "straight", "balance", "tap", "rep")}
     pre, pre_rep, pre_tap = make_precharge(), make_precharge(True), make_prech_tap()
     top = gdstk.Cell("certa_array")
 
@@ -447,7 +464,12 @@ def main():
     for t in TWIST_AFTER:
         ys = ybot(t) + CH
         for kind, col, xc in slots:
-            k = ("twist" if twists(col, t) else "straight") if kind == "bit" else kind
+            if kind != "bit":
+                k = kind
+            elif twists(col, t):
+                k = "twist"
+            else:
+                k = "balance" if col % 2 and t == TWIST_AFTER[0] else "straight"
             top.add(gdstk.Reference(strip[k], (snap(xc), snap(ys))))
     for kind, col, xc in slots:
         cell = {"bit": pre, "tap": pre_tap, "rep": pre_rep}[kind]

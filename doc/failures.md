@@ -591,7 +591,10 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    pass under the vss line. A Magic extraction of the strip alone (outside the project) gave 0.46 fF from
    that run to the rail, 0.22 fF/um; the odd columns, which twist once, carried bl 12.71 against blb 12.06 fF
    of wiring, 5.4 % (`signoff run signoff/array.toml --only drc,lvs,pex`, the extraction's wiring
-   capacitance). Fix: that line runs across the strip on Metal2 and drops to Metal1 only under the vss line,
-   1.2 um long and 0.375 um from both rails: 12.54 against 12.15 fF of wiring (3.2 %), and 15.62 against
-   15.24 fF with the devices (2.5 %, an AC deck on the extracted netlist at typical, lines at 0.9 V, WLs at
-   0 V; outside the project). The even columns twist twice, once in each role, and stay within 0.3 %.
+   capacitance). First fix: that line runs across the strip on Metal2 and drops to Metal1 only under the
+   vss line, 1.2 um long and 0.375 um from both rails: 12.54 against 12.15 fF (3.2 %), the odd columns'
+   lines still 0.3 to 0.7 fF under the even columns', whose lines each take both parts of a twist. Second
+   fix: in the first strip, where the odd columns do not twist, each of their lines carries the part it
+   lacks as an open stub. Wiring: every line 12.62 to 12.95 fF, at most 1.5 % between a column's bl and blb;
+   with the devices, 15.71 to 16.03 fF, at most 1.2 % (an AC deck on the extracted netlist at typical,
+   bitlines at 0.9 V and WLs at 0 V; outside the project).
