@@ -16,8 +16,8 @@ certa bl_split: far word line to a 100 mV split on every column, both polarities
 * at slow). Also printed: the worst column's time in each copy (t_all0_ns, t_all1_ns), that column's number
 * (col_all0, col_all1), and hi_fall_mv: how far the line that should stay high fell from wl15's VDD/2 point
 * to its column's 100 mV split, the most over every column of both copies. With twisted pairs the
-* neighbours' falling lines couple about equally into both lines of a column (about 3 of a line's 15.6 fF
-* face falling lines), so this fall is mostly common to the pair; the split, and t_split_ns, carry the rest.
+* neighbours' falling lines couple about equally into both lines of an inner column (3.2 to 3.3 fF each, of
+* a line's 16 fF), so this fall is mostly common to the pair; the split, and t_split_ns, carry the rest.
 * Storage nodes are the extracted netlist's flat names (schematic xr15c15/q becomes xr15c15_q).
 .include $ROOT/spice/certa_gates.sp
 .include $ROOT/spice/certa_sa.sp
