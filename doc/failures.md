@@ -704,3 +704,18 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    the cell's new high side droops and holds that node down (q 0.78 V, q - qb -0.37 V after the write of 0
    at slow). Fix: the check 0.5 ns after the word line falls (q - qb 0.898 / -0.884 V at slow); the row
    reads 0.408 / 0.547 / 0.150 ns at typical / slow / fast (`signoff run signoff/wdrv.toml`).
+
+## certa_array, second cut (architecture, section 10; design review, cases D4, D10, D15, E3)
+
+1. **A twist's Metal1 jog beside a vdda rail unbalanced the odd columns.** In the twist strip's first
+   drawing the second line of a pair ran 2.1 um on Metal1, 0.185 um from the vdda rail of the row below, to
+   pass under the vss line. A Magic extraction of the strip alone (outside the project) gave 0.46 fF from
+   that run to the rail, 0.22 fF/um; the odd columns, which twist once, carried bl 12.71 against blb 12.06 fF
+   of wiring, 5.4 % (`signoff run signoff/array.toml --only drc,lvs,pex`, the extraction's wiring
+   capacitance). First fix: that line runs across the strip on Metal2 and drops to Metal1 only under the
+   vss line, 1.2 um long and 0.375 um from both rails: 12.54 against 12.15 fF (3.2 %), the odd columns'
+   lines still 0.3 to 0.7 fF under the even columns', whose lines each take both parts of a twist. Second
+   fix: in the first strip, where the odd columns do not twist, each of their lines carries the part it
+   lacks as an open stub. Wiring: every line 12.62 to 12.95 fF, at most 1.5 % between a column's bl and blb;
+   with the devices, 15.71 to 16.03 fF, at most 1.2 % (an AC deck on the extracted netlist at typical,
+   bitlines at 0.9 V and WLs at 0 V; outside the project).
