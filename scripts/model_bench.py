@@ -279,7 +279,8 @@ def deck_array(lag=0.0, t_kill=None, sae_edge=0.2e-9, name="array"):
     l += [f"xsa{c} bl{c} blb{c} sae ready s{c} vddps 0 certa_sa" for c in range(16)]
     l += [f"xwd{c} bl{c} blb{c} 0 wen vddps 0 certa_wdrv" for c in range(16)]
     loads = wire_loads()
-    l += [loads["rwl"], loads["rbl"],
+    l += [loads[n] for n in ("rwl", "rbl") if n in loads]     # rwl has none since the dummy row is drawn
+    l += [
           "xrbd rbl rbf vddps 0 certa_inv wn=0.3u wp=1.2u     ; the timing block's rbl detector (xrb) on rbl",
           "xf1 win wf vddf 0 certa_inv                        ; fixture: unit inverter",
           "xf2 wf 0 wle vddf 0 certa_nor2 wn=0.6u wp=2.4u     ; fixture: copy of xwl2, the wle driver",

@@ -13,23 +13,22 @@ xtim clk cs we pd ready pre_en rbl gclk pre_n wle rle wen sae vddp vss certa_tim
 xio gclk a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pwr_on vddp vdd vss certa_io
 xdec ar0 ar1 ar2 ar3 wle rle sae ready wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl vddp vdd vss certa_rowdec
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl pre_n vdda vddp vss certa_array
-* Wire loads of the long nets outside the array (the array's own wiring comes from its extraction).
-* Floorplan: the drawn array is 17 columns of 2.98 um (16 and the replica column, the farthest) and three
-* 0.70 um tap columns (the third between column 15 and the replica), 52.8 um wide, and 16 rows of 2.54 um plus a 2.30 um precharge row, 42.9 um tall;
-* the row decoder runs up its column-0 side, the SAs, write drivers, registers and Q drivers sit below it
-* at the column pitch, and certa_timing in the corner between. Wire: 0.24 fF/um, a Metal2 line between
-* neighbours over dense Metal1, as the drawn bitlines extract (10.4 fF on 42.9 um, signoff/array.toml; the
-* kit's Magic rules give about 0.07 fF/um of it to the substrate, the rest to the neighbours).
+* Wire loads of the long nets outside the drawn blocks (the array's, the row decoder's and the write drivers' own
+* wiring comes from their extraction). Floorplan (architecture, section 11; design review, case D16): the drawn
+* array is 53.8 um wide (17 columns of 2.98 um, the replica column the farthest, three 0.70 um tap gaps and a
+* 1.0 um decoder-side strip) and 52.0 um tall (its vss bus at the bottom, the rwl dummy row, 16 rows with three
+* twist strips, a vss dummy row and the precharge row at the top). It brings its bitlines, rbl and the
+* precharge row out on its top edge, so the write drivers, SAs, registers and Q drivers sit above it at the
+* column pitch, the row decoder runs up its column-0 side, and certa_timing sits in the corner above the
+* decoder. Wire: 0.24 fF/um, a Metal2 line between neighbours over dense Metal1, as the drawn bitlines extract.
 csae sae vss 14.4f         ; sae: 60 um, timing to 16 SAs across the array width
 cwen wen vss 14.4f         ; wen: 60 um, timing to 16 write drivers (32 gates) across the width
-cpre pre_n vss 12f      ; pre_n: 50 um, timing up the decoder side to the precharge row (its run along the 49 gates is extracted)
+cpre pre_n vss 2.4f     ; pre_n: 10 um, timing to the precharge row on the array's top edge beside it (its run along the 49 gates is extracted)
 cclk clk vss 16.8f       ; CLK: 70 um, pin to the timing block (its accept flip-flop and clock gate) and the controller
 cgclk gclk vss 14.4f     ; gclk: 60 um, the timing block's clock gate to the 20 address and data registers along the array
-* rwl copies a WL's load (architecture section 4): it is laid as a dummy WL, 52 um along the array's bottom
-* edge from the decoder to the replica column (the farthest); 19.1 fF is a drawn WL's extracted wiring
-* (signoff/array.toml), 10 fF the 29 access gates that a WL drives beyond the replica's 3 (about 0.35 fF each).
-crwl rwl vss 29f         ; rwl: dummy WL from the decoder to the replica column
-crbl rbl vss 14.9f        ; rbl: 62 um, replica column back along the bottom edge to the timing block
+* rwl is the array's drawn dummy row (its wiring and its 32 access gates are in the array's extraction), driven
+* by the decoder's replica row where they abut: no wire load of its own (design review, case D10)
+crbl rbl vss 13.2f        ; rbl: 55 um, the replica column's top back along the column periphery to the timing block
 crdy ready vss 14.4f       ; ready: 60 um, to the timing block, the decoder's clamp inverter and 16 SA clears
 xwd0 bl0 blb0 dr0 wen vddp vss certa_wdrv
 xwd1 bl1 blb1 dr1 wen vddp vss certa_wdrv
