@@ -336,9 +336,19 @@ def ready_state():
         # slave net5 (Q) and net2; master net6 and net4 (the slave takes net4): ready and pre_en are retimed on the
         # falling edge, so with CLK low their slaves are open onto their masters, and a posedge register's master
         # holds its D, the same level in READY's idle cycle
+        # and, for a uic start, the input stage Db = !D (D = Q in READY's idle cycle), the local clocks (the
+        # controller's gated clock is low in READY; ready and pre_en take it inverted, "_nn" in the flow's names)
+        # and Q's driver net1: a synchroniser's master read 0.33 V at 1 ns at slow with these at 0 V
+        neg = "_nn" in inst
         held += [(f"xm.xctrl.{inst}.net5", v), (f"xm.xctrl.{inst}.net2", 1 - v),
-                 (f"xm.xctrl.{inst}.net4", v), (f"xm.xctrl.{inst}.net6", 1 - v)]
+                 (f"xm.xctrl.{inst}.net4", v), (f"xm.xctrl.{inst}.net6", 1 - v),
+                 (f"xm.xctrl.{inst}.Db", 1 - v), (f"xm.xctrl.{inst}.net1", 1 - v),
+                 (f"xm.xctrl.{inst}.clkneg", 0 if neg else 1), (f"xm.xctrl.{inst}.clkpos", 1 if neg else 0)]
         out.append((CTRL_PORT_NETS.get(q, f"xm.xctrl.{q}"), v))
+    for line in open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "certa_ctrl.sp")):
+        f = line.split()
+        if len(f) >= 4 and f[0].lower().startswith("x") and f[-1] == "sg13g2_tiehi":   # a tie cell: L_HI and its keeper
+            held += [(f"xm.xctrl.{f[1]}", 1), (f"xm.xctrl.{f[0]}.net2", 1), (f"xm.xctrl.{f[0]}.net3", 0)]
     held += [("xm.xpwr.sb", 0), ("xm.xpwr.s", 1)]
     held += [("xm.xcore.xtim.xacc.s", 1), ("xm.xcore.xtim.xacc.sf", 1), ("xm.xcore.xtim.xwe.s", 0),
              ("xm.xcore.xtim.xwe.qb", 1)]
