@@ -3,7 +3,7 @@ certa rowdec_wl: wle to the farthest word lines (rows 12 to 15), and sae to the 
 * (rows 12, 13, 14, 15: a3 a2 = 11, a1 a0 = 00, 01, 10, 11) is selected in turn, one access each; the figure is
 * the slowest of the four. Row 15, the farthest from the predecoders, is not the slowest in the drawn decoder:
 * its line pa3_n is the longest but has the fewest neighbours (`signoff run signoff/rowdec.toml`, slow: rows
-* 12 to 15 took 1.313, 1.313, 1.337 and 1.251 ns). The address is set 3 ns before wle rises (pb3_n is already low), so the path is
+* 12 to 15 took 1.313, 1.320, 1.343 and 1.264 ns). The address is set 3 ns before wle rises (pb3_n is already low), so the path is
 * wle -> NAND3 -> pa line (its drawn wire and four NOR inputs) -> NOR2 -> first stage -> WL driver -> WL.
 * Inputs a0..a3, ready, wle, rle and sae come through the project's pin resistance, 7 kOhm (a small gate of the
 * tag), with 0.1 ns edges at their sources; vdd and vddp are supplies at the corner's VDD (VDDP is VDD through

@@ -1,11 +1,14 @@
 # Draws certa_rowdec (16 word-line rows, the rwl row, the predecoders) in IHP SG13G2 logic rules.
 """Writes build/gds/certa_rowdec.gds, the layout that signoff/rowdec.toml checks against spice/certa_rowdec.sp.
 
-The decoder runs up the array's left side at the array's row pitch (2.54 um); its right edge abuts the
-array's x = 0, and row r's wl leaves it on Metal1 at the y of the array's WL strap for row r (0.16-0.32
-from the row's WL edge; odd rows mirrored in y, as in the array). Devices lie on their side: Activ strips
-run along y and gates along x, so a device's width is along x and a row's 2.54 um holds its stacks.
-Names of rules are those of the kit's layout rules (SG13G2 Layout Rules, cited as in the layout primer).
+The decoder runs up the array's left side with its rows where the array has its: the rwl row upright at
+the bottom of the array's dummy rwl row (WL edge at y = 0.55), then pairs of rows on a shared WL edge (the
+even row mirrored in y, its WL edge at its top; the odd row upright above it), pairs repeating at 5.08 with
+a 1.15 gap at each of the array's twist strips (after rows 3, 7 and 11), where the n-well runs on across
+and the Metal2 lines run through. Its right edge abuts the array's x = 0, and each row's wl leaves it on
+Metal1 0.16-0.32 from the row's WL edge, centred on the array's WL strap for that row. Devices lie on their
+side: Activ strips run along y and gates along x, so a device's width is along x and a row's 2.54 um holds
+its stacks. Names of rules are those of the kit's layout rules (SG13G2 Layout Rules, cited as in the layout primer).
 
     .venv/bin/python scripts/draw_rowdec.py [--out build/gds/certa_rowdec.gds]
 
@@ -18,7 +21,26 @@ predecoder outputs (12.60) and, under the not-ready inverter, left to its pin be
 row (a copy of a row, pa = par_n, pb = vss), the three dummy NOR2 loads on par_n, a jog channel, the predecoder
 NAND3s and NAND2s (the replica path's NAND3 on rle, which comes up track 10 and jogs onto track 2), a jog channel,
 the address inverters, and the not-ready inverter on vdd; the inputs and supplies leave at the bottom edge on
-Metal2. The predecoder gates sit in bands with ties under every fourth one.
+Metal2. The predecoder gates sit in bands with ties under every fourth one. The pa0_n and pb0_n jogs onto tracks
+0 and 1 lie in the free Metal1 band about the rwl row's and row 0's shared vddp edge, above the rwl row's inputs.
+
+Floorplan (the script prints it): x in the decoder's own frame, 0 to 14.25, placed with x = 14.25 on the array's
+  x = 0; y in the array's frame (the array's lower left corner at 0, 0). The vddp n-well ends at x = 10.96, 3.29
+  from the right edge (NW.b1 1.80 to the array's vdda n-wells, 1.00 inside its edge). y -38.72 (bottom edge) to
+  47.18 (row 15's vddp edge; the n-well 0.10 beyond, to 47.28): rows from 0.55 up, the dummy loads from 0.50
+  down, the predecoders and address inverters below them. Block 14.25 x 85.90; its shapes' bounding box, from
+  x = 0.155 (the first Metal2 track) and up to the n-well's top, 14.095 x 86.00 = 1212 um2.
+Pins. Right edge, Metal1, x 13.95 to 14.25, 0.16 tall, each centred on the array's WL strap:
+  | pin  | y             | pin  | y             | pin  | y             |
+  | rwl  | 0.71 - 0.87   | wl5  | 17.10 - 17.26 | wl11 | 33.49 - 33.65 |
+  | wl0  | 5.31 - 5.47   | wl6  | 21.70 - 21.86 | wl12 | 39.24 - 39.40 |
+  | wl1  | 5.79 - 5.95   | wl7  | 22.18 - 22.34 | wl13 | 39.72 - 39.88 |
+  | wl2  | 10.39 - 10.55 | wl8  | 27.93 - 28.09 | wl14 | 44.32 - 44.48 |
+  | wl3  | 10.87 - 11.03 | wl9  | 28.41 - 28.57 | wl15 | 44.80 - 44.96 |
+  | wl4  | 16.62 - 16.78 | wl10 | 33.01 - 33.17 |      |               |
+Bottom edge, Metal2, 0.20 x 0.30, y -38.72 to -38.42, x from the left:
+  ready 0.20-0.40, wle 0.66-0.86, a0 1.12-1.32, a1 2.04-2.24, a2 2.96-3.16, vdd 3.42-3.62, a3 3.88-4.08,
+  rle 4.80-5.00, vss 5.25-5.45, vddp 6.52-6.72, sae 7.00-7.20.
 """
 import argparse
 import pathlib
@@ -30,11 +52,26 @@ METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
 VIA1, METAL2, METAL2_PIN, METAL2_TEXT = (19, 0), (10, 0), (10, 2), (10, 25)
 
 ROWS = 16
-CH = 2.54          # row pitch, the array's cell height
-ROW0_Y = 0.0       # y of row 0's WL edge: the array's y = 0 (a shift of the array's rows moves this alone)
-RWL_Y = ROW0_Y     # y of the rwl row's WL edge: one more row below row 0, mirrored like an odd row
-RWL_PIN = (RWL_Y - 0.32, RWL_Y - 0.16)  # rwl's Metal1 pin on the right edge: that row's WL strap
+CH = 2.54          # row height, the array's cell height
+YRWL = 0.55        # the rwl row's WL edge: the bottom of the array's dummy rwl row (its vss bus below)
+HT = 1.15          # the array's twist strips, after rows 3, 7 and 11
+TWIST_AFTER = (3, 7, 11)
 WLM = (0.16, 0.32)  # WL Metal1 strap from the row's WL edge, as the array draws it
+# the array's WL strap centres (its floorplan, y levels): each wl and rwl pin is centred on its row's
+ARRAY_WL = {"rwl": 0.79, "wl0": 5.39, "wl1": 5.87, "wl2": 10.47, "wl3": 10.95, "wl4": 16.70, "wl5": 17.18,
+            "wl6": 21.78, "wl7": 22.26, "wl8": 28.01, "wl9": 28.49, "wl10": 33.09, "wl11": 33.57,
+            "wl12": 39.32, "wl13": 39.80, "wl14": 44.40, "wl15": 44.88}
+
+
+def wl_edge(r):
+    """y of row r's WL edge, as the array's rows: the rwl row upright at YRWL, then pairs of rows on a shared WL edge
+    (the even row mirrored, WL edge at its top; the odd row upright above it), a 1.15 twist strip after rows 3, 7
+    and 11. Pairs share their vddp edge with the next pair where no strip lies between them, and the rwl row
+    shares its vddp edge with row 0."""
+    if r == "rwl":
+        return YRWL
+    p = r // 2
+    return YRWL + CH * (2 * p + 2) + HT * sum(1 for t in TWIST_AFTER if 2 * p > t)
 P = 0.255          # half gate pitch: contact 0.16 / 2 + 0.11 (Cnt.f) + gate 0.13 / 2
 
 # ---- x positions (decoder frame: x = 0 left edge, x = W the array's x = 0) ----
@@ -351,8 +388,9 @@ def main():
     lo = {"vss_r": XB[0], "par_n": XB[1], "pb3_n": XB[2], "pb1_n": XB[3], "pa1_n": XB[4], "pa0_lo": XB[5],
           "pa2_n": XB[6], "pb2_n": XB[7], "pb0_lo": XB[8], "pa3_n": XB[9]}
     bus = dict(lo, pa0_n=XB[0], pb0_n=XB[1])
-    YJOG = {"pa0": RWL_Y - 0.33, "pb0": ROW0_Y + 0.30}   # in the free Metal1 bands of the rwl row and row 0
-    def place_row(y_edge, mirrored, a_name, b_name, nwell_tie=True):
+    # jogs between the rwl row's inputs and row 0's, in the free Metal1 band about their shared vddp edge
+    YJOG = {"pa0": wl_edge("rwl") + 2.10, "pb0": wl_edge("rwl") + 2.90}
+    def place_row(y_edge, mirrored, a_name, b_name):
         # a row with its WL edge at y_edge; mirrored rows grow downwards. Input stubs: b at K0 + P, a at K0 + 3P
         cell = row
         if mirrored:
@@ -366,32 +404,31 @@ def main():
             box(top, METAL1, xin - 0.145, yc - 0.105, XPAD + 0.13, yc + 0.105)
             via1(top, xin, yc, None)
             lines.tap(name, xin, yc)
-        if nwell_tie:
-            well_tie(top, XVDP1, y_edge + s * 0.255)
+        well_tie(top, XVDP1, y_edge + s * 0.255)
         lines.tap("sae", XSAE[0], y_edge + s * (LD + P))                # the row's sae pad (Via1 in the row)
         y0, y1 = sorted((y_edge + s * WLM[0], y_edge + s * WLM[1]))
         return y0, y1
 
-    # word-line rows: even rows upright, odd rows mirrored (two rows share the vddp edge, as the array's share vdda)
+    # word-line rows in pairs on a shared WL edge, the even row mirrored, as the array's rows
     wl_pins = {}
     for r in range(ROWS):
-        mirrored = r % 2 == 1
-        y_edge = ROW0_Y + (r + 1) * CH if mirrored else ROW0_Y + r * CH
-        # the top row's tie would sit 0.105 from the decoder's top edge, under NW.e: its neighbours' ties serve it
-        wl_pins[f"wl{r}"] = place_row(y_edge, mirrored, f"pa{r % 4}_n", f"pb{r // 4}_n", nwell_tie=r != ROWS - 1)
-    ytop = ROW0_Y + ROWS * CH
+        wl_pins[f"wl{r}"] = place_row(wl_edge(r), r % 2 == 0, f"pa{r % 4}_n", f"pb{r // 4}_n")
+    ytop = wl_edge(ROWS - 1) + CH
     for name, x in (("vss", XVSS1), ("vddp", XVDP1), ("vddp2", XVDP2), ("vss2", XVSS2), ("nrdy", XNRDY), ("sae", XSAE[0])):
         lines.tap(name, x, ytop - 0.30)
-    # the rwl row: the same row, pa = par_n and pb = vss
-    wl_pins["rwl"] = place_row(RWL_Y, True, "par_n", "vss_r")
-    assert all(abs(u - v) < 1e-9 for u, v in zip(wl_pins["rwl"], RWL_PIN))
-    # its first stage's PMOS is 0.22 from its vddp edge: the n-well goes 0.15 further down (NW.c), over the dummy loads'
-    box(top, NWELL, NWL, RWL_Y - CH - 0.15, NWR, RWL_Y - CH)
-    # and its driver's pSD, which ends at that edge, joins the top dummy load's over 0.31 (pSD.a)
-    box(top, PSD, P1X + 1.20 - 0.01, RWL_Y - CH - 0.31, P2[1] + 0.30, RWL_Y - CH)
+    # the first stage's PMOS is 0.22 from a row's vddp edge: the n-well runs on across the twist strips' gaps
+    # and 0.10 past the top row's vddp edge (NW.c 0.31); the Metal2 lines run on across the gaps
+    for t in TWIST_AFTER:
+        box(top, NWELL, NWL, wl_edge(t) + CH, NWR, wl_edge(t + 1) - CH)
+    box(top, NWELL, NWL, ytop, NWR, ytop + 0.10)
+    # the rwl row: the same row, pa = par_n and pb = vss, upright at YRWL (its vddp edge is row 0's)
+    wl_pins["rwl"] = place_row(wl_edge("rwl"), False, "par_n", "vss_r")
+    for name, (y0_, y1_) in wl_pins.items():
+        assert abs((y0_ + y1_) / 2 - ARRAY_WL[name]) < 1e-6, (name, y0_, y1_)
     for n in ("pa0", "pb0"):
         jog(top, lines, f"{n}_n", lo[f"{n}_lo"], bus[f"{n}_n"], YJOG[n], from_name=f"{n}_lo")
-    y = RWL_Y - CH
+    # the dummy loads start 0.05 below the rwl row's WL edge: their pSD 0.33 from its driver's (pSD.b 0.31)
+    y = wl_edge("rwl") - 0.05
 
     # dummy NOR2 loads on par_n (b = vddp), under the rwl row
     for i in range(3):
@@ -503,7 +540,7 @@ def main():
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(top, *top.dependencies(True))
     lib.write_gds(str(out))
-    print(f"{out}: {W:.2f} x {ytop - ybot:.2f} um: x 0 to {W:.2f}, y {ybot:.3f} to {ytop:.2f} (row 0's WL edge at y = {ROW0_Y})")
+    print(f"{out}: {W:.2f} x {ytop - ybot:.2f} um: x 0 to {W:.2f}, y {ybot:.3f} to {ytop:.2f} (the array's frame; rows to {ytop:.2f}, n-well to {ytop + 0.10:.2f})")
     for name, (y0_, y1_) in wl_pins.items():
         print(f"  {name:5s} Metal1 x {W - 0.30:.2f} to {W:.2f}, y {y0_:.3f} to {y1_:.3f}")
     for name, x, _ in bottom:

@@ -654,6 +654,18 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    it is 0.827 ns at slow (wl15 at 90 % after 0.31 ns, at 50 % after 0.57), 0.599 typical, 0.224 fast, and
    0.828 at slow on the schematic: the driver NMOS (0.6 um) into a data WL, not the drawing. Open: the sizes
    are the schematic's.
+9. **The rows no longer met the array's word lines.** The array's second cut pairs its rows on the WL edge
+   and puts a 1.15 um twist strip after rows 3, 7 and 11, with its dummy rwl row below row 0; the decoder's
+   rows, at a uniform 2.54 um from y = 0, left every wl pin off its strap. Fix: the rows placed as the
+   array's (pairs on a shared WL edge, the even row mirrored; the rwl row upright at y = 0.55, sharing its
+   vddp edge with row 0), the n-well carried across the gaps and 0.10 um past the top row's vddp edge (its
+   first stage's PMOS 0.22 um from that edge, NW.c); the pa0_n and pb0_n jogs moved to the free band about
+   the rwl row's and row 0's vddp edge, above the rwl row's inputs; the dummy loads now face the rwl row's
+   WL edge, 0.05 um below it, so that their pSD keeps 0.33 um from its driver's (pSD.b). No device changed.
+   The decoder is 85.90 um tall (82.40 before), the predecoder lines 0.5 to 0.6 fF heavier (pa3_n 16.5 ->
+   17.0 fF): WL rise 1.343 ns at slow (row 14; 1.337 before), 0.964 typical, 0.345 fast, and t_wl_kill_ns
+   1.132 / 0.898 / 0.409 ns (`signoff run signoff/rowdec.toml`). The decoder beside the drawn array, abutted
+   (a scratch GDS outside the project, the kit's run_drc.py --no_density on one thread): no violation.
 
 ## certa_sa drawn (scripts/draw_sa.py, signoff/sa.toml)
 
