@@ -382,7 +382,7 @@ def ready_state():
 # certa_timing idle between accesses with CLK low, READY = 1, PD = 0, CS = 0, WE = 0, pre_en = 0 and rbl high: every
 # internal node of its accept, clock gate, precharge, wle, rle, wen and sae paths (a share of VDD); the model bench
 # starts its timing deck and its reference from the same list, with CS = 1 (en and the latch high)
-TIMING_IDLE = [("acc", 0), ("xacc.s", 1), ("xacc.m", 1), ("xacc.mb", 0), ("pdb", 1), ("enb", 1), ("en", 0),
+TIMING_IDLE = [("acc", 0), ("xacc.s", 1), ("xacc.m", 0), ("xacc.mb", 1), ("pdb", 1), ("enb", 1), ("en", 0),
                ("nrdy", 0), ("act", 0), ("actb", 1), ("actd", 0), ("prx", 1), ("pre_n0", 0), ("pre_nb", 1), ("w1", 1),
                ("w2", 0), ("w3", 1), ("pred", 0), ("wleb", 1), ("wenb", 1), ("rbf", 0), ("rdb", 1), ("sa1", 1),
                ("sa2", 0), ("saeb", 1), ("we_r", 0), ("rleb", 1), ("xcg.ckb", 1), ("xcg.l", 0), ("xcg.lb", 1),

@@ -213,15 +213,12 @@ def io_pairs(io, outs, address, data):
 
 def timing_pairs(tim):
     """certa_timing idle between accesses (CLK low, READY = 1, PD = 0, CS = 1, WE = 0, pre_en = 0, rbl
-    high): every internal node of its accept, clock gate, precharge, wle, rle, wen and sae paths, so that none starts at 0 V
-    (at slow with a 1 ns largest step, wle rose through half of VDD at 0.19 ns from such a start)."""
-    hi, lo = VDD, 0.0
-    pairs = [("acc", lo), ("xacc.s", hi), ("xacc.m", hi), ("xacc.mb", lo), ("pdb", hi), ("enb", lo),
-             ("nrdy", lo), ("act", lo), ("actb", hi), ("actd", lo), ("prx", hi), ("pre_n0", lo),
-             ("pre_nb", hi), ("w1", hi), ("w2", lo), ("w3", hi), ("pred", lo), ("wleb", hi), ("wenb", hi),
-             ("rbf", lo), ("rdb", hi), ("sa1", hi), ("sa2", lo), ("saeb", hi), ("we_r", lo), ("rleb", hi),
-             ("en", hi), ("xcg.ckb", hi), ("xcg.l", hi), ("xcg.lb", lo), ("xcg.lf", hi), ("xcg.gb", hi)]
-    pairs += [(f"d{k}", hi if k % 2 else lo) for k in range(1, 8)]
+    high): every internal node of its accept, clock gate, precharge, wle, rle, wen and sae paths, so that none
+    starts at 0 V (at slow with a 1 ns largest step, wle rose through half of VDD at 0.19 ns from such a start).
+    The whole-macro benches' READY start takes the same list (gen_benches.TIMING_IDLE, with CS = 0); here CS = 1,
+    so en and the clock gate's latch are high."""
+    cs1 = {"en": 1, "enb": 0, "xacc.m": 1, "xacc.mb": 0, "xcg.l": 1, "xcg.lb": 0, "xcg.lf": 1}
+    pairs = [(n, cs1.get(n, v) * VDD) for n, v in gen_benches.TIMING_IDLE]
     return [(f"{tim}.{n}", v) for n, v in pairs] + register_pairs(f"{tim}.xwe", 0, 0)
 
 
@@ -280,8 +277,7 @@ def deck_array(lag=0.0, t_kill=None, sae_edge=0.2e-9, name="array"):
     l += [f"xwd{c} bl{c} blb{c} 0 wen vddps 0 certa_wdrv" for c in range(16)]
     loads = wire_loads()
     l += [loads[n] for n in ("rwl", "rbl") if n in loads]     # rwl has none since the dummy row is drawn
-    l += [
-          "xrbd rbl rbf vddps 0 certa_inv wn=0.3u wp=1.2u     ; the timing block's rbl detector (xrb) on rbl",
+    l += ["xrbd rbl rbf vddps 0 certa_inv wn=0.3u wp=1.2u     ; the timing block's rbl detector (xrb) on rbl",
           "xf1 win wf vddf 0 certa_inv                        ; fixture: unit inverter",
           "xf2 wf 0 wle vddf 0 certa_nor2 wn=0.6u wp=2.4u     ; fixture: copy of xwl2, the wle driver",
           "xf3 rin rf vddf 0 certa_inv                        ; fixture: unit inverter",

@@ -533,6 +533,33 @@ Each design attempt that failed, with its cause and its fix. Figures name the ru
    start the corner runs in READY from a full .ic (design review of the third cut, case G5), which takes the
    power-up, where the stops fall, out of all but one run. Listed in signoff/pending (`ci-budget`).
 
+## The CI budget, fourth cut (READY start, design review of the third cut, case G5)
+
+Each run `signoff sim signoff/certa.toml readwrite --corner C` on the read path's second cut, CPU time from
+/usr/bin/time; the same bench from the wake took 13.8 CPU-minutes at typical at reltol 3e-5 (13 cycles).
+
+1. **An operating point with each register's output held came up in the wrong state.** With .ic (no uic) on
+   the controller's Q nets, the power block's shifter, the accept and WE registers and the SA outputs, ngspice
+   held the outputs against their own cells: the op drew 94 uA from VDD, and after the release the first two
+   writes and the first read were not accepted (16 wrong bits at typical). A Q is an inverter's output; the
+   slave latch behind it kept its own state. Fix: both nodes of each loop (the kit's flip-flop's net5 and net2,
+   and net6 and net4 of its master, as the falling-edge registers' slaves are open onto their masters at CLK
+   low); the op then drew 10 nA and every access was right.
+2. **The operating point took 3.3 CPU-minutes of gmin stepping** (typical; an op-only copy at typical failed
+   dynamic gmin stepping and, with gminsteps=0, source stepping too). The whole run took 14.5 CPU-minutes at
+   reltol 3e-5 and 10.8 at 1e-4, against 13.8 from the wake. Fix: uic from the same loops with the rails, the
+   power block's switch gates and delay chain, the timing block's idle gate outputs (the model bench's list),
+   the predecoder lines and the bitlines at their idle levels (scripts/gen_benches.py, ready_state()).
+3. **With uic, a synchroniser's master started at 0.33 V at slow** (the start check, `ic_midrail` = 1, a
+   wrong-bit count of 1): POR_N at the pin started at 0 V and charged through its 7 kOhm, resetting the
+   controller, and the registers' input stages and local clocks started at 0 V. Fix: POR_N, each register's
+   Db, net1, clkneg and clkpos, and the tie cell held too.
+4. **The kit's reltol from READY stopped at slow**: 1e-4 held every readwrite figure within 1 % of 3e-5 at
+   typical (access 4.259 against 4.256 ns, split at sae 177.0 against 178.2 mV, WL/precharge gap 1.204 against
+   1.198 ns), but at slow ngspice stopped at 1.38 us ('timestep too small', node clk) on a rising CLK edge,
+   with no power-up in the run. Kept: reltol 3e-5 (RELTOL_EDGES); from READY the run took 10.5 CPU-minutes at
+   typical against the wake's 13.8, with four cycles more than before (reads of 0x0000 and 0xFFFF).
+
 ## Time points without d_cosim (scripts/gen_benches.py)
 
 The controller is its own gate netlist, so no XSPICE device is left: ngspice no longer forces trtol to 1,
