@@ -3,9 +3,10 @@ certa sa_resolve: the drawn sense amplifier resolving a 100 mV bitline split, ex
 * driven through 10 kOhm from its source: both sources sit at VDD (precharged), then one falls by 100 mV
 * over 0.5 ns and holds, so the split at the SA's pins has settled (tau 0.15 ns) when sae fires 1 ns
 * later. sae comes from a copy of the timing block's sae driver (unit inverter, then the 8x unit inverter)
-* loaded by the other 15 SAs and the strap, its input a 50 ps edge: each drawn SA takes 7.9 fF from sae
+* loaded by the other 15 SAs and the strap, its input a 50 ps edge: each drawn SA takes 8.8 fF from sae
 * at slow (the charge one extracted SA draws from a 0 to VDD ramp on sae, with bl and blb held 100 mV
-* apart), 4.0 fF of it its wiring (mostly the two sae poly lines), so 15 x 7.9 fF and the strap: 120 fF.
+* apart; 9.1 / 9.8 fF at typical / fast), 2.3 fF of it its wiring (mostly the sae poly lines), so
+* 15 x 8.8 fF and the strap: 134 fF (the first cut's SA took 7.9 fF: 120 fF).
 * ready rises first, so the output latch starts cleared (q = 0).
 * Read 1 first (blb falls: q = 1), then read 0 (bl falls: q = 0), the bitlines back at VDD between them.
 * t_resolve_ns: sae at VDD/2 to q at VDD/2, the worse of the two reads (as the offset bench times it).
@@ -25,7 +26,7 @@ vrdy ready 0 pwl(0 0 0.4n 0 0.5n {vdd})
 vsi si 0 pwl(0 0 2.45n 0 2.5n {vdd} 4.45n {vdd} 4.5n 0 6.95n 0 7n {vdd} 8.95n {vdd} 9n 0)
 xd1 si saeb vddp 0 certa_inv
 xd2 saeb sae vddp 0 certa_inv wn=2.4u wp=4.8u
-csae sae 0 120f     ; 15 more drawn SAs (7.9 fF each at slow, gate and wiring) and the Metal3 strap
+csae sae 0 134f     ; 15 more drawn SAs (8.8 fF each at slow, gate and wiring) and the Metal3 strap
 cq q 0 2f           ; the Q register's input and the wire to it
 .save v(q) v(sae) v(bl) v(blb) v(vddp) v(xsa.sp) v(xsa.sn)
 .control

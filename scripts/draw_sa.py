@@ -10,20 +10,23 @@ layout rules (SG13G2 Layout Rules, cited as in the layout primer). Units: um.
 Layers: bl and blb enter at the bottom edge on Metal2 at x = -1.20 and +1.20, as the array and the write
 driver carry them. d, the write driver's input from the data register above, passes through on Metal2 at
 x = 0, bottom edge to top edge, touching nothing. q leaves at the top edge on Metal2 at x = +1.23 (a Metal3
-jumper over d brings it from the set stack's drain at the left). The lines along the row are Metal3 straps
+jumper over d brings it from the set PMOS's drain at the left). The lines along the row are Metal3 straps
 across the whole slice width at fixed y: sae, vss, vddp, vss, ready, vddp, vss from the bottom; the row's
 assembly joins the two vddp straps (the output latch's well is its own), the vss straps meet through the
 substrate ties as well.
 
 Matching (architecture, section 11): the latch is mirrored about x = 0. Its two gate lines run as
-straight poly from the latch NMOS row through the latch PMOS row, the load inverters (xdmi on sn, xdp on
-sp) and the set stacks (xs2 on sn, dummy xdm2 on sp), so each latch node carries the same gates at the
-same places; the isolation pair sits at both ends of the PMOS row, and the sae poly runs up both sides.
-Rows from the bottom: foot (two 0.6 um fingers), latch NMOS, cross-coupling, latch PMOS with the isolation
-devices, vddp, load inverters' PMOS, set stacks, saeb, load inverters' NMOS, vss, then the output latch
-(xsb, xnr and the reset stack; their PMOS; vddp; the keeper's PMOS; the keeper and xcl; vss). No separate
-poly dummies are drawn: the rules leave no room for one beside the latch NMOS row (the sae lines pass it
-0.075 um away, the same on both sides), and the latch PMOS gates have the isolation gates outside them.
+straight poly from the latch NMOS row through the latch PMOS row; past the vddp ties they jog out to
+x = -+0.765 and run on through the set and reset PMOS row (xs2 on sn, xd2 on sp, each beside its saeb
+enable) and the NOR's NMOS row (xdm3 on sn, xd3 on sp), so each latch node carries the same gates at the
+same places; the isolation pair sits at both ends of the latch PMOS row. Rows from the bottom: foot (two
+0.75 um fingers, L 0.2), latch NMOS, cross-coupling, latch PMOS with the isolation devices, vddp, set and
+reset PMOS ([q] sn [x1] saeb [vddp] saeb [x1] sp [dp]; x1 joined by a Metal3 jumper over d), the NOR's
+NMOS, vss, then the output latch (xsbn, xnr and the reset NMOS xr1; their PMOS; vddp; the keeper's PMOS;
+the keeper and xcl; vss). sae reaches the output latch on one poly line at the left edge only (the first
+cut ran two, the right one to a reset stack that the NOR has made redundant). No separate poly dummies
+are drawn: the rules leave no room for one beside the latch NMOS row (the sae lines pass it 0.075 um
+away, the same on both sides), and the latch PMOS gates have the isolation gates outside them.
 """
 import argparse
 import pathlib
@@ -129,16 +132,16 @@ def main():
     strap(c, "sae", Y_SAE)
     strap(c, "vss", Y_VSS)
 
-    # ---- foot xft: [vss] sae [tail] sae [vss], two fingers of 0.6 (W 1.2 in all), L 0.13 ----
-    FB = 1.75                                                       # 0.55 above the tie's pSD (pSD.j 0.30 to the gates)
-    ycf = row(c, -0.66, 0.66, FB, 0.60, [-0.51, 0.0, 0.51])
+    # ---- foot xft: [vss] sae [tail] sae [vss], two fingers of 0.75 (W 1.5 in all), L 0.2 ----
+    FB = 1.60                                                       # 0.40 above the tie's pSD (pSD.j 0.30 to the gates)
+    ycf = row(c, -0.73, 0.73, FB, 0.75, [-0.58, 0.0, 0.58])
     for s in (-1, 1):
-        gate(c, s * 0.255, 0.13, 1.27, FB + 0.60 + 0.18)            # down into the sae bar, 0.18 end cap above (Gat.c)
+        gate(c, s * 0.29, 0.20, 1.27, FB + 0.75 + 0.18)            # down into the sae bar, 0.18 end cap above (Gat.c)
     # sae poly: a bar under the foot joins its gates to the two sae lines that run up both sides
     XS = 0.94                                                       # sae lines beside the latch NMOS, 0.075 from its Activ (Gat.d)
-    box(c, GATPOLY, -XS - 0.065, 1.27, XS + 0.065, 1.57)
+    box(c, GATPOLY, -XS - 0.065, 1.27, XS + 0.065, FB - 0.07)
     # vss: the foot's outer strips down to a bar over a substrate tie, Via stacks to the vss strap
-    for x in (-0.51, 0.51):
+    for x in (-0.58, 0.58):
         box(c, METAL1, x - 0.08, Y_VSS, x + 0.08, ycf[0] + 0.13)
     box(c, METAL1, -0.745, Y_VSS - 0.105, 0.745, Y_VSS + 0.105)
     box(c, ACTIV, -0.225, Y_VSS - 0.15, 0.225, Y_VSS + 0.15)        # tie 0.45 x 0.30 (Act.d)
@@ -154,7 +157,7 @@ def main():
         stack(c, s * 0.60, Y_SAE)
 
     # ---- latch NMOS xln1, xln2: [sp] sn [tail] sp [sn], W 1.2, L 0.26 ----
-    NB = 2.90                                                       # gate end caps 0.18 from the foot's (Gat.b)
+    NB = 2.90                                                       # gate end caps 0.19 from the foot's (Gat.b)
     NT = NB + 1.20
     XSP = 0.65                                                      # sp, sn contacts: 0.18 of Metal1 from the gate contacts
     XL = 0.32                                                       # latch gate centres, L 0.26
@@ -207,102 +210,110 @@ def main():
     box(c, METAL1, -0.745, Y_VDD - 0.105, 0.745, Y_VDD + 0.105)
     strap(c, "vddp", Y_VDD)
 
-    # ---- load inverters' PMOS: [dmi] sn [vddp] sp [dp], W 0.45 ----
-    P2B = Y_VDD + 0.48                                              # pSD 0.03 from the ties (pSD.d1), 0.30 past the gates (pSD.i)
-    ycp2 = row(c, -0.66, 0.66, P2B, 0.45, [-0.51, 0.0, 0.51])
-    # ---- set stacks: [q] saeb [x1] sn [vddp] sp [xd] saeb [dq], W 1.2 (xs1, xs2 | xdm2, xdm1) ----
-    SB = P2B + 0.45 + 0.29                                          # saeb end caps 0.11 above the load PMOS's Activ (Gat.d)
-    ST = SB + 1.20
-    ycs = row(c, -0.97, 0.97, SB, 1.20, [-0.82, 0.0, 0.82])
-    for s in (-1, 1):
-        gate(c, s * 0.565, 0.13, SB - 0.18, ST + 0.18)
-    # vddp spine: latch PMOS, bar, load PMOS, set stacks
-    box(c, METAL1, -0.08, PC - 0.13, 0.08, ycs[-1] + 0.13)
-
-    # ---- gate lines: L 0.26 through the latch rows, L 0.13 above (sn at -XL, sp at +XL) ----
+    # ---- gate lines: L 0.26 through the latch rows, L 0.13 above; past the ties they jog out to +-0.765,
+    #      the set and reset PMOS and the NOR's NMOS (sn at -, sp at +) ----
+    JY = Y_VDD + 0.22                                               # jog 0.07 above the ties (Gat.d)
+    XG = 0.765                                                      # sn, sp gates above the jog
     for s in (-1, 1):
         box(c, GATPOLY, s * XL - 0.13, NB - 0.18, s * XL + 0.13, PT + 0.18)
-        box(c, GATPOLY, s * 0.19, PT + 0.18, s * 0.32, ST + 0.65)
-    # ---- sae lines: beside the latch NMOS, isolation gates in the PMOS row, outside the set stacks ----
+        box(c, GATPOLY, s * 0.19, PT + 0.18, s * 0.32, JY + 0.13)
+        box(c, GATPOLY, s * 0.19, JY, s * (XG + 0.065), JY + 0.13)
+    # ---- sae lines: beside the latch NMOS, isolation gates in the PMOS row; the left one runs on up to
+    #      the local complement xsbn, outside the output rows (the right one ends at its isolation gate) ----
+    XSU = 1.335                                                     # the left line above the PMOS row, 0.10 from the output rows' Activ
     for s in (-1, 1):
         box(c, GATPOLY, s * (XS - 0.065), Y_SAE - 0.15, s * (XS + 0.065), NT + 0.30)
         box(c, GATPOLY, s * (XI - 0.065), NT + 0.20, s * (XS + 0.065), NT + 0.50)     # jog, 0.10 above the NMOS
         box(c, GATPOLY, s * (XI - 0.065), NT + 0.20, s * (XI + 0.065), PT + 0.25)
-        box(c, GATPOLY, s * (XI - 0.065), PT + 0.07, s * 1.17, PT + 0.25)             # jog out, 0.07 above the PMOS
+    box(c, GATPOLY, -(XSU + 0.065), PT + 0.07, -(XI - 0.065), PT + 0.25)          # jog out, 0.07 above the PMOS
 
-    # ---- saeb: contacts above the set stacks, bar across, up on Metal2 at -1.17 to the output latch ----
-    YSB = ST + 0.23                                                 # contact 0.15 above Activ; Metal1 0.23 above the q, dq strips
+    # ---- set and reset PMOS, one row: [q] sn [x1] saeb [vddp] saeb [x1] sp [dp], W 1.5 (xs2, xs1 | xd1, xd2) ----
+    AB = JY + 0.49                                                  # the saeb gates' end caps 0.18 above the jog (Gat.b)
+    AT = AB + 1.50
+    XR = (-1.02, -0.51, 0.0, 0.51, 1.02)
+    ycA = row(c, -1.17, 1.17, AB, 1.50, XR)
     for s in (-1, 1):
-        box(c, GATPOLY, s * 0.50, YSB - 0.15, s * 0.80, YSB + 0.15)       # pad 0.18 from the gate lines (Gat.b)
-        cont(c, s * 0.65, YSB)
-        box(c, METAL1, s * 0.57, YSB - 0.13, s * 0.73, YSB + 0.13)
-    box(c, METAL1, -1.275, YSB - 0.08, 0.73, YSB + 0.08)
-    box(c, METAL1, -1.275, YSB - 0.145, -1.065, YSB + 0.145)
-    via1(c, -1.17, YSB)                                             # saeb rises on Metal2 at -1.17
-    # q: the set stack's drain; a Metal3 jumper over d carries it to its Metal2 riser at +1.23
-    YQJ = ycs[1] + 0.15
-    box(c, METAL1, -1.315, YQJ - 0.105, -0.74, YQJ + 0.105)
-    via1(c, -1.17, YQJ)
-    box(c, METAL2, -1.315, YQJ - 0.25, -1.025, YQJ + 0.25)
-    via2(c, -1.17, YQJ)
-    box(c, METAL3, -1.315, YQJ - 0.15, 1.375, YQJ + 0.15)
+        box(c, GATPOLY, s * (XG - 0.065), JY, s * (XG + 0.065), AB + 2.12 + 0.30 + 0.18)   # sn, sp on through the NOR row
+    # vddp spine: latch PMOS, bar, the enables' source
+    box(c, METAL1, -0.08, PC - 0.13, 0.08, ycA[0])
+    # x1: both enables' drains, joined over d by a Metal3 jumper
+    YX1 = AB + 0.45
+    for s in (-1, 1):
+        box(c, METAL1, s * 0.51 - 0.105, YX1 - 0.145, s * 0.51 + 0.105, YX1 + 0.145)
+        via1(c, s * 0.51, YX1)
+        box(c, METAL2, s * 0.51 - 0.145, YX1 - 0.25, s * 0.51 + 0.145, YX1 + 0.25)
+        via2(c, s * 0.51, YX1)
+    box(c, METAL3, -0.655, YX1 - 0.145, 0.655, YX1 + 0.145)
+    # q: the set PMOS's drain; a Metal3 jumper over d carries it to its Metal2 riser at +1.23
+    YQJ = AB + 1.05
+    box(c, METAL1, -1.125, YQJ - 0.145, -0.915, YQJ + 0.145)
+    via1(c, -1.02, YQJ)
+    box(c, METAL2, -1.165, YQJ - 0.25, -0.875, YQJ + 0.25)
+    via2(c, -1.02, YQJ)
+    box(c, METAL3, -1.165, YQJ - 0.15, 1.375, YQJ + 0.15)
     box(c, METAL2, 1.085, YQJ - 0.25, 1.375, YQJ + 0.25)
     via2(c, 1.23, YQJ)
-    # dp, dmi: load inverters' drains, up on Metal2 at +-0.54 over the set stacks to their NMOS
-    for s in (-1, 1):
-        box(c, METAL1, s * 0.43, ycp2[0] - 0.215, s * 0.645, ycp2[0] + 0.215)
-        via1(c, s * 0.54, ycp2[0])
+    # dp: the reset PMOS's drain, over to the NOR's NMOS drain and up on Metal2 at +0.54
+    YDH = AT + 0.30
+    box(c, METAL1, 0.94, ycA[-1], 1.10, YDH + 0.105)
+    box(c, METAL1, 0.39, YDH - 0.105, 1.10, YDH + 0.105)
+    via1(c, 0.54, YDH)
+    # saeb: both gates joined by a bar under the NOR row, contact on the left one, Metal1 to its riser at -1.17
+    YSC = AB + 1.77
+    box(c, GATPOLY, -0.32, AT + 0.07, 0.32, AT + 0.20)
+    box(c, GATPOLY, -0.405, YSC - 0.15, -0.105, YSC + 0.15)
+    cont(c, -0.255, YSC)
+    box(c, METAL1, -1.315, YSC - 0.105, -0.125, YSC + 0.105)       # 0.05 end cap past the contact (M1.c1)
+    via1(c, -1.17, YSC)
 
-    # ---- load inverters' NMOS: [dmi] sn [vss] sp [dp], W 0.15 (dog bone); gates jog out 0.03 for the pads ----
-    N3B = ST + 0.80                                                 # pads 0.43 outside the n-well (NW.d 0.31), room for the gates' jog
-    yc3 = dogbone(c, -0.72, 0.72, N3B, 0.15, [-0.57, 0.0, 0.57])
+    # ---- NOR's NMOS and its dummies: [vss] sn [dmn] saeb [vss] saeb [dp] sp [vss], W 0.3 (xdm3, xdm4 | xd4, xd3) ----
+    CB = AB + 2.12                                                  # 0.31 outside the n-well (NW.d), which is 0.31 past the PMOS (NW.c)
+    CT = CB + 0.30
+    ycC = row(c, -1.17, 1.17, CB, 0.30, [])
+    for x in XR:
+        cont(c, x, ycC[0])
     for s in (-1, 1):
-        box(c, GATPOLY, s * 0.19, ST + 0.50, s * 0.32, ST + 0.65)
-        box(c, GATPOLY, s * 0.22, ST + 0.53, s * 0.35, N3B + 0.15 + 0.18)   # jog 0.12 tall (Gat.a at the corners), 0.15 above the saeb pads
-        box(c, METAL1, s * 0.435, yc3 - 0.215, s * 0.65, yc3 + 0.215)
-        via1(c, s * 0.54, yc3)
-        box(c, METAL2, s * 0.44, ycp2[0] - 0.145, s * 0.64, yc3 + 0.145)   # dp and dmi; dp runs on up (below)
-
-    # ---- vss (second strap): bar over a substrate tie above the load inverters' NMOS ----
-    Y_V2 = N3B + 0.70                                               # tie's pSD 0.30 from the NMOS gates (pSD.j)
+        box(c, GATPOLY, s * 0.19, AB - 0.18, s * 0.32, CT + 0.18)   # saeb gates, through both rows
+    box(c, METAL1, -0.66, CB, -0.36, CT)                            # dmn: open drain, a 0.09 um2 pad (M1.d)
+    box(c, METAL1, 0.43, YDH, 0.59, ycC[0] + 0.13)                  # dp
+    Y_V2 = CB + 0.94                                                # vss (second strap): tie's pSD 0.39 from the NOR's gates (pSD.j); ready's strap where it was
+    for x in (-1.02, 0.0, 1.02):
+        box(c, METAL1, x - 0.08, ycC[0] - 0.13, x + 0.08, Y_V2)
     box(c, ACTIV, -0.225, Y_V2 - 0.15, 0.225, Y_V2 + 0.15)
     box(c, PSD, -0.325, Y_V2 - 0.25, 0.325, Y_V2 + 0.25)
     cont(c, 0.0, Y_V2)
-    box(c, METAL1, -0.745, Y_V2 - 0.105, 1.315, Y_V2 + 0.105)
+    box(c, METAL1, -1.10, Y_V2 - 0.105, 1.10, Y_V2 + 0.105)
     stack(c, -0.60, Y_V2)
     strap(c, "vss", Y_V2)
-    box(c, METAL1, -0.08, yc3 - 0.13, 0.08, Y_V2)                    # the load NMOS's vss up to the bar
 
-    # ---- output latch, lower row (NMOS): [saeb] sae [vss] ready [nrdy] (xsb, xnr; W 0.15) | [q] dp [x2] sae [vss] (xr1, xr2; W 0.6) ----
-    NAB = Y_V2 + 0.60                                               # 0.30 from the tie's pSD (pSD.j)
+    # ---- output latch, lower row (NMOS): [saeb] sae [vss] ready [nrdy] (xsbn W 0.6 L 0.19; xnr W 0.15) | [q] dp [vss] (xr1, W 1.2) ----
+    NAB = Y_V2 + 0.65                                               # 0.40 from the tie's pSD (pSD.j); room for dp's contact under the row
     yA = NAB + 0.30
+    box(c, ACTIV, -1.385, NAB, -0.515, NAB + 0.60)                  # xsbn, W 0.6
     dogbone(c, -1.385, -0.055, yA - 0.075, 0.15, [-1.235, -0.665, -0.095])
-    ycA = row(c, 0.265, 1.385, NAB, 0.60, [0.415, 1.235])
-    GS_N, GR_N = (-1.015, -0.885), (-0.445, -0.315)                 # xsb's sae gate, xnr's ready gate
-    GD, GE = (0.605, 0.735), (0.915, 1.045)                         # xr1's dp gate, xr2's sae gate
-    YJ = NAB - 0.35                                                 # sae jogs, 0.33 under the row
-    box(c, GATPOLY, -1.17, YJ, GS_N[1], YJ + 0.17)                  # left sae line to xsb's gate
-    box(c, GATPOLY, GE[0], YJ, 1.17, YJ + 0.17)                     # right sae line to xr2's gate
-    for s in (-1, 1):
-        box(c, GATPOLY, s * 1.04, PT + 0.07, s * 1.17, YJ + 0.17)
-    box(c, GATPOLY, GE[0], YJ, GE[1], NAB + 0.60 + 0.18)
-    box(c, GATPOLY, GD[0], NAB - 0.37, GD[1], NAB + 0.60 + 0.18)
+    ycA2 = row(c, 0.265, 1.075, NAB, 1.20, [0.415, 0.925])
+    GS_N, GR_N = (-1.045, -0.855), (-0.445, -0.315)                 # xsbn's sae gate (L 0.19), xnr's ready gate
+    GD = (0.605, 0.735)                                             # xr1's dp gate
+    YJ = NAB - 0.35                                                 # sae jog, 0.35 under the row
+    box(c, GATPOLY, -(XSU + 0.065), PT + 0.07, -(XSU - 0.065), YJ + 0.17)   # the left sae line up to here
+    box(c, GATPOLY, -(XSU + 0.065), YJ, GS_N[1], YJ + 0.17)         # to xsbn's gate
+    box(c, GATPOLY, GD[0], NAB - 0.37, GD[1], NAB + 1.20 + 0.18)
     # dp: the riser ends on xr1's gate contact under the row
-    YDP = NAB - 0.22
-    box(c, GATPOLY, 0.40, YDP - 0.15, 0.70, YDP + 0.15)
-    cont(c, 0.55, YDP)
-    box(c, METAL1, 0.42, YDP - 0.08, 0.80, YDP + 0.21)             # 0.18 above the vss bar, area 0.11 (M1.d)
+    YDP = NAB - 0.26
+    box(c, GATPOLY, 0.35, YDP - 0.15, 0.65, YDP + 0.15)
+    cont(c, 0.50, YDP)
+    box(c, METAL1, 0.33, YDP - 0.08, 0.665, YDP + 0.21)            # 0.21 above the vss bar, 0.18 from xr1's strips, area 0.10 (M1.d)
     via1(c, 0.54, YDP + 0.065)
-    box(c, METAL2, 0.44, yc3, 0.64, YDP + 0.21)
+    box(c, METAL2, 0.44, YDH - 0.145, 0.64, YDP + 0.21)
     # vss strips of the row down to the bar
     box(c, METAL1, -0.745, Y_V2, -0.585, yA + 0.13)
-    box(c, METAL1, 1.155, Y_V2, 1.315, ycA[0] + 0.13)
+    box(c, METAL1, 0.845, Y_V2, 1.005, ycA2[0] + 0.13)
 
     # ---- output latch, upper inverters' PMOS: [saeb] sae [vddp] ready [nrdy], W 0.3 ----
-    PYB = NAB + 1.30
+    PYB = NAB + 1.90                                                # n-well 0.39 above xr1 (NW.d)
     ycY = row(c, -1.18, 0.14, PYB, 0.30, [-1.03, -0.52, -0.01])
     GS_P, GR_P = (-0.84, -0.71), (-0.33, -0.20)
-    YRC = NAB + 0.75                                                # ready's contact, 0.10 above the NMOS pads
+    YRC = NAB + 0.85                                                # ready's contact, 0.10 above xsbn's Activ
     box(c, GATPOLY, GS_N[0], NAB - 0.35, GS_N[1], YRC + 0.46)
     box(c, GATPOLY, GS_N[0], YRC + 0.33, GS_P[1], YRC + 0.46)       # sae jog, 0.18 above ready's pad
     box(c, GATPOLY, GS_P[0], YRC + 0.33, GS_P[1], PYB + 0.48)
@@ -314,10 +325,10 @@ def main():
     box(c, METAL1, -0.745, YRC - 0.13, -0.37, YRC + 0.13)
     stack(c, -0.60, YRC)
     strap(c, "ready", YRC)
-    # saeb: xsb's drains and the riser from the set stacks
+    # saeb: xsb's drains and the riser from the NOR's gates
     box(c, METAL1, -1.315, yA - 0.13, -0.95, ycY[0] + 0.13)
     via1(c, -1.17, YRC)
-    box(c, METAL2, -1.27, YSB - 0.145, -1.07, YRC + 0.145)
+    box(c, METAL2, -1.27, YSC - 0.145, -1.07, YRC + 0.145)
     # nrdy: xnr's drains, then right and up on Metal2 at +0.74 to xcl's gate
     box(c, METAL1, -0.175, yA - 0.13, 0.07, ycY[0] + 0.13)
     box(c, METAL1, -0.09, ycY[0] - 0.08, 0.845, ycY[0] + 0.08)
@@ -325,7 +336,6 @@ def main():
     via1(c, 0.74, ycY[0])
     # q: the riser's jog onto xr1's drain
     YQ1 = NAB + 0.70
-    box(c, METAL1, 0.335, ycA[0] - 0.13, 0.495, YQ1 + 0.145)
     box(c, METAL1, 0.31, YQ1 - 0.145, 0.52, YQ1 + 0.145)
     via1(c, 0.415, YQ1)
     box(c, METAL2, 0.315, YQ1 - 0.145, 1.33, YQ1 + 0.145)
@@ -388,13 +398,14 @@ def main():
 
     # ---- wells and implants ----
     box(c, NWELL, -1.62, PB - 0.31, 1.62, PT + 0.31)                # past the slice edge: P+ at 1.31 (NW.c); merges with the neighbours'
-    box(c, NWELL, -XE, PB - 0.31, XE, ST + 0.31)
+    box(c, NWELL, -XE, PB - 0.31, XE, AT + 0.31)
     box(c, PSD, -XE, PB - 0.30, XE, PT + 0.30)
-    box(c, PSD, -XE, P2B - 0.30, XE, ST + 0.30)
+    box(c, PSD, -XE, AB - 0.30, XE, AT + 0.30)
 
     # d feed-through
     box(c, METAL2, -0.10, 0.0, 0.10, TOP)
     height = TOP
+    print(f"straps: sae {Y_SAE:.2f}, vss {Y_VSS:.2f}, vddp {Y_VDD:.2f}, vss {Y_V2:.2f}, ready {YRC:.2f}, vddp {Y_D2:.2f}, vss {Y_V3:.2f}")
 
     out = pathlib.Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -627,6 +627,7 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    bench's 60 fF assumes for 15, so 120 fF: 0.739 ns. The drawing adds 1.42 / 1.41 fF of wiring to sp /
    sn and 3.2 fF to q. Open: the row needs a change of the SA's circuit or of the sae driver, which are the
    lead's; the timing block's sae driver and the offset bench's 60 fF were sized for a lighter SA.
+   Fixed in the second cut (items 6 to 8): 0.483 ns at slow.
 2. **NW.c at the latch PMOS row's ends** (`signoff run signoff/sa.toml --only drc`: 0.18 of 0.31 at
    x = +-1.40). The row [bl] isolation [sp] latch [vddp] latch [sn] isolation [blb] needs 2.62 um of P+
    Activ (the latch gates' 0.26 um, contacts 0.11 from every gate); the slice's n-well ends at +-1.49.
@@ -650,6 +651,49 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    0.059 fF); now -2.5 / -2.8 / -4.5 mV at slow / typical / fast. Open: the rest, about 2.6 mV at slow and
    typical and 1.8 at fast over the schematic, is in the topology of one Metal1 layer for both wires (d
    takes Metal2 at the axis); it adds to the mismatch the offset row measures as a sigma.
+6. **Second cut, attempt 1: where the 0.66 ns went, and what did not help** (the schematic with the drawn
+   SA's 120 fF on sae, scratch copies of the sa_resolve deck at slow, read of 1 the worse). sae reaches
+   half VDD while the foot (L 0.13 um, threshold near 0.6 V at slow, 0 C) is still off, and the tail,
+   which rests near VDD, takes another 0.1-0.15 ns to fall below the latch NMOS's threshold; both latch
+   nodes then sag to about 0.6 V together, and the loser's fall from 0.45 to 0.1 V is slow because its
+   NMOS is gated by the sagging winner; the set stack waited for saeb, and its PMOS fought the ungated
+   keeper NMOS (without the keeper: 0.51 against 0.66 ns). Tried and dropped: the latch NMOS at L 0.13 um
+   and the same area (0.90 ns, its threshold is higher at slow); wider latch NMOS (1.8 and 2.4 um: slower,
+   and at 2.4 um the read of 0 came out wrong, as the latch, its tail heavier, had not recovered from the
+   read of 1 through the isolation devices); stronger latch PMOS (0.6 to 1.2 um: the latch nodes 90 %
+   apart sooner, q not sooner, since q waits for the loser); a local two-inverter sae buffer per SA, so
+   that sae carries one small gate (0.12 to 0.2 ns slower: two stages at slow cost more than the sharper
+   edge gains). With a 5 fF load on sae the first cut still took 0.54 ns: the SA's own circuit, as item 1
+   says.
+7. **Second cut, attempt 2: the reset through a NOR, one shared enable, a foot at L 0.2 um** (spice/certa_sa.sp,
+   scripts/draw_sa.py). dp = NOR(sp, saeb) is a PMOS pair on sp like the set's on sn, so the reset NMOS
+   xr1 stands alone (no sae-gated stack, no dummy inverter); both pairs draw from one node x1 that two
+   saeb-gated PMOS fingers (2 x 1.5 um) tie to VDDP; the foot is 1.5 / 0.2 um and the local sae
+   complement's NMOS 0.6 / 0.19 um, whose thresholds are lower at slow (kit tables); xr1 1.2 um. The
+   latch (1.2 / 0.26 um NMOS, 0.3 / 0.26 um PMOS) and the isolation pair are unchanged. Gating the keeper
+   with saeb gained only 10 ps once the NOR took the reset, so the keeper stays as drawn. Each drawn SA now
+   takes 8.8 / 9.1 / 9.8 fF from sae at slow / typical / fast (2.3 fF of it wiring; the right sae poly line
+   now ends at its isolation gate), so the bench's sae load is 15 x 8.8 fF and the strap, 134 fF.
+   `signoff run signoff/sa.toml`: SIGNOFF PASS, sa_resolve 0.314 / 0.483 / 0.090 ns at typical / slow /
+   fast (the latch nodes 90 % apart in 0.555 / 0.690 / 0.274 ns). Offset, `signoff sim signoff/certa.toml
+   saoff --corner slow` (and typical, fast; 50 samples, on the schematic, as certa.toml has no layout for
+   the SA): sigma 13.30 / 13.48 / 13.26 mV at slow / typical / fast (the first cut's 13.29 / 13.93 /
+   14.37). Scratch check on the extracted SA at slow and fast: a write pulling bl, then blb, to 0 while
+   sae = 0 leaves q within 4 / 7 mV of its level; ready = 0 clears q.
+8. **What moved in the drawing** (scripts/draw_sa.py): the output section above the first vddp strap is
+   redrawn; the slice is 16.15 um tall (15.65 before); the second vss strap is at y 9.90 (10.05), the
+   second vddp strap at 13.23 (12.73), the third vss strap at 15.85 (15.35), and the top edge, with q's
+   pin, moved up by 0.50 um. sae, the first vss and vddp straps, ready (y 11.25-11.55), bl, blb, d and q's
+   x are where they were.
+9. **Open: a built-in offset at fast.** The offset bench's deck without mismatch (scratch copies at each
+   corner) reads 1.6 / -1.9 / -11.0 mV at slow / typical / fast on the schematic and 1.6 / -1.3 / -7.8 mV
+   on the extracted SA (item 5's first cut: 0.1-0.4 mV on the schematic, -2.5 / -2.8 / -4.5 mV extracted).
+   The offset row takes the sigma about the mean, so it holds (13.26 mV at fast, whose 50 samples span
+   -41 to +12 mV), but 3 sigma plus the built-in offset is about 48 mV at fast against half the 100 mV
+   split. Likely cause, not yet confirmed: the set and reset PMOS on sn and sp are alike, their drains are
+   not (q carries the keeper, xr1's drain, xcl and 2 fF; dp only the NOR's drains and xr1's gate), and at
+   1.32 V the output moves while the latch is still deciding. Next: a dummy load on dp, or a dp-like
+   buffer node between the set PMOS and q, measured on this deck.
 
 ## certa_wdrv drawn (scripts/draw_wdrv.py, signoff/wdrv.toml)
 
