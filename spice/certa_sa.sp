@@ -21,7 +21,7 @@ xlp2 sn sp vddp vddp sg13_lv_pmos w=0.3u l=0.26u       ; latch pull-up, as its t
 xln1 sp sn tail vss sg13_lv_nmos w=1.2u l=0.26u        ; latch NMOS: W.L = 0.31 um2 for matching (3 sigma 43 mV, architecture section 10); wider was slower (more load on the nodes, and the winner sags further)
 xln2 sn sp tail vss sg13_lv_nmos w=1.2u l=0.26u        ; latch NMOS, as its twin
 xft tail sae vss vss sg13_lv_nmos w=1.5u l=0.2u        ; foot: L 0.2u conducts twice what 0.13u does at sae = 0.6 V at slow; 1.2u to 1.8u alike, 1.5u the least delay for its load on sae
-xsbn saeb sae vss vss sg13_lv_nmos w=0.6u l=0.19u      ; local sae complement, falling edge: enables x1 as the latch fires (0.3u: 35 ps later at slow); L as the foot's
+xsbn saeb sae vss vss sg13_lv_nmos w=0.6u l=0.19u      ; local sae complement, falling edge: enables x1 as the latch fires (0.3u: 35 ps later at slow); L 0.19u, the most its drawn contact pitch allows
 xsbp saeb sae vddp vddp sg13_lv_pmos w=0.3u l=0.13u    ; local sae complement, rising edge: in the precharge phase only
 xs1 x1 saeb vddp vddp sg13_lv_pmos w=1.5u l=0.13u      ; enable of the set and the reset's first stage, one finger; shared, so the pair that fires gets both fingers
 xd1 x1 saeb vddp vddp sg13_lv_pmos w=1.5u l=0.13u      ; enable, second finger (two separate enables of 1.5u: 25 ps slower)
