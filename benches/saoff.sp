@@ -27,9 +27,12 @@ vblb blb 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - max(dv,0)} 7.2n {vdd - max(dv,0)} 7.
 vrdy ready 0 pwl(0 0 0.5n 0 0.6n {vdd})
 * sae driver as in the timing block: unit inverter, then the 8x unit inverter that drives all 16 SAs
 vsi si 0 pwl(0 0 1.95n 0 2.0n {vdd} 6.95n {vdd} 7.0n 0 9.45n 0 9.5n {vdd} 10.95n {vdd} 11.0n 0)
-xd1 si saeb vddp 0 certa_inv
-xd2 saeb sae vddp 0 certa_inv wn=2.4u wp=4.8u
-csae sae 0 60f      ; 15 more SAs (about 3 fF of gate each) and the wire along 16 columns
+* (as devices: the drawn SA's extraction brings no certa_inv with it)
+xd1p saeb si vddp vddp sg13_lv_pmos w=0.6u l=0.13u     ; unit inverter, as certa_inv
+xd1n saeb si 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xd2p sae saeb vddp vddp sg13_lv_pmos w=4.8u l=0.13u    ; the 8x unit driver, as xs4
+xd2n sae saeb 0 0 sg13_lv_nmos w=2.4u l=0.13u
+csae sae 0 210f     ; as in the macro: 15 more drawn SAs (8.8 fF each at slow, signoff/sa.toml), the decoder's 17 WL kill gates with their line (about 65 fF) and the 60 um wire (14.4 fF)
 cq q 0 2f           ; the Q register's input and the wire to it
 .save v(q) v(sae) v(vddp) v(xsa.sp) v(xsa.sn)
 .control

@@ -239,16 +239,25 @@ here as open.
        alone is not shown to be needed (Design failures, wake-up and brown-out benches, second cut, item 3)
    * - D3: sae fires at a 0.63-1.28 V split and the WL stays high for the phase: every read swings fully
      - medium
-     - open: the read path's second cut (architecture, section 10): sae once the worst column's split
-       reaches 100 mV, WL and rwl down once sae has fired
-     - today readwrite prints ``split_mv`` (the split at sae); the row ``split_at_sae`` (at least 100 mV,
-       every corner) comes with the fix
+     - the read path's second cut (architecture, section 10): rle, the replica row's own enable two stages
+       after pre_n, raises rwl 0.6-0.8 ns ahead of the data WLs, so the detector chain's gate delays are
+       covered by gate delays; three stages from rbl to sae (the access gating settles before rbl falls);
+       sae ends every WL one stage later (the decoder's WL drivers are NOR2 with sae) and ends wle and rle.
+       A write never fires sae and keeps its WL (certa_timing, certa_rowdec; Design failures, certa_timing,
+       items 2-4)
+     - readwrite at all five corners, from READY, reading 0xA5A5, 0x5A5A, 0x0000 and 0xFFFF at word 15: row
+       ``split_at_sae`` (at least 100 mV), the least split of every column of every read, signed, SEE_CI_SPLIT
    * - D4: a falling neighbour takes up to a quarter of a 100 mV split
      - medium
-     - open: the read path's second cut (architecture, section 10): pairs twisted at staggered points, or
-       mirrored with shields, in scripts/draw_array.py
-     - comes with the fix: readwrite's words chosen so both neighbours of a column fall, ``bl_split`` on the
-       worst data pattern
+     - twisted pairs (scripts/draw_array.py): odd columns swap bl and blb in the middle twist strip, even
+       columns in the first and third (after rows 3, 7 and 11), so each line sees both lines of its neighbour
+       pair for equal lengths; the net coupling of the falling neighbours into a pair is at most 0.31 fF,
+       against the first cut's 5.72 fF one-sided (signoff's extraction of the array with an AC deck on it
+       at typical, outside the project; Design failures, certa_array, second cut)
+     - ``bl_split`` (signoff/array.toml) reads row 15 with every column reading 0 and with every column
+       reading 1, worst of 32 column and polarity cases: 0.328 / 0.557 / 0.052 ns at typical / slow / fast
+       (the first cut read the same way: 0.394 / 0.638 / 0.086); readwrite's reads of 0x0000 and 0xFFFF
+       count in ``split_at_sae``
    * - D5: the logic benches catch 4 of 11 controller slips, the reset test none
      - medium
      - the model's READY is the controller's ready, pre_en drives its precharge state, the reset test samples
@@ -302,8 +311,9 @@ here as open.
        when POR_N at the pin falls through half of 0.85 V
    * - D10: rwl is an ideal 29 fF, and the edge rows allow up to edge 7
      - low
-     - the edge rows hold the edge exactly with W = 1 (architecture, section 6). Open: the dummy row is drawn
-       with the read path's second cut (architecture, section 10)
+     - the edge rows hold the edge exactly with W = 1 (architecture, section 6). The dummy row is drawn below
+       row 0 with 16 dummy cells, so rwl drives 35 access gates (32 and the replica's 3) on a data WL's strap,
+       26.5 fF extracted; the 29 fF capacitor has left certa_core
      - rows ``ctrl_ready_edge`` (controller's routed gates, all five corners) and ``wake_first_edge`` (whole
        macro, slow) hold edge 6 exactly (min = max = 6), so an edge early fails them on transistors too
    * - D11: time-outs at twice a run's time failed CI on a busy machine
@@ -347,13 +357,24 @@ here as open.
        the CLK edge that moves each
    * - D15: six columns' BL and BLB differ by 20-37 %; no edge dummies
      - medium
-     - open: dummy edge columns and rows, or balancing lines (architecture, section 10)
-     - comes with the fix: ``bl_split`` on the worst column and polarity
+     - the dummy rwl row below row 0 and a dummy row on vss above row 15, rows paired on their WL edge, one
+       vss line 0.38 um from the bitlines in each tap gap and beside bl0 (scripts/draw_array.py): every
+       column's BL and BLB within 1.2 % of each other, all 32 lines within 2.1 % (15.71-16.03 fF with
+       devices), every WL's wiring 19.56-19.67 fF (rows 0 and 15 were 14.3 and 16.2), from signoff's
+       extraction with an AC deck at typical, outside the project (Design failures, certa_array, second cut)
+     - ``bl_split`` on the worst column and polarity of every column in both polarities (above, D4);
+       ``SIGNOFF PASS array``
    * - D16: the drawn array's bitline pins face away from the planned periphery
      - medium
-     - open: the column periphery abuts the pinned edge and certa_core's wire loads follow the drawn
-       floorplan (architecture, section 11)
-     - comes with the fix: the drawn periphery's configurations
+     - the write driver and the SA are drawn at the 2.98 um column pitch with bl and blb on Metal2 at the
+       array's x (-1.20 / +1.20 about the column's axis) to abut its top edge, where the bitlines, rbl and
+       the precharge row come out; the row decoder abuts its left edge with each WL pin on the array's WL
+       strap, the twist strips' gaps included; certa_core's wire loads follow that floorplan (pre_n 10 um,
+       rbl 55 um back along the column periphery, rwl none: the dummy row is drawn)
+     - the configurations signoff/wdrv.toml, signoff/sa.toml and signoff/rowdec.toml (DRC, LVS, extraction
+       and one row each); signoff/certa.toml simulates the three blocks' extraction in every bench that holds
+       them. The decoder and the array side by side in a scratch GDS passed the kit's DRC (outside the
+       project). Not yet done: the blocks placed in one macro (architecture, section 11, the next issue)
 
 Review of the plan's second cut
 -------------------------------
@@ -381,8 +402,9 @@ Review of the plan's second cut
        configuration)
    * - E3: every pair twisted at mid-array cancels nothing when both neighbours fall
      - medium
-     - open, with D4: odd pairs twisted at the middle, even pairs at one and three quarters
-     - comes with the fix: ``split_at_sae`` measured on reads of 0x0000 and 0xFFFF
+     - odd pairs twisted at the middle, even pairs at one and three quarters (D4)
+     - ``split_at_sae`` measured on readwrite's reads of 0x0000 and 0xFFFF, all five corners (D3), and
+       ``bl_split`` with every column reading the same value
    * - E4: certa64 keeps four arrays at fast: 4 x 130 nA against 250 nA
      - medium
      - open, with certa64 (architecture, section 12): a stretch row at fast printed as unmet until deep
@@ -473,9 +495,9 @@ Departures from the architecture
      - the model's read-path reference shares certa_core
    * - wire loads
      - in certa_core
-     - in certa_core, except the predecoder lines, which are inner nets of certa_rowdec and carry their
-       loads there
-     - a subcircuit cannot load another's inner net
+     - in certa_core for the nets between blocks; the drawn blocks' own nets (the predecoder lines, the
+       bitlines, the WLs and rwl) take their loads from the blocks' extraction
+     - a drawn leaf loses its wire-load capacitors (architecture, section 11)
    * - planted fault 1
      - fails the retention current row
      - fails ``power_collapse_retains`` and ``model_retention`` (its two entries); since the D1 fix the

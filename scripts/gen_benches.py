@@ -375,7 +375,8 @@ def ready_state():
     rails += [(f"xm.xcore.xdec.{n}", 1) for n in [f"pa{i}_n" for i in range(4)] + ["par_n", "ab0", "ab1", "ab2", "ab3"]]
     rails += [(f"xm.xcore.xdec.pb{i}_n", 0 if i == 0 else 1) for i in range(4)] + [("xm.xcore.xdec.nrdy", 0)]
     rails += [(f"xm.xcore.bl{c}", 1) for c in range(N)] + [(f"xm.xcore.blb{c}", 1) for c in range(N)]
-    rails += [(f"xm.xcore.xsa{c}.{n}", 1) for c in range(N) for n in ("sp", "sn")]
+    rails += [(f"xm.xcore.xsa{c}.{n}", v) for c in range(N) for n, v in (("sp", 1), ("sn", 1), ("saeb", 1), ("x1", 0),
+                                                                         ("dp", 0), ("nrdy", 0))]
     return held + rails, held + out
 
 
@@ -479,10 +480,10 @@ def pattern():
         b.read(k + WORDS + a, a)
     b.idle(k + 2 * WORDS)
     b.stop = tr(k + 2 * WORDS - 1) + SAMPLE + 5e-9
-    # the longest run, at typical only: reltol = 2e-4 took it from 19.5 to 14.7 CPU-minutes on the extracted
-    # array with every word right, and moved readwrite's figures at typical by under 1 % (access +0.9 %, the
-    # WL/precharge gap and the split within 0.1 %); reltol = 1e-3 stopped it at 2.25 us ('timestep too small')
-    b.reltol = 2e-4
+    # the longest run, at typical only, at the kit's reltol: 2e-4, which took the first cut from 19.5 to 14.7
+    # CPU-minutes from the wake, stopped the READY start at 0.50 us ('timestep too small', node clk; Design
+    # failures, "The CI budget, fourth cut"); 1e-4 held readwrite's figures within 1 % of 3e-5 at typical
+    b.reltol = 1e-4
     text, _ = b.text()
     return text
 

@@ -411,7 +411,11 @@ def deck_sense(split1, split0, sae_edge):
          f"vsae sae 0 {pwl(0.0, [ramp(T0, True, full_edge(sae_edge)), ramp(T0 + 4e-9, False, full_edge(sae_edge))])}",
          "vb1h b1h 0 {vdd}", f"vb1l b1l 0 {VDD - split1:.6g}", "vb0h b0h 0 {vdd}", f"vb0l b0l 0 {VDD - split0:.6g}",
          "vvddps vddps 0 {vdd}", "vvddl vddl 0 {vdd}", "vrdy ready 0 {vdd}"] + meter("vvddps")
-    l += ics([("s1", 0.0), ("xsa1.lb", VDD), ("s0", VDD), ("xsa0.lb", 0.0), ("sae", 0.0)])
+    # each SA's output latch and its set/reset enable as between reads (saeb high, x1 and dp low), the latch nodes on
+    # their bitlines: with uic at 0 V the enable node x1 charged while sp = sn = 0 and both set and reset fired
+    l += ics([("s1", 0.0), ("xsa1.lb", VDD), ("s0", VDD), ("xsa0.lb", 0.0), ("sae", 0.0)] +
+             [(f"xsa{k}.{n}", v) for k in (0, 1) for n, v in (("saeb", VDD), ("x1", 0.0), ("dp", 0.0), ("nrdy", 0.0))] +
+             [("xsa1.sp", VDD), ("xsa1.sn", VDD - split1), ("xsa0.sp", VDD - split0), ("xsa0.sn", VDD)])
     l += [".control", "set num_threads=1", tran(t_end),
           f"meas tran tsae when v(sae)={VH} rise=1",
           f"meas tran ts1 when v(s1)={VH} rise=1", f"meas tran ts0 when v(s0)={VH} fall=1",
@@ -500,6 +504,8 @@ def deck_ref():
     pairs = cell_pairs("xcore.xarr")
     for c in range(16):
         b = (WORD >> c) & 1
+        pairs += [(f"xcore.xsa{c}.{n}", v) for n, v in (("saeb", VDD), ("x1", 0.0), ("dp", 0.0), ("nrdy", 0.0),
+                                                         ("sp", VDD), ("sn", VDD))]
         pairs += [(f"xcore.s{c}", (1 - b) * VDD), (f"xcore.xsa{c}.lb", b * VDD), (f"xcore.bl{c}", VDD),
                   (f"xcore.blb{c}", VDD), (f"xcore.xio.qb{c}", b * VDD), (f"q{c}", (1 - b) * VDD),
                   (f"xcore.xwd{c}.db", VDD)]
