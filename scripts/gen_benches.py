@@ -7,7 +7,10 @@ outputs follow the rail down) through the output resistance of a small gate of t
 preloaded by .ic, and a .control section that samples Q and prints the figures as `name = number`.
 Timing is architecture section 5: CLK 4 MHz, an access on the rising edge, inputs moved on the
 falling edge (design review R2). A bench that crosses a power event checks the kept data at every
-storage node once READY is back, and reads one kept word through the ports.
+storage node once READY is back, and reads one kept word through the ports. Readwrite, pattern, energy,
+brownout and wakeup start in READY from the .ic of ready_state() (design review of the third cut, case G5)
+and fail if a state node starts between 30 % and 70 % of its rail; the wake they skip is the wakeup
+bench's, which wakes from POR_N after its power-down at every corner.
 
     python3 scripts/gen_benches.py [--out benches] [--trtol 1] [NAME ...]
 """
@@ -480,10 +483,10 @@ def pattern():
         b.read(k + WORDS + a, a)
     b.idle(k + 2 * WORDS)
     b.stop = tr(k + 2 * WORDS - 1) + SAMPLE + 5e-9
-    # the longest run, at typical only, at the kit's reltol: 2e-4, which took the first cut from 19.5 to 14.7
-    # CPU-minutes from the wake, stopped the READY start at 0.50 us ('timestep too small', node clk; Design
-    # failures, "The CI budget, fourth cut"); 1e-4 held readwrite's figures within 1 % of 3e-5 at typical
-    b.reltol = 1e-4
+    # the longest run, at typical only: 2e-4, which took the first cut from 19.5 to 14.7 CPU-minutes from the
+    # wake, stopped the READY start at 0.50 us, and the kit's 1e-4 at 4.63 us in a clean-clone CI ('timestep
+    # too small', node clk, each on a rising CLK edge; Design failures, "The CI budget, fourth cut")
+    b.reltol = RELTOL_EDGES
     text, _ = b.text()
     return text
 

@@ -160,13 +160,18 @@ review, case D1).
 
 ### Access cycle (architecture, section 5)
 
-CLK high is the access phase, and CLK low the precharge phase. On an accepted rising edge the registers
-take A, D and WE. The precharge (pre_n) is released, then wle rises, and one WL and the replica WL rise.
-In a read the cells split BL and BLB while the replica cells pull rbl. rbl's inverter fires sae, the sense
-amplifiers latch and Q follows. In a write the write drivers pull BL or BLB of every column low for the
-rest of the high phase. On CLK's falling edge wle and sae fall. Once the WL is low, pre_n falls and the
-bitlines precharge for the low phase. The WL and the precharge are never on together (row
-`wl_precharge_gap`, measured at the WL, section 7).
+CLK high is the access phase, and CLK low the precharge phase. On an accepted rising edge the address, data
+and WE registers take A, D and WE on a gated clock (gclk), which has an edge only in an accepted cycle, so
+an idle cycle clocks none of them. The precharge (pre_n) is released. Two stages later rle raises the
+replica WL; four delay stages after that wle raises one data WL, so the replica leads the data WLs by
+about 0.6-0.8 ns (architecture, section 10). In a read the cells split BL and BLB while the replica cells
+pull rbl; rbl's detector fires sae three stages later, at a split of a few hundred mV (row `split_at_sae`,
+at least 100 mV on every column of every read, section 7), the sense amplifiers latch and Q follows. sae
+ends the WLs at once (each WL driver is a NOR2 with sae) and ends wle and rle, so the bitlines stop swinging.
+In a write sae never fires: the write drivers pull BL or BLB of every column low, and the WL stays up, for
+the rest of the high phase. On CLK's falling edge the enables fall. Once the delayed access phase has
+ended, pre_n falls and the bitlines precharge for the low phase. The WL and the precharge are never on
+together (row `wl_precharge_gap`, measured at the WL, section 7).
 
 Access runs from CLK crossing half of VDD at the pin to the slowest Q bit crossing half of VDD into 10 fF.
 Plan for a read after an idle cycle (CS = 0 on the edge before), the slower case. The accept flip-flop is

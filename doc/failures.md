@@ -559,6 +559,11 @@ Each run `signoff sim signoff/certa.toml readwrite --corner C` on the read path'
    1.198 ns), but at slow ngspice stopped at 1.38 us ('timestep too small', node clk) on a rising CLK edge,
    with no power-up in the run. Kept: reltol 3e-5 (RELTOL_EDGES); from READY the run took 10.5 CPU-minutes at
    typical against the wake's 13.8, with four cycles more than before (reads of 0x0000 and 0xFFFF).
+5. **Pattern stopped at the kit's reltol in the clean-clone CI of 9998eea**: at 1e-4 from READY it ran
+   through on the drawn decoder's extraction (22.3 CPU-minutes, 0 wrong bits, `signoff sim signoff/certa.toml
+   pattern --corner typical`), but with the drawn SA's extraction too the CI's run stopped at 4.63 us
+   ('timestep too small', node clk, on a rising CLK edge); its own 2e-4 had stopped at 0.50 us. Fix: reltol
+   3e-5 (RELTOL_EDGES), as readwrite and brownout.
 
 ## Time points without d_cosim (scripts/gen_benches.py)
 
@@ -630,6 +635,19 @@ run, the check). CPU seconds are one run each, with eight or more runs going on 
    3e-5 by 1.3 % at typical (129.25 against 127.56 fJ) and 2.1 % at slow (124.04 against 121.48); the wake-up
    time, the edge and the ACTIVE idle current by under 0.1 %. No check deck was run for wakeup on the
    clock-gated netlist.
+
+## ACTIVE idle current after the read path's second cut (design review, case D13)
+
+1. **ACTIVE idle rose over its regression guards**: 16.37 nA at typical against at most 15.9, 1043.9 nA at
+   fast against 1010 (`signoff sim signoff/certa.toml wakeup --corner typical` and `--corner fast`, on the
+   drawn decoder's schematic, the first drawn SA and the first cut's array; the clean-clone CI figures are
+   in the README). The first cut read 15.46 and 981.1. Cause, from the sizes (not a run): in READY with
+   CLK stopped every WL driver holds its WL low with wlb high and sae low, so its NOR2's PMOS stack has one
+   device off, not two: 17 x 2.4 um of off PMOS, about 70 pA each at typical (the kit's 29 pA/um at L = 0.13,
+   scripts/tables), against 17 x 0.45 um in the first cut's inverter, about 1.0 nA more; the 34 dummy cells
+   add about 0.35 nA. The 2.4 um comes from the drawn WL's 1.5 ns rise (certa_rowdec drawn, item 1) and the
+   stack of two. Not yet worked: a longer L for those PMOS, wider for the same drive (the kit's PMOS leaks
+   4.4 pA/um at L = 0.5). Listed in signoff/pending.
 
 ## certa_rowdec drawn (scripts/draw_rowdec.py, signoff/rowdec.toml)
 
