@@ -20,7 +20,7 @@ help:
 	@echo "make crossings  readwrite on the extracted array at two crossings of the ranges (doc/crossings.md)"
 	@echo "make flow       the controller through the kit's stock OpenROAD flow and its slow and fast timing"
 	@echo "make plots      the datasheet's plots (doc/datasheet_*.png) from their bench runs"
-	@echo "make layout-png doc/certa_array_layout.png, doc/certa_sa_layout.png, doc/certa_wdrv_layout.png from the drawn blocks"
+	@echo "make layout-png doc/certa_{array,rowdec,sa,wdrv}_layout.png from the drawn blocks"
 	@echo "make slips      the controller slips (tests/slips/) against the logic bench and the reset test; not in CI"
 
 build: tables spice/certa_array.sp benches ctrl gds
@@ -43,30 +43,22 @@ scripts/tables/mos_gmid.csv: scripts/mos_tables.py
 spice/certa_array.sp: scripts/gen_array.py spice/certa_bitcell.sp
 	$(PYTHON) scripts/gen_array.py --bitcell spice/certa_bitcell.sp --out $@
 
-# the drawn array (gdstk in the project's .venv); its plot, committed, needs the klayout module of PYTHON_EXE
+# the drawn blocks (gdstk in the project's .venv; scripts/gds_shapes.py holds their shared layers and shapes);
+# their plots, committed, need the klayout module of PYTHON_EXE
 gds: build/gds/certa_array.gds build/gds/certa_sa.gds build/gds/certa_wdrv.gds build/gds/certa_rowdec.gds
-build/gds/certa_array.gds: scripts/draw_array.py | $(VENV)
+build/gds/certa_array.gds: scripts/draw_array.py scripts/gds_shapes.py | $(VENV)
 	$(PYTHON_GDS) scripts/draw_array.py --out $@
-build/gds/certa_sa.gds: scripts/draw_sa.py | $(VENV)
+build/gds/certa_sa.gds: scripts/draw_sa.py scripts/gds_shapes.py | $(VENV)
 	$(PYTHON_GDS) scripts/draw_sa.py --out $@
-build/gds/certa_wdrv.gds: scripts/draw_wdrv.py | $(VENV)
+build/gds/certa_wdrv.gds: scripts/draw_wdrv.py scripts/gds_shapes.py | $(VENV)
 	$(PYTHON_GDS) scripts/draw_wdrv.py --out $@
-build/gds/certa_rowdec.gds: scripts/draw_rowdec.py | $(VENV)
+build/gds/certa_rowdec.gds: scripts/draw_rowdec.py scripts/gds_shapes.py | $(VENV)
 	$(PYTHON_GDS) scripts/draw_rowdec.py --out $@
 
 layout-png: doc/certa_array_layout.png doc/certa_sa_layout.png doc/certa_wdrv_layout.png doc/certa_rowdec_layout.png
-doc/certa_array_layout.png: scripts/plot_layout.py build/gds/certa_array.gds
+doc/certa_%_layout.png: scripts/plot_layout.py build/gds/certa_%.gds
 	@mkdir -p doc
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_array.gds $@
-doc/certa_sa_layout.png: scripts/plot_layout.py build/gds/certa_sa.gds
-	@mkdir -p doc
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_sa.gds $@
-doc/certa_wdrv_layout.png: scripts/plot_layout.py build/gds/certa_wdrv.gds
-	@mkdir -p doc
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_wdrv.gds $@
-doc/certa_rowdec_layout.png: scripts/plot_layout.py build/gds/certa_rowdec.gds
-	@mkdir -p doc
-	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_rowdec.gds $@
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/certa_$*.gds $@
 
 BLOCK_BENCHES := rsnm hsnm arrleak
 

@@ -246,7 +246,11 @@ here as open.
        A write never fires sae and keeps its WL (certa_timing, certa_rowdec; Design failures, certa_timing,
        items 2-4)
      - readwrite at all five corners, from READY, reading 0xA5A5, 0x5A5A, 0x0000 and 0xFFFF at word 15: row
-       ``split_at_sae`` (at least 100 mV), the least split of every column of every read, signed, SEE_CI_SPLIT
+       ``split_at_sae`` (at least 100 mV), the least split of every column of every read, signed: 160.3 mV
+       at fast, 320.6 typical, 374.0 slow, 280.0 sf, 357.2 fs (clean-clone CI of a92c446; the first cut read
+       876-1237 mV at the farthest column of one read). Access at slow 6.306 ns against the first cut's
+       7.971; read energy 1.337 against 1.010 pJ at typical (the 0.8 pJ target is not reached: README,
+       results)
    * - D4: a falling neighbour takes up to a quarter of a 100 mV split
      - medium
      - twisted pairs (scripts/draw_array.py): odd columns swap bl and blb in the middle twist strip, even
@@ -344,10 +348,15 @@ here as open.
        Open: the OFF current, 5.80 nA against at most 4.35 at typical and 317.8 against at most 220 nA at
        fast, is the controller's own leakage (about 2.3 and 140 nA in OFF), which no controller of the kit's
        standard cells brings under the 0.87 and 44 nA the rows leave it (Design failures, certa_ctrl); both
-       listed in signoff/pending with their best figures
+       listed in signoff/pending with their best figures. The macro's address, data and WE registers take
+       a latch-based clock gate too (architecture, section 10: the idle cycle was over 30 fJ), and the idle
+       rows were tightened to its figures plus a quarter (24 fJ at typical, 544 at fast). Open: ACTIVE idle
+       rose over its guards with the drawn decoder's WL drivers (Design failures, "ACTIVE idle current after
+       the read path's second cut"), listed in signoff/pending
      - rows ``active_idle_current``, ``active_idle_current_fast``, ``idle_cycle_energy``,
-       ``idle_cycle_energy_fast``, ``off_current``, ``off_current_fast``; at typical 15.46 nA, 129.3 fJ and
-       5.80 nA (the clean-clone CI of ca2081f); the datasheet's power-state table gives every corner
+       ``idle_cycle_energy_fast``, ``off_current``, ``off_current_fast``; at typical 17.26 nA (unmet),
+       18.74 fJ and 6.07 nA (unmet) in the clean-clone CI of a92c446 (15.46 nA, 129.3 fJ and 5.80 nA in
+       that of ca2081f); the datasheet's power-state table gives every corner
    * - D14: the flow times the controller at 1.08 V, not at the macro's 0.9 V
      - low
      - the controller's routed netlist runs in every macro bench at 0.9 V; the datasheet's characteristics
@@ -493,6 +502,16 @@ Departures from the architecture
      - certa (top)
      - certa_core (array and periphery) under certa, both in spice/certa.sp
      - the model's read-path reference shares certa_core
+   * - the replica row
+     - copies a data row's path from wle (architecture, section 4)
+     - copies a data row's gates from rle, an enable two stages after pre_n, four delay stages ahead of wle
+     - with rwl beside the data WLs, sae fired 1.25-1.60 ns after the WL at slow, at 490-630 mV; the lead
+       is gate delays, as is the sense chain it covers (Design failures, certa_timing, item 2)
+   * - row pitch at the decoder
+     - 16 rows of 2.54 um (architecture, section 11)
+     - the array's rows pair on their WL edge, with a 1.15 um twist strip after rows 3, 7 and 11 and the
+       dummy rwl row below row 0; the decoder is drawn on those rows
+     - staggered twists need strips across the array (design review, cases D4 and E3)
    * - wire loads
      - in certa_core
      - in certa_core for the nets between blocks; the drawn blocks' own nets (the predecoder lines, the

@@ -54,11 +54,8 @@ import argparse
 import pathlib
 import gdstk
 
-# GDS layers (layer, datatype), LR section 2
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
-VIA1, METAL2, METAL2_PIN, METAL2_TEXT = (19, 0), (10, 0), (10, 2), (10, 25)
-VIA2, METAL3 = (29, 0), (30, 0)
+from gds_shapes import (ACTIV, GATPOLY, PSD, NWELL, METAL1, METAL2, METAL2_PIN, METAL2_TEXT, METAL3, snap, box,
+                        cont, via1, via2, pin)
 
 ROWS, COLS = 16, 16
 CW = 2.98     # cell width: NWell 0.31 past the outer PMOS pads at +-1.18 (NW.c), so each cell holds its own enclosure
@@ -83,37 +80,6 @@ def swapped(col, row):
     if col % 2:
         return row <= 7
     return 4 <= row <= 11
-
-
-def snap(v):
-    # 5 nm grid (LR section 3.1)
-    return round(v / 0.005) * 0.005
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    # One rectangle in um, snapped to the grid
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def cont(cell, xc, yc):
-    # One 0.16 um contact (Cnt.a) centred at (xc, yc)
-    box(cell, CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-
-
-def via1(cell, xc, yc):
-    # One 0.19 um Via1 (V1.a) centred at (xc, yc)
-    box(cell, VIA1, xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
-
-
-def via2(cell, xc, yc):
-    # One 0.19 um Via2 (Vn.a) centred at (xc, yc)
-    box(cell, VIA2, xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
-
-
-def pin(cell, name, x0, y0, x1, y1, pin_layer=METAL1_PIN, text_layer=METAL1_TEXT):
-    # A port: pin shape inside its metal, text on the metal's text purpose (never TEXT 63/0)
-    box(cell, pin_layer, x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer[0], texttype=text_layer[1]))
 
 
 # ---- y levels of the bitcell (from the WL edge at y = 0) ----

@@ -46,10 +46,8 @@ import argparse
 import pathlib
 import gdstk
 
-# GDS layers (layer, datatype), LR section 2
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
-VIA1, METAL2, METAL2_PIN, METAL2_TEXT = (19, 0), (10, 0), (10, 2), (10, 25)
+from gds_shapes import (ACTIV, GATPOLY, PSD, NWELL, METAL1, VIA1, METAL2, METAL2_PIN, METAL2_TEXT, snap, box,
+                        cont, pin)
 
 ROWS = 16
 CH = 2.54          # row height, the array's cell height
@@ -95,22 +93,6 @@ XSAE = (XG2, 12.60, 7.10)              # the sae line: up the rows, beside the p
 XOUT = [7.10 + 0.58 * k for k in range(9)]  # predecoder output tracks (below row 0 only), 0.38 apart to cut their coupling
 
 
-def snap(v):
-    # 5 nm grid (LR section 3.1)
-    return round(v / 0.005) * 0.005
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    # One rectangle in um, snapped to the grid
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def cont(cell, xc, yc):
-    # One 0.16 um contact (Cnt.a) centred at (xc, yc)
-    box(cell, CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-
-
 def via1(cell, xc, yc, pad="h"):
     """One 0.19 um Via1 (V1.a) centred at (xc, yc) with Metal2 over it (0.05 end caps along y, Mn.c1) and a Metal1
     pad under it: "h" 0.40 x 0.23, "v" 0.23 x 0.40 (area 0.092, M1.d; V1.c1 end caps), None where a 0.21 run covers it."""
@@ -120,12 +102,6 @@ def via1(cell, xc, yc, pad="h"):
     elif pad == "v":
         box(cell, METAL1, xc - 0.115, yc - 0.20, xc + 0.115, yc + 0.20)
     box(cell, METAL2, xc - 0.10, yc - 0.145, xc + 0.10, yc + 0.145)
-
-
-def pin(cell, name, x0, y0, x1, y1, pin_layer=METAL1_PIN, text_layer=METAL1_TEXT):
-    # A port: pin shape inside its metal, text on the metal's text purpose (never TEXT 63/0)
-    box(cell, pin_layer, x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer[0], texttype=text_layer[1]))
 
 
 def hbar(cell, x0, x1, yc, h=0.16):

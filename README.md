@@ -29,112 +29,117 @@ OpenROAD flow, and doc/datasheet.md is the user guide.
 
 ## Results
 
-All figures are from one clean-clone `.ci/run` of commit ca2081f (8 cores, 2026-12-24, the second of two; `env
-HOME=$(mktemp -d) CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml and signoff/certa.toml.
-It exited 0. The verdicts were **`SIGNOFF PASS array`** and **`SIGNOFF OPEN certa`**: certa is not signed off.
-The two rows that failed, off_current and off_current_fast, are in signoff/pending, unmet, with their cause (the
-controller's own leakage in OFF; design review, case D13). signoff/pending also lists the CI budget, unmet, and
-design review case D8's open return case. Commits after ca2081f change only the README, the datasheet, the design
-failures, the design review, signoff/pending's wording, the benches' time-outs (`minutes`, raised to
-about four times each bench's longest run in this run), and in scripts/gen_benches.py an unused option
-hook and three comments (the decks it writes are byte-identical). Sources:
-"extracted" means the bench simulated the drawn array's capacitance-only extraction with the other blocks
-as their transistor schematics; "schematic" means the bench holds no array (a bitcell, a block);
-"model" means the real-number model rtl/certa_model.sv, whose figures come from the model bench's block
-simulations at that corner; "logic" and "flow" are the Icarus benches and the OpenROAD flow.
+All figures are from one clean-clone `.ci/run` of commit a92c446 (8 cores, 2026-12-24; `env HOME=$(mktemp -d)
+CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml, signoff/certa.toml, signoff/rowdec.toml,
+signoff/sa.toml and signoff/wdrv.toml. The verdicts were **`SIGNOFF PASS array`**, **`SIGNOFF PASS rowdec`**,
+**`SIGNOFF PASS sa`**, **`SIGNOFF PASS wdrv`** and **`SIGNOFF @@CERTA@@ certa`**: certa is not signed off. The
+rows that failed are in signoff/pending, unmet, each with its cause: off_current and off_current_fast (the
+controller's own leakage in OFF; design review, case D13) and active_idle_current and active_idle_current_fast
+(the drawn decoder's WL drivers; Design failures, "ACTIVE idle current after the read path's second cut").
+signoff/pending also lists the CI budget, unmet, and design review case D8's open return case. A clean-clone run
+of 9998eea, the commit before, gave the same figures in every row but one and failed: pattern stopped at
+4.63 us at the kit's reltol ('timestep too small'); a92c446 runs it at 3e-5 (Design failures, "The CI budget,
+fourth cut", item 5). Sources: "extracted" means the bench simulated the capacitance-only extraction of the
+drawn blocks it holds (the array, the row decoder, the SAs and the write drivers) with the other blocks as
+their transistor schematics; "schematic" means the bench holds none of them (a bitcell, a block); "model" means
+the real-number model rtl/certa_model.sv, whose figures come from the model bench's block simulations at that
+corner; "logic" and "flow" are the Icarus benches and the OpenROAD flow.
 
 | # | Row (locked) | Limit | Figure | Corner | Source |
 |---|---|---|---|---|---|
-| - | function_far: farthest word, both polarities | 0 wrong bits | 0 at every corner | all five | extracted |
-| - | function_pattern: 16-word pattern | 0 wrong bits | 0 | typical | extracted |
-| 1 | read_access | <= 40 ns | 7.971 ns, a read after an idle cycle (typical 5.431, fast 1.852, sf 5.641, fs 5.307) | slow | extracted |
+| - | function_far: farthest word, both polarities and 0x0000, 0xFFFF | 0 wrong bits | 0 at every corner | all five | extracted |
+| - | function_pattern: 16-word pattern | 0 wrong bits | @@PATTERN@@ | typical | extracted |
+| 1 | read_access | <= 40 ns | 6.306 ns, a read after an idle cycle (typical 4.372, fast 1.444, sf 4.457, fs 4.283) | slow | extracted |
 | 2 | read_snm, mean - 3 sigma of 50 | >= 50 mV | 85.8 mV, worst of three (typical 128.4, slow 162.1) | fast at 0.9 V | schematic (bitcell) |
 | 3 | write_margin, mean - 3 sigma of 50 | >= 50 mV | 167.6 mV | slow | schematic (bitcell) |
 | 4 | hold_margin, mean - 3 sigma of 50 | >= 60 mV | 247.8 mV | fast, 0.7 V | schematic (bitcell) |
-| 5 | retention_current | <= 50 nA | 3.50 nA (VRET 2.58, VDD 0.92: the controller's gates, on the dead VDD) | typical | extracted |
-| 6 | wake_up | <= 2 us | 1.507 us (READY first high on edge 6; typical 1.505, fast 1.501) | slow | extracted |
-| 7 | read_energy | <= 2 pJ | 1.010 pJ | typical | extracted |
-| 8 | retention_current_fast (stretch) | <= 250 nA | 129.9 nA (VRET 126.2, VDD 3.8) | fast | extracted |
-| 9 | model_access: the model's access against the read-path reference | <= 15 % | 4.57 % (typical 2.21, fast 0.05, sf 1.89, fs 1.50) | slow | model against extracted |
+| 5 | retention_current | <= 50 nA | 3.84 nA (VRET 2.67, VDD 1.17: the controller's gates, on the dead VDD) | typical | extracted |
+| 6 | wake_up | <= 2 us | 1.505 us (READY first high on edge 6; typical 1.503, fast 1.501) | slow | extracted |
+| 7 | read_energy | <= 2 pJ | 1.337 pJ | typical | extracted |
+| 8 | retention_current_fast (stretch) | <= 250 nA | 142.4 nA (VRET 138.6, VDD 3.8) | fast | extracted |
+| 9 | model_access: the model's access against the read-path reference | <= 15 % | 1.92 % (typical 1.54, fast 0.72, sf 1.39, fs 1.51) | slow | model against extracted |
 | 10 | logic_bench: failed checks of the controller's self-checking bench | 0 | 0 (14 checks) | one run | logic |
 | 11 | logic_reset: unknown output bits after reset | 0 | 0 | one run | logic |
 | 12 | flow_route: routing violations | 0 | 0 | one run | flow |
 | 13 | flow_slack_slow, worst setup or hold, 5 % derate | >= 0 ns | 0.2548 ns (hold; setup 9.72 ns) | kit's slow Liberty (1.08 V, 125 C) | flow |
 | 14 | flow_slack_fast, worst setup or hold, 5 % derate | >= 0 ns | 0.0786 ns (hold; setup 9.89 ns) | kit's fast Liberty (1.32 V, -40 C) | flow |
 
-Project rows (signoff/certa.toml), same run:
+Project rows (design review cases, architecture sections 8-11):
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| model_retention: the model's retention current | <= 50 nA | 2.95 nA (array 2.66, power block 0.29) | typical | model |
-| model_energy (D6): the model's read energy against the read-path reference's over one whole cycle | <= 15 % | 5.63 % at fast (typical 3.65, slow 4.38, sf 5.47, fs 3.10) | all five | model against extracted |
-| wl_precharge_gap (R10) | >= 0.2 ns | 0.478 ns at fast (0.590-0.935 elsewhere) | all five | extracted |
+| split_at_sae (D3, D4, E3): least bitline split when sae fires, every column of readwrite's four reads | >= 100 mV | 160.3 mV at fast (typical 320.6, slow 374.0, sf 280.0, fs 357.2) | all five | extracted |
+| model_retention: the model's retention current | <= 50 nA | 3.22 nA (array 2.92, power block 0.29) | typical | model |
+| model_energy (D6): the model's read energy against the read-path reference's over one whole cycle | <= 15 % | 7.28 % at fs (typical 6.14, slow 4.27, fast 4.36, sf 5.29) | all five | model against extracted |
+| wl_precharge_gap (R10) | >= 0.2 ns | 0.482 ns at fast (1.32-1.85 elsewhere) | all five | extracted |
 | wake_first_edge (R1, D10) | exactly 6 | 6 | slow | extracted |
 | wake_data (R3, R4, second review 2, D2) | 0 bits | 0 (one port read and all 256 storage nodes; accept flip-flop and WE register forced set at power-up) | all five | extracted |
 | brownout_data (R5, D9) | 0 bits | 0 (one port read and all 256 storage nodes) | typical, fast | extracted |
-| vdda_follows_vret (second review 1) | <= 10 mV | 0.55 mV at fast | all five | extracted |
-| array_retention (R8) | <= 6 nA | 2.66 nA, the array alone | typical | extracted |
+| vdda_follows_vret (second review 1) | <= 10 mV | 0.60 mV at fast | all five | extracted |
+| array_retention (R8) | <= 6 nA | 2.92 nA, the array alone with its 34 dummy cells | typical | extracted |
 | ctrl_ready_edge (R1, D10) | exactly 6 | 6 at every corner | all five | schematic (controller's routed gates) |
 | ctrl_powerup_outputs (D8): VDD ramped from 0 with CLK following it, POR_N low; largest output until POR_N rises | <= 10 % of VDD | 8.02 % at fs (typical 7.07, slow 5.07, fast 6.50, sf 7.33) | all five | schematic (controller's routed gates) |
 | power_collapse_retains (R5) | <= 10 mV | 0.040 mV at fast | all five | schematic (power block) |
 | vdda_write_dip | <= 30 mV | 21.1 mV at fs | all five | schematic (power block) |
 | switch_break_before_make_on / _off | >= 1 ns | 1.88 / 1.80 ns at fast | all five | schematic (power block) |
-| sa_offset, sigma of 50 | <= 16.7 mV | 14.37 mV at fast (13.93 typical, 13.29 slow) | typical, slow, fast | schematic (SA) |
-| float_retention_current (D1): VDD left floating on 100 pF and 1 MOhm, current from VRET once VDD has decayed | <= 50 nA | 2.54 nA (VDD decays to 2.17 mV) | typical | extracted |
-| float_retention_current_fast (stretch) | <= 250 nA | 126.2 nA | fast | extracted |
-| ramp_peak_vdd / ramp_peak_vret (D1): VDD 0 to the supply and back over 20 us each way, POR_N low | <= 1000 nA | 210.6 / 129.2 nA at fast (typical 50.0 / 3.58) | all five | extracted |
+| sa_offset, sigma of 50 | <= 16.7 mV | 12.22 mV at slow (11.95 typical, 10.20 fast) | typical, slow, fast | extracted (SA) |
+| float_retention_current (D1): VDD left floating on 100 pF and 1 MOhm, current from VRET once VDD has decayed | <= 50 nA | 2.79 nA (VDD decays to 2.18 mV) | typical | extracted |
+| float_retention_current_fast (stretch) | <= 250 nA | 138.5 nA | fast | extracted |
+| ramp_peak_vdd / ramp_peak_vret (D1): VDD 0 to the supply and back over 20 us each way, POR_N low | <= 1000 nA | 220.0 / 141.6 nA at fast (typical 54.9 / 3.84) | all five | extracted |
 | supply_data: the 256 storage nodes after OFF, the floating VDD and the ramp | 0 bits | 0 | all five | extracted |
-| off_current / off_current_fast (D13): PD = 1, VDD up, CLK stopped | <= 4.35 / 220 nA | **unmet, in signoff/pending**: 5.80 / 317.8 nA, the controller's own leakage (3.48 / 176.2 with the ideal controller the rows were set from) | typical / fast | extracted |
-| active_idle_current / _fast (D13): READY = 1, CLK stopped | <= 15.9 / 1010 nA | 15.46 / 981.1 nA (12.70 / 808.2 with the ideal controller) | typical / fast | extracted |
-| idle_cycle_energy / _fast (D13): CS = 0, CLK running | <= 151 / 1216 fJ | 129.3 / 1098.1 fJ (362.7 at typical for the controller on the raw clock; 121.2 / 972.7 with the ideal controller) | typical / fast | extracted |
+| off_current / off_current_fast (D13): PD = 1, VDD up, CLK stopped | <= 4.35 / 220 nA | **unmet, in signoff/pending**: 6.07 / 336.9 nA, the controller's own leakage (3.48 / 176.2 with the ideal controller the rows were set from) | typical / fast | extracted |
+| active_idle_current / _fast (D13): READY = 1, CLK stopped | <= 15.9 / 1010 nA | **unmet, in signoff/pending**: 17.26 / 1107 nA, the drawn decoder's WL drivers (15.46 / 981.1 in the first cut) | typical / fast | extracted |
+| idle_cycle_energy / _fast (D13; architecture, section 10): CS = 0, CLK running | <= 24 / 544 fJ | 18.74 / 448.8 fJ with the registers' clock gate (129.3 / 1098 in the last landing, rows then 151 / 1216) | typical / fast | extracted |
 | power_float_into_vdd, power_float_crowbar, power_float_vret (D1): the power block alone, enables at 0, VDD held at 0 to 0.8 V | <= 1 nA each | 0.123, 0.618, 0.173 nA | typical | schematic (power block) |
-| power_float_decays (D1): VDD released onto 100 pF and 1 MOhm, its level 600 us later | <= 10 mV | 3.32 mV at fast (2.24-2.29 elsewhere) | all five | schematic (power block) |
+| power_float_decays (D1): VDD released onto 100 pF and 1 MOhm, its level 600 us later | <= 10 mV | 3.32 mV at fast (2.25-2.30 elsewhere) | all five | schematic (power block) |
+
+The drawn blocks, each in a configuration of its own (kind analog: DRC 0 errors, LVS matched, capacitance-only
+extraction, one row on the block alone at typical / slow / fast), in the same run:
+
+| Block, configuration | Area (signoff's figure) | Row | Figure (typical / slow / fast) |
+|---|---|---|---|
+| certa_array, signoff/array.toml | 2796.6 um2 (53.76 x 52.02 um: dummy rwl and vss rows, three twist strips; 2325.0 in the first cut) | bl_split: far WL at half VDD to a 100 mV split, worst of every column in both polarities with every column reading the same value, <= 1 ns | 0.328 / 0.557 / 0.052 ns |
+| certa_rowdec, signoff/rowdec.toml | 1212.2 um2 (14.25 x 85.90 um, on the array's rows) | wl_rise: wle at half VDD to the slowest WL (rows 12-15) at 90 % into a data WL's load, <= 1.5 ns | 0.964 / 1.343 / 0.345 ns |
+| certa_sa, signoff/sa.toml | 52.3 um2 (2.98 x 16.15 um) | sa_resolve: a 100 mV split, sae at half VDD to q at half VDD, the drawn sae load, <= 0.5 ns | 0.314 / 0.483 / 0.090 ns |
+| certa_wdrv, signoff/wdrv.toml | 18.8 um2 (2.98 x 6.32 um) | wdrv_pull: wen at half VDD to the pulled bitline under 0.1 VDD against a cell, <= 1 ns | 0.408 / 0.547 / 0.150 ns |
+
+The read path, first cut against second cut (architecture, section 10; design review, case D3), from the
+clean-clone runs of ca2081f and of this commit: access at slow 7.971 against 6.306 ns (target under 7 ns: met);
+the least split at sae 876-1237 mV against 160-374 mV (every column of four reads now, the farthest column of
+one read then); read energy at typical 1.010 against 1.337 pJ (target 0.8 pJ: **not reached**). By the model
+bench's terms at typical (`signoff sim signoff/certa.toml model --corner typical` on beda363, against this run)
+the bitlines gained almost nothing (0.211 against 0.210 pJ: the near columns still swing 0.5 V before their WL
+falls), while the drawn SAs with their faster set and reset paths (sense 0.211 to 0.287 pJ), sae's load of 16
+drawn SAs and the decoder's 17 WL kill gates (0.095 to 0.201 pJ), the registers' clock gate in an accepted
+cycle (accept and registers 0.214 to 0.278 pJ) and the drawn decoder (0.093 to 0.114 pJ) cost more (Design
+failures, certa_timing, items 2-4).
 
 The model at each corner: the model's access time in its Icarus run against the reference read through
-certa_core on the extracted array, its read energy against the reference's over one whole cycle of that
-read (design review, case D6), and its retention current. The figures are the model bench's at each of the
-five corners in the CI run above (rows 9 and model_energy); each run took 1.9-2.2 CPU-minutes there. The
-model bench holds no controller gates, so its figures are those of the same bench before the controller's
-netlist.
+certa_core (the drawn blocks extracted), its read energy against the reference's over one whole cycle of that
+read (design review, case D6), and its retention current, from the model bench at each of the five corners in
+the CI run above (rows 9 and model_energy). The model bench holds no controller gates.
 
 | Corner | Model access | Reference | Error | Model read energy | Reference energy | Error | Model retention |
 |---|---|---|---|---|---|---|---|
-| typical | 5.186 ns | 5.303 ns | 2.21 % | 0.974 pJ | 1.011 pJ | 3.65 % | 2.95 nA |
-| slow | 7.484 ns | 7.842 ns | 4.57 % | 0.949 pJ | 0.993 pJ | 4.38 % | 0.093 nA |
-| fast | 1.804 ns | 1.805 ns | 0.05 % | 2.984 pJ | 3.162 pJ | 5.63 % | 157.8 nA |
-| sf | 5.329 ns | 5.432 ns | 1.89 % | 0.950 pJ | 1.005 pJ | 5.47 % | 0.642 nA |
-| fs | 5.081 ns | 5.158 ns | 1.50 % | 1.016 pJ | 1.048 pJ | 3.10 % | 51.6 nA |
+| typical | 4.047 ns | 4.110 ns | 1.54 % | 1.259 pJ | 1.341 pJ | 6.14 % | 3.22 nA |
+| slow | 5.827 ns | 5.941 ns | 1.92 % | 1.272 pJ | 1.328 pJ | 4.27 % | 0.100 nA |
+| fast | 1.363 ns | 1.373 ns | 0.72 % | 3.103 pJ | 3.244 pJ | 4.36 % | 169.6 nA |
+| sf | 4.160 ns | 4.219 ns | 1.39 % | 1.246 pJ | 1.316 pJ | 5.29 % | 0.695 nA |
+| fs | 3.939 ns | 3.999 ns | 1.51 % | 1.283 pJ | 1.384 pJ | 7.28 % | 55.7 nA |
 
-Each stage deck of the model bench now runs one whole 250 ns cycle, so the bitline restore is counted once,
-as charge, and the model's leakage term is the read path's settled static current (18.7 nA at typical,
-0.004 pJ a cycle); before, each deck's last nanosecond, still in the restore, stood for 250 ns of leakage
-(0.083 pJ at typical, model 1.096 pJ). The reference's cycle counts every supply's charge as the macro's
-energy bench does, without the controller and the power block: at typical it read 1.011 pJ against the
-energy bench's 1.010 pJ (row 7). The model reads 3-6 % under the reference at every corner. A copy of
-the reference with a 0 V source in each block's supply (typical, run before the registers' fix of Design
-failures, the model bench, case 6, which touches no precharge) put 276 fC on the precharge row over the
-cycle against deck array's 236 fC, about the whole 0.037 pJ at typical. A likely cause, not run to show
-it: deck array holds sae at 0, so the SA latch nodes restored with the bitlines start from a threshold
-above 0 V, not from 0 V as after a read, and its WL is high for 8 ns, not 125.
-
-The model's sum is short of the reference everywhere: its stages are driven by ideal ramps with the edges
-measured one stage before, and each misses some of the overlap and coupling of the whole path. Its stages
-at slow (ns): edge to accept and registers 2.188, pre_n to wle 1.071, decoder and WL 1.227, bitline split
-(rwl to rbl) 0.911, rbl to sae 1.250, sense 0.459, Q into 10 fF 0.378 (design review R9's two stages are
-the second and the fifth). The reference's read (7.842 ns at slow) is not readwrite's access (7.971 ns):
-the reference starts from .ic with ideal supplies and READY, readwrite reads after a wake through the power
-block's header, and the row compares the model with the reference only. Why the reference reads 0.13 ns
-faster at slow was not analysed.
-
-The drawn array (signoff/array.toml, `SIGNOFF PASS array`): DRC 0 errors, LVS matched, capacitance-only
-extraction. Area `certa_array.area_um2` = 2325.0 um2 (52.76 x 42.94 um; cell 2.98 x 2.54 um; three tap
-columns, the third between column 15 and the replica column, which shields the replica bitline from blb15;
-architecture target 2,500 um2), wiring `certa_array.wiring_fF` = 843.6 fF. Its row bl_split, far WL at half
-VDD to a 100 mV split at the farthest column, at most 1 ns: 0.285 ns typical, 0.487 ns slow, 0.043 ns fast.
-The bitline split at sae is 876-1237 mV (readwrite's `split_mv`), far above the 100 mV the SA is sized for
-(design review C5).
+The model's read runs through the replica row: its stages at slow (ns) are edge to accept and registers 2.097,
+pre_n to rle 0.521, decoder and replica WL (rle to rwl) 0.958, bitline split (rwl to rbl) 0.547, rbl to sae
+0.871, sense 0.493, Q into 10 fF 0.339. Its deck array runs twice, the second time with the data WLs raised
+after rwl by deck timing's lag and sae fired at its time, so that the bitlines' swing and the split it gives
+the sense deck (the least of every column) are the read's (scripts/model_bench.py). The model reads 1-2 % fast
+and 4-7 % low in energy at every corner.
 
 ![The drawn array](doc/certa_array_layout.png)
+
+The drawn decoder, SA and write driver are doc/certa_rowdec_layout.png, doc/certa_sa_layout.png and
+doc/certa_wdrv_layout.png (`make layout-png`). They are drawn to abut the array (its top edge for the column
+slices, its left edge for the decoder, each WL pin on the array's strap), but not yet placed together in one
+macro (architecture, section 11; the next issue).
 
 Planted faults ([[fault]], each a patch applied by signoff to a copy; the faults check of the run above
 caught all four, with five entries):

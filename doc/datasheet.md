@@ -6,12 +6,14 @@
 - **Supplies:** VDD 0.9-1.32 V, the tag's unregulated rectifier rail. VRET 0.7 V, the retention rail from
   the tag's storage capacitor. VSS.
 - **Process:** IHP SG13G2, sg13_lv MOS only
-- **Area:** the drawn array only, 2325.0 um2 (52.76 x 42.94 um, run [2] of section 7, architecture target
-  2,500 um2). The periphery is not drawn yet.
+- **Area:** not yet one macro. The drawn blocks: the array 2796.6 um2 (53.76 x 52.02 um, with its dummy
+  rows and twist strips), the row decoder 1212.2 um2 (14.25 x 85.90 um), one SA slice 52.3 um2 and one write
+  driver slice 18.8 um2 (2.98 um wide each), run [2] of section 7. The timing block, the registers and Q
+  drivers, the power block and the controller's layout are not drawn yet.
 
 This 1-port macro has a one-cycle data access at 4 MHz and keeps its data on VRET while VDD is gone.
 
-Status: the clean-clone CI run of commit ca2081f (README, Results) gave `SIGNOFF PASS array` for the drawn array and `SIGNOFF OPEN certa` for the macro: the macro is not signed off. Its two OFF-current rows are unmet and stand in signoff/pending with their cause (section 10). Every limit of the specification is met.
+Status: the clean-clone CI run of commit a92c446 (README, Results) gave `SIGNOFF PASS` for the drawn array, row decoder, SA and write driver and `SIGNOFF @@CERTA@@ certa` for the macro: the macro is not signed off. Its two OFF-current rows and its two ACTIVE idle rows are unmet and stand in signoff/pending with their cause (section 10). Every limit of the specification is met.
 
 ## 1. Function
 
@@ -134,19 +136,20 @@ and the runs are listed in section 7.
 
 | State | Measured | typical | slow | fast | sf | fs | Limit | Unit | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| ACTIVE idle: VDD up, READY = 1, CLK stopped | static current, mean 4-5 us after CLK stops | 15.46 | 1.367 | 981.1 | 10.24 | 132.5 | project rows <= 15.9 at typical, <= 1010 at fast | nA | [1] `active_idle_current`, `active_idle_current_fast` |
-| Idle cycle: CS = 0, CLK running | energy per cycle | 129.3 | 124.0 | 1098 | 127.7 | 158.1 | project rows <= 151 at typical, <= 1216 at fast | fJ | [1] `idle_cycle_energy`, `idle_cycle_energy_fast` |
-| OFF: PD = 1, VDD up, CLK stopped | current, mean over 10-12 us after CLK stops | 5.80 (VDD 3.48, VRET 2.32) | 0.334 (VDD 0.265, VRET 0.069) | 318 (VDD 201, VRET 117) | 2.96 (VDD 2.48, VRET 0.487) | 56.8 (VDD 18.6, VRET 38.2) | project rows <= 4.35 at typical, <= 220 at fast: **both unmet** (signoff/pending; the controller's own leakage, section 10) | nA | [1] `off_current`, `off_current_fast` |
-| RETAIN: VDD at 0 V | current, mean over 4-6 us | 3.50 (VRET 2.58, VDD 0.924) | 1.18 (VRET 0.172, VDD 1.01) | 130 (VRET 126, VDD 3.76) | 1.44 (VRET 0.729, VDD 0.714) | 40.3 (VRET 39.5, VDD 0.859) | <= 50 at typical, stretch <= 250 at fast | nA | [1] `retention_current`, `retention_current_fast` |
-| RETAIN: VDD floating on 100 pF and 1 MOhm | current from VRET once VDD has decayed (mean over 550-600 us after the release) | 2.54 | 0.0800 | 126 | 0.559 | 39.5 | <= 50 at typical, stretch <= 250 at fast | nA | [1] `float_retention_current`, `float_retention_current_fast` |
-| RETAIN: VDD floating on 100 pF and 1 MOhm | VDD 600 us after the release | 2.17 | 2.26 | 2.12 | 2.26 | 1.77 |  | mV | [1] |
-| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current of the macro's VDD pin | 50.0 | 78.7 | 211 | 55.2 | 52.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vdd` |
-| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current from VRET | 3.58 | 1.14 | 129 | 3.47 | 40.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vret` |
+| ACTIVE idle: VDD up, READY = 1, CLK stopped | static current, mean 4-5 us after CLK stops | 17.26 | 1.393 | 1107 | 10.35 | 162.5 | project rows <= 15.9 at typical, <= 1010 at fast: **both unmet** (signoff/pending; the drawn decoder's WL drivers, section 10) | nA | [1] `active_idle_current`, `active_idle_current_fast` |
+| Idle cycle: CS = 0, CLK running | energy per cycle | 18.74 | 14.65 | 448.8 | 16.88 | 51.47 | project rows <= 24 at typical, <= 544 at fast | fJ | [1] `idle_cycle_energy`, `idle_cycle_energy_fast` |
+| OFF: PD = 1, VDD up, CLK stopped | current, mean over 10-12 us after CLK stops | 6.07 (VDD 3.59, VRET 2.47) | 0.324 (VDD 0.283, VRET 0.041) | 337 (VDD 207, VRET 130) | 3.02 (VDD 2.52, VRET 0.494) | 61.1 (VDD 18.9, VRET 42.2) | project rows <= 4.35 at typical, <= 220 at fast: **both unmet** (signoff/pending; the controller's own leakage, section 10) | nA | [1] `off_current`, `off_current_fast` |
+| RETAIN: VDD at 0 V | current, mean over 4-6 us | 3.84 (VRET 2.67, VDD 1.17) | 1.29 (VRET 0.082, VDD 1.21) | 142 (VRET 139, VDD 3.78) | 1.61 (VRET 0.665, VDD 0.946) | 44.6 (VRET 43.5, VDD 1.10) | <= 50 at typical, stretch <= 250 at fast | nA | [1] `retention_current`, `retention_current_fast` |
+| RETAIN: VDD floating on 100 pF and 1 MOhm | current from VRET once VDD has decayed (mean over 550-600 us after the release) | 2.79 | 0.0865 | 139 | 0.612 | 43.5 | <= 50 at typical, stretch <= 250 at fast | nA | [1] `float_retention_current`, `float_retention_current_fast` |
+| RETAIN: VDD floating on 100 pF and 1 MOhm | VDD 600 us after the release | 2.18 | 2.27 | 2.11 | 2.26 | 1.77 |  | mV | [1] |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current of the macro's VDD pin | 54.9 | 90.5 | 220 | 56.8 | 52.9 | <= 1000 at every corner | nA | [1] `ramp_peak_vdd` |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current from VRET | 3.84 | 1.14 | 142 | 3.42 | 44.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vret` |
 
 The tag's clock runs whenever the field is there, so the idle cycle is the macro's standby cost to you
 (architecture, section 10). The controller's registers take a latch-based clock gate, shut in READY with
 PD = 0 and in OFF with PD = 1, so an idle cycle costs the controller about 8.5 fJ at typical (its own
-bench), against about 240 fJ on the raw clock. With CLK stopped the controller's 27 standard cells leak
+bench), against about 240 fJ on the raw clock; the macro's address, data and WE registers take a second
+latch-based gate, open only in an accepted cycle, which took the idle cycle from 129.3 to 18.74 fJ at typical. With CLK stopped the controller's 27 standard cells leak
 1.2 nA in READY and 2.7 nA in OFF at typical, 184 and 162 nA at fast; that leakage is why the OFF rows are
 unmet (section 10). Figure 4 gives the retention current, VDD at 0 V, from 0 to 70 C.
 
@@ -208,46 +211,46 @@ at slow, from a power-down through 2 us in retention to the first read.
 
 ## 7. Characteristics
 
-Sources: **extracted** means the bench simulated the drawn array's capacitance-only extraction, with every
-other block as its transistor schematic. **schematic** means the bench holds no array (a bitcell or a
-block on transistors). **model** means the real-number SystemVerilog model. A cell is empty where the
+Sources: **extracted** means the bench simulated the capacitance-only extraction of the drawn blocks it holds
+(the array, the row decoder, the SAs and the write drivers), with every other block as its transistor
+schematic. **schematic** means the bench holds none of them (a bitcell or a block on transistors). **model** means the real-number SystemVerilog model. A cell is empty where the
 row was not run or does not read that corner. A figure at one corner only stands in the column its limit
 reads against. The number in the Source column names the run, listed below the tables, and the row named
 is that run's row.
 
 | Characteristic | typical | slow | fast | sf | fs | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| Read access, CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slower of two reads | 5.431 | 7.971 | 1.852 | 5.641 | 5.307 | <= 40 at slow | ns | extracted, [1] `read_access` (slow) and readwrite |
-| Farthest word written and read, both polarities (0xA5A5, then 0x5A5A) | 0 | 0 | 0 | 0 | 0 | 0 | wrong bits | extracted, [1] `function_far` |
+| Read access, CLK at the pin to Q into 10 fF, farthest word (row 15, column 15), slowest of four reads | 4.372 | 6.306 | 1.444 | 4.457 | 4.283 | <= 40 at slow | ns | extracted, [1] `read_access` (slow) and readwrite |
+| Farthest word written and read, both polarities (0xA5A5, then 0x5A5A), then 0x0000 and 0xFFFF | 0 | 0 | 0 | 0 | 0 | 0 | wrong bits | extracted, [1] `function_far` |
 | 16-word pattern, every word written and read back | 0 | | | | | 0 | wrong bits | extracted, [1] `function_pattern` |
 | Read static noise margin at 0.9 V, WL and both BLs at VDD, smaller lobe, mean - 3 sigma of 50 | 128.4 | 162.1 | 85.8 | | | >= 50, worst of typical, slow, fast | mV | schematic (bitcell), [1] `read_snm` |
 | Write margin at 0.9 V, lower of both directions, mean - 3 sigma of 50 | | 167.6 | | | | >= 50 at slow | mV | schematic (bitcell), [1] `write_margin` |
 | Hold static noise margin, 0.7 V on VRET, WL at 0, BLs at 0 V, mean - 3 sigma of 50 | | | 247.8 | | | >= 60 at fast | mV | schematic (bitcell), [1] `hold_margin` |
-| Retention current of the array alone, array on VRET, WLs and bitlines at 0 V | 2.66 | | | | | project row <= 6 | nA | extracted, [1] `array_retention` |
-| Wake-up, POR_N release to the first correct read of a word kept through retention | | 1.507 | | | | <= 2 at slow | us | extracted, [1] `wake_up` |
+| Retention current of the array alone, array on VRET, WLs and bitlines at 0 V, its 34 dummy cells included | 2.92 | | | | | project row <= 6 | nA | extracted, [1] `array_retention` |
+| Wake-up, POR_N release to the first correct read of a word kept through retention | 1.503 | 1.505 | 1.501 | 1.504 | 1.503 | <= 2 at slow | us | extracted, [1] `wake_up` (slow) and wakeup |
 | Rising edge at which READY is first seen high, POR_N released 1 ns after a rising edge | | 6 | | | | project row exactly 6 | edge | extracted, [1] `wake_first_edge` |
 | The same, the controller's own bench on its routed gates | 6 | 6 | 6 | 6 | 6 | project row exactly 6 | edge | schematic (controller), [1] `ctrl_ready_edge` |
 | Kept data after power-down, retention and wake, one read through the ports and all 256 storage nodes, accept flip-flop forced set at power-up | 0 | 0 | 0 | 0 | 0 | project row 0 | wrong bits | extracted, [1] `wake_data` |
 | Kept data after a VDD collapse mid-read, PD = 0, POR_N asserting at 0.85 V | 0 | | 0 | | | project row 0 | wrong bits | extracted, [1] `brownout_data` |
 | Kept data after OFF, the floating VDD and the ramp of section 5, all 256 storage nodes | 0 | 0 | 0 | 0 | 0 | project row 0 | wrong bits | extracted, [1] `supply_data` |
-| Read energy at 0.9 V, alternating reads of two complementary words | 1.010 | | | | | <= 2 at typical | pJ per read | extracted, [1] `read_energy` |
-| WL/precharge non-overlap at the farthest WL, both edges of an access | 0.744 | 0.621 | 0.478 | 0.590 | 0.935 | project row >= 0.2 | ns | extracted, [1] `wl_precharge_gap` |
-| Bitline split at sae, farthest column, second read (readwrite's `split_mv`) | 877 | 882 | 1237 | 877 | 876 | (the SA is sized for 100 mV) | mV | extracted, [1] readwrite |
-| VDDA following a 50 mV step of VRET in retention, VDD at 0 V | 0.015 | 0.0035 | 0.55 | 0.0054 | 0.23 | project row <= 10 | mV | extracted, [1] `vdda_follows_vret` |
+| Read energy at 0.9 V, alternating reads of two complementary words | 1.337 | | | | | <= 2 at typical (architecture target 0.8: not reached, section 10) | pJ per read | extracted, [1] `read_energy` |
+| WL/precharge non-overlap at the farthest WL, both edges of an access | 1.338 | 1.849 | 0.482 | 1.365 | 1.323 | project row >= 0.2 | ns | extracted, [1] `wl_precharge_gap` |
+| Bitline split when sae fires, the least over every column of readwrite's four reads (0xA5A5, 0x5A5A, 0x0000, 0xFFFF) | 320.6 | 374.0 | 160.3 | 280.0 | 357.2 | project row >= 100 | mV | extracted, [1] `split_at_sae` |
+| VDDA following a 50 mV step of VRET in retention, VDD at 0 V | 0.014 | 0.0009 | 0.60 | 0.0031 | 0.25 | project row <= 10 | mV | extracted, [1] `vdda_follows_vret` |
 | VRET minus VDDA after VDD collapses with the enables at 1, no POR_N | 0.031 | 0.036 | 0.040 | 0.027 | 0.036 | project row <= 10 | mV | schematic (power block), [1] `power_collapse_retains` |
 | VDDA dip during a write of 16 columns | 18.8 | 20.1 | 11.4 | 16.7 | 21.1 | project row <= 30 | mV | schematic (power block), [1] `vdda_write_dip` |
 | Array switches break-before-make, retention switch open before the main switch closes / main open before retention closes | 4.73 / 3.90 | 6.73 / 4.81 | 1.88 / 1.80 | 5.04 / 3.74 | 4.74 / 4.07 | project rows >= 1 | ns | schematic (power block), [1] `switch_break_before_make_on` / `_off` |
 | VDD floating and decayed, enables at 0, the power block's current from VRET | 0.17 | | | | | project row <= 1 at typical | nA | schematic (power block), [1] `power_float_vret` |
-| VDD released from the supply onto 100 pF and 1 MOhm, enables at 0, its level 600 us later | 2.26 | 2.24 | 3.32 | 2.26 | 2.29 | project row <= 10 | mV | schematic (power block), [1] `power_float_decays` |
-| SA input offset, sigma of 50 | 13.93 | 13.29 | 14.37 | | | project row <= 16.7 | mV | schematic (SA), [1] `sa_offset` |
-| Array bitline split time, far WL at half VDD to 100 mV at the farthest column | 0.285 | 0.487 | 0.043 | | | array row <= 1 | ns | extracted (array alone), [2] `bl_split` |
-| Model access error against one read through certa_core on the extracted array | 2.21 | 4.57 | 0.05 | 1.89 | 1.50 | <= 15 at every corner | % | model against extracted, [9] `model_access` |
-| Model access time, the sum of the seven stage delays in the model's Icarus run | 5.186 | 7.484 | 1.804 | 5.329 | 5.081 | | ns | model, [9] model bench `t_access_ns` |
-| Reference read through certa_core on the extracted array | 5.303 | 7.842 | 1.805 | 5.432 | 5.158 | | ns | extracted, [9] model bench `t_ref_ns` |
-| Model read energy: each stage's charge from its supplies over one whole cycle, and the read path's settled static current over the cycle | 0.974 | 0.949 | 2.984 | 0.950 | 1.016 | | pJ | model, [9] model bench `e_read_pj` |
-| Reference read's energy: every supply's charge over the whole cycle of that read through certa_core on the extracted array, with no controller or power block | 1.011 | 0.993 | 3.162 | 1.005 | 1.048 | | pJ | extracted, [9] model bench `e_ref_pj` |
-| Model read energy error against the reference | 3.65 | 4.38 | 5.63 | 5.47 | 3.10 | project row <= 15 at every corner | % | model against extracted, [9] `model_energy` |
-| Model retention current, the array's and the power block's, each in retention | 2.955 (power block 0.293) | 0.093 | 157.9 | 0.645 | 51.6 | project row <= 50 at typical | nA | model, [1] `model_retention` at typical, [1] model bench `i_ret_na` at the others |
+| VDD released from the supply onto 100 pF and 1 MOhm, enables at 0, its level 600 us later | 2.26 | 2.25 | 3.32 | 2.26 | 2.30 | project row <= 10 | mV | schematic (power block), [1] `power_float_decays` |
+| SA input offset, sigma of 50, the drawn SA's extraction | 11.95 | 12.22 | 10.20 | | | project row <= 16.7 | mV | extracted (SA), [1] `sa_offset` |
+| Array bitline split time, far WL at half VDD to 100 mV, worst of every column in both polarities, every column reading the same value | 0.328 | 0.557 | 0.052 | | | array row <= 1 | ns | extracted (array alone), [2] `bl_split` |
+| Model access error against one read through certa_core, the drawn blocks extracted | 1.54 | 1.92 | 0.72 | 1.39 | 1.51 | <= 15 at every corner | % | model against extracted, [9] `model_access` |
+| Model access time, the sum of the seven stage delays in the model's Icarus run | 4.047 | 5.827 | 1.363 | 4.160 | 3.939 | | ns | model, [9] model bench `t_access_ns` |
+| Reference read through certa_core, the drawn blocks extracted | 4.110 | 5.941 | 1.373 | 4.219 | 3.999 | | ns | extracted, [9] model bench `t_ref_ns` |
+| Model read energy: each stage's charge from its supplies over one whole cycle, and the read path's settled static current over the cycle | 1.259 | 1.272 | 3.103 | 1.246 | 1.283 | | pJ | model, [9] model bench `e_read_pj` |
+| Reference read's energy: every supply's charge over the whole cycle of that read through certa_core, the drawn blocks extracted, with no controller or power block | 1.341 | 1.328 | 3.244 | 1.316 | 1.384 | | pJ | extracted, [9] model bench `e_ref_pj` |
+| Model read energy error against the reference | 6.14 | 4.27 | 4.36 | 5.29 | 7.28 | project row <= 15 at every corner | % | model against extracted, [9] `model_energy` |
+| Model retention current, the array's and the power block's, each in retention | 3.216 (power block 0.293) | 0.100 | 169.6 | 0.695 | 55.7 | project row <= 50 at typical | nA | model, [1] `model_retention` at typical, [1] model bench `i_ret_na` at the others |
 
 The currents of each power state are in section 5.
 
@@ -266,11 +269,12 @@ Characteristics that are not per corner:
 
 Runs behind the tables, the front block and the plots:
 
-1. The clean-clone CI run, `.ci/run` of commit ca2081f on 2026-12-24 (README, Results). Its `make test` ran
+1. The clean-clone CI run, `.ci/run` of commit a92c446 on 2026-12-24 (README, Results). Its `make test` ran
    `signoff run signoff/certa.toml`, which gave the macro's rows.
-2. The same run's `signoff run signoff/array.toml`, which gave the drawn array's rows (DRC, LVS,
-   `certa_array.area_um2` and `bl_split`).
-3. `make crossings`, outside CI (Crossings of the specification's ranges on the extracted array):
+2. The same run's `signoff run` of signoff/array.toml, signoff/rowdec.toml, signoff/sa.toml and
+   signoff/wdrv.toml, which gave the drawn blocks' rows (DRC, LVS, each block's `area_um2`, `bl_split`,
+   `wl_rise`, `sa_resolve`, `wdrv_pull`).
+3. `make crossings`, outside CI and not rerun for the read path's second cut (its figures are the first cut's) (Crossings of the specification's ranges on the extracted array):
    `signoff sim signoff/certa.toml readwrite --corner slow --at vdd=1.32` and `signoff sim
    signoff/certa.toml readwrite --corner fast --at vdd=0.9`.
 4. `make plots`, outside CI: `signoff sim signoff/certa.toml retention --corner typical --at
@@ -311,8 +315,10 @@ time, and each write is checked by the read that follows.
 scripts/plot_datasheet.py draws each plot from the run folders that `make plots` fills, outside CI. `make
 plots` runs the commands of runs [4] to [7] of section 7, at most two simulations at once, then the script.
 The runs are of the committed decks, whose `wrdata` lines write the waveforms into each run's folder.
-`make plots` was not rerun for the controller's routed gates and W = 1: Figures 1 to 4 are from the decks of
-the last landing, with the controller through d_cosim and W = 2 (Figure 3's first access is on edge 7, not 6).
+`make plots` was not rerun for the controller's routed gates and W = 1, nor for the read path's second cut:
+Figures 1 to 4 are from the decks of an earlier landing, with the controller through d_cosim and W = 2
+(Figure 3's first access is on edge 7, not 6), and Figure 1 shows the first cut's read, whose WL stays up for
+the whole phase; today's read fires sae at a few hundred mV and ends the WL there (section 6).
 
 ![Figure 1: a read at slow](datasheet_read_slow.png)
 
@@ -363,8 +369,9 @@ the specification applies.
 ![Figure 5: the drawn array](certa_array_layout.png)
 
 **Figure 5.** The drawn array (scripts/draw_array.py). It holds 16 x 16 bitcells of 2.98 x 2.54 um, the
-replica column (the farthest from the decoder), the precharge and equalise row, and three tap columns. The
-third tap column sits between column 15 and the replica column. Its size is in the front block. Made by
+replica column (the farthest from the decoder), the dummy rwl row below row 0 and a dummy row on vss above
+row 15, three twist strips (odd pairs swap in the middle one, even pairs in the first and third), the
+precharge and equalise row, and three tap gaps with one vss line each. Its size is in the front block. Made by
 `make layout-png` (KLayout, scripts/plot_layout.py) from build/gds/certa_array.gds. DRC gave 0 errors and
 LVS matched in run [2].
 
@@ -382,23 +389,32 @@ The faults check of `signoff run` requires the named check to fail on that copy.
 
 ## 10. Open items
 
-signoff/pending holds the project row `off_current`, unmet: with VDD up and PD = 1 the macro draws 5.80 nA
+signoff/pending holds the project row `off_current`, unmet: with VDD up and PD = 1 the macro draws 6.07 nA
 at typical against the row's 4.35, which was set with an ideal controller. The controller's own standard
 cells leak about 2.3 nA of it, and no controller of the kit's cells brings that under the row (Design
-failures, certa_ctrl). It also lists design review case D8 as open: if VDD comes back after a collapse
+failures, certa_ctrl). It holds `active_idle_current` too, unmet: in READY with CLK stopped the macro draws
+17.26 nA at typical against 15.9 (1107 against 1010 nA at fast), about 1 nA of it the drawn decoder's 17 WL
+drivers, whose NOR2 holds only one of its two 2.4 um PMOS off (Design failures, "ACTIVE idle current after
+the read path's second cut"). It also lists design review case D8 as open: if VDD comes back after a collapse
 without POR_N (the pins forbid it), the controller's outputs rise to 19-54 % of VDD on the way up before its
 reset takes hold. Keep POR_N low whenever VDD is under 0.85 V.
 
 No row judges these known limits, and none puts access at risk.
 
-- The bitlines swing far past the split the SA needs on every read (design review, case C5).
+- The read energy is 1.337 pJ at typical against the architecture's 0.8 pJ target: the near columns still
+  swing about 0.5 V before their WL falls, and the drawn SAs, sae's load and the clock gate cost more than
+  the bitlines saved (README, Results; Design failures, certa_timing).
+- The drawn blocks are not yet placed together in one macro; the decoder leaves the array's pre_n pin and
+  vddp rail above its top edge to the assembly (Design failures, certa_rowdec drawn).
 - VMAX lags VDD in OFF by tens of mV for microseconds after VDD returns, and the off main switch then leaks a
   few nA from VDD into VRET (Figure 3; Design failures, certa_power: a floating main rail). The OFF current
   of section 5 is read once it has settled.
 - The wake-up bench's check of design review case R3 fails only with all three of its guards taken out
   (design review, case D2).
-- The sense amplifier resolves in 0.60 ns mean at slow against a 0.5 ns design target (Design failures,
-  certa_sa).
+- The drawn SA resolves a 100 mV split in 0.483 ns at slow (row `sa_resolve` of signoff/sa.toml, at most
+  0.5), 17 ps of margin; with no mismatch it has a built-in offset of about -8 mV at fast (its set and
+  reset PMOS), which the offset row's sigma does not count; the least split at sae in the macro is 160 mV
+  (Design failures, certa_sa drawn).
 
 ## 11. The behavioural model, for the tag's simulation
 
