@@ -247,7 +247,7 @@ here as open.
        items 2-4)
      - readwrite at all five corners, from READY, reading 0xA5A5, 0x5A5A, 0x0000 and 0xFFFF at word 15: row
        ``split_at_sae`` (at least 100 mV), the least split of every column of every read, signed: 160.3 mV
-       at fast, 320.6 typical, 374.0 slow, 280.0 sf, 357.2 fs (clean-clone CI of a92c446; the first cut read
+       at fast, 320.6 typical, 374.0 slow, 280.0 sf, 357.2 fs (clean-clone CI of 61ed9e1; the first cut read
        876-1237 mV at the farthest column of one read). Access at slow 6.306 ns against the first cut's
        7.971; read energy 1.337 against 1.010 pJ at typical (the 0.8 pJ target is not reached: README,
        results)
@@ -355,7 +355,7 @@ here as open.
        the read path's second cut"), listed in signoff/pending
      - rows ``active_idle_current``, ``active_idle_current_fast``, ``idle_cycle_energy``,
        ``idle_cycle_energy_fast``, ``off_current``, ``off_current_fast``; at typical 17.26 nA (unmet),
-       18.74 fJ and 6.07 nA (unmet) in the clean-clone CI of a92c446 (15.46 nA, 129.3 fJ and 5.80 nA in
+       18.74 fJ and 6.07 nA (unmet) in the clean-clone CI of 61ed9e1 (15.46 nA, 129.3 fJ and 5.80 nA in
        that of ca2081f); the datasheet's power-state table gives every corner
    * - D14: the flow times the controller at 1.08 V, not at the macro's 0.9 V
      - low

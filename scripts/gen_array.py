@@ -91,7 +91,8 @@ def main():
             nets = {"q": "vss", "qb": f"{pre[1:]}{c}_qb", "bl": f"{pre[1:]}{c}_bl", "blb": f"{pre[1:]}{c}_blb",
                     "wl": wl, "vdda": "vdda", "vss": "vss"}
             for name, pins, rest in devs:
-                o.append(f"{pre}{c}{name[1:]} {' '.join(nets[n] for n in pins)} {rest}")
+                o.append(f"{pre}{c}{name[1:]} {' '.join(nets[n] for n in pins)} {rest}"
+                         "      ; dummy cell: the bitcell's size, so the edge cells and rwl see a data row's devices")
     o.append(f"* replica column: {a.k} cells on rwl pull rbl (access in series with pull-down, node held at 0);")
     o.append(f"* rbl falls {a.k}x as fast as a bitline, so sae fires when a bitline has split about VDD/(2*{a.k}).")
     for r in range(ROWS):

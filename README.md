@@ -29,7 +29,7 @@ OpenROAD flow, and doc/datasheet.md is the user guide.
 
 ## Results
 
-All figures are from one clean-clone `.ci/run` of commit a92c446 (8 cores, 2026-12-24; `env HOME=$(mktemp -d)
+All figures are from one clean-clone `.ci/run` of commit 61ed9e1 (8 cores, 2026-12-24; `env HOME=$(mktemp -d)
 CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml, signoff/certa.toml, signoff/rowdec.toml,
 signoff/sa.toml and signoff/wdrv.toml. The verdicts were **`SIGNOFF PASS array`**, **`SIGNOFF PASS rowdec`**,
 **`SIGNOFF PASS sa`**, **`SIGNOFF PASS wdrv`** and **`SIGNOFF @@CERTA@@ certa`**: certa is not signed off. The
@@ -38,7 +38,7 @@ controller's own leakage in OFF; design review, case D13) and active_idle_curren
 (the drawn decoder's WL drivers; Design failures, "ACTIVE idle current after the read path's second cut").
 signoff/pending also lists the CI budget, unmet, and design review case D8's open return case. A clean-clone run
 of 9998eea, the commit before, gave the same figures in every row but one and failed: pattern stopped at
-4.63 us at the kit's reltol ('timestep too small'); a92c446 runs it at 3e-5 (Design failures, "The CI budget,
+4.63 us at the kit's reltol ('timestep too small'); 61ed9e1 runs it at 3e-5 (Design failures, "The CI budget,
 fourth cut", item 5). Sources: "extracted" means the bench simulated the capacitance-only extraction of the
 drawn blocks it holds (the array, the row decoder, the SAs and the write drivers) with the other blocks as
 their transistor schematics; "schematic" means the bench holds none of them (a bitcell, a block); "model" means

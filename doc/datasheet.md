@@ -13,7 +13,7 @@
 
 This 1-port macro has a one-cycle data access at 4 MHz and keeps its data on VRET while VDD is gone.
 
-Status: the clean-clone CI run of commit a92c446 (README, Results) gave `SIGNOFF PASS` for the drawn array, row decoder, SA and write driver and `SIGNOFF @@CERTA@@ certa` for the macro: the macro is not signed off. Its two OFF-current rows and its two ACTIVE idle rows are unmet and stand in signoff/pending with their cause (section 10). Every limit of the specification is met.
+Status: the clean-clone CI run of commit 61ed9e1 (README, Results) gave `SIGNOFF PASS` for the drawn array, row decoder, SA and write driver and `SIGNOFF @@CERTA@@ certa` for the macro: the macro is not signed off. Its two OFF-current rows and its two ACTIVE idle rows are unmet and stand in signoff/pending with their cause (section 10). Every limit of the specification is met.
 
 ## 1. Function
 
@@ -269,7 +269,7 @@ Characteristics that are not per corner:
 
 Runs behind the tables, the front block and the plots:
 
-1. The clean-clone CI run, `.ci/run` of commit a92c446 on 2026-12-24 (README, Results). Its `make test` ran
+1. The clean-clone CI run, `.ci/run` of commit 61ed9e1 on 2026-12-24 (README, Results). Its `make test` ran
    `signoff run signoff/certa.toml`, which gave the macro's rows.
 2. The same run's `signoff run` of signoff/array.toml, signoff/rowdec.toml, signoff/sa.toml and
    signoff/wdrv.toml, which gave the drawn blocks' rows (DRC, LVS, each block's `area_um2`, `bl_split`,
