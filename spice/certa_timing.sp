@@ -59,5 +59,5 @@ xwr we_r rdb vddp vss certa_inv                        ; read = !we_r
 xs1 act rdb ready sa1 vddp vss certa_nand3            ; sense allowed: access phase, a read, ready (ready holds sae low statically)
 xs2 sa1 sa2 vddp vss certa_inv                         ; unit
 xs3 sa2 rbf saeb vddp vss certa_nand2 wn=1.2u wp=1.2u  ; fires on rbf; 2x unit: drives the 7.2 um gate of xs4
-xs4 saeb sae vddp vss certa_inv wn=2.4u wp=4.8u        ; 8x unit: 16 SAs (about 5 um of gate each), the decoder's 17 WL kill gates and the wire (~130 fF), edge ~0.3 ns at slow; 16x gained 0.09 ns of access at slow and cost 0.05 pJ a read at typical (model bench)
+xs4 saeb sae vddp vss certa_inv wn=2.4u wp=4.8u        ; 8x unit: 16 drawn SAs (8.8 fF each at slow, signoff/sa.toml), the decoder's 17 WL kill gates with their line (about 65 fF) and the 60 um wire, about 220 fF; 16x gained 0.09 ns of access at slow and cost 0.05 pJ a read at typical (model bench, before the drawn blocks)
 .ends certa_timing
