@@ -38,9 +38,9 @@ once. The current over the cycle's last 10 ns is the deck's settled static curre
 its cycle charge less that current over the cycle, times VDD, and the model's leakage term e_leak is the
 settled current of the blocks, counted once (deck timing: certa_timing and certa_io; deck array:
 certa_rowdec, certa_array, the SAs and write drivers) over one cycle, times VDD. The SAs' supply in deck
-array is counted in that current only: with sae held at 0 there, the SA latch nodes follow the falling
-bitline down to a threshold above 0 V and their inverters conduct for the WL's whole high phase, which
-no read does (deck sense counts the SAs' read). Each deck starts from .ic (uic): a node left out of it
+array is counted in that current only: deck sense counts the SAs' read (in the first pass, with sae held
+at 0, the SA latch nodes follow the falling bitline and their inverters conduct for the WL's whole high
+phase, which no read does). Each deck starts from .ic (uic): a node left out of it
 settles in its first nanoseconds, before the window.
 
 The reference's energy: the charge from each of its supplies (VDD, VDDP, VDDA, all at VDD) over one
