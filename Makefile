@@ -14,7 +14,7 @@ all: build
 
 help:
 	@echo "make            build everything from source (its Python environment .venv too)"
-	@echo "make demo       the main job: the whole macro writes and reads its 16-word pattern at typical (about 15 min)"
+	@echo "make demo       the main job: the whole macro writes and reads its 16-word pattern at typical (about 35 CPU-minutes)"
 	@echo "make test       CI's command: signoff run on every configuration in signoff/, then signoff/pending"
 	@echo "make bench-NAME one bench at typical while working (CORNER=slow to change the corner)"
 	@echo "make crossings  readwrite on the extracted array at two crossings of the ranges (doc/crossings.md)"

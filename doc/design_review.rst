@@ -407,8 +407,8 @@ Review of the plan's second cut
        recorded make target until a timed clean-clone run holds the budget with it. d_cosim is gone (D7),
        and ngspice's own trtol 7 is taken wherever it held every figure within 1 % of the tight run; the
        controller's gates still made the whole-macro benches dearer, not cheaper (F1)
-     - the README's run-time table from the timed clean-clone ``.ci/run`` (this landing adds no
-       configuration)
+     - the README's run-time table from the timed clean-clone ``.ci/run`` of 61ed9e1, with a line for each
+       configuration this landing adds (signoff/rowdec.toml, signoff/sa.toml, signoff/wdrv.toml)
    * - E3: every pair twisted at mid-array cancels nothing when both neighbours fall
      - medium
      - odd pairs twisted at the middle, even pairs at one and three quarters (D4)
@@ -444,10 +444,13 @@ Review of the floating-rail landing
        settings that run through at every corner (reltol 3e-5 for readwrite and brownout, 1e-5 for wakeup,
        gear with reltol 3e-5 for ctrl; Design failures, "Time points without d_cosim") cost more. The
        controller itself was made lean and clock-gated (architecture, section 10), 564 to 336 transistors.
-       The lever left is to start the corner runs in READY from a full ``.ic`` (design review of the third
-       cut, case G5)
-     - the timed clean-clone ``.ci/run`` of ca2081f (README, run time): 263.8 CPU-minutes, longest run 22.5
-       (wakeup at slow), 39.9 minutes of wall time on 8 cores; about 132 minutes on 2 cores (estimated)
+       The corner runs of readwrite, pattern, energy, brownout and wakeup now start in READY from a full
+       ``.ic`` with a start check (design review of the third cut, case G5; Design failures, "The CI
+       budget, fourth cut"): it cut wakeup, brownout and energy, but pattern from READY runs only at reltol
+       3e-5 and readwrite gained four reads, so the budget is still missed
+     - the timed clean-clone ``.ci/run`` of 61ed9e1 (README, run time): 273.9 CPU-minutes, longest run 34.3
+       (pattern at typical), 41.4 minutes of wall time on 8 cores; about 137 minutes on 2 cores (estimated).
+       The run of ca2081f took 263.8, 22.5 and 39.9
    * - F2: VMAX dead band with VDD held at VRET (47 mV under both rails at fast, 0.70 V)
      - low
      - none needed now: no row fails at this size; certa64's DROP register and DEEP bit on VMAX come with

@@ -32,14 +32,17 @@ OpenROAD flow, and doc/datasheet.md is the user guide.
 All figures are from one clean-clone `.ci/run` of commit 61ed9e1 (8 cores, 2026-12-24; `env HOME=$(mktemp -d)
 CI=true bash .ci/run`), which runs `signoff run` on signoff/array.toml, signoff/certa.toml, signoff/rowdec.toml,
 signoff/sa.toml and signoff/wdrv.toml. The verdicts were **`SIGNOFF PASS array`**, **`SIGNOFF PASS rowdec`**,
-**`SIGNOFF PASS sa`**, **`SIGNOFF PASS wdrv`** and **`SIGNOFF @@CERTA@@ certa`**: certa is not signed off. The
+**`SIGNOFF PASS sa`**, **`SIGNOFF PASS wdrv`** and **`SIGNOFF OPEN certa`**: certa is not signed off. The
 rows that failed are in signoff/pending, unmet, each with its cause: off_current and off_current_fast (the
 controller's own leakage in OFF; design review, case D13) and active_idle_current and active_idle_current_fast
 (the drawn decoder's WL drivers; Design failures, "ACTIVE idle current after the read path's second cut").
-signoff/pending also lists the CI budget, unmet, and design review case D8's open return case. A clean-clone run
-of 9998eea, the commit before, gave the same figures in every row but one and failed: pattern stopped at
-4.63 us at the kit's reltol ('timestep too small'); 61ed9e1 runs it at 3e-5 (Design failures, "The CI budget,
-fourth cut", item 5). Sources: "extracted" means the bench simulated the capacitance-only extraction of the
+signoff/pending also lists the CI budget, unmet, and design review case D8's open return case. The run exited
+0. A clean-clone run of 9998eea, two commits before, gave the same figures in every row but one and failed:
+pattern stopped at 4.63 us at the kit's reltol ('timestep too small'); 61ed9e1 runs it at 3e-5 (Design
+failures, "The CI budget, fourth cut", item 5) and moves the drawing scripts' shared shapes into
+scripts/gds_shapes.py (the four GDS geometrically identical). Commits after 61ed9e1 change only comments
+(a reason beside each dummy device of the generated array netlist, the sae driver's load, the model bench's
+docstring) and the docs. Sources: "extracted" means the bench simulated the capacitance-only extraction of the
 drawn blocks it holds (the array, the row decoder, the SAs and the write drivers) with the other blocks as
 their transistor schematics; "schematic" means the bench holds none of them (a bitcell, a block); "model" means
 the real-number model rtl/certa_model.sv, whose figures come from the model bench's block simulations at that
@@ -48,7 +51,7 @@ corner; "logic" and "flow" are the Icarus benches and the OpenROAD flow.
 | # | Row (locked) | Limit | Figure | Corner | Source |
 |---|---|---|---|---|---|
 | - | function_far: farthest word, both polarities and 0x0000, 0xFFFF | 0 wrong bits | 0 at every corner | all five | extracted |
-| - | function_pattern: 16-word pattern | 0 wrong bits | @@PATTERN@@ | typical | extracted |
+| - | function_pattern: 16-word pattern | 0 wrong bits | 0 | typical | extracted |
 | 1 | read_access | <= 40 ns | 6.306 ns, a read after an idle cycle (typical 4.372, fast 1.444, sf 4.457, fs 4.283) | slow | extracted |
 | 2 | read_snm, mean - 3 sigma of 50 | >= 50 mV | 85.8 mV, worst of three (typical 128.4, slow 162.1) | fast at 0.9 V | schematic (bitcell) |
 | 3 | write_margin, mean - 3 sigma of 50 | >= 50 mV | 167.6 mV | slow | schematic (bitcell) |
@@ -157,52 +160,50 @@ the run behind each, and its plots (`make plots`).
 ## Run time
 
 CPU time of each bench in that clean-clone run, summed over its corners and samples (`python3
-scripts/run_times.py build/signoff/certa`: each run's time from its deck or command line to its log; every
-run is one single-thread process, eight going at once; `minutes` is signoff's time-out for one run, about
-four times the bench's longest run; design review, case D11):
+scripts/run_times.py build/signoff/CONFIG`: each run's time from its deck or command line to its log; every
+run is one single-thread process, eight going at once; `minutes` is signoff's time-out for one run; design
+review, case D11):
 
-| Bench | Runs | CPU minutes per run | Sum | `minutes` |
+| Configuration, bench | Runs | CPU minutes per run | Sum | `minutes` |
 |---|---|---|---|---|
-| wakeup (reltol 1e-5) | 5 | 19.68-22.53 | 102.1 | 90 |
-| readwrite (reltol 3e-5) | 5 | 9.28-10.67 | 50.6 | 43 |
-| brownout (reltol 3e-5) | 2 | 10.16-10.44 | 20.6 | 47 |
-| pattern | 1 | 19.19 | 19.2 | 77 |
-| supply (trtol 1) | 5 | 3.17-3.48 | 16.7 | 14 |
-| ctrl (the controller's routed gates, gear with reltol 3e-5) | 5 | 2.04-2.18 | 10.6 | 9 |
-| model (stage decks, reference, Icarus) | 5 | 1.93-2.23 | 10.3 | 9 |
-| saoff | 150 | 0.04-0.08 | 6.8 | |
-| energy | 1 | 6.64 | 6.6 | 27 |
-| retention | 5 | 1.09-1.44 | 6.1 | 6 |
-| power, powerfloat | 5 each | 0.11-0.30 | 1.9 | |
-| flow (ORFS, two timing runs and the CDL, one thread) | 1 | 0.95 | 1.0 | 4 |
-| rsnm, wm, hsnm, arrleak | 251 | 0.01-0.14 | 2.7 | |
-| logic (Icarus bench and reset test) | 1 | under 0.01 | 0.0 | |
-| all benches of signoff/certa.toml | 447 | | 255.1 | |
-| the faults check of signoff/certa.toml (four faults, five entries, rerunning their rows) | | | 112 s of wall time | |
-| `.ci/run` in all (user + system, /usr/bin/time) | | | 263.8 | |
+| certa: wakeup (reltol 1e-5, from READY) | 5 | 17.20-18.80 | 90.7 | 90 |
+| certa: readwrite (reltol 3e-5, from READY, four reads) | 5 | 9.79-10.42 | 50.3 | 43 |
+| certa: pattern (reltol 3e-5, from READY) | 1 | 34.34 | 34.3 | 77 |
+| certa: supply (trtol 1) | 5 | 3.60-4.11 | 18.8 | 14 |
+| certa: brownout (reltol 3e-5, from READY) | 2 | 8.78-9.01 | 17.8 | 47 |
+| certa: model (stage decks, deck array twice, reference, Icarus) | 5 | 2.45-2.59 | 12.6 | 9 |
+| certa: ctrl (the controller's routed gates, gear with reltol 3e-5) | 5 | 1.93-2.38 | 10.9 | 9 |
+| certa: saoff (the drawn SA's extraction) | 150 | 0.04-0.07 | 7.4 | |
+| certa: retention | 5 | 1.26-1.32 | 6.5 | 6 |
+| certa: energy (from READY) | 1 | 4.19 | 4.2 | 27 |
+| certa: power, powerfloat | 5 each | 0.11-0.24 | 1.8 | |
+| certa: flow (ORFS, two timing runs and the CDL, one thread) | 1 | 0.83 | 0.8 | 4 |
+| certa: rsnm, wm, hsnm, arrleak | 251 | 0.01-0.11 | 2.0 | |
+| certa: logic (Icarus bench and reset test) | 1 | under 0.01 | 0.0 | |
+| all benches of signoff/certa.toml | 447 | | 258.3 | |
+| array: bl_split (every column, both polarities) | 3 | about 2 | 6.1 | 10 |
+| rowdec: rowdec_wl | 3 | about 0.6 | 1.7 | |
+| sa: sa_resolve, wdrv: wdrv_pull | 3 each | under 0.05 | 0.1 | |
+| `.ci/run` in all (user + system, /usr/bin/time) | | | 273.9 | |
 
 **The budget is not held** (signoff/pending, `ci-budget`; design review, case F1). It is 150 CPU-minutes for
-the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8 cores: this run took 263.8
-CPU-minutes (`make test` 262.3), its longest run 22.5 (wakeup at slow; two of the five wakeup runs, slow and sf, are
-over 20), and 39.9 minutes of wall time on an idle 8-core machine. On a 2-core machine the work would need about
-132 minutes of wall time (CPU-minutes over two cores; an estimate: no 2-core run was made), over CI's 120.
-The cause is the controller's routed gates in every whole-macro bench: with them ngspice stopped
-('timestep too small') at the settings that ran with d_cosim, and the settings that run through at every
-corner cost more, not less (Design failures, "Time points without d_cosim"). Against the last landing's
-146.7 CPU-minutes: wakeup 40.2 to 102.1 (reltol 1e-5, the only setting tried that ran through at all five
-corners: 3e-5 stopped at fs, 2e-5 and 3e-5 with a 1 aF shunt on every node at slow), readwrite 34.4 to
-50.6, brownout 14.1 to 20.6, pattern 14.5 to 19.2, supply 6.7 to 16.7 (trtol 1, as
-with d_cosim), ctrl 1.2 to 10.6. The lever left is to start the corner runs in READY from a full `.ic`, with
-one wake run at slow (design review of the third cut, case G5). A first clean-clone run of this landing,
-with wakeup at reltol 3e-5 and the ctrl bench on trap, took 192.9 CPU-minutes and 30.0 minutes of wall time
-and failed (wakeup stopped at fs, ctrl at sf). Of the 263.8, signoff/array.toml (DRC, LVS, extraction,
-bl_split at three corners, its fault) is about 2.5 CPU-minutes. A third clean-clone run, of 2e5bb45 (this
-table's commit with the time-outs raised), gave the same verdicts and the same figures in every row, exit 0,
-in 252.7 CPU-minutes and 37.4 minutes of wall time; its longest run was wakeup at slow, 22.3 CPU-minutes, the
-only one over 20.
+the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8 cores: this run took 273.9
+CPU-minutes (`make test` 272.6), its longest run 34.3 (pattern at typical; no other run over 20), and 41.4
+minutes of wall time on an idle 8-core machine. On a 2-core machine the work would need about 137 minutes
+of wall time (CPU-minutes over two cores; an estimate: no 2-core run was made), over CI's 120. The last
+landing's run took 263.8. The READY start (design review of the third cut, case G5; Design failures, "The CI
+budget, fourth cut") took wakeup from 102.1 to 90.7, brownout from 20.6 to 17.8 and energy from 6.6 to 4.2;
+readwrite stayed at 50.3 with four more cycles (the reads of 0x0000 and 0xFFFF the row split_at_sae needs);
+pattern rose from 19.2 to 34.3, since from READY it runs only at reltol 3e-5 (2e-4 and 1e-4 stopped); the
+array's bl_split now reads every column (about 6 CPU-minutes against 2.5), and the three new configurations
+add about 2. The first clean-clone run of this work, of 9998eea, took 236.1 CPU-minutes and 36.7 minutes of
+wall time and failed (pattern stopped at 1e-4). Not yet found: a setting at which the whole-macro benches run
+through at every corner at the kit's reltol with the controller's gates; each stop so far fell on a rising
+CLK edge at node clk ('timestep too small'), and its cause was not analysed.
 
 `make demo` on a fresh clone with an empty HOME took 16.2 minutes in all (16.1 of simulation, on a machine
-running other simulations) and ended `demo: PASS: all 16 words read back as written, 0 wrong bits`.
+running other simulations) and ended `demo: PASS: all 16 words read back as written, 0 wrong bits`, at the
+last landing; it runs the pattern bench, which now takes about 34 CPU-minutes, and was not rerun on this one.
 
 ## Set-up and the commands
 

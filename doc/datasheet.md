@@ -13,7 +13,7 @@
 
 This 1-port macro has a one-cycle data access at 4 MHz and keeps its data on VRET while VDD is gone.
 
-Status: the clean-clone CI run of commit 61ed9e1 (README, Results) gave `SIGNOFF PASS` for the drawn array, row decoder, SA and write driver and `SIGNOFF @@CERTA@@ certa` for the macro: the macro is not signed off. Its two OFF-current rows and its two ACTIVE idle rows are unmet and stand in signoff/pending with their cause (section 10). Every limit of the specification is met.
+Status: the clean-clone CI run of commit 61ed9e1 (README, Results) gave `SIGNOFF PASS` for the drawn array, row decoder, SA and write driver and `SIGNOFF OPEN certa` for the macro: the macro is not signed off. Its two OFF-current rows and its two ACTIVE idle rows are unmet and stand in signoff/pending with their cause (section 10). Every limit of the specification is met.
 
 ## 1. Function
 
