@@ -214,7 +214,7 @@ here as open.
        onto 100 pF and 1 MOhm (rows ``power_float_into_vdd``, ``power_float_crowbar``, ``power_float_vret``,
        at most 1 nA at typical, and ``power_float_decays``, at most 10 mV, all five corners). supply bench,
        the whole macro: OFF with VDD up, VDD released floating, then a 20 us ramp to the supply and back
-       with POR_N low (rows ``float_retention_current``, at most 50 nA at typical,
+       with POR_N low and CLK stopped (rows ``float_retention_current``, at most 50 nA at typical,
        ``float_retention_current_fast``, stretch, 250 nA at fast, ``ramp_peak_vdd`` and ``ramp_peak_vret``,
        at most 1 uA at all five corners, ``supply_data``). The first cut fails them: powerfloat at typical
        read VDD 457.0 mV, 457.8 nA from VRET, 2221 nA into VDD and a 1700 nA crowbar; supply at typical

@@ -88,7 +88,7 @@ Project rows (design review cases, architecture sections 8-11):
 | sa_offset, sigma of 50 | <= 16.7 mV | 12.22 mV at slow (11.95 typical, 10.20 fast) | typical, slow, fast | extracted (SA) |
 | float_retention_current (D1): VDD left floating on 100 pF and 1 MOhm, current from VRET once VDD has decayed | <= 50 nA | 2.79 nA (VDD decays to 2.18 mV) | typical | extracted |
 | float_retention_current_fast (stretch) | <= 250 nA | 138.5 nA | fast | extracted |
-| ramp_peak_vdd / ramp_peak_vret (D1): VDD 0 to the supply and back over 20 us each way, POR_N low | <= 1000 nA | 220.0 / 141.6 nA at fast (typical 54.9 / 3.84) | all five | extracted |
+| ramp_peak_vdd / ramp_peak_vret (D1): VDD 0 to the supply and back over 20 us each way, POR_N low, CLK stopped | <= 1000 nA | 220.0 / 141.6 nA at fast (typical 54.9 / 3.84) | all five | extracted |
 | supply_data: the 256 storage nodes after OFF, the floating VDD and the ramp | 0 bits | 0 | all five | extracted |
 | off_current / off_current_fast (D13): PD = 1, VDD up, CLK stopped | <= 4.35 / 220 nA | **unmet, in signoff/pending**: 6.07 / 336.9 nA, the controller's own leakage (3.48 / 176.2 with the ideal controller the rows were set from) | typical / fast | extracted |
 | active_idle_current / _fast (D13): READY = 1, CLK stopped | <= 15.9 / 1010 nA | **unmet, in signoff/pending**: 17.26 / 1107 nA, the drawn decoder's WL drivers (15.46 / 981.1 in the first cut) | typical / fast | extracted |

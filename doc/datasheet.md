@@ -142,8 +142,11 @@ and the runs are listed in section 7.
 | RETAIN: VDD at 0 V | current, mean over 4-6 us | 3.84 (VRET 2.67, VDD 1.17) | 1.29 (VRET 0.082, VDD 1.21) | 142 (VRET 139, VDD 3.78) | 1.61 (VRET 0.665, VDD 0.946) | 44.6 (VRET 43.5, VDD 1.10) | <= 50 at typical, stretch <= 250 at fast | nA | [1] `retention_current`, `retention_current_fast` |
 | RETAIN: VDD floating on 100 pF and 1 MOhm | current from VRET once VDD has decayed (mean over 550-600 us after the release) | 2.79 | 0.0865 | 139 | 0.612 | 43.5 | <= 50 at typical, stretch <= 250 at fast | nA | [1] `float_retention_current`, `float_retention_current_fast` |
 | RETAIN: VDD floating on 100 pF and 1 MOhm | VDD 600 us after the release | 2.18 | 2.27 | 2.11 | 2.26 | 1.77 |  | mV | [1] |
-| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current of the macro's VDD pin | 54.9 | 90.5 | 220 | 56.8 | 52.9 | <= 1000 at every corner | nA | [1] `ramp_peak_vdd` |
-| VDD ramp 0 to the supply and back, 20 us each way, POR_N low | peak current from VRET | 3.84 | 1.14 | 142 | 3.42 | 44.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vret` |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low, CLK stopped | peak current of the macro's VDD pin | 54.9 | 90.5 | 220 | 56.8 | 52.9 | <= 1000 at every corner | nA | [1] `ramp_peak_vdd` |
+| VDD ramp 0 to the supply and back, 20 us each way, POR_N low, CLK stopped | peak current from VRET | 3.84 | 1.14 | 142 | 3.42 | 44.5 | <= 1000 at every corner | nA | [1] `ramp_peak_vret` |
+
+With CLK running while POR_N is low, the controller's clock gate is open and its registers are clocked on
+every edge, so VDD draws many times the two ramp rows' figures during a ramp or a held reset.
 
 The tag's clock runs whenever the field is there, so the idle cycle is the macro's standby cost to you
 (architecture, section 10). The controller's registers take a latch-based clock gate, shut in READY with
