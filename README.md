@@ -159,39 +159,44 @@ the run behind each, and its plots (`make plots`).
 
 ## Run time
 
-CPU time of each bench in that clean-clone run, summed over its corners and samples (`python3
+CPU time of each bench in the clean-clone run of e7f7bb1 (`env HOME=$(mktemp -d) CI=true /usr/bin/time -v bash
+.ci/run`, 8 cores, 2026-12-24; the commits from 61ed9e1 to e7f7bb1 change only comments and documents, and
+that run's verdicts and failed rows were those above), summed over its corners and samples (`python3
 scripts/run_times.py build/signoff/CONFIG`: each run's time from its deck or command line to its log; every
 run is one single-thread process, eight going at once; `minutes` is signoff's time-out for one run; design
 review, case D11):
 
 | Configuration, bench | Runs | CPU minutes per run | Sum | `minutes` |
 |---|---|---|---|---|
-| certa: wakeup (reltol 1e-5, from READY) | 5 | 17.20-18.80 | 90.7 | 90 |
-| certa: readwrite (reltol 3e-5, from READY, four reads) | 5 | 9.79-10.42 | 50.3 | 43 |
-| certa: pattern (reltol 3e-5, from READY) | 1 | 34.34 | 34.3 | 77 |
-| certa: supply (trtol 1) | 5 | 3.60-4.11 | 18.8 | 14 |
-| certa: brownout (reltol 3e-5, from READY) | 2 | 8.78-9.01 | 17.8 | 47 |
-| certa: model (stage decks, deck array twice, reference, Icarus) | 5 | 2.45-2.59 | 12.6 | 9 |
-| certa: ctrl (the controller's routed gates, gear with reltol 3e-5) | 5 | 1.93-2.38 | 10.9 | 9 |
-| certa: saoff (the drawn SA's extraction) | 150 | 0.04-0.07 | 7.4 | |
-| certa: retention | 5 | 1.26-1.32 | 6.5 | 6 |
-| certa: energy (from READY) | 1 | 4.19 | 4.2 | 27 |
-| certa: power, powerfloat | 5 each | 0.11-0.24 | 1.8 | |
-| certa: flow (ORFS, two timing runs and the CDL, one thread) | 1 | 0.83 | 0.8 | 4 |
-| certa: rsnm, wm, hsnm, arrleak | 251 | 0.01-0.11 | 2.0 | |
+| certa: wakeup (reltol 1e-5, from READY) | 5 | 16.59-17.63 | 85.8 | 90 |
+| certa: readwrite (reltol 3e-5, from READY, four reads) | 5 | 8.61-9.11 | 43.8 | 43 |
+| certa: pattern (reltol 3e-5, from READY) | 1 | 32.52 | 32.5 | 77 |
+| certa: supply (trtol 1) | 5 | 3.57-3.78 | 18.4 | 14 |
+| certa: brownout (reltol 3e-5, from READY) | 2 | 8.12-8.39 | 16.5 | 47 |
+| certa: model (stage decks, deck array twice, reference, Icarus) | 5 | 2.23-2.42 | 11.6 | 9 |
+| certa: ctrl (the controller's routed gates, gear with reltol 3e-5) | 5 | 2.00-2.25 | 10.7 | 9 |
+| certa: saoff (the drawn SA's extraction) | 150 | 0.04-0.08 | 8.2 | |
+| certa: retention | 5 | 1.06-1.39 | 6.1 | 6 |
+| certa: energy (from READY) | 1 | 3.84 | 3.8 | 27 |
+| certa: power, powerfloat | 5 each | 0.12-0.25 | 1.8 | |
+| certa: flow (ORFS, two timing runs and the CDL, one thread) | 1 | 0.82 | 0.8 | 4 |
+| certa: rsnm, wm, hsnm, arrleak | 251 | 0.01-0.12 | 1.7 | |
 | certa: logic (Icarus bench and reset test) | 1 | under 0.01 | 0.0 | |
-| all benches of signoff/certa.toml | 447 | | 258.3 | |
-| array: bl_split (every column, both polarities) | 3 | about 2 | 6.1 | 10 |
-| rowdec: rowdec_wl | 3 | about 0.6 | 1.7 | |
+| all benches of signoff/certa.toml | 447 | | 242.0 | |
+| array: bl_split (every column, both polarities) | 3 | 1.63-1.93 | 5.4 | 10 |
+| rowdec: rowdec_wl | 3 | 0.37-0.42 | 1.2 | |
 | sa: sa_resolve, wdrv: wdrv_pull | 3 each | under 0.05 | 0.1 | |
-| `.ci/run` in all (user + system, /usr/bin/time) | | | 273.9 | |
+| `.ci/run` in all (user + system, /usr/bin/time) | | | 255.9 | |
 
 **The budget is not held** (signoff/pending, `ci-budget`; design review, case F1). It is 150 CPU-minutes for
-the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8 cores: this run took 273.9
-CPU-minutes (`make test` 272.6), its longest run 34.3 (pattern at typical; no other run over 20), and 41.4
-minutes of wall time on an idle 8-core machine. On a 2-core machine the work would need about 137 minutes
-of wall time (CPU-minutes over two cores; an estimate: no 2-core run was made), over CI's 120. The last
-landing's run took 263.8. The READY start (design review of the third cut, case G5; Design failures, "The CI
+the whole `.ci/run`, 20 for any one run and 25 minutes of wall time on 8 cores: this run took 255.9
+CPU-minutes (`make test` 254.4), its longest run 32.5 (pattern at typical; no other run over 20), and 39.0
+minutes of wall time on an idle 8-core machine. On a 2-core machine the work would need about 128 minutes
+of wall time (CPU-minutes over two cores; an estimate: no 2-core run was made), over CI's 120. The
+clean-clone run of 61ed9e1, whose decks simulate the same circuits, took 273.9 CPU-minutes (`make test`
+272.6), its longest run 34.3 and 41.4 minutes of wall time: between two runs of the same decks the CPU time
+moved by 7 %. The figures below compare the 61ed9e1 run with the landing before it, whose run took 263.8.
+The READY start (design review of the third cut, case G5; Design failures, "The CI
 budget, fourth cut") took wakeup from 102.1 to 90.7, brownout from 20.6 to 17.8 and energy from 6.6 to 4.2;
 readwrite stayed at 50.3 with four more cycles (the reads of 0x0000 and 0xFFFF the row split_at_sae needs);
 pattern rose from 19.2 to 34.3, since from READY it runs only at reltol 3e-5 (2e-4 and 1e-4 stopped); the
